@@ -1,0 +1,34 @@
+* Buglif stability: ringing after an input current step
+.include ../spice/buglif.spice
+
+vsupply vdd 0 {vdd}
+xdut vdd 0 iin out pd trim0 trim1 trim2 trim3 buglif
+
+* mixer: Norton source of 50 kOhm and 0.5 pF, DC returned through 1 nF
+istep 0 iin dc 0 pwl(0 0 5u 0 5.001u 100n)
+rsource iin block 50k
+cblock block 0 1n
+csource iin 0 0.5p
+cload out 0 0.5p
+
+* code 6 through 1 kOhm
+vtrim0 trim0_drive 0 0
+vtrim1 trim1_drive 0 {vdd}
+vtrim2 trim2_drive 0 {vdd}
+vtrim3 trim3_drive 0 0
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+op
+tran 10n 35u 0 10n
+wrdata step.dat v(out)
+.endc
+.end

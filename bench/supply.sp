@@ -1,0 +1,34 @@
+* Buglif supply current: active at code 15, then power-down
+.include ../spice/buglif.spice
+
+vsupply vdd 0 {vdd}
+xdut vdd 0 iin out pd trim0 trim1 trim2 trim3 buglif
+
+* mixer: Norton source of 50 kOhm and 0.5 pF, DC returned through 1 nF
+rsource iin block 50k
+cblock block 0 1n
+csource iin 0 0.5p
+cload out 0 0.5p
+
+* code 15 through 1 kOhm
+rtrim0 vdd trim0 1k
+rtrim1 vdd trim1 1k
+rtrim2 vdd trim2 1k
+rtrim3 vdd trim3 1k
+
+* PD rises at 20 us
+vpd pd_drive 0 pwl(0 0 20u 0 20.001u {vdd})
+rpd pd_drive pd 1k
+
+.options method=gear reltol=1e-4
+.control
+op
+tran 50n 300u
+meas tran active avg i(vsupply) from=10u to=20u
+meas tran asleep avg i(vsupply) from=250u to=300u
+let idd_ua = -active * 1e6
+let ipd_na = -asleep * 1e9
+print idd_ua
+print ipd_na
+.endc
+.end

@@ -1,0 +1,46 @@
+* Buglif linearity: THD of a 100 nA tone at f0
+.include ../spice/buglif.spice
+
+vsupply vdd 0 {vdd}
+xdut vdd 0 iin out pd trim0 trim1 trim2 trim3 buglif
+
+* mixer: Norton source of 50 kOhm and 0.5 pF, DC returned through 1 nF
+itone 0 iin dc 0 ac 1 sin(0 100n 1meg)
+rsource iin block 50k
+cblock block 0 1n
+csource iin 0 0.5p
+cload out 0 0.5p
+
+* code 6 through 1 kOhm
+vtrim0 trim0_drive 0 0
+vtrim1 trim1_drive 0 {vdd}
+vtrim2 trim2_drive 0 {vdd}
+vtrim3 trim3_drive 0 0
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+.options method=gear reltol=1e-5
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 80 100k 10meg
+let gain = mag(v(out))
+meas ac peak max gain
+let edge = peak * 0.98
+meas ac below when gain=edge rise=1
+meas ac above when gain=edge fall=last
+let tone_hz = sqrt(below * above)
+alter @itone[sin] = [ 0 100n $&tone_hz ]
+let period = 1 / tone_hz
+let fine = period / 200
+tran $&fine 40u 0 $&fine
+wrdata thd.dat v(out)
+let tone_mhz = tone_hz / 1e6
+print tone_mhz
+.endc
+.end

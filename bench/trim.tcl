@@ -1,0 +1,20 @@
+# Trim search and small-signal response
+
+set here [file dirname [info script]]
+source [file join $here .. tcl run.tcl]
+source [file join $here .. tcl measure.tcl]
+source [file join $here response.tcl]
+
+# Search the code at 1.2 V and 27 C on this corner's process
+set search [run::header 1.2 27]
+set found [measure::search_code [list response::f0 $search] 1.0e6]
+set code [dict get $found code]
+puts "trim: code $code after [dict get $found calls] runs"
+
+# Measure at the corner's own supply and temperature
+set result [response::measure $code [run::header]]
+puts "code = $code"
+puts [format "f0_mhz = %.5f" [expr {[dict get $result f0] / 1e6}]]
+puts [format "q = %.4f" [dict get $result q]]
+puts [format "peak_dbohm = %.3f" [expr {20 * log10([dict get $result peak])}]]
+puts [format "noise_pa = %.4f" [expr {[dict get $result noise] * 1e12}]]

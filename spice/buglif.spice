@@ -1,0 +1,16 @@
+* Buglif top cell
+
+.subckt buglif VDD VSS IIN OUT PD TRIM0 TRIM1 TRIM2 TRIM3
+xpd VDD VSS PD PDB N4 buglif_pd
+xbias VDD VSS PD PDB IREF buglif_bias
+xtrim VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP buglif_trim
+xcore VDD VSS IIN N4 VBN VBP PD PDB buglif_core
+xbuf VDD VSS N4 OUT VBP PD buglif_buf
+
+* wire loads of the routes between blocks, 0.1 fF/um estimated
+xwn4 N4 VSS cparasitic c=15f
+xwvbn VBN VSS cparasitic c=20f
+xwvbp VBP VSS cparasitic c=20f
+xwiref IREF VSS cparasitic c=10f
+xwpdb PDB VSS cparasitic c=20f
+.ends

@@ -1,0 +1,247 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Transimpedance MOS-C band-pass core with its common-gate input} 0 -500 0 0 0.5 0.5 {}
+T {M1 to M4, C1 and C2 form the core of Fig. 1d of Cevik et al., "Transimpedance type MOS-C bandpass analog filter core circuits"} 0 -460 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=IIN}
+C {devices/iopin.sym} 0 -310 0 0 {name=p4 lab=N4}
+C {devices/ipin.sym} 0 -280 0 0 {name=p5 lab=VBN}
+C {devices/ipin.sym} 0 -250 0 0 {name=p6 lab=VBP}
+C {devices/ipin.sym} 0 -220 0 0 {name=p7 lab=PD}
+C {devices/ipin.sym} 0 -190 0 0 {name=p8 lab=PDB}
+
+T {Biquad} 200 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 -30 0 1 {name=l101 lab=n3}
+C {devices/lab_pin.sym} 230 0 0 0 {name=l102 lab=n2}
+C {devices/lab_pin.sym} 270 30 0 1 {name=l103 lab=n1}
+C {devices/lab_pin.sym} 270 0 0 1 {name=l104 lab=n1}
+T {gm1 near 23 uS in weak inversion sets Q with C1/C2; low VGS1 leaves VDS3; own p-well at n1} 300 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=M2 l=3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 170 0 1 {name=l105 lab=n2}
+C {devices/lab_pin.sym} 230 200 0 0 {name=l106 lab=N4}
+C {devices/lab_pin.sym} 270 230 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 270 200 0 1 {name=l108 lab=VSS}
+T {gm2 near 5 uS: peak 1/gm2, its noise is the largest; moderate inversion keeps N4 above the sink's knee} 300 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=M3 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 370 0 1 {name=l109 lab=n1}
+C {devices/lab_pin.sym} 230 400 0 0 {name=l110 lab=n2}
+C {devices/lab_pin.sym} 270 430 0 1 {name=l111 lab=N4}
+C {devices/lab_pin.sym} 270 400 0 1 {name=l112 lab=VSS}
+T {narrow: VGS3 must exceed VGS1 by VDSAT3; body effect helps} 300 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 600 0 0 {name=M4 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 570 0 1 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 230 600 0 0 {name=l114 lab=n2}
+C {devices/lab_pin.sym} 270 630 0 1 {name=l115 lab=x}
+C {devices/lab_pin.sym} 270 600 0 1 {name=l116 lab=x}
+T {wide follower: x tracks n2 within 1/gm4, far above 10 gds1} 300 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MSHIFT l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 770 0 1 {name=l117 lab=n3}
+C {devices/lab_pin.sym} 230 800 0 0 {name=l118 lab=n3}
+C {devices/lab_pin.sym} 270 830 0 1 {name=l119 lab=x}
+C {devices/lab_pin.sym} 270 800 0 1 {name=l120 lab=x}
+T {level shift: denser than M4, so n3 sits above n2 and M1 keeps its VDS} 300 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
+C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
+T {2.0 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
+C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
+T {0.6 pF plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1000 450 0 0 {name=W1 model=isolbox l=6u w=12u spiceprefix=X}
+C {devices/lab_pin.sym} 1000 390 0 1 {name=l125 lab=n1}
+C {devices/lab_pin.sym} 1000 450 0 1 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 1000 510 0 1 {name=l127 lab=VSS}
+T {isolated p-well of M1, body at its source} 1030 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1000 700 0 0 {name=W4 model=isolbox l=12u w=60u spiceprefix=X}
+C {devices/lab_pin.sym} 1000 640 0 1 {name=l128 lab=x}
+C {devices/lab_pin.sym} 1000 700 0 1 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 1000 760 0 1 {name=l130 lab=VSS}
+T {isolated p-well of M4 and MSHIFT, body at x} 1030 690 0 0 0.2 0.2 {}
+
+T {Input stage} 1600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MCG l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 -30 0 1 {name=l201 lab=n1}
+C {devices/lab_pin.sym} 1630 0 0 0 {name=l202 lab=vcg}
+C {devices/lab_pin.sym} 1670 30 0 1 {name=l203 lab=IIN}
+C {devices/lab_pin.sym} 1670 0 0 1 {name=l204 lab=VSS}
+T {common gate: 1/gm near 11 kOhm against 50 kOhm; long for a high output resistance} 1700 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 200 0 0 {name=MSINKIN l=8u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 170 0 1 {name=l205 lab=IIN}
+C {devices/lab_pin.sym} 1630 200 0 0 {name=l206 lab=vbnqf}
+C {devices/lab_pin.sym} 1670 230 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1670 200 0 1 {name=l208 lab=VSS}
+T {eight quiet units, strong inversion: its noise reaches the input one to one} 1700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 400 0 0 {name=MSRC1 l=8u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 370 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 1630 400 0 0 {name=l210 lab=vbpqf}
+C {devices/lab_pin.sym} 1670 430 0 1 {name=l211 lab=n1}
+C {devices/lab_pin.sym} 1670 400 0 1 {name=l212 lab=VDD}
+T {returns the common-gate current into n1; matched to MSINKIN} 1700 390 0 0 0.2 0.2 {}
+
+T {Branch sources} 1600 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MSRC2 l=8u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 570 0 1 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 1630 600 0 0 {name=l214 lab=vbp2f}
+C {devices/lab_pin.sym} 1670 630 0 1 {name=l215 lab=n2}
+C {devices/lab_pin.sym} 1670 600 0 1 {name=l216 lab=VDD}
+T {0.7 of its line: low current keeps its noise and VDSAT down at 1.08 V} 1700 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 800 0 0 {name=MSINK4 l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 770 0 1 {name=l217 lab=N4}
+C {devices/lab_pin.sym} 1630 800 0 0 {name=l218 lab=VBN}
+C {devices/lab_pin.sym} 1670 830 0 1 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 1670 800 0 1 {name=l220 lab=VSS}
+T {two master units carry the M3 current} 1700 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 1000 0 0 {name=MSRC3 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 970 0 1 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 1630 1000 0 0 {name=l222 lab=VBP}
+C {devices/lab_pin.sym} 1670 1030 0 1 {name=l223 lab=n3}
+C {devices/lab_pin.sym} 1670 1000 0 1 {name=l224 lab=VDD}
+T {feeds M1 and MSHIFT} 1700 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1200 0 0 {name=MSINKX l=4u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 1170 0 1 {name=l225 lab=x}
+C {devices/lab_pin.sym} 1630 1200 0 0 {name=l226 lab=VBN}
+C {devices/lab_pin.sym} 1670 1230 0 1 {name=l227 lab=VSS}
+C {devices/lab_pin.sym} 1670 1200 0 1 {name=l228 lab=VSS}
+T {takes the M4 and MSHIFT currents} 1700 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 1400 0 0 {name=MCLAMP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 1370 0 1 {name=l229 lab=n2}
+C {devices/lab_pin.sym} 1630 1400 0 0 {name=l230 lab=PD}
+C {devices/lab_pin.sym} 1670 1430 0 1 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 1670 1400 0 1 {name=l232 lab=VSS}
+T {holds n2 low while asleep, so M4 cannot conduct} 1700 1390 0 0 0.2 0.2 {}
+
+T {Quiet NMOS line} 2600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 0 0 0 {name=MLN1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 -30 0 1 {name=l301 lab=lnx}
+C {devices/lab_pin.sym} 2630 0 0 0 {name=l302 lab=VBP}
+C {devices/lab_pin.sym} 2670 30 0 1 {name=l303 lab=vbnq}
+C {devices/lab_pin.sym} 2670 0 0 1 {name=l304 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 200 0 0 {name=MLN2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 170 0 1 {name=l305 lab=vbnq}
+C {devices/lab_pin.sym} 2630 200 0 0 {name=l306 lab=vbnq}
+C {devices/lab_pin.sym} 2670 230 0 1 {name=l307 lab=VSS}
+C {devices/lab_pin.sym} 2670 200 0 1 {name=l308 lab=VSS}
+T {unit of MSINKIN} 2700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -200 0 0 {name=MLN3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 -230 0 1 {name=l309 lab=VDD}
+C {devices/lab_pin.sym} 2630 -200 0 0 {name=l310 lab=PD}
+C {devices/lab_pin.sym} 2670 -170 0 1 {name=l311 lab=lnx}
+C {devices/lab_pin.sym} 2670 -200 0 1 {name=l312 lab=VDD}
+T {power-down cut on the feed, so the diode sits on VSS like MSINKIN} 2700 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2950 100 0 0 {name=RFN model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
+C {devices/lab_pin.sym} 2950 70 0 1 {name=l313 lab=vbnq}
+C {devices/lab_pin.sym} 2950 130 0 1 {name=l314 lab=vbnqf}
+T {500 kOhm and 2 pF: pole near 160 kHz} 2980 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2950 300 0 0 {name=CFN model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 270 0 1 {name=l315 lab=vbnqf}
+C {devices/lab_pin.sym} 2950 330 0 1 {name=l316 lab=VSS}
+
+T {Quiet PMOS line} 2600 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 600 0 0 {name=MLP1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 570 0 1 {name=l317 lab=VDD}
+C {devices/lab_pin.sym} 2630 600 0 0 {name=l318 lab=vbpq}
+C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
+C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
+T {unit of MSRC1} 2700 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 770 0 1 {name=l321 lab=vbpq}
+C {devices/lab_pin.sym} 2630 800 0 0 {name=l322 lab=VBN}
+C {devices/lab_pin.sym} 2670 830 0 1 {name=l323 lab=lpx}
+C {devices/lab_pin.sym} 2670 800 0 1 {name=l324 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 970 0 1 {name=l325 lab=lpx}
+C {devices/lab_pin.sym} 2630 1000 0 0 {name=l326 lab=PDB}
+C {devices/lab_pin.sym} 2670 1030 0 1 {name=l327 lab=VSS}
+C {devices/lab_pin.sym} 2670 1000 0 1 {name=l328 lab=VSS}
+T {power-down cut} 2700 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2950 700 0 0 {name=RFP model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
+C {devices/lab_pin.sym} 2950 670 0 1 {name=l329 lab=vbpq}
+C {devices/lab_pin.sym} 2950 730 0 1 {name=l330 lab=vbpqf}
+C {sg13g2_pr/cap_cmim.sym} 2950 900 0 0 {name=CFP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 870 0 1 {name=l331 lab=vbpqf}
+C {devices/lab_pin.sym} 2950 930 0 1 {name=l332 lab=VDD}
+
+T {Line of the n2 source} 2600 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 1200 0 0 {name=ML21 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 1170 0 1 {name=l333 lab=VDD}
+C {devices/lab_pin.sym} 2630 1200 0 0 {name=l334 lab=vbp2}
+C {devices/lab_pin.sym} 2670 1230 0 1 {name=l335 lab=vbp2}
+C {devices/lab_pin.sym} 2670 1200 0 1 {name=l336 lab=VDD}
+T {low density, so MSRC2 stays saturated at 1.08 V and -40 C} 2700 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 1400 0 0 {name=ML22 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 1370 0 1 {name=l337 lab=vbp2}
+C {devices/lab_pin.sym} 2630 1400 0 0 {name=l338 lab=VBN}
+C {devices/lab_pin.sym} 2670 1430 0 1 {name=l339 lab=l2x}
+C {devices/lab_pin.sym} 2670 1400 0 1 {name=l340 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1600 0 0 {name=ML23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 1570 0 1 {name=l341 lab=l2x}
+C {devices/lab_pin.sym} 2630 1600 0 0 {name=l342 lab=PDB}
+C {devices/lab_pin.sym} 2670 1630 0 1 {name=l343 lab=VSS}
+C {devices/lab_pin.sym} 2670 1600 0 1 {name=l344 lab=VSS}
+T {power-down cut} 2700 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2950 1300 0 0 {name=RF2 model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
+C {devices/lab_pin.sym} 2950 1270 0 1 {name=l345 lab=vbp2}
+C {devices/lab_pin.sym} 2950 1330 0 1 {name=l346 lab=vbp2f}
+T {its noise is amplified like that of M2} 2980 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2950 1500 0 0 {name=CF2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 1470 0 1 {name=l347 lab=vbp2f}
+C {devices/lab_pin.sym} 2950 1530 0 1 {name=l348 lab=VDD}
+
+T {Common-gate bias} 3600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 0 0 0 {name=MLC1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3670 -30 0 1 {name=l401 lab=VDD}
+C {devices/lab_pin.sym} 3630 0 0 0 {name=l402 lab=VBP}
+C {devices/lab_pin.sym} 3670 30 0 1 {name=l403 lab=vcgd}
+C {devices/lab_pin.sym} 3670 0 0 1 {name=l404 lab=VDD}
+T {0.9 of a unit, so MLC3 sits just below its knee} 3700 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 200 0 0 {name=MLC2 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3670 170 0 1 {name=l405 lab=vcgd}
+C {devices/lab_pin.sym} 3630 200 0 0 {name=l406 lab=vcgd}
+C {devices/lab_pin.sym} 3670 230 0 1 {name=l407 lab=rep}
+C {devices/lab_pin.sym} 3670 200 0 1 {name=l408 lab=VSS}
+T {replica of MCG, denser so IIN lands above the knee of MSINKIN} 3700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 400 0 0 {name=MLC3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3670 370 0 1 {name=l409 lab=rep}
+C {devices/lab_pin.sym} 3630 400 0 0 {name=l410 lab=vbnqf}
+C {devices/lab_pin.sym} 3670 430 0 1 {name=l411 lab=lcx}
+C {devices/lab_pin.sym} 3670 400 0 1 {name=l412 lab=VSS}
+T {replica of one MSINKIN unit} 3700 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3650 600 0 0 {name=MLC4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3670 570 0 1 {name=l413 lab=lcx}
+C {devices/lab_pin.sym} 3630 600 0 0 {name=l414 lab=PDB}
+C {devices/lab_pin.sym} 3670 630 0 1 {name=l415 lab=VSS}
+C {devices/lab_pin.sym} 3670 600 0 1 {name=l416 lab=VSS}
+T {power-down cut} 3700 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3950 100 0 0 {name=RFC model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
+C {devices/lab_pin.sym} 3950 70 0 1 {name=l417 lab=vcgd}
+C {devices/lab_pin.sym} 3950 130 0 1 {name=l418 lab=vcg}
+C {sg13g2_pr/cap_cmim.sym} 3950 300 0 0 {name=CFC model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3950 270 0 1 {name=l419 lab=vcg}
+C {devices/lab_pin.sym} 3950 330 0 1 {name=l420 lab=VSS}
+
+T {Wire loads} 3600 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3650 900 0 0 {name=CWN1 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 3650 870 0 1 {name=l501 lab=n1}
+C {devices/lab_pin.sym} 3650 930 0 1 {name=l502 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3800 900 0 0 {name=CWN2 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 3800 870 0 1 {name=l503 lab=n2}
+C {devices/lab_pin.sym} 3800 930 0 1 {name=l504 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3950 900 0 0 {name=CWN4 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 3950 870 0 1 {name=l505 lab=N4}
+C {devices/lab_pin.sym} 3950 930 0 1 {name=l506 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4100 900 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 4100 870 0 1 {name=l507 lab=IIN}
+C {devices/lab_pin.sym} 4100 930 0 1 {name=l508 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4250 900 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 4250 870 0 1 {name=l509 lab=x}
+C {devices/lab_pin.sym} 4250 930 0 1 {name=l510 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4400 900 0 0 {name=CWN3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 4400 870 0 1 {name=l511 lab=n3}
+C {devices/lab_pin.sym} 4400 930 0 1 {name=l512 lab=VSS}
