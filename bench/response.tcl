@@ -14,7 +14,6 @@ iac 0 iin dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 80 100k 10meg
 wrdata $data mag(v(out))
 .endc"
@@ -39,13 +38,12 @@ vpd pd_drive 0 0
 iac 0 iin dc 0 ac 1
 .options sparse
 .control
-op
 noise v(out) iac lin 1 $f0 $f0 1
 setplot noise1
-print inoise_spectrum\[0\]
+print inoise_spectrum
 .endc"
     set log [run::ngspice noise $text]
-    if {![regexp {(?m)^inoise_spectrum\[0\]\s*=\s*(\S+)} $log -> noise] || ![string is double -strict $noise]} {
+    if {![regexp {(?m)^inoise_spectrum\s*=\s*(\S+)} $log -> noise] || ![string is double -strict $noise]} {
         error "response: the noise run printed no input-referred spectrum"
     }
     dict set figures noise $noise

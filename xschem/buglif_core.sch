@@ -50,10 +50,10 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
 T {2.0 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
-T {0.6 pF plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
+T {0.8 pF plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1000 450 0 0 {name=W1 model=isolbox l=6u w=12u spiceprefix=X}
 C {devices/lab_pin.sym} 1000 390 0 1 {name=l125 lab=n1}
 C {devices/lab_pin.sym} 1000 450 0 1 {name=l126 lab=VDD}
@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} 1630 0 0 0 {name=l202 lab=vcg}
 C {devices/lab_pin.sym} 1670 30 0 1 {name=l203 lab=IIN}
 C {devices/lab_pin.sym} 1670 0 0 1 {name=l204 lab=VSS}
 T {common gate: 1/gm near 11 kOhm against 50 kOhm; long for a high output resistance} 1700 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 200 0 0 {name=MSINKIN l=8u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 200 0 0 {name=MSINKIN l=8u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 170 0 1 {name=l205 lab=IIN}
 C {devices/lab_pin.sym} 1630 200 0 0 {name=l206 lab=vbnqf}
 C {devices/lab_pin.sym} 1670 230 0 1 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 1670 200 0 1 {name=l208 lab=VSS}
-T {eight quiet units, strong inversion: its noise reaches the input one to one} 1700 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 400 0 0 {name=MSRC1 l=8u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {six quiet units, strong inversion: its noise reaches the input one to one} 1700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 400 0 0 {name=MSRC1 l=8u w=0.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 370 0 1 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 1630 400 0 0 {name=l210 lab=vbpqf}
 C {devices/lab_pin.sym} 1670 430 0 1 {name=l211 lab=n1}
@@ -104,12 +104,12 @@ C {devices/lab_pin.sym} 1630 1000 0 0 {name=l222 lab=VBP}
 C {devices/lab_pin.sym} 1670 1030 0 1 {name=l223 lab=n3}
 C {devices/lab_pin.sym} 1670 1000 0 1 {name=l224 lab=VDD}
 T {feeds M1 and MSHIFT} 1700 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1200 0 0 {name=MSINKX l=4u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1200 0 0 {name=MSINKX l=4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 1170 0 1 {name=l225 lab=x}
 C {devices/lab_pin.sym} 1630 1200 0 0 {name=l226 lab=VBN}
 C {devices/lab_pin.sym} 1670 1230 0 1 {name=l227 lab=VSS}
 C {devices/lab_pin.sym} 1670 1200 0 1 {name=l228 lab=VSS}
-T {takes the M4 and MSHIFT currents} 1700 1190 0 0 0.2 0.2 {}
+T {as many units as MSRC3, so M4 carries about the M1 current} 1700 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1650 1400 0 0 {name=MCLAMP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 1370 0 1 {name=l229 lab=n2}
 C {devices/lab_pin.sym} 1630 1400 0 0 {name=l230 lab=PD}
@@ -150,17 +150,18 @@ C {devices/lab_pin.sym} 2630 600 0 0 {name=l318 lab=vbpq}
 C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
 C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
 T {unit of MSRC1} 2700 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 770 0 1 {name=l321 lab=vbpq}
-C {devices/lab_pin.sym} 2630 800 0 0 {name=l322 lab=VBN}
+C {devices/lab_pin.sym} 2630 800 0 0 {name=l322 lab=vbnqf}
+T {a unit of MSINKIN: MSRC1 then copies the sink current, so M1 does not carry their difference} 2700 790 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2670 830 0 1 {name=l323 lab=lpx}
 C {devices/lab_pin.sym} 2670 800 0 1 {name=l324 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 970 0 1 {name=l325 lab=lpx}
 C {devices/lab_pin.sym} 2630 1000 0 0 {name=l326 lab=PDB}
 C {devices/lab_pin.sym} 2670 1030 0 1 {name=l327 lab=VSS}
 C {devices/lab_pin.sym} 2670 1000 0 1 {name=l328 lab=VSS}
-T {power-down cut} 2700 990 0 0 0.2 0.2 {}
+T {power-down cut, wide so its drop stays under 0.5 mV} 2700 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2950 700 0 0 {name=RFP model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 2950 670 0 1 {name=l329 lab=vbpq}
 C {devices/lab_pin.sym} 2950 730 0 1 {name=l330 lab=vbpqf}

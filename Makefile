@@ -1,0 +1,46 @@
+# Buglif
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.2
+
+CELLS := buglif_bias buglif_trim buglif_core buglif_buf buglif_pd
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: netlist sim wake trim test unit signoff va core-lvs clean
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist: $@ holds no .subckt $*"; rm -f $@; exit 1; }
+
+sim: netlist
+	tclsh tcl/standalone.tcl trim $(CORNER) $(TEMP) $(VDD)
+
+wake: netlist
+	tclsh tcl/standalone.tcl wake $(CORNER) $(TEMP) $(VDD)
+
+trim: netlist
+	tclsh tcl/trim_table.tcl doc/trim_codes.md
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	signoff run signoff/buglif.toml
+
+test: netlist unit signoff
+
+clean:
+	rm -rf build
+
+va core-lvs:
+	@echo "make $@: not built yet; its rows stand in signoff/pending"; exit 1

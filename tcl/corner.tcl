@@ -1,0 +1,57 @@
+# Corners outside signoff
+
+namespace eval corner {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Write a run folder with the corner's header, the cells and a start-up file, and point the bench settings at it
+proc corner::prepare {name process temp vdd} {
+    variable root
+    if {$process ni {tt ss ff sf fs}} {
+        error "corner: $process is not a process corner of this kit (tt ss ff sf fs)"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+
+    # Pair the passives with the process as the sign-off corners do
+    set passive [dict get {tt typ sf typ fs typ ss wcs ff bcs} $process]
+    set diodes [expr {$process in {ss ff} ? $process : "tt"}]
+
+    set folder [file join $root build sim $name-$process-$temp-$vdd]
+    file mkdir $folder
+    set header [open [file join $folder header.spice] w]
+    puts $header "* $name at $process $vdd V $temp C"
+    foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$diodes] {
+        puts $header ".lib $kit/models/corner$file.lib $section"
+    }
+    puts $header ".include $kit/models/sg13g2_bondpad.lib"
+    puts $header ".option seed=1 reltol=1e-4 gmin=1e-14"
+    puts $header ".temp $temp"
+    puts $header ".param vdd=$vdd"
+    close $header
+
+    set cells [open [file join $folder cells.spice] w]
+    foreach cell {buglif_bias buglif_trim buglif_core buglif_buf buglif_pd} {
+        set path [file join $root build netlist $cell.spice]
+        if {![file readable $path]} {
+            close $cells
+            error "corner: $path is missing; run make netlist"
+        }
+        set handle [open $path]
+        puts $cells [read $handle]
+        close $handle
+    }
+    close $cells
+
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    foreach osdi [lsort [glob [file join $kit osdi *.osdi]]] {
+        puts $init "osdi $osdi"
+    }
+    close $init
+
+    array set ::env [list SIGNOFF_CORNER $process SIGNOFF_PROCESS $process SIGNOFF_TEMP $temp SIGNOFF_VDD $vdd \
+        SIGNOFF_RES $passive SIGNOFF_CAP $passive SIGNOFF_SEED "" SIGNOFF_DIR $folder \
+        SIGNOFF_NETLIST [file join $folder cells.spice] SIGNOFF_HEADER [file join $folder header.spice] \
+        SPICE_USERINIT_DIR $folder PDK ihp-sg13g2]
+    return $folder
+}

@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
+T {@symname} -90 -50 0 0 0.3 0.3 {}
+T {@name} -90 170 0 0 0.25 0.25 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
+L 7 -120 0 -100 0 {}
+T {VDD} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout}
+L 7 -120 20 -100 20 {}
+T {VSS} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=IIN dir=inout}
+L 7 -120 40 -100 40 {}
+T {IIN} -95 34 0 0 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=N4 dir=inout}
+L 7 100 60 120 60 {}
+T {N4} 60 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=VBN dir=in}
+L 7 -120 80 -100 80 {}
+T {VBN} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VBP dir=in}
+L 7 -120 100 -100 100 {}
+T {VBP} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=PD dir=in}
+L 7 -120 120 -100 120 {}
+T {PD} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=PDB dir=in}
+L 7 -120 140 -100 140 {}
+T {PDB} -95 134 0 0 0.2 0.2 {}
