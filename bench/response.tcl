@@ -1,23 +1,119 @@
 # Small-signal runs of the whole macro
 
-namespace eval response {}
+namespace eval response {
+    # Node voltages of the last operating point that converged, used as the next run's starting guess
+    variable guess {}
+}
+
+# Return the starting guess for the next operating point
+proc response::nodeset {} {
+    variable guess
+    if {[llength $guess] == 0} {
+        return [run::nodeset]
+    }
+    set lines {}
+    foreach {node value} $guess {
+        lappend lines "+ v($node)=$value"
+    }
+    return ".nodeset\n[join $lines \n]"
+}
+
+# Keep the node voltages that an operating point printed, and fail where it did not truly converge
+proc response::remember {log name} {
+    variable guess
+    if {[string match "*Transient op finished*" $log]} {
+        error "response: the operating point of $name converged only by ngspice's transient fallback, which can stop short of DC; see [run::setting dir]/$name.log"
+    }
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^(xdut\.[\w.]+|iin|out|block)\s+=\s+(\S+)$} [string trim $line] -> node value]
+            && ![string match *#branch $node] && ![regexp {\.(dt|1)$} $node] && [string is double -strict $value]} {
+            lappend found $node [format %.5f $value]
+        }
+    }
+    if {[llength $found] < 20} {
+        error "response: the operating point of $name printed too few nodes"
+    }
+    set guess $found
+}
+
+# Find an operating point by raising the supply in small steps, and keep its last point as the guess
+proc response::ramp {code header name} {
+    variable guess
+    set folder [run::setting dir]
+    set data [file join $folder $name.ramp.dat]
+    file delete $data
+    set text "$header\n[run::cells]\n[run::testbench $code]
+vpd pd_drive 0 0
+.options sparse
+.control
+set wr_singlescale
+set wr_vecnames
+dc vsupply 0.3 [run::supply $header] 0.01
+wrdata $data all
+.endc"
+    set log [run::ngspice $name.ramp $text]
+    if {[string match "*Transient op*" $log]} {
+        error "response: the supply ramp of $name lost its solution on the way"
+    }
+    # Read the names and the last row only, since ngspice repeats some device columns under one name
+    set handle [open $data]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set names [lindex $lines 0]
+    set last [lindex $lines end]
+    if {[llength $lines] < 3 || [llength $names] != [llength $last]} {
+        error "response: the supply ramp of $name wrote a garbled table in $data"
+    }
+    set found {}
+    foreach node $names value $last {
+        if {[regexp {^(xdut\.[\w.]+|iin|out|block)$} $node] && ![regexp {\.(dt|1)$} $node]} {
+            if {![string is double -strict $value]} {
+                error "response: the supply ramp of $name wrote $value for $node"
+            }
+            lappend found $node [format %.5f $value]
+        }
+    }
+    if {[llength $found] < 20} {
+        error "response: the supply ramp of $name wrote too few nodes"
+    }
+    set guess $found
+}
 
 # Write and run an AC sweep at one code, return the band-pass figures
 proc response::sweep {code header name} {
     set folder [run::setting dir]
     set data [file join $folder $name.dat]
-    file delete $data
-    set text "$header\n[run::cells]\n[run::testbench $code]
+
+    # Retry a failed operating point from the end of a supply ramp, which carries the solution along
+    foreach attempt {first ramped} {
+        if {$attempt eq "ramped"} {
+            ramp $code $header $name
+        }
+        file delete $data
+        set testbench [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
+        set text "$header\n[run::cells]\n$testbench
 vpd pd_drive 0 0
 iac 0 iin dc 0 ac 1
 .options sparse
 .control
 set wr_singlescale
 set wr_vecnames
+op
+print all
 ac dec 80 100k 10meg
 wrdata $data mag(v(out))
 .endc"
-    run::ngspice $name $text
+        set log [run::ngspice $name $text]
+        if {![catch {remember $log $name} message]} {
+            set message ""
+            break
+        }
+        puts "response: $message"
+    }
+    if {$message ne ""} {
+        error $message
+    }
     set table [measure::read $data]
     set figures [measure::bandpass [measure::column $table frequency] [measure::column $table mag(v(out))]]
     puts [format "response: code %d f0 %.4f MHz q %.3f" $code [expr {[dict get $figures f0] / 1e6}] [dict get $figures q]]
@@ -33,7 +129,8 @@ proc response::f0 {header code} {
 proc response::measure {code header} {
     set figures [sweep $code $header response]
     set f0 [dict get $figures f0]
-    set text "$header\n[run::cells]\n[run::testbench $code]
+    set testbench [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
+    set text "$header\n[run::cells]\n$testbench
 vpd pd_drive 0 0
 iac 0 iin dc 0 ac 1
 .options sparse
@@ -43,6 +140,9 @@ setplot noise1
 print inoise_spectrum
 .endc"
     set log [run::ngspice noise $text]
+    if {[string match "*Transient op finished*" $log]} {
+        error "response: the operating point of the noise run converged only by ngspice's transient fallback"
+    }
     if {![regexp {(?m)^inoise_spectrum\s*=\s*(\S+)} $log -> noise] || ![string is double -strict $noise]} {
         error "response: the noise run printed no input-referred spectrum"
     }

@@ -25,7 +25,8 @@ rpd pd_drive pd 1k
 set wr_singlescale
 set wr_vecnames
 tran 20n 300u uic
-let supply_ua = -i(vsupply) * 1e6
-wrdata startup.dat supply_ua
+* the bias current is read as the drop across its rppd, which carries the second branch
+let bias_mv = (v(xdut.xbias.rtop) - v(xdut.xbias.foot2)) * 1000
+wrdata startup.dat bias_mv
 .endc
 .end

@@ -23,6 +23,9 @@ rtrim3 trim3_drive trim3 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
+* start the core near its working state, away from the dead solution with n2 high
+.nodeset v(xdut.xcore.n1)=0.55 v(xdut.xcore.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.xcore.x)=0.62
+
 .options method=gear reltol=1e-5
 .control
 set wr_singlescale
@@ -35,12 +38,12 @@ let edge = peak * 0.98
 meas ac below when gain=edge rise=1
 meas ac above when gain=edge fall=last
 let tone_hz = sqrt(below * above)
+let tone_mhz = tone_hz / 1e6
+print tone_mhz
 alter @itone[sin] = [ 0 100n $&tone_hz ]
 let period = 1 / tone_hz
 let fine = period / 200
 tran $&fine 40u 0 $&fine
 wrdata thd.dat v(out)
-let tone_mhz = tone_hz / 1e6
-print tone_mhz
 .endc
 .end

@@ -35,6 +35,14 @@ proc run::header {{vdd ""} {temp ""}} {
     return $text
 }
 
+# Return the supply voltage that a header sets
+proc run::supply {header} {
+    if {![regexp -line {^\.param vdd=(\S+)$} $header -> volts] || ![string is double -strict $volts]} {
+        error "run: the header sets no numeric vdd"
+    }
+    return $volts
+}
+
 # Return the cells, then the hand-written top cell after them
 proc run::cells {} {
     variable root
