@@ -75,11 +75,17 @@ T {common gate: 1/gm near 11 kOhm against 50 kOhm; long for a high output resist
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 200 0 0 {name=MSINKIN l=8u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 170 0 1 {name=l205 lab=IIN}
 C {devices/lab_pin.sym} 1630 200 0 0 {name=l206 lab=vbnqf}
-C {devices/lab_pin.sym} 1670 230 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1670 230 0 1 {name=l207 lab=sinkx}
 C {devices/lab_pin.sym} 1670 200 0 1 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 200 0 0 {name=MCUTIN l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1370 170 0 1 {name=l209a lab=sinkx}
+C {devices/lab_pin.sym} 1330 200 0 0 {name=l209b lab=PDB}
+C {devices/lab_pin.sym} 1370 230 0 1 {name=l209c lab=VSS}
+C {devices/lab_pin.sym} 1370 200 0 1 {name=l209d lab=VSS}
+T {cuts the input sink at its far node, so IIN is left undriven and its DC block keeps its charge} 1100 250 0 0 0.2 0.2 {}
 T {six quiet units, strong inversion: its noise reaches the input one to one} 1700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 400 0 0 {name=MSRC1 l=8u w=0.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1670 370 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 1670 370 0 1 {name=l209 lab=src1x}
 C {devices/lab_pin.sym} 1630 400 0 0 {name=l210 lab=vbpqf}
 C {devices/lab_pin.sym} 1670 430 0 1 {name=l211 lab=n1}
 C {devices/lab_pin.sym} 1670 400 0 1 {name=l212 lab=VDD}
@@ -87,7 +93,7 @@ T {returns the common-gate current into n1; matched to MSINKIN} 1700 390 0 0 0.2
 
 T {Branch sources} 1600 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MSRC2 l=8u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1670 570 0 1 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 1670 570 0 1 {name=l213 lab=src2x}
 C {devices/lab_pin.sym} 1630 600 0 0 {name=l214 lab=vbp2f}
 C {devices/lab_pin.sym} 1670 630 0 1 {name=l215 lab=n2}
 C {devices/lab_pin.sym} 1670 600 0 1 {name=l216 lab=VDD}
@@ -152,8 +158,8 @@ C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
 T {unit of MSRC1} 2700 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 770 0 1 {name=l321 lab=vbpq}
-C {devices/lab_pin.sym} 2630 800 0 0 {name=l322 lab=vbnqf}
-T {a unit of MSINKIN: MSRC1 then copies the sink current, so M1 does not carry their difference} 2700 790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2630 800 0 0 {name=l322 lab=vbnq}
+T {a unit of MSINKIN on the unfiltered diode: MSRC1 then copies the sink current through one filter like MSINKIN, so M1 does not carry their difference} 2700 790 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2670 830 0 1 {name=l323 lab=lpx}
 C {devices/lab_pin.sym} 2670 800 0 1 {name=l324 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -210,7 +216,7 @@ C {devices/lab_pin.sym} 3670 200 0 1 {name=l408 lab=VSS}
 T {replica of MCG, denser so IIN lands above the knee of MSINKIN} 3700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3650 400 0 0 {name=MLC3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3670 370 0 1 {name=l409 lab=rep}
-C {devices/lab_pin.sym} 3630 400 0 0 {name=l410 lab=vbnqf}
+C {devices/lab_pin.sym} 3630 400 0 0 {name=l410 lab=vbnq}
 C {devices/lab_pin.sym} 3670 430 0 1 {name=l411 lab=lcx}
 C {devices/lab_pin.sym} 3670 400 0 1 {name=l412 lab=VSS}
 T {replica of one MSINKIN unit} 3700 390 0 0 0.2 0.2 {}
@@ -246,3 +252,16 @@ C {devices/lab_pin.sym} 4250 930 0 1 {name=l510 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 4400 900 0 0 {name=CWN3 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 4400 870 0 1 {name=l511 lab=n3}
 C {devices/lab_pin.sym} 4400 930 0 1 {name=l512 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 400 0 0 {name=MCUT1 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1370 370 0 1 {name=l701 lab=VDD}
+C {devices/lab_pin.sym} 1330 400 0 0 {name=l702 lab=PD}
+C {devices/lab_pin.sym} 1370 430 0 1 {name=l703 lab=src1x}
+C {devices/lab_pin.sym} 1370 400 0 1 {name=l704 lab=VDD}
+T {cut of MSRC1, since its gate line is held while asleep; as wide as MCUTIN} 1100 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 600 0 0 {name=MCUT2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1370 570 0 1 {name=l705 lab=VDD}
+C {devices/lab_pin.sym} 1330 600 0 0 {name=l706 lab=PD}
+C {devices/lab_pin.sym} 1370 630 0 1 {name=l707 lab=src2x}
+C {devices/lab_pin.sym} 1370 600 0 1 {name=l708 lab=VDD}
+T {cut of MSRC2; wide, so it takes under 1 mV of the tight headroom at n2} 1100 650 0 0 0.2 0.2 {}
