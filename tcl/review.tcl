@@ -120,11 +120,139 @@ proc codes {} {
     publish trim_sweep.md "Centre frequency against the trim code at tt, 1.2 V, 27 C" "tclsh tcl/review.tcl codes" $lines
 }
 
+# Sweep the current of M4 with a test sink at x and watch f0 and Q
+proc m4 {} {
+    corner::prepare m4 tt 27 1.2
+    set code 6
+    set lines {"A test current source at x (only in this run) adds to or takes from the current of M4 at code 6." ""}
+    lappend lines "| Extra sink at x (uA) | M4 current (uA) | gm4 (uS) | gds1 (uS) | f0 (MHz) | Q |" "|---|---|---|---|---|---|"
+    foreach extra {-0.9 -0.8 -0.6 -0.4 -0.2 0 0.4 1.0} {
+        set folder [run::setting dir]
+        set data [file join $folder m4.dat]
+        file delete $data
+        set probe4 "@n.xdut.xcore.xm4.nsg13_lv_nmos"
+        set probe1 "@n.xdut.xcore.xm1.nsg13_lv_nmos"
+        set text "[run::header]\n[run::cells]\n[run::testbench $code]
+vpd pd_drive 0 0
+iac 0 iin dc 0 ac 1
+itest xdut.xcore.x 0 dc ${extra}u
+.options sparse
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print $probe4\[ids\] $probe4\[gm\] $probe1\[gds\]
+ac dec 80 100k 10meg
+wrdata $data mag(v(out))
+.endc"
+        set log [run::ngspice m4 $text]
+        regexp {\[ids\] = (\S+)} $log -> ids
+        regexp {\[gm\] = (\S+)} $log -> gm
+        regexp {\[gds\] = (\S+)} $log -> gds
+        set table [measure::read $data]
+        set figures [measure::bandpass [measure::column $table frequency] [measure::column $table mag(v(out))]]
+        lappend lines [format "| %+.1f | %.3f | %.2f | %.3f | %.4f | %.3f |" $extra [expr {$ids * 1e6}] [expr {$gm * 1e6}] [expr {$gds * 1e6}] \
+            [expr {[dict get $figures f0] / 1e6}] [dict get $figures q]]
+    }
+    publish m4_current.md "Centre frequency against the current of M4 at tt, 1.2 V, 27 C" "tclsh tcl/review.tcl m4" $lines
+}
+
+# List the contribution of each device to the input-referred noise at f0 at the fast corner
+proc noise {} {
+    set code [search ff]
+    corner::prepare noise ff 85 1.32
+    set f0 [dict get [response::sweep $code [run::header] noise_ac] f0]
+    set text "[run::header]\n[run::cells]\n[run::testbench $code]
+vpd pd_drive 0 0
+iac 0 iin dc 0 ac 1
+.options sparse
+.control
+noise v(out) iac lin 1 $f0 $f0 1
+setplot noise1
+print all
+.endc"
+    set log [run::ngspice noise_parts $text]
+    regexp {(?m)^\s*onoise_spectrum\s*=\s*(\S+)} $log -> output
+    regexp {(?m)^\s*inoise_spectrum\s*=\s*(\S+)} $log -> input
+    set gain [expr {$output / $input}]
+    set parts {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*onoise_(?:n\.|r\.)?(xdut\.[\w.]+?)(?:\.n\w+mos)?\s*=\s*(\S+)$} $line -> device value] && ![regexp {_(idid|igig|igd|igs|ibd|ibs|rgate|flicker|thermal|1overf|ididedge|rbulk|rdrain|rjund|rjuns|rsource|rwell)$} $device]} {
+            lappend parts [list $device [expr {$value / $gain * 1e12}]]
+        } elseif {[regexp {^\s*onoise_(rsource)\s*=\s*(\S+)$} $line -> device value]} {
+            lappend parts [list "source resistor" [expr {$value / $gain * 1e12}]]
+        }
+    }
+    set lines [list [format "Code %d, f0 %.4f MHz, total %.3f pA/rtHz referred to the source current. Each row is one device's noise at the output divided by the transimpedance; the rows add in power." $code [expr {$f0 / 1e6}] [expr {$input * 1e12}]] ""]
+    lappend lines "| Device | pA/rtHz |" "|---|---|"
+    foreach part [lsort -real -decreasing -index 1 $parts] {
+        if {[lindex $part 1] >= 0.05} {
+            lappend lines [format "| %s | %.3f |" [lindex $part 0] [lindex $part 1]]
+        }
+    }
+    publish noise_fast.md "Noise contributions at f0 at the fast corner (ff, 1.32 V, 85 C)" "tclsh tcl/review.tcl noise" $lines
+}
+
+# Print the power-down current of every device with a terminal on VDD at the fast corner
+proc leakage {} {
+    corner::prepare leakage ff 85 1.32
+    set devices {}
+    set handle [open [run::setting netlist]]
+    set cell ""
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> cell]} {
+            continue
+        }
+        if {[regexp -nocase {^(x\S+) (\S+) (\S+) (\S+) (\S+) (sg13_(?:lv|hv)_[np]mos)} $line -> name drain gate source body model] && ($drain eq "VDD" || $source eq "VDD")} {
+            lappend devices [dict get {buglif_bias xbias buglif_trim xtrim buglif_core xcore buglif_buf xbuf buglif_pd xpd} $cell] [string tolower $name] $model
+        }
+    }
+    close $handle
+    set saves {}
+    set probes {}
+    foreach {instance name model} $devices {
+        set probe "@n.xdut.$instance.$name.n$model\[ids\]"
+        lappend saves ".save $probe"
+        lappend probes $probe
+    }
+    set text "[run::header]\n[run::cells]\n[run::testbench 15]
+vpd pd_drive 0 pwl(0 0 10u 0 10.001u {vdd})
+[join $saves \n]
+.save i(vsupply)
+.options method=gear reltol=1e-4
+.control
+tran 100n 300u
+let n = length(time) - 1
+print i(vsupply)\[n\]
+[join [lmap probe $probes {string cat "print " $probe {[n]}}] \n]
+.endc"
+    set log [run::ngspice leakage $text]
+    set lines {"Code 15, PD high from 10 us; currents at 300 us. A device is listed when its drain or source is on VDD; its current is what flows from VDD through it. The macro total includes junction and gate leakage that no channel carries." ""}
+    regexp {i\(vsupply\)\[n\]\s*=\s*(\S+)} $log -> total
+    lappend lines [format "Total from VDD: %.3f nA\n" [expr {-$total * 1e9}]] "| Device | nA |" "|---|---|"
+    set rows {}
+    foreach line [split $log \n] {
+        if {[regexp {^@n\.xdut\.(\w+)\.(\w+)\.\S+\[ids\]\[n\]\s*=\s*(\S+)$} [string trim $line] -> instance name value]} {
+            lappend rows [list "$instance $name" [expr {abs($value) * 1e9}]]
+        }
+    }
+    if {[llength $rows] != [llength $probes]} {
+        error "review: the leakage run printed [llength $rows] of [llength $probes] device currents"
+    }
+    foreach row [lsort -real -decreasing -index 1 $rows] {
+        lappend lines [format "| %s | %.4f |" {*}$row]
+    }
+    publish leakage_fast.md "Power-down current of each path at the fast corner (ff, 1.32 V, 85 C)" "tclsh tcl/review.tcl leakage" $lines
+}
+
 switch -- [lindex $argv 0] {
     nodes { nodes }
     codes { codes }
+    m4 { m4 }
+    noise { noise }
+    leakage { leakage }
     default {
-        puts stderr "usage: tclsh tcl/review.tcl nodes|codes"
+        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage"
         exit 2
     }
 }
