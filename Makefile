@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist sim wake trim test unit signoff va core-lvs clean
+.PHONY: netlist sim wake trim crossings review test unit signoff va core-lvs clean
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,12 @@ wake: netlist
 
 trim: netlist
 	tclsh tcl/trim_table.tcl doc/trim_codes.md
+
+crossings: netlist
+	tclsh tcl/crossings.tcl doc/runs/crossings.md
+
+review: netlist
+	for run in nodes codes m4 noise leakage sleep; do tclsh tcl/review.tcl $$run || exit 1; done
 
 unit:
 	tclsh tests/all.tcl

@@ -24,7 +24,7 @@ proc corner::prepare {name process temp vdd} {
         puts $header ".lib $kit/models/corner$file.lib $section"
     }
     puts $header ".include $kit/models/sg13g2_bondpad.lib"
-    puts $header ".option seed=1 reltol=1e-4 gmin=1e-14"
+    puts $header ".option seed=1 reltol=1e-4 gmin=1e-14 rshunt=1e15"
     puts $header ".temp $temp"
     puts $header ".param vdd=$vdd"
     close $header

@@ -245,14 +245,58 @@ print i(vsupply)\[n\]
     publish leakage_fast.md "Power-down current of each path at the fast corner (ff, 1.32 V, 85 C)" "tclsh tcl/review.tcl leakage" $lines
 }
 
+# Wake from power-down with the input's DC block away from its working level, as after a long sleep
+proc sleep {} {
+    set code [search tt]
+    corner::prepare sleep tt 27 1.2
+    set f0 [dict get [response::sweep $code [run::header] sleep_ac] f0]
+    set working [dict get $response::guess iin]
+    set period [expr {1.0 / $f0}]
+    set step [expr {$period / 50.0}]
+    set lines [list [format "Code %d at tt, 1.2 V, 27 C; tone of 100 nA at %.4f MHz. The macro starts asleep with the 1 nF DC block of the source held at the level given, PD falls at 2 us, and the wake time is the time until the tone stays within 1 dB of its amplitude at 240 us. The block rests at %.4f V while the macro runs." $code [expr {$f0 / 1e6}] $working] ""]
+    lappend lines "| DC block at wake | Wake (us) | Block after 240 us (mV from working) |" "|---|---|---|"
+    foreach {label offset} {"working level" 0 "10 mV high" 0.010 "10 mV low" -0.010 "100 mV high" 0.100 "100 mV low" -0.100 "never charged (0 V)" none} {
+        set folder [run::setting dir]
+        set data [file join $folder sleep.dat]
+        file delete $data
+        set initial [expr {$offset eq "none" ? 0.0 : $working + $offset}]
+        set text "[run::header]\n[run::cells]\n[run::testbench $code]
+itone 0 iin dc 0 sin(0 100n $f0)
+vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+.ic v(block)=$initial
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran $step 240u 0 $step
+wrdata $data v(out) v(block)
+.endc"
+        run::ngspice sleep $text
+        set table [measure::read $data]
+        set times [measure::column $table time]
+        set output [measure::column $table v(out)]
+        set end [lindex $times end]
+        set final [measure::tone $times $output $f0 [expr {$end - 10 * $period}] $end]
+        if {[catch {measure::settle_time $times $output $f0 2.001e-6 $final 1.0} settle]} {
+            set shown "does not settle"
+        } else {
+            set shown [format %.2f [expr {$settle * 1e6}]]
+        }
+        set block [lindex [measure::column $table v(block)] end]
+        lappend lines [format "| %s | %s | %+.2f |" $label $shown [expr {($block - $working) * 1e3}]]
+    }
+    publish long_sleep.md "Wake after a long sleep at tt" "tclsh tcl/review.tcl sleep" $lines
+}
+
 switch -- [lindex $argv 0] {
     nodes { nodes }
     codes { codes }
     m4 { m4 }
     noise { noise }
     leakage { leakage }
+    sleep { sleep }
     default {
-        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage"
+        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep"
         exit 2
     }
 }

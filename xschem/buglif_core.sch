@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1670 400 0 1 {name=l212 lab=VDD}
 T {returns the common-gate current into n1; matched to MSINKIN} 1700 390 0 0 0.2 0.2 {}
 
 T {Branch sources} 1600 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MSRC2 l=8u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MSRC2 l=8u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 570 0 1 {name=l213 lab=src2x}
 C {devices/lab_pin.sym} 1630 600 0 0 {name=l214 lab=vbp2f}
 C {devices/lab_pin.sym} 1670 630 0 1 {name=l215 lab=n2}
@@ -100,10 +100,10 @@ C {devices/lab_pin.sym} 1670 600 0 1 {name=l216 lab=VDD}
 T {0.7 of its line: low current keeps its noise and VDSAT down at 1.08 V} 1700 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 800 0 0 {name=MSINK4 l=4u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 770 0 1 {name=l217 lab=N4}
-C {devices/lab_pin.sym} 1630 800 0 0 {name=l218 lab=VBN}
+C {devices/lab_pin.sym} 1630 800 0 0 {name=l218 lab=vbnf}
 C {devices/lab_pin.sym} 1670 830 0 1 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 1670 800 0 1 {name=l220 lab=VSS}
-T {two master units carry the M3 current} 1700 790 0 0 0.2 0.2 {}
+T {two master units carry the M3 current; its gate is filtered because its noise reaches the input one to one} 1700 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 1000 0 0 {name=MSRC3 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 970 0 1 {name=l221 lab=VDD}
 C {devices/lab_pin.sym} 1630 1000 0 0 {name=l222 lab=VBP}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 2950 870 0 1 {name=l331 lab=vbpqf}
 C {devices/lab_pin.sym} 2950 930 0 1 {name=l332 lab=VDD}
 
 T {Line of the n2 source} 2600 1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 1200 0 0 {name=ML21 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 1200 0 0 {name=ML21 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 1170 0 1 {name=l333 lab=VDD}
 C {devices/lab_pin.sym} 2630 1200 0 0 {name=l334 lab=vbp2}
 C {devices/lab_pin.sym} 2670 1230 0 1 {name=l335 lab=vbp2}
@@ -265,3 +265,11 @@ C {devices/lab_pin.sym} 1330 600 0 0 {name=l706 lab=PD}
 C {devices/lab_pin.sym} 1370 630 0 1 {name=l707 lab=src2x}
 C {devices/lab_pin.sym} 1370 600 0 1 {name=l708 lab=VDD}
 T {cut of MSRC2; wide, so it takes under 1 mV of the tight headroom at n2} 1100 650 0 0 0.2 0.2 {}
+T {Filtered VBN for MSINK4} 2600 1700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 2950 1800 0 0 {name=RF4 model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
+C {devices/lab_pin.sym} 2950 1770 0 1 {name=l801 lab=VBN}
+C {devices/lab_pin.sym} 2950 1830 0 1 {name=l802 lab=vbnf}
+T {the bias and trim lines carry their own noise; 160 kHz as the other lines} 2980 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2950 2000 0 0 {name=CF4 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 1970 0 1 {name=l803 lab=vbnf}
+C {devices/lab_pin.sym} 2950 2030 0 1 {name=l804 lab=VSS}
