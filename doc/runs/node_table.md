@@ -6,24 +6,24 @@ The code is searched at 1.2 V and 27 C on each process and held at the corner's 
 
 | Node or device | tt (tt, 1.2 V, 27 C, code 6) | slow (ss, 1.08 V, -40 C, code 11) | fast (ff, 1.32 V, 85 C, code 3) | sf (sf, 1.2 V, 27 C, code 7) | fs (fs, 1.2 V, 27 C, code 6) | slow_hot (ss, 1.08 V, 85 C, code 11) | fast_cold (ff, 1.32 V, -40 C, code 3) |
 |---|---|---|---|---|---|---|---|
-| V(n1) | 0.543 V | 0.058 V | 0.495 V | 0.589 V | 0.505 V | 0.649 V | 0.454 V |
-| V(n2) | 0.745 V | 0.678 V | 0.616 V | 0.813 V | 0.688 V | 0.868 V | 0.650 V |
-| V(n3) | 0.765 V | 0.060 V | 0.651 V | 0.832 V | 0.708 V | 0.864 V | 0.681 V |
-| V(n4) | 0.295 V | 0.038 V | 0.234 V | 0.322 V | 0.272 V | 0.324 V | 0.273 V |
-| V(x) | 0.611 V | 0.438 V | 0.570 V | 0.659 V | 0.572 V | 0.727 V | 0.510 V |
-| V(iin) | 0.256 V | 0.054 V | 0.301 V | 0.265 V | 0.252 V | 0.346 V | 0.186 V |
-| V(out) | 0.649 V | 0.473 V | 0.501 V | 0.654 V | 0.649 V | 0.692 V | 0.612 V |
-| M1 margin, current | +109 mV, 0.78 uA | -262 mV*, 1.56 uA | +21 mV*, 0.87 uA | +130 mV, 0.82 uA | +91 mV, 0.79 uA | +78 mV, 1.32 uA | +139 mV, 0.43 uA |
-| M2 margin, current | +607 mV, 0.33 uA | +594 mV, 0.00 uA | +448 mV, 0.40 uA | +674 mV, 0.35 uA | +550 mV, 0.33 uA | +701 mV, 0.39 uA | +543 mV, 0.27 uA |
-| M3 margin, current | +48 mV*, 0.85 uA | -240 mV*, 0.45 uA | +22 mV*, 0.97 uA | +63 mV, 0.90 uA | +34 mV*, 0.84 uA | +66 mV, 1.17 uA | +31 mV*, 0.62 uA |
-| M4 margin, current | +479 mV, 0.98 uA | +555 mV, 1.67 uA | +621 mV, 1.06 uA | +432 mV, 1.04 uA | +519 mV, 0.98 uA | +222 mV, 1.68 uA | +725 mV, 0.55 uA |
-| MSHIFT margin, current | +43 mV*, 0.91 uA | +294 mV, 0.00 uA | -51 mV*, 1.10 uA | +62 mV, 0.97 uA | +26 mV*, 0.90 uA | +7 mV*, 0.91 uA | +84 mV, 0.82 uA |
-| MCG margin, current | +174 mV, 2.31 uA | -137 mV*, 2.00 uA | +59 mV, 2.76 uA | +211 mV, 2.45 uA | +140 mV, 2.30 uA | +167 mV, 3.04 uA | +180 mV, 1.73 uA |
-| MSINKIN margin, current | +55 mV, 2.31 uA | -93 mV*, 0.96 uA | +55 mV, 2.76 uA | +59 mV, 2.45 uA | +52 mV, 2.30 uA | +86 mV, 3.04 uA | +36 mV*, 1.73 uA |
-| MSRC1 margin, current | +348 mV, 2.38 uA | +855 mV, 0.71 uA | +459 mV, 2.87 uA | +296 mV, 2.53 uA | +386 mV, 2.36 uA | +49 mV*, 2.89 uA | +626 mV, 1.92 uA |
-| MSRC2 margin, current | +253 mV, 0.33 uA | +253 mV, 0.21 uA | +465 mV, 0.40 uA | +183 mV, 0.35 uA | +309 mV, 0.33 uA | -35 mV*, 0.39 uA | +511 mV, 0.27 uA |
-| MSINK4 margin, current | +153 mV, 0.85 uA | -74 mV*, 0.42 uA | +62 mV, 0.97 uA | +178 mV, 0.90 uA | +131 mV, 0.84 uA | +144 mV, 1.17 uA | +165 mV, 0.62 uA |
-| MSRC3 margin, current | +243 mV, 1.69 uA | +864 mV, 1.49 uA | +446 mV, 1.97 uA | +173 mV, 1.79 uA | +299 mV, 1.69 uA | -26 mV*, 2.23 uA | +493 mV, 1.25 uA |
-| MSINKX margin, current | +469 mV, 1.89 uA | +326 mV, 1.53 uA | +398 mV, 2.16 uA | +515 mV, 2.01 uA | +430 mV, 1.87 uA | +547 mV, 2.60 uA | +402 mV, 1.37 uA |
-| MSRC margin, current | +357 mV, 1.16 uA | +448 mV, 0.96 uA | +593 mV, 1.38 uA | +349 mV, 1.24 uA | +356 mV, 1.15 uA | +141 mV, 1.50 uA | +561 mV, 0.89 uA |
-| MFOL margin, current | +536 mV, 1.16 uA | +385 mV, 0.95 uA | +366 mV, 1.38 uA | +540 mV, 1.24 uA | +536 mV, 1.15 uA | +558 mV, 1.50 uA | +523 mV, 0.89 uA |
+| V(n1) | 0.544 V | 0.600 V | 0.495 V | 0.590 V | 0.505 V | 0.652 V | 0.454 V |
+| V(n2) | 0.745 V | 0.888 V | 0.616 V | 0.813 V | 0.688 V | 0.871 V | 0.650 V |
+| V(n3) | 0.765 V | 0.896 V | 0.651 V | 0.832 V | 0.709 V | 0.866 V | 0.681 V |
+| V(n4) | 0.296 V | 0.364 V | 0.234 V | 0.322 V | 0.273 V | 0.327 V | 0.273 V |
+| V(x) | 0.612 V | 0.661 V | 0.570 V | 0.659 V | 0.572 V | 0.729 V | 0.509 V |
+| V(iin) | 0.256 V | 0.213 V | 0.301 V | 0.265 V | 0.252 V | 0.347 V | 0.186 V |
+| V(out) | 0.649 V | 0.798 V | 0.501 V | 0.654 V | 0.649 V | 0.695 V | 0.612 V |
+| M1 margin, current | +109 mV, 0.78 uA | +207 mV, 0.72 uA | +21 mV*, 0.87 uA | +130 mV, 0.82 uA | +91 mV, 0.79 uA | +78 mV, 1.32 uA | +139 mV, 0.42 uA |
+| M2 margin, current | +607 mV, 0.33 uA | +782 mV, 0.26 uA | +448 mV, 0.40 uA | +674 mV, 0.35 uA | +551 mV, 0.33 uA | +703 mV, 0.40 uA | +542 mV, 0.27 uA |
+| M3 margin, current | +48 mV*, 0.85 uA | +75 mV, 0.74 uA | +22 mV*, 0.97 uA | +63 mV, 0.90 uA | +34 mV*, 0.84 uA | +66 mV, 1.17 uA | +31 mV*, 0.62 uA |
+| M4 margin, current | +479 mV, 0.98 uA | +333 mV, 0.95 uA | +620 mV, 1.06 uA | +432 mV, 1.04 uA | +519 mV, 0.98 uA | +219 mV, 1.69 uA | +725 mV, 0.55 uA |
+| MSHIFT margin, current | +43 mV*, 0.91 uA | +148 mV, 0.71 uA | -51 mV*, 1.10 uA | +62 mV, 0.97 uA | +26 mV*, 0.90 uA | +7 mV*, 0.91 uA | +84 mV, 0.82 uA |
+| MCG margin, current | +175 mV, 2.31 uA | +298 mV, 1.87 uA | +59 mV, 2.76 uA | +212 mV, 2.45 uA | +140 mV, 2.30 uA | +170 mV, 3.04 uA | +180 mV, 1.73 uA |
+| MSINKIN margin, current | +55 mV, 2.31 uA | +56 mV, 1.87 uA | +55 mV, 2.76 uA | +59 mV, 2.45 uA | +52 mV, 2.30 uA | +86 mV, 3.04 uA | +36 mV*, 1.73 uA |
+| MSRC1 margin, current | +348 mV, 2.38 uA | +236 mV, 1.89 uA | +459 mV, 2.87 uA | +296 mV, 2.53 uA | +385 mV, 2.36 uA | +46 mV*, 2.89 uA | +626 mV, 1.92 uA |
+| MSRC2 margin, current | +289 mV, 0.33 uA | +59 mV, 0.26 uA | +507 mV, 0.40 uA | +219 mV, 0.35 uA | +345 mV, 0.33 uA | +6 mV*, 0.40 uA | +540 mV, 0.27 uA |
+| MSINK4 margin, current | +154 mV, 0.85 uA | +252 mV, 0.74 uA | +62 mV, 0.97 uA | +179 mV, 0.90 uA | +131 mV, 0.84 uA | +147 mV, 1.17 uA | +165 mV, 0.62 uA |
+| MSRC3 margin, current | +243 mV, 1.69 uA | +29 mV*, 1.43 uA | +446 mV, 1.97 uA | +173 mV, 1.79 uA | +299 mV, 1.69 uA | -29 mV*, 2.23 uA | +493 mV, 1.25 uA |
+| MSINKX margin, current | +469 mV, 1.89 uA | +549 mV, 1.66 uA | +398 mV, 2.16 uA | +515 mV, 2.01 uA | +430 mV, 1.88 uA | +549 mV, 2.60 uA | +402 mV, 1.37 uA |
+| MSRC margin, current | +356 mV, 1.16 uA | +123 mV, 0.95 uA | +593 mV, 1.38 uA | +349 mV, 1.24 uA | +355 mV, 1.15 uA | +138 mV, 1.50 uA | +561 mV, 0.89 uA |
+| MFOL margin, current | +536 mV, 1.16 uA | +710 mV, 0.95 uA | +366 mV, 1.38 uA | +540 mV, 1.24 uA | +537 mV, 1.15 uA | +560 mV, 1.50 uA | +523 mV, 0.89 uA |
