@@ -41,7 +41,7 @@ unit:
 	tclsh tests/all.tcl
 
 signoff: netlist
-	signoff run signoff/buglif.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test: netlist unit signoff
 

@@ -40,7 +40,7 @@ The plan of Buglif was reviewed before any design work by reading it against the
    * - R5
      - A starved M4 lets gds1 degenerate M1, and f0 and Q fall.
      - major
-     - MSINKX has as many units as MSRC3, so M4 carries about the current of M1. The sweep of the M4 current at tt shows f0 within 2 % and Q above 3.0 from 0.59 uA up, against about 1 uA at the working point.
+     - MSINKX has as many units as MSRC3, so M4 carries about the current of M1 (0.98 uA at tt, 0.55 uA at ff and -40 C). The sweep of the M4 current at tt keeps f0 within 2 % of its working value from 0.78 uA up and Q at 3.0 or more from 0.59 uA up; below 0.4 uA f0 falls by 10 % or more.
      - rows ``f0``, ``q``; run ``tclsh tcl/review.tcl m4``
      - met
    * - R6

@@ -21,3 +21,34 @@ Two versions of the common-gate bias put IIN too high (0.33 to 0.54 V) or too lo
 ## Q fell to 2.5 at the fast corner
 
 The output conductance of the common-gate device (L of 0.5 um) and of M3 near its knee added about 1.3 uS of damping at n1 and N4 against a gm2 of 5 uS. The common-gate device was lengthened to 4 um and M3 narrowed to 0.3 um, which lifts n1 and keeps M3 further from its knee. Q at the fast corner rose from 2.52 to 2.78.
+
+## The operating point fell into a dead state or failed
+
+At ss and -40 C, and in some mismatch samples at tt, ngspice found no DC solution of the whole macro and fell back to its transient operating point, which stopped short of DC. The fallback left n2 near VDD with M3 and the common-gate device in triode, and the search then read f0 and Q from that state (Q of 0.65 in one sample). Three causes were found. The bias start-up latch allowed a stopped bias as a DC solution, so its two pull-ups (MXUP, MXUP2) are now always on and weak, and a stopped bias is no longer a DC solution. The r3_cmc resistors of the bias left singular internal nodes at low temperature, which a 1e15 Ohm rshunt and a gmin of 1e-14 clear. The benches now start each operating point from the last one that converged, retry a failed one from the end of a supply ramp in 10 mV steps, and stop with an error when only the transient fallback converged.
+
+## M1 carried the difference of two mirrors
+
+M1 took the difference between the n1 source (from the PMOS lines) and the input sink (from the NMOS lines). At ff and -40 C these differed by 22 %, which left M1 at 0.29 uA and M4 at 0.06 uA, and Q fell to 1.0. The line of the n1 source is now fed by a unit of the input sink (MLP2 on vbnq), so MSRC1 copies the sink current and M1 keeps about the current of M3 at every corner. MSINKX now has as many units as MSRC3.
+
+## Wake took 16 to 40 us
+
+After power-down the input sink and the common-gate device came up through different numbers of filters, so IIN swung by 70 mV at wake and the DC block carried the error for tens of microseconds. Holding the filter capacitors made it worse, because the held lines kept MSRC1 on while asleep and drove 70 mV onto the DC block. The fix cuts MSINKIN, MSRC1 and MSRC2 with sg13_hv switches while asleep, holds no line, and gives each of the input sink, the n1 source and the common-gate gate exactly one filter. Wake at tt fell from 16.8 us to 11.2 us.
+
+## Noise of the bias reached N4
+
+The noise run at the fast corner put 0.5 to 0.7 pA/rtHz on each of several bias devices, which reached the input through the unfiltered gate of the N4 sink. A 500 kOhm and 2 pF filter on that gate took the total from 2.95 to 2.53 pA/rtHz.
+
+## Margins below 50 mV
+
+The node table (run `tclsh tcl/review.tcl nodes`, schematic) still shows these devices less than 50 mV above their saturation voltage:
+
+| Device | Where | Margin |
+|---|---|---|
+| M1 | fast | +21 mV |
+| M3 | tt, fast, fs, ff at -40 C | +48, +22, +34 and +31 mV |
+| MSRC3 | slow, ss at 85 C | +29 and -29 mV |
+| MSRC2 | ss at 85 C | +6 mV |
+| MSRC1 | ss at 85 C | +46 mV |
+| MSINKIN | ff at -40 C | +36 mV |
+
+M1 keeps its drain on n3, which follows n2 through M4, so its gds adds to gm1 rather than damping the biquad. M3 and the two n2 and n3 sources lose their margin at the top of the stack, where 1.08 V leaves about two gate-source voltages. MSHIFT is diode-connected, so its printed margin is not a saturation margin. Every row of the specification is still met at these points, as the crossings run shows.
