@@ -80,6 +80,15 @@ wrdata $data all
     set guess $found
 }
 
+# Return the deck up to its control section: models, cells, testbench, a running macro and the AC source
+proc response::small_signal {code header} {
+    set testbench [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
+    return "$header\n[run::cells]\n$testbench
+vpd pd_drive 0 0
+iac 0 iin dc 0 ac 1
+.options sparse"
+}
+
 # Write and run an AC sweep at one code, return the band-pass figures
 proc response::sweep {code header name} {
     set folder [run::setting dir]
@@ -91,11 +100,7 @@ proc response::sweep {code header name} {
             ramp $code $header $name
         }
         file delete $data
-        set testbench [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
-        set text "$header\n[run::cells]\n$testbench
-vpd pd_drive 0 0
-iac 0 iin dc 0 ac 1
-.options sparse
+        set text "[small_signal $code $header]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -129,11 +134,7 @@ proc response::f0 {header code} {
 proc response::measure {code header} {
     set figures [sweep $code $header response]
     set f0 [dict get $figures f0]
-    set testbench [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
-    set text "$header\n[run::cells]\n$testbench
-vpd pd_drive 0 0
-iac 0 iin dc 0 ac 1
-.options sparse
+    set text "[small_signal $code $header]
 .control
 noise v(out) iac lin 1 $f0 $f0 1
 setplot noise1

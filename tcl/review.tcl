@@ -162,10 +162,7 @@ proc noise {} {
     set code [search ff]
     corner::prepare noise ff 85 1.32
     set f0 [dict get [response::sweep $code [run::header] noise_ac] f0]
-    set text "[run::header]\n[run::cells]\n[run::testbench $code]
-vpd pd_drive 0 0
-iac 0 iin dc 0 ac 1
-.options sparse
+    set text "[response::small_signal $code [run::header]]
 .control
 noise v(out) iac lin 1 $f0 $f0 1
 setplot noise1
