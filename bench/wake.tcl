@@ -20,18 +20,21 @@ set data [file join $folder wake.dat]
 file delete $data
 set period [expr {1.0 / $f0}]
 set step [expr {$period / 50.0}]
-set text "$header\n[run::cells]\n[run::testbench $code]
+set testbench [string map [list [run::nodeset] [response::nodeset]] [run::testbench $code]]
+set text "$header\n[run::cells]\n$testbench
 itone 0 iin dc 0 sin(0 100n $f0)
 vpd pd_drive 0 pulse(0 {vdd} 2u 1n 1n 100u 1)
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-op
 tran $step 160u 0 $step
 wrdata $data v(out) v(iin)
 .endc"
-run::ngspice wake $text
+set log [run::ngspice wake $text]
+if {[string match "*Transient op finished*" $log]} {
+    error "wake: the operating point before the transient converged only by ngspice's transient fallback"
+}
 
 # Read the envelope after PD falls
 set table [measure::read $data]
