@@ -62,4 +62,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and runs `signoff run` on each configuration in `signoff/`. `.ci/run` calls it; on 8 cores the whole run took about 3 minutes.
+It builds the netlists, runs the tcltest files of the measurement procedures and runs `signoff run` on each configuration in `signoff/`. `.ci/run` calls it; on 8 cores a run in a fresh clone took 150 s.
