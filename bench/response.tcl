@@ -130,20 +130,25 @@ proc response::f0 {header code} {
     return [dict get [sweep $code $header search$code] f0]
 }
 
-# Measure f0, q, peak and the input-referred noise at f0
-proc response::measure {code header} {
-    set figures [sweep $code $header response]
-    set f0 [dict get $figures f0]
+# Run .noise at one frequency and return the log, which prints the vectors asked for
+proc response::noise {code header f0 name vectors} {
     set text "[small_signal $code $header]
 .control
 noise v(out) iac lin 1 $f0 $f0 1
 setplot noise1
-print inoise_spectrum
+print $vectors
 .endc"
-    set log [run::ngspice noise $text]
+    set log [run::ngspice $name $text]
     if {[string match "*Transient op finished*" $log]} {
-        error "response: the operating point of the noise run converged only by ngspice's transient fallback"
+        error "response: the operating point of $name converged only by ngspice's transient fallback"
     }
+    return $log
+}
+
+# Measure f0, q, peak and the input-referred noise at f0
+proc response::measure {code header} {
+    set figures [sweep $code $header response]
+    set log [noise $code $header [dict get $figures f0] noise inoise_spectrum]
     if {![regexp {(?m)^inoise_spectrum\s*=\s*(\S+)} $log -> noise] || ![string is double -strict $noise]} {
         error "response: the noise run printed no input-referred spectrum"
     }

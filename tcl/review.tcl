@@ -162,13 +162,7 @@ proc noise {} {
     set code [search ff]
     corner::prepare noise ff 85 1.32
     set f0 [dict get [response::sweep $code [run::header] noise_ac] f0]
-    set text "[response::small_signal $code [run::header]]
-.control
-noise v(out) iac lin 1 $f0 $f0 1
-setplot noise1
-print all
-.endc"
-    set log [run::ngspice noise_parts $text]
+    set log [response::noise $code [run::header] $f0 noise_parts all]
     regexp {(?m)^\s*onoise_spectrum\s*=\s*(\S+)} $log -> output
     regexp {(?m)^\s*inoise_spectrum\s*=\s*(\S+)} $log -> input
     set gain [expr {$output / $input}]
@@ -268,13 +262,20 @@ set wr_vecnames
 tran $step 240u 0 $step
 wrdata $data v(out) v(block)
 .endc"
-        run::ngspice sleep $text
+        set log [run::ngspice sleep $text]
+        if {[string match "*Transient op finished*" $log]} {
+            error "review: the operating point of the sleep run converged only by ngspice's transient fallback"
+        }
         set table [measure::read $data]
         set times [measure::column $table time]
         set output [measure::column $table v(out)]
         set end [lindex $times end]
         set final [measure::tone $times $output $f0 [expr {$end - 10 * $period}] $end]
+        # Show a tone that never settles as such, and stop on any other failure
         if {[catch {measure::settle_time $times $output $f0 2.001e-6 $final 1.0} settle]} {
+            if {![string match "*is not within*by the end of the data*" $settle]} {
+                error $settle
+            }
             set shown "does not settle"
         } else {
             set shown [format %.2f [expr {$settle * 1e6}]]

@@ -12,8 +12,8 @@ A constant-gm beta multiplier on rppd sets the reference current, so every gm fo
 
 | Pin | Direction | Description |
 |---|---|---|
-| IIN | input | Mixer current through its DC block. IIN sits near 0.26 V at tt. |
-| OUT | output | Band-passed voltage, 0.50 to 0.80 V DC, into 0.5 pF. Held at VSS in power-down. |
+| IIN | input | Mixer current through its DC block. IIN sits at 0.19 to 0.35 V (schematic, `tclsh tcl/review.tcl nodes`). |
+| OUT | output | Band-passed voltage into 0.5 pF, at 0.50 to 0.80 V DC (schematic, `tclsh tcl/review.tcl nodes`). Held at VSS in power-down. |
 | PD | input | 1 powers down, 0 runs. |
 | TRIM0..TRIM3 | input | f0 code, TRIM3 is the MSB. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
@@ -40,4 +40,4 @@ Slow is ss at 1.08 V and -40 C with high rppd and cap_cmim, fast is ff at 1.32 V
 
 ## Area
 
-Nothing is drawn yet. The cap_cmim capacitors alone take 8,670 um^2: C1 (2.0 pF), C2 (0.8 pF), five 2 pF line filters in the core and three small start-up capacitors in the bias.
+Nothing is drawn yet. The cap_cmim capacitors alone take 8,670 um^2, summed from the sizes in the schematics: C1 (2.0 pF), C2 (0.8 pF), five 2 pF line filters in the core and three small start-up capacitors in the bias.
