@@ -24,7 +24,7 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 * start the core near its working state, away from the dead solution with n2 high
-.nodeset v(xdut.xcore.n1)=0.55 v(xdut.xcore.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.xcore.x)=0.62
+.nodeset v(xdut.n1)=0.55 v(xdut.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.x)=0.62
 
 .options method=gear reltol=1e-5
 .control

@@ -4,8 +4,12 @@
 xpd VDD VSS PD PDB N4 buglif_pd
 xbias VDD VSS PD PDB IREF buglif_bias
 xtrim VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP buglif_trim
-xcore VDD VSS IIN N4 VBN VBP PD PDB buglif_core
+xcore VDD VSS IIN N4 VBN VBP PD PDB N1 N2 X buglif_core
 xbuf VDD VSS N4 OUT VBP PD buglif_buf
+
+* well diodes of the core's isolated p-wells, which the core's LVS cannot compare
+xw1 N1 VDD VSS isolbox l=6u w=12u
+xw4 X VDD VSS isolbox l=12u w=60u
 
 * wire loads of the routes between blocks, 0.1 fF/um estimated
 xwn4 N4 VSS cparasitic c=15f

@@ -45,7 +45,7 @@ proc operating {name process temp vdd code} {
     global devices
     corner::prepare $name $process $temp $vdd
     set prints {}
-    foreach node {xdut.xcore.n1 xdut.xcore.n2 xdut.xcore.n3 xdut.n4 xdut.xcore.x iin out} {
+    foreach node {xdut.n1 xdut.n2 xdut.xcore.n3 xdut.n4 xdut.x iin out} {
         lappend prints "v($node)"
     }
     foreach {cell device kind} $devices {
@@ -89,7 +89,7 @@ proc nodes {} {
         append rule "---|"
     }
     lappend lines $header $rule
-    foreach node {xdut.xcore.n1 xdut.xcore.n2 xdut.xcore.n3 xdut.n4 xdut.xcore.x iin out} {
+    foreach node {xdut.n1 xdut.n2 xdut.xcore.n3 xdut.n4 xdut.x iin out} {
         set row "| V([lindex [split $node .] end]) |"
         foreach {name setting} $corners {
             append row [format " %.3f V |" [dict get $columns $name v($node)]]
@@ -130,12 +130,12 @@ proc m4 {} {
         set folder [run::setting dir]
         set data [file join $folder m4.dat]
         file delete $data
-        set probe4 "@n.xdut.xcore.xm4.nsg13_lv_nmos"
-        set probe1 "@n.xdut.xcore.xm1.nsg13_lv_nmos"
+        set probe4 "@n.xdut.xm4.nsg13_lv_nmos"
+        set probe1 "@n.xdut.xm1.nsg13_lv_nmos"
         set text "[run::header]\n[run::cells]\n[run::testbench $code]
 vpd pd_drive 0 0
 iac 0 iin dc 0 ac 1
-itest xdut.xcore.x 0 dc ${extra}u
+itest xdut.x 0 dc ${extra}u
 .options sparse
 .control
 set wr_singlescale

@@ -14,6 +14,9 @@ C {devices/ipin.sym} 0 -280 0 0 {name=p5 lab=VBN}
 C {devices/ipin.sym} 0 -250 0 0 {name=p6 lab=VBP}
 C {devices/ipin.sym} 0 -220 0 0 {name=p7 lab=PD}
 C {devices/ipin.sym} 0 -190 0 0 {name=p8 lab=PDB}
+C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=n1}
+C {devices/iopin.sym} 0 -130 0 0 {name=p10 lab=n2}
+C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=x}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -54,16 +57,6 @@ C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
 T {0.8 pF plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1000 450 0 0 {name=W1 model=isolbox l=6u w=12u spiceprefix=X}
-C {devices/lab_pin.sym} 1000 390 0 1 {name=l125 lab=n1}
-C {devices/lab_pin.sym} 1000 450 0 1 {name=l126 lab=VDD}
-C {devices/lab_pin.sym} 1000 510 0 1 {name=l127 lab=VSS}
-T {isolated p-well of M1, body at its source} 1030 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1000 700 0 0 {name=W4 model=isolbox l=12u w=60u spiceprefix=X}
-C {devices/lab_pin.sym} 1000 640 0 1 {name=l128 lab=x}
-C {devices/lab_pin.sym} 1000 700 0 1 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 1000 760 0 1 {name=l130 lab=VSS}
-T {isolated p-well of M4 and MSHIFT, body at x} 1030 690 0 0 0.2 0.2 {}
 
 T {Input stage} 1600 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MCG l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}

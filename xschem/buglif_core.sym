@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 160 100 160 {}
-L 4 -100 -20 -100 160 {}
-L 4 100 -20 100 160 {}
+L 4 -100 210 100 210 {}
+L 4 -100 -20 -100 210 {}
+L 4 100 -20 100 210 {}
 T {@symname} -90 -50 0 0 0.3 0.3 {}
-T {@name} -90 170 0 0 0.25 0.25 {}
+T {@name} -90 220 0 0 0.25 0.25 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 7 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -37,3 +37,12 @@ T {PD} -95 114 0 0 0.2 0.2 {}
 B 5 -122.5 137.5 -117.5 142.5 {name=PDB dir=in}
 L 7 -120 140 -100 140 {}
 T {PDB} -95 134 0 0 0.2 0.2 {}
+B 5 117.5 157.5 122.5 162.5 {name=n1 dir=inout}
+L 7 100 160 120 160 {}
+T {n1} 70 154 0 0 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=n2 dir=inout}
+L 7 100 180 120 180 {}
+T {n2} 70 174 0 0 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=x dir=inout}
+L 7 100 200 120 200 {}
+T {x} 70 194 0 0 0.2 0.2 {}
