@@ -45,8 +45,6 @@ MOS = [
         (LV_P, 'MXUP', '0.15u', '10u', 'kick', 'VSS', 'kick_up', 'VDD', 'always on, so a stopped bias is no DC solution; the pair is far weaker than MXDN'),
         (LV_N, 'MXDN', '8u', '4u', 'kick', 'vbn', 'foot_start', 'VSS', 'two MN1 units, pulls KICK low once the bias runs'),
         (HV_P, 'MXSET', '0.3u', '0.4u', 'kick', 'PDB', 'VDD', 'VDD', 'minimum hv, presets KICK high in PD'),
-        (HV_P, 'MINVP', '0.3u', '10u', 'run', 'kick', 'VDD', 'VDD', 'weak hv, raises RUN, off in PD'),
-        (LV_N, 'MINVN', '0.3u', '0.13u', 'run', 'kick', 'VSS', 'VSS', 'short lv, trips early as KICK rises'),
         (HV_N, 'MFOOT', '1u', '0.45u', 'foot_start', 'PDB', 'VSS', 'VSS', 'hv footer, opens the start-up in PD'),
     ]),
 ]
@@ -58,7 +56,6 @@ PASSIVE = [
     ('sg13g2_pr/rppd.sym', 'R4', 'rtap3', 'foot2', f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'equal to R1'),
     ('sg13g2_pr/cap_cmim.sym', 'CP', 'vbp', 'VDD', 'model=cap_cmim w=10u l=10u m=1', 'VBP follows VDD on the ramp'),
     ('sg13g2_pr/cap_cmim.sym', 'CX', 'kick', 'VDD', 'model=cap_cmim w=5u l=5u m=1', 'KICK follows VDD at power-up'),
-    ('sg13g2_pr/cap_cmim.sym', 'CY', 'run', 'VSS', 'model=cap_cmim w=5u l=5u m=1', 'RUN stays low at power-up'),
     ('sg13g2_pr/cap_cpara.sym', 'CW1', 'vbn', 'VSS', 'model=cparasitic C=5f', 'wire load, VBN runs to MN2 and MOUT'),
     ('sg13g2_pr/cap_cpara.sym', 'CW2', 'vbp', 'VSS', 'model=cparasitic C=5f', 'wire load, VBP spans the mirror'),
     ('sg13g2_pr/cap_cpara.sym', 'CW3', 'vbc', 'VSS', 'model=cparasitic C=3f', 'wire load, VBC to the cascodes'),
