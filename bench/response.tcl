@@ -38,6 +38,7 @@ proc response::remember {log name} {
 }
 
 # Find an operating point by raising the supply in small steps, and keep its last point as the guess
+# The ramp starts at 0.5 V because below it the isolated wells' diodes at -40 C stop the DC sweep.
 proc response::ramp {code header name} {
     variable guess
     set folder [run::setting dir]
@@ -49,7 +50,7 @@ vpd pd_drive 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsupply 0.3 [run::supply $header] 0.01
+dc vsupply 0.5 [run::supply $header] 0.01
 wrdata $data all
 .endc"
     set log [run::ngspice $name.ramp $text]
