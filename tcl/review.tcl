@@ -40,10 +40,14 @@ proc search {process} {
     return [dict get $found code]
 }
 
-# Return the operating point of every listed device at one corner and code
+# Return the operating point of every listed device at one corner and code, with the M3 pole at f0
 proc operating {name process temp vdd code} {
     global devices
     corner::prepare $name $process $temp $vdd
+
+    # Reach the operating point through the sweep, which retries from a supply ramp
+    set figures [response::sweep $code [run::header] $name]
+    set f0 [dict get $figures f0]
     set prints {}
     foreach node {xdut.n1 xdut.n2 xdut.xcore.n3 xdut.n4 xdut.x iin out} {
         lappend prints "v($node)"
@@ -54,17 +58,25 @@ proc operating {name process temp vdd code} {
             lappend prints "$probe\[$quantity\]"
         }
     }
-    set text "[run::header]\n[run::cells]\n[run::testbench $code]
-vpd pd_drive 0 0
+    lappend prints "@c.xdut.xcore.xc1.c1\[capacitance\]"
+    set text "[response::small_signal $code [run::header]]
 .control
 op
 print [join $prints { }]
+ac lin 1 $f0 $f0
+let follow = v(xdut.n4) / v(xdut.n2)
+print mag(follow) ph(follow)
 .endc"
-    set log [run::ngspice op $text]
-    set values {}
+    set log [run::ngspice $name.op $text]
+    set values [dict create f0 $f0 q [dict get $figures q]]
     foreach line [split $log \n] {
         if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> key value]} {
             dict set values $key $value
+        }
+    }
+    foreach key {mag(follow) ph(follow) @c.xdut.xcore.xc1.c1[capacitance]} {
+        if {![dict exists $values $key]} {
+            error "review: the run at $name printed no $key; see [run::setting dir]/$name.op.log"
         }
     }
     return $values
@@ -73,7 +85,7 @@ print [join $prints { }]
 proc nodes {} {
     global corners devices
     set lines {}
-    lappend lines "The code is searched at 1.2 V and 27 C on each process and held at the corner's supply and temperature. A margin is VDS - VDSAT (PSP's vdss) in mV, with VDS and VDSAT taken as magnitudes. Margins below 50 mV are marked with a star.\n"
+    lappend lines "The code is searched at 1.2 V and 27 C on each process and held at the corner's supply and temperature. A margin is VDS - VDSAT (PSP's vdss) in mV, with VDS and VDSAT taken as magnitudes. Margins below 50 mV are marked with a star. MSHIFT is diode-connected, so it cannot leave saturation and its row only shows how far PSP's vdss lies below its VGS. The M3 pole is gm3 against C1 as the model reads it, and N4 / n2 is the AC ratio at f0.\n"
     set header "| Node or device |"
     set rule "|---|"
     set columns {}
@@ -93,6 +105,19 @@ proc nodes {} {
         set row "| V([lindex [split $node .] end]) |"
         foreach {name setting} $corners {
             append row [format " %.3f V |" [dict get $columns $name v($node)]]
+        }
+        lappend lines $row
+    }
+    set rows {
+        "f0, Q" {format " %.4f MHz, %.3f |" [expr {[dict get $values f0] / 1e6}] [dict get $values q]}
+        "gm3 / (2 pi f0 C1)" {format " %.3f |" [expr {[dict get $values @n.xdut.xcore.xm3.nsg13_lv_nmos\[gm\]] / (2 * acos(-1) * [dict get $values f0] * [dict get $values @c.xdut.xcore.xc1.c1\[capacitance\]])}]}
+        "N4 / n2 at f0" {format " %.3f, %.1f deg |" [dict get $values mag(follow)] [expr {[dict get $values ph(follow)] * 180 / acos(-1)}]}
+    }
+    foreach {label script} $rows {
+        set row "| $label |"
+        foreach {name setting} $corners {
+            set values [dict get $columns $name]
+            append row [eval $script]
         }
         lappend lines $row
     }

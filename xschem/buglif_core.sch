@@ -19,44 +19,44 @@ C {devices/iopin.sym} 0 -130 0 0 {name=p10 lab=n2}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=x}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l101 lab=n3}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l102 lab=n2}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l103 lab=n1}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l104 lab=n1}
-T {gm1 near 23 uS in weak inversion sets Q with C1/C2; low VGS1 leaves VDS3; own p-well at n1} 300 -10 0 0 0.2 0.2 {}
+T {gm1 near 33 uS in weak inversion sets Q with C1/C2; wide, so VGS1 leaves VDS3; own p-well at n1} 300 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=M2 l=3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 170 0 1 {name=l105 lab=n2}
 C {devices/lab_pin.sym} 230 200 0 0 {name=l106 lab=N4}
 C {devices/lab_pin.sym} 270 230 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 270 200 0 1 {name=l108 lab=VSS}
 T {gm2 near 5 uS: peak 1/gm2, its noise is the largest; moderate inversion keeps N4 above the sink's knee} 300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=M3 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=M3 l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 370 0 1 {name=l109 lab=n1}
 C {devices/lab_pin.sym} 230 400 0 0 {name=l110 lab=n2}
 C {devices/lab_pin.sym} 270 430 0 1 {name=l111 lab=N4}
 C {devices/lab_pin.sym} 270 400 0 1 {name=l112 lab=VSS}
-T {narrow: VGS3 must exceed VGS1 by VDSAT3; body effect helps} 300 390 0 0 0.2 0.2 {}
+T {narrow: VGS3 must exceed VGS1 by VDSAT3; body effect helps; gm3 keeps its pole above f0} 300 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 600 0 0 {name=M4 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 570 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 230 600 0 0 {name=l114 lab=n2}
 C {devices/lab_pin.sym} 270 630 0 1 {name=l115 lab=x}
 C {devices/lab_pin.sym} 270 600 0 1 {name=l116 lab=x}
 T {wide follower: x tracks n2 within 1/gm4, far above 10 gds1} 300 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MSHIFT l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MSHIFT l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 770 0 1 {name=l117 lab=n3}
 C {devices/lab_pin.sym} 230 800 0 0 {name=l118 lab=n3}
 C {devices/lab_pin.sym} 270 830 0 1 {name=l119 lab=x}
 C {devices/lab_pin.sym} 270 800 0 1 {name=l120 lab=x}
-T {level shift: denser than M4, so n3 sits above n2 and M1 keeps its VDS} 300 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {level shift: three times the density of M4, so n3 sits above n2 by a PTAT step that M1 needs at 85 C} 300 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=10.4u l=10.4u m=13 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
-T {2.0 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+T {2.1 pF as 13 units of 0.16 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=10.4u l=10.4u m=7 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
-T {0.8 pF plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
+T {1.15 pF as 7 units, plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
 
 T {Input stage} 1600 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MCG l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -77,12 +77,12 @@ C {devices/lab_pin.sym} 1370 230 0 1 {name=l209c lab=VSS}
 C {devices/lab_pin.sym} 1370 200 0 1 {name=l209d lab=VSS}
 T {cuts the input sink at its far node, so IIN is left undriven and its DC block keeps its charge} 1100 250 0 0 0.2 0.2 {}
 T {six quiet units, strong inversion: its noise reaches the input one to one} 1700 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 400 0 0 {name=MSRC1 l=8u w=0.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 400 0 0 {name=MSRC1 l=8u w=0.75u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 370 0 1 {name=l209 lab=src1x}
 C {devices/lab_pin.sym} 1630 400 0 0 {name=l210 lab=vbpqf}
 C {devices/lab_pin.sym} 1670 430 0 1 {name=l211 lab=n1}
 C {devices/lab_pin.sym} 1670 400 0 1 {name=l212 lab=VDD}
-T {returns the common-gate current into n1; matched to MSINKIN} 1700 390 0 0 0.2 0.2 {}
+T {five of the six MSINKIN units, so M1 carries a sixth of the common-gate current and its share no longer rests on a difference of mirrors} 1700 390 0 0 0.2 0.2 {}
 
 T {Branch sources} 1600 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MSRC2 l=8u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -97,12 +97,12 @@ C {devices/lab_pin.sym} 1630 800 0 0 {name=l218 lab=vbnf}
 C {devices/lab_pin.sym} 1670 830 0 1 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 1670 800 0 1 {name=l220 lab=VSS}
 T {two master units carry the M3 current; its gate is filtered because its noise reaches the input one to one} 1700 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 1000 0 0 {name=MSRC3 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1670 970 0 1 {name=l221 lab=VDD}
-C {devices/lab_pin.sym} 1630 1000 0 0 {name=l222 lab=VBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 1000 0 0 {name=MSRC3 l=8u w=84u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 970 0 1 {name=l221 lab=src3x}
+C {devices/lab_pin.sym} 1630 1000 0 0 {name=l222 lab=vbp3}
 C {devices/lab_pin.sym} 1670 1030 0 1 {name=l223 lab=n3}
 C {devices/lab_pin.sym} 1670 1000 0 1 {name=l224 lab=VDD}
-T {feeds M1 and MSHIFT} 1700 990 0 0 0.2 0.2 {}
+T {feeds M1 and MSHIFT from its own line at low density, so its VDSAT fits under n3 at 1.08 V; a third above M1 at ss and 85 C} 1700 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1200 0 0 {name=MSINKX l=4u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 1170 0 1 {name=l225 lab=x}
 C {devices/lab_pin.sym} 1630 1200 0 0 {name=l226 lab=VBN}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 2950 270 0 1 {name=l315 lab=vbnqf}
 C {devices/lab_pin.sym} 2950 330 0 1 {name=l316 lab=VSS}
 
 T {Quiet PMOS line} 2600 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 600 0 0 {name=MLP1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 600 0 0 {name=MLP1 l=8u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 570 0 1 {name=l317 lab=VDD}
 C {devices/lab_pin.sym} 2630 600 0 0 {name=l318 lab=vbpq}
 C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
@@ -258,6 +258,12 @@ C {devices/lab_pin.sym} 1330 600 0 0 {name=l706 lab=PD}
 C {devices/lab_pin.sym} 1370 630 0 1 {name=l707 lab=src2x}
 C {devices/lab_pin.sym} 1370 600 0 1 {name=l708 lab=VDD}
 T {cut of MSRC2; wide, so it takes under 1 mV of the tight headroom at n2} 1100 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 1000 0 0 {name=MCUT3 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1370 970 0 1 {name=l709 lab=VDD}
+C {devices/lab_pin.sym} 1330 1000 0 0 {name=l710 lab=PD}
+C {devices/lab_pin.sym} 1370 1030 0 1 {name=l711 lab=src3x}
+C {devices/lab_pin.sym} 1370 1000 0 1 {name=l712 lab=VDD}
+T {cut of MSRC3, whose held gate line stays on in power-down; wide for a few mV at 1.4 uA} 1100 1050 0 0 0.2 0.2 {}
 T {Filtered VBN for MSINK4} 2600 1700 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 2950 1800 0 0 {name=RF4 model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 2950 1770 0 1 {name=l801 lab=VBN}
@@ -266,3 +272,22 @@ T {the bias and trim lines carry their own noise; 160 kHz as the other lines} 29
 C {sg13g2_pr/cap_cmim.sym} 2950 2000 0 0 {name=CF4 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2950 1970 0 1 {name=l803 lab=vbnf}
 C {devices/lab_pin.sym} 2950 2030 0 1 {name=l804 lab=VSS}
+T {Line of the n3 source} 4800 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4850 0 0 0 {name=ML31 l=8u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4870 -30 0 1 {name=l901 lab=VDD}
+C {devices/lab_pin.sym} 4830 0 0 0 {name=l902 lab=vbp3}
+C {devices/lab_pin.sym} 4870 30 0 1 {name=l903 lab=vbp3}
+C {devices/lab_pin.sym} 4870 0 0 1 {name=l904 lab=VDD}
+T {a fifth of the n2 line's density, so MSRC3 sits near weak inversion; unfiltered, since n3 is a diode node} 4900 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 200 0 0 {name=ML32 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4870 170 0 1 {name=l905 lab=vbp3}
+C {devices/lab_pin.sym} 4830 200 0 0 {name=l906 lab=VBN}
+C {devices/lab_pin.sym} 4870 230 0 1 {name=l907 lab=l3x}
+C {devices/lab_pin.sym} 4870 200 0 1 {name=l908 lab=VSS}
+T {one VBN unit} 4900 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4850 400 0 0 {name=ML33 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4870 370 0 1 {name=l909 lab=l3x}
+C {devices/lab_pin.sym} 4830 400 0 0 {name=l910 lab=PDB}
+C {devices/lab_pin.sym} 4870 430 0 1 {name=l911 lab=VSS}
+C {devices/lab_pin.sym} 4870 400 0 1 {name=l912 lab=VSS}
+T {power-down cut} 4900 390 0 0 0.2 0.2 {}
