@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist layout sim wake trim crossings review test unit signoff va core-lvs clean
+.PHONY: netlist layout sim wake trim crossings mismatch review test unit signoff va core-lvs clean
 
 netlist: $(NETLISTS)
 
@@ -45,6 +45,12 @@ trim: netlist
 
 crossings: netlist
 	tclsh tcl/crossings.tcl doc/runs/crossings.md
+
+# Three corners side by side, one ngspice each
+mismatch: netlist
+	tclsh tcl/mismatch.tcl slow & slow=$$!; tclsh tcl/mismatch.tcl fast & fast=$$!; tclsh tcl/mismatch.tcl fast_cold & cold=$$!; \
+	status=0; for job in $$slow $$fast $$cold; do wait $$job || status=1; done; exit $$status
+	tclsh tcl/mismatch.tcl table
 
 review: netlist
 	for run in nodes codes m4 noise leakage sleep; do tclsh tcl/review.tcl $$run || exit 1; done

@@ -5,7 +5,7 @@ namespace eval corner {
 }
 
 # Write a run folder with the corner's header, the cells and a start-up file, and point the bench settings at it
-proc corner::prepare {name process temp vdd} {
+proc corner::prepare {name process temp vdd {seed ""}} {
     variable root
     if {$process ni {tt ss ff sf fs}} {
         error "corner: $process is not a process corner of this kit (tt ss ff sf fs)"
@@ -16,15 +16,16 @@ proc corner::prepare {name process temp vdd} {
     set passive [dict get {tt typ sf typ fs typ ss wcs ff bcs} $process]
     set diodes [expr {$process in {ss ff} ? $process : "tt"}]
 
-    set folder [file join $root build sim $name-$process-$temp-$vdd]
+    set folder [file join $root build sim $name-$process-$temp-$vdd[expr {$seed eq "" ? "" : "-$seed"}]]
+    set spread [expr {$seed eq "" ? "" : "_mismatch"}]
     file mkdir $folder
     set header [open [file join $folder header.spice] w]
     puts $header "* $name at $process $vdd V $temp C"
-    foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$diodes] {
+    foreach {file section} [list MOSlv mos_$process$spread MOShv mos_$process$spread RES res_$passive$spread CAP cap_$passive$spread HBT hbt_$passive$spread DIO dio_$diodes] {
         puts $header ".lib $kit/models/corner$file.lib $section"
     }
     puts $header ".include $kit/models/sg13g2_bondpad.lib"
-    puts $header ".option seed=1 reltol=1e-4 gmin=1e-14 rshunt=1e15"
+    puts $header ".option seed=[expr {$seed eq "" ? 1 : $seed}] reltol=1e-4 gmin=1e-14 rshunt=1e15"
     puts $header ".temp $temp"
     puts $header ".param vdd=$vdd"
     close $header
@@ -50,7 +51,7 @@ proc corner::prepare {name process temp vdd} {
     close $init
 
     array set ::env [list SIGNOFF_CORNER $process SIGNOFF_PROCESS $process SIGNOFF_TEMP $temp SIGNOFF_VDD $vdd \
-        SIGNOFF_RES $passive SIGNOFF_CAP $passive SIGNOFF_SEED "" SIGNOFF_DIR $folder \
+        SIGNOFF_RES $passive SIGNOFF_CAP $passive SIGNOFF_SEED $seed SIGNOFF_DIR $folder \
         SIGNOFF_NETLIST [file join $folder cells.spice] SIGNOFF_HEADER [file join $folder header.spice] \
         SPICE_USERINIT_DIR $folder PDK ihp-sg13g2]
     return $folder
