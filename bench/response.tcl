@@ -37,25 +37,46 @@ proc response::remember {log name} {
     set guess $found
 }
 
-# Find an operating point by raising the supply in small steps, and keep its last point as the guess
-# The ramp starts at 0.5 V because below it the isolated wells' diodes at -40 C stop the DC sweep.
+# Find an operating point by a sweep from a known state, and keep its last point as the guess
+# Away from 27 C the temperature is swept first from the last guess, since the supply ramp can stall on the
+# isolated wells' diodes at -40 C; the supply ramp from 0.5 V is the second way.
 proc response::ramp {code header name} {
     variable guess
     set folder [run::setting dir]
     set data [file join $folder $name.ramp.dat]
-    file delete $data
-    set text "$header\n[run::cells]\n[run::testbench $code]
+    set sweeps {}
+    if {[regexp -line {^\.temp (\S+)$} $header -> temp] && $temp != 27 && [llength $guess]} {
+        set step [expr {$temp < 27 ? -1 : 1}]
+        lappend sweeps temperature "dc temp 27 $temp $step" [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
+    }
+    lappend sweeps supply "dc vsupply 0.5 [run::supply $header] 0.01" [run::testbench $code]
+    set failure ""
+    foreach {kind sweep testbench} $sweeps {
+        file delete $data
+        set text "$header\n[run::cells]\n$testbench
 vpd pd_drive 0 0
 .options sparse
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsupply 0.5 [run::supply $header] 0.01
+$sweep
 wrdata $data all
 .endc"
-    set log [run::ngspice $name.ramp $text]
-    if {[string match "*Transient op*" $log]} {
-        error "response: the supply ramp of $name lost its solution on the way"
+        if {[catch {run::ngspice $name.ramp $text} log]} {
+            set failure "response: the $kind sweep of $name failed: $log"
+            puts $failure
+            continue
+        }
+        if {[string match "*Transient op*" $log] || ![file exists $data]} {
+            set failure "response: the $kind sweep of $name lost its solution on the way"
+            puts $failure
+            continue
+        }
+        set failure ""
+        break
+    }
+    if {$failure ne ""} {
+        error $failure
     }
     # Read the names and the last row only, since ngspice repeats some device columns under one name
     set handle [open $data]
@@ -64,19 +85,19 @@ wrdata $data all
     set names [lindex $lines 0]
     set last [lindex $lines end]
     if {[llength $lines] < 3 || [llength $names] != [llength $last]} {
-        error "response: the supply ramp of $name wrote a garbled table in $data"
+        error "response: the sweep of $name wrote a garbled table in $data"
     }
     set found {}
     foreach node $names value $last {
         if {[regexp {^(xdut\.[\w.]+|iin|out|block)$} $node] && ![regexp {\.(dt|1)$} $node]} {
             if {![string is double -strict $value]} {
-                error "response: the supply ramp of $name wrote $value for $node"
+                error "response: the sweep of $name wrote $value for $node"
             }
             lappend found $node [format %.5f $value]
         }
     }
     if {[llength $found] < 20} {
-        error "response: the supply ramp of $name wrote too few nodes"
+        error "response: the sweep of $name wrote too few nodes"
     }
     set guess $found
 }

@@ -20,7 +20,8 @@ proc samples {name count} {
     for {set seed 1} {$seed <= $count} {incr seed} {
         set run [corner::prepare mismatch-$name $process $temp $vdd $seed]
         if {[catch {exec tclsh [file join $here .. bench trim.tcl] 2>@1} log]} {
-            set line "sample $seed failed: [lindex [split [string trim $log] \n] end]"
+            set reason [lsearch -inline -all -not [split [string trim $log] \n] "child process exited abnormally"]
+            set line "sample $seed failed: [lindex $reason end]"
         } else {
             set figures {}
             foreach key {code f0_mhz q peak_dbohm noise_pa} {

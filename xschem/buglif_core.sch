@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 230 800 0 0 {name=l118 lab=n3}
 C {devices/lab_pin.sym} 270 830 0 1 {name=l119 lab=x}
 C {devices/lab_pin.sym} 270 800 0 1 {name=l120 lab=x}
 T {level shift: three times the density of M4, so n3 sits above n2 by a PTAT step that M1 needs at 85 C} 300 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=10.3u l=10.3u m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=10.7u l=10.7u m=11 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
-T {2.0 pF as 13 units of 0.16 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=10.3u l=10.3u m=7 spiceprefix=X}
+T {1.9 pF as 11 units of 0.17 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=10.7u l=10.7u m=7 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
-T {1.1 pF as 7 units, plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
+T {1.2 pF as 7 units, plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
 
 T {Input stage} 1600 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MCG l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -150,9 +150,9 @@ C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
 C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
 T {unit of MSRC1} 2700 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2670 770 0 1 {name=l321 lab=vbpq}
+C {devices/lab_pin.sym} 2670 770 0 1 {name=l321 lab=lpc}
 C {devices/lab_pin.sym} 2630 800 0 0 {name=l322 lab=vbnq}
-T {a unit of MSINKIN on the unfiltered diode: MSRC1 then copies the sink current through one filter like MSINKIN, so M1 does not carry their difference} 2700 790 0 0 0.2 0.2 {}
+T {a unit of MSINKIN on the unfiltered diode: MSRC1 then copies the sink current through one filter like MSINKIN} 2700 790 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2670 830 0 1 {name=l323 lab=lpx}
 C {devices/lab_pin.sym} 2670 800 0 1 {name=l324 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -291,3 +291,9 @@ C {devices/lab_pin.sym} 4830 400 0 0 {name=l910 lab=PDB}
 C {devices/lab_pin.sym} 4870 430 0 1 {name=l911 lab=VSS}
 C {devices/lab_pin.sym} 4870 400 0 1 {name=l912 lab=VSS}
 T {power-down cut} 4900 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 700 0 0 {name=MLPC l=4u w=6.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4870 670 0 1 {name=l913 lab=vbpq}
+C {devices/lab_pin.sym} 4830 700 0 0 {name=l914 lab=vcg}
+C {devices/lab_pin.sym} 4870 730 0 1 {name=l915 lab=lpc}
+C {devices/lab_pin.sym} 4870 700 0 1 {name=l916 lab=VSS}
+T {a sixth of MCG on vcg: MLP2 then sits at the VDS of the sink units, so MSRC1 follows MSINKIN near its knee too} 4900 690 0 0 0.2 0.2 {}
