@@ -46,7 +46,7 @@ The margins are now at least 54 mV at tt, slow and fast for every saturated devi
 
 ## M1's share rested on a difference of mirrors at ff and -40 C
 
-With the n1 source as large as the input sink, M1 carried only the current of M3 plus the small difference between MSRC1 and MSINKIN. At ff and -40 C that difference reached -0.19 uA, because MSINKIN sits close to its knee there, and M1 fell to 0.42 uA with Q at 2.49 (exploration run of the core, schematic). MSRC1 now has five units against the six of MSINKIN, so M1 carries a sixth of the common-gate current as well, about 1.2 uA at tt, and the same mirror error moves its current by about a sixth as much. gm1 rose by half, so C2 grew from 0.8 to 1.15 pF, and the MSRC1 units are 0.75 um wide to keep MSRC1 saturated at ss and 85 C. Q at ff and -40 C is now 2.78.
+With the n1 source as large as the input sink, M1 carried only the current of M3 plus the small difference between MSRC1 and MSINKIN. At ff and -40 C that difference reached -0.19 uA, because MSINKIN sits close to its knee there, and M1 fell to 0.42 uA with Q at 2.49 (exploration run of the core, schematic). MSRC1 now has five units against the six of MSINKIN, so M1 carries a sixth of the common-gate current as well, about 1.2 uA at tt, and the same mirror error moves its current by about a sixth as much. gm1 rose by half, so C2 grew from 0.8 to 1.15 pF, and the MSRC1 units are 0.75 um wide to keep MSRC1 saturated at ss and 85 C. That left Q at 2.78 at ff and -40 C, and the first 30-sample mismatch run there (`make mismatch`, schematic) still reached 2.38, because MSINKIN runs within 35 mV of its knee at ff and -40 C and loses current that MSRC1, copying a unit at a higher VDS, did not lose. The line of MSRC1 now takes its unit of the sink (MLP2) through MLPC, a sixth of the common-gate device on vcg, so that unit sits at the VDS of the sink units and MSRC1 follows the sink near its knee. Q at ff and -40 C rose to 2.99 and C1 and C2 became 11 and 7 units to centre Q over the corners. f0 at ff and -40 C then rises to 1.08 MHz at the code searched at 27 C, against 1.02 MHz before, since the corner no longer loses gm1.
 
 ## THD of 100 nA at f0, attempt 1: gm1 and C2 scaled together
 
