@@ -37,13 +37,6 @@ def mos(symbol, x, y, name, w, l, m, d, g, s, b, note):
     text(x - 40, y + 45, note)
 
 
-def cap(x, y, name, value, top, bottom, note):
-    items.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
-    label(x, y - 30, top, True)
-    label(x, y + 30, bottom, True)
-    text(x - 40, y + 45, note)
-
-
 def pin(kind, x, y, net):
     items.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{len(items)} lab={net}}}")
 
@@ -62,7 +55,6 @@ for y, title in ((-700, "Unit array, gates on IREF"), (-350, "Power-down cascode
                  (700, "VBP master and code-following cascode")):
     items.append(f"T {{{title}}} -300 {y} 0 0 0.4 0.4 {{}}")
 items.append("T {Clamps} 5360 350 0 0 0.4 0.4 {}")
-items.append("T {Wire loads} 5360 700 0 0 0.4 0.4 {}")
 
 # unit array
 UNIT_W, UNIT_L = "0.5u", "6u"
@@ -151,12 +143,6 @@ mos("sg13_lv_pmos", 5900, 450, "MCLAMP_VBP", "0.15u", "0.13u", 1, "VBP", "PDB", 
     "Clamp, minimum size")
 mos("sg13_lv_pmos", 6400, 450, "MCLAMP_IREF", "0.15u", "0.13u", 1, "IREF", "PDB", "VDD", "VDD",
     "Clamp, minimum size. IREF rests at VDD, so the units wake from off.")
-
-# wire loads
-cap(5420, 800, "CW_IREF", "20f", "IREF", "VSS", "Wire load, the IREF gate line spans the whole array")
-cap(5920, 800, "CW_VBN", "10f", "VBN", "VSS", "Wire load on VBN")
-cap(6420, 800, "CW_VBP", "10f", "VBP", "VSS", "Wire load on VBP")
-cap(6920, 800, "CW_BASE", "5f", "base_drain", "VSS", "Wire load, the base units are spread over the array")
 
 with open(os.path.join(ROOT, "buglif_trim.sch"), "w") as schematic:
     schematic.write(VERSION + "\n".join(items) + "\n")
