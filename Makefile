@@ -13,10 +13,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/buglif_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ANALOG = $(shell grep -l '^kind = "analog"' signoff/*.toml)
+PYTHON_EXE ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: netlist layout sim wake trim crossings review test unit signoff va core-lvs clean
+.PHONY: netlist layout plots rules sim wake trim crossings review test unit signoff va core-lvs clean
 
 netlist: $(NETLISTS)
 
@@ -33,6 +35,10 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "layout: $< wrote no $@; see build/layout/$*.log"; exit 1; }
+
+# Plot each drawn cell into doc/; CI does not run this
+plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds $$cell doc/$$cell.png || exit 1; done
 
 sim: netlist
 	tclsh tcl/standalone.tcl trim $(CORNER) $(TEMP) $(VDD)
@@ -55,10 +61,15 @@ unit:
 signoff: netlist layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
+# Sign off each drawn block alone: DRC, LVS, extraction and its own row
+core-lvs: netlist layout
+	@test -n "$(ANALOG)" || { echo "core-lvs: no configuration of kind analog in signoff/"; exit 1; }
+	for config in $(ANALOG); do signoff run $$config || exit 1; done
+
 test: netlist unit signoff
 
 clean:
 	rm -rf build
 
-va core-lvs:
+va:
 	@echo "make $@: not built yet; its rows stand in signoff/pending"; exit 1

@@ -29,7 +29,7 @@ xsink sink_drain vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=4
 .control
 set num_threads=1
 run
-let source_ua = i(vsource_sense) * 1e6
+let source_ua = -i(vsource_sense) * 1e6
 let sink_ua = i(vsink_sense) * 1e6
 let code0_ua = source_ua[0]
 let code15_ua = source_ua[1]
