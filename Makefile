@@ -66,7 +66,11 @@ core-lvs: netlist layout
 	@test -n "$(ANALOG)" || { echo "core-lvs: no configuration of kind analog in signoff/"; exit 1; }
 	for config in $(ANALOG); do signoff run $$config || exit 1; done
 
-test: netlist unit signoff
+# Measure LU.b and the wide-line spacing rules on each drawn cell with the project's own script
+rules: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; done
+
+test: netlist unit rules signoff
 
 clean:
 	rm -rf build
