@@ -31,5 +31,5 @@ box = layout.cell(cell).dbbox()
 scale = 600 / max(box.width(), box.height())
 width, height = int(box.width() * scale) + 1, int(box.height() * scale) + 1
 view.zoom_box(box)
-view.save_image_with_options(png, width, height, 0, 0, 0, box, True)
+view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
 print(f"plot: {png} ({width} x {height} pixels, {box.width():.1f} x {box.height():.1f} um)")
