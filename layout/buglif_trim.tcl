@@ -1,5 +1,6 @@
 # Buglif trim mirror layout
 
+# Open the cell in microns
 drc off
 units microns
 load buglif_trim -silent
@@ -208,7 +209,7 @@ proc strip {type y x1 x2} {
     rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x2 + 0.05}] [expr {$y + 0.08}]
 }
 
-# Power-down cut, clamp, trim switches and segment switches
+# Place the power-down cut, the VBN clamp, the trim switches and the segment switches
 set cut_nets {}
 for {set k 0} {$k < 16} {incr k} {
     lappend cut_nets [expr {$k % 2 ? "cut" : "VSS"}]
@@ -224,47 +225,47 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 row switches 0.6 {VSS psc} $switches
 
-# VBN master and VBP feed, interdigitated between end dummies
+# Interdigitate the VBN master and the VBP feed in pairs, ABBA between end dummies
 row mirror 0.6 {VSS psc} {
     {MDN1 sg13_lv_nmos 1 4 1 {VSS VSS} tie}
-    {MN1 sg13_lv_nmos 1 4 2 {VSS VBN VSS} VBN}
-    {MR1 sg13_lv_nmos 1 4 2 {cut mirror cut} VBN}
-    {MR3 sg13_lv_nmos 1 4 2 {cut mirror cut} VBN}
-    {MN3 sg13_lv_nmos 1 4 2 {VSS VBN VSS} VBN}
+    {MN12 sg13_lv_nmos 1 4 2 {VSS VBN VSS} VBN}
+    {MR12 sg13_lv_nmos 1 4 2 {cut mirror cut} VBN}
+    {MR34 sg13_lv_nmos 1 4 2 {cut mirror cut} VBN}
+    {MN34 sg13_lv_nmos 1 4 2 {VSS VBN VSS} VBN}
     {MDN2 sg13_lv_nmos 1 4 1 {VSS VSS} tie}
 }
 
-# Cascodes in pairs of fingers: reference, base and bit segments
+# Interdigitate the cascodes in pairs of fingers over three rows, each row between end dummies
 set pairs {
-    R {VBN cascode VBN} B {VBP mirror VBP} B0 {VBP mirror segment0}
-    1 {segment1 mirror segment1} 2 {segment2 mirror segment2} 3 {segment3 mirror segment3}
+    REF {VBN cascode VBN} BASE {VBP mirror VBP} BASE_BIT0 {VBP mirror segment0}
+    BIT1 {segment1 mirror segment1} BIT2 {segment2 mirror segment2} BIT3 {segment3 mirror segment3}
 }
 set count 0
 foreach {name layout} {
-    cascode1 {B R 3 B0 3 R B}
-    cascode2 {2 R1 B 1 B R 2}
-    cascode3 {3 R B R 3}
+    cascode1 {BASE REF BIT3 BASE_BIT0 BIT3 REF BASE}
+    cascode2 {BIT2 REF BASE REF_SINGLE BASE REF BIT2}
+    cascode3 {BIT3 REF BIT1 BASE BIT3}
 } {
     set devices [list [list MDC[incr count] sg13_lv_nmos 0.5 2 1 {VSS VSS} tie]]
-    foreach code $layout {
-        if {$code eq "R1"} {
-            lappend devices [list MCAS[incr count] sg13_lv_nmos 0.5 2 1 {VBN cascode} cascode]
+    foreach group $layout {
+        if {$group eq "REF_SINGLE"} {
+            lappend devices [list MCAS_REF[incr count] sg13_lv_nmos 0.5 2 1 {VBN cascode} cascode]
         } else {
-            lappend devices [list MCAS[incr count] sg13_lv_nmos 0.5 2 2 [dict get $pairs $code] cascode]
+            lappend devices [list MCAS_$group[incr count] sg13_lv_nmos 0.5 2 2 [dict get $pairs $group] cascode]
         }
     }
     lappend devices [list MDC[incr count] sg13_lv_nmos 0.5 2 1 {VSS VSS} tie]
     row $name 0.6 {VSS psc} $devices
 }
 
-# VBP master and the clamps of VBP and IREF
+# Place the VBP master and the clamps of VBP and IREF
 row master 0.6 {VDD nsc} {
     {MP1 sg13_lv_pmos 1 4 4 {VDD VBP VDD VBP VDD} VBP}
     {MCLAMP_VBP sg13_lv_pmos 0.15 0.13 1 {VBP VDD} PDB}
     {MCLAMP_IREF sg13_lv_pmos 0.15 0.13 1 {IREF VDD} PDB}
 }
 
-# Power-down cascodes: the low side goes down to the NMOS rows, the unit side up to the array
+# Place the power-down cascodes, whose low side runs down to the NMOS rows and unit side up to the array
 set cascodes {}
 foreach {group fingers low high} {
     BIT3 8 bit3 bit3_drain BIT1 2 bit1 bit1_drain IN 5 IREF input_drain
@@ -280,7 +281,7 @@ foreach {group fingers low high} {
 }
 row cascodes 0.3 {VDD nsc} $cascodes
 
-# Unit array, common centroid inside a ring of dummies; the top line is the top row
+# Lay out the unit array in common centroid inside a ring of dummies; the first line is the top row
 set grid {
     {D D D D D D D}
     {D D 3 A 3 D D}
@@ -313,7 +314,61 @@ foreach codes [lreverse $grid] {
     row unit$line 0.2 [expr {$line in {5 9} ? {VDD nsc} : {}}] $units
 }
 
-# Stack the rows from the bottom and give each channel its tracks
+# Return the least distance from a row up to the next one
+proc spacing {below above} {
+    global row pitch
+    lassign [reach $below] top - up -
+    lassign [reach $above] - bottom - down
+    set lower [nets [terminals $below] up]
+    set floor [expr {$top + 0.8}]
+    if {$row($below,strip) ne ""} {
+        set net [lindex $row($below,strip) 0]
+        if {$net ni $lower} {
+            lappend lower $net
+        }
+        set floor [expr {$top + 1.5}]
+    }
+    set count [expr {[llength $lower] + [llength [nets [terminals $above] down]]}]
+    return [expr {max($floor + $bottom, $up + 0.3 + ($count - 1) * $pitch + 0.35 + $down)}]
+}
+
+# Give the channel above a row its tie strip and tracks: the row's own nets low, the next row's high
+proc channel {below above} {
+    global row pitch left right
+    set row($below,above) {}
+    if {$below ne ""} {
+        lassign [reach $below] top - up -
+        set y $row($below,y)
+        set lower [nets [terminals $below] up]
+        set track [expr {$y + $up + 0.3}]
+        if {$row($below,strip) ne ""} {
+            set net [lindex $row($below,strip) 0]
+            if {$net ni $lower} {
+                lappend lower $net
+            }
+            set row($below,strip_y) [expr {$y + $top + 0.75}]
+            set row($below,strip_span) [list $left $right]
+            if {$above eq ""} {
+                set track [expr {max($track, $row($below,strip_y) + 0.6)}]
+            }
+        }
+        foreach net $lower {
+            dict set row($below,above) $net $track
+            set track [expr {$track + $pitch}]
+        }
+    }
+    if {$above ne ""} {
+        lassign [reach $above] - - - down
+        set row($above,below) {}
+        set track [expr {$row($above,y) - $down - 0.35}]
+        foreach net [lreverse [nets [terminals $above] down]] {
+            dict set row($above,below) $net $track
+            set track [expr {$track - $pitch}]
+        }
+    }
+}
+
+# Stack the rows from the bottom, the unit array at one pitch so that its centroids hold in um
 set width 0
 foreach name $rows {
     place $name 0 1
@@ -322,63 +377,23 @@ foreach name $rows {
 set left [expr {-$width / 2.0}]
 set right [expr {$width / 2.0}]
 
-set previous ""
-foreach name $rows {
-    place $name 0 1
-    lassign [reach $name] top bottom up down
-    set upper [nets [terminals $name] down]
-    if {$previous eq ""} {
-        set y 0
-        set row($name,below) {}
-        set track [expr {$y - $down - 0.35}]
-        foreach net $upper {
-            dict set row($name,below) $net $track
-            set track [expr {$track - $pitch}]
-        }
-    } else {
-        set ya $row($previous,y)
-        lassign [reach $previous] top_a bottom_a up_a down_a
-        set lower [nets [terminals $previous] up]
-        set floor [expr {$ya + $top_a + 0.8}]
-        if {$row($previous,strip) ne ""} {
-            lassign $row($previous,strip) net type
-            set row($previous,strip_y) [expr {$ya + $top_a + 0.75}]
-            set row($previous,strip_span) [list $left $right]
-            if {$net ni $lower} {
-                lappend lower $net
-            }
-            set floor [expr {$row($previous,strip_y) + 0.75}]
-        }
-        set first [expr {$ya + $up_a + 0.3}]
-        set count [expr {[llength $lower] + [llength $upper]}]
-        set y [expr {max($floor + $bottom, $first + ($count - 1) * $pitch + 0.35 + $down)}]
-        set row($previous,above) {}
-        set track $first
-        foreach net $lower {
-            dict set row($previous,above) $net $track
-            set track [expr {$track + $pitch}]
-        }
-        set row($name,below) {}
-        set track [expr {$y - $down - 0.35}]
-        foreach net [lreverse $upper] {
-            dict set row($name,below) $net $track
-            set track [expr {$track - $pitch}]
-        }
+set spacings [lmap below [lrange $rows 0 end-1] above [lrange $rows 1 end] {spacing $below $above}]
+set array 0
+foreach below [lrange $rows 0 end-1] above [lrange $rows 1 end] step $spacings {
+    if {[string match unit* $below] && [string match unit* $above]} {
+        set array [expr {max($array, $step)}]
     }
+}
+set y 0
+foreach name $rows step [list 0 {*}$spacings] previous [list "" {*}[lrange $rows 0 end-1]] {
+    if {[string match unit* $name] && [string match unit* $previous]} {
+        set step $array
+    }
+    set y [expr {$y + $step}]
     place $name $y
-    set previous $name
 }
-lassign [reach $previous] top bottom up down
-set row($previous,above) {}
-set track [expr {$row($previous,y) + max($up, $top + 0.6) + 0.3}]
-if {$row($previous,strip) ne ""} {
-    set row($previous,strip_y) [expr {$row($previous,y) + $top + 0.75}]
-    set row($previous,strip_span) [list $left $right]
-    set track [expr {$row($previous,strip_y) + 0.6}]
-}
-foreach net [nets [terminals $previous] {up strip}] {
-    dict set row($previous,above) $net $track
-    set track [expr {$track + $pitch}]
+foreach below [list "" {*}$rows] above [list {*}$rows ""] {
+    channel $below $above
 }
 
 # Tie dummies, join gates and draw the tie strips
@@ -476,12 +491,11 @@ foreach net $labels {
 }
 
 # Cover the PMOS rows with one n-well
-set bottom 1e9
-foreach spec $row(master,devices) {
-    set bottom [expr {min($bottom, [lindex [points [lindex $spec 0] regions] 0 1] - [lindex $device([lindex $spec 0],regions) 0 1])}]
-}
-rect nwell [expr {$left - 0.6}] $bottom [expr {$right + 0.6}] [expr {$row($previous,strip_y) + 0.6}]
+lassign [reach master] - bottom
+rect nwell [expr {$left - 0.6}] [expr {$row(master,y) - $bottom}] [expr {$right + 0.6}] \
+    [expr {$row([lindex $rows end],strip_y) + 0.6}]
 
+# Write the GDS beside the log
 select top cell
 gds write buglif_trim
 quit -noprompt
