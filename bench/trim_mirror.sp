@@ -2,7 +2,7 @@
 vsupply vdd 0 {vdd}
 xdut vdd 0 pd pdb iref trim0 trim1 trim2 trim3 vbn vbp buglif_trim
 
-* reference current of the bias at tt
+* reference current: the bias sinks 0.50 uA from IREF at tt (schematic, the bias into the trim alone)
 iref iref 0 0.5u
 
 * running, power-down pins through 1 kOhm
@@ -18,11 +18,13 @@ rtrim1 code trim1 1k
 rtrim2 code trim2 1k
 rtrim3 code trim3 1k
 
-* next stages: one VBP source and one VBN sink of the core, drains held at mid-supply
+* next stages, drains held at mid-supply
 vmid mid 0 {vdd / 2}
 vsource_sense mid source_drain 0
-xsource source_drain vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=4
 vsink_sense sink_drain mid 0
+* 1u/4u m=4, the unit and count of MSRC3 in the core
+xsource source_drain vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=4
+* 1u/4u m=4, the unit and count of MSINKX in the core
 xsink sink_drain vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=4
 
 .dc vcode 0 {vdd} {vdd}
