@@ -5,12 +5,12 @@ import sys
 
 import klayout.db as db
 
-# Layers of the kit's layer map (sg13g2.lyp)
+# Take the layers from the kit's layer map
 ACTIV, CONT, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (6, 0), (7, 21), (14, 0), (31, 0), (46, 21)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
 
-# Spacing beside a wide line: rule, metal, width passed, run passed, space (um)
+# List the wide-line rules: name, metal, width passed, run passed and space, in um
 SPACING = [("M1.e", "Metal1", 0.3, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.6)]
 for number in range(2, 6):
     SPACING += [(f"M{number}.e", f"Metal{number}", 0.39, 1.0, 0.24),
@@ -86,7 +86,7 @@ def main():
     dbu = layout.dbu
     print(f"rules: {name} from {path}")
 
-    # Derive N+ outside a well and the contacted substrate ties as the kit's deck does
+    # Derive N+ outside a well and the substrate ties as the kit's deck does, counting contacted ties only
     activ = region(layout, cell, ACTIV)
     outside = region(layout, cell, NWELL) + region(layout, cell, PWELL_BLOCK)
     psd = region(layout, cell, PSD)

@@ -12,8 +12,8 @@ file delete -force $work
 file mkdir $work
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
-# Every case is drawn here as rectangles in um; the kit's layers are Activ 1/0, Cont 6/0, pSD 14/0,
-# NWell 31/0, Metal1 8/0, Metal2 10/0, Metal3 30/0, Metal4 50/0, Metal5 67/0 and TopMetal2 134/0
+# Draw a contacted substrate tie of 0.5 um at x, y. Every case is drawn in um on the kit's layers: Activ 1/0,
+# Cont 6/0, pSD 14/0, NWell 31/0, Metal1 8/0, Metal2 10/0, Metal3 30/0, Metal4 50/0, Metal5 67/0, TopMetal2 134/0
 proc tie {x y} {
     return [list 1/0:$x,$y,[expr {$x + 0.5}],[expr {$y + 0.5}] \
         14/0:[expr {$x - 0.1}],[expr {$y - 0.1}],[expr {$x + 0.6}],[expr {$y + 0.6}] \
@@ -42,7 +42,7 @@ proc check {name shapes {cell top}} {
     return [list [lindex $status 2] $output]
 }
 
-# Read the figure of one rule from the script's output
+# Read the figure and the verdict of one rule from the script's output
 proc figure {output rule} {
     foreach line [split $output \n] {
         if {[lindex $line 0] eq $rule && [regexp {(?:tie|space) ([0-9.]+) um} $line -> value]} {
@@ -71,7 +71,7 @@ proc outcome {result rule {expected none}} {
     return [list $code [verdict $output $rule] $value]
 }
 
-# A wide line of WIDTH and RUN on LAYER at the origin, with a neighbour 0.2 um wide at SPACE
+# Draw a wide line of WIDTH and RUN on LAYER at the origin, with a neighbour 0.2 um wide at SPACE
 proc lines {layer width run space} {
     set x [expr {$width + $space}]
     return [list {*}[base] $layer:0,0,$width,$run $layer:$x,0,[expr {$x + 0.2}],$run]
