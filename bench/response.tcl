@@ -34,6 +34,16 @@ proc response::remember {log name} {
     if {[llength $found] < 20} {
         error "response: the operating point of $name printed too few nodes"
     }
+
+    # Refuse the dead state, in which n2 sits near VDD and M3 and the common-gate device are in triode
+    if {![regexp -line {^vdd\s+=\s+(\S+)$} $log -> supply] || ![dict exists $found xdut.n2] || ![dict exists $found xdut.n4]} {
+        error "response: the operating point of $name printed no vdd, n2 or n4"
+    }
+    set n2 [dict get $found xdut.n2]
+    set n4 [dict get $found xdut.n4]
+    if {$n2 > $supply - 0.1 || $n2 - $n4 < 0.2} {
+        error [format "response: the operating point of %s is not the working state (n2 %.3f V, N4 %.3f V at %.3f V)" $name $n2 $n4 $supply]
+    }
     set guess $found
 }
 
@@ -67,8 +77,9 @@ wrdata $data all
             puts $failure
             continue
         }
-        if {[string match "*Transient op*" $log] || ![file exists $data]} {
-            set failure "response: the $kind sweep of $name lost its solution on the way"
+        # A transient start of the sweep is allowed, because the operating point that follows must converge on its own
+        if {![file exists $data]} {
+            set failure "response: the $kind sweep of $name wrote no table"
             puts $failure
             continue
         }
