@@ -67,3 +67,55 @@ The plan of Buglif was reviewed before any design work by reading it against the
      - None yet. A fix must hold IIN near its working level while asleep at leakage-level current. The filter capacitors need no hold, since each line settles through its own 1 us filter whatever its state after the sleep.
      - run ``tclsh tcl/review.tcl sleep``
      - open
+
+Review of the first cut
+-----------------------
+
+The netlists and waveforms of the first cut were read after it landed. Each finding below gives the case that showed it, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - C1
+     - A long sleep, or the first wake after supply-up, leaves the 1 nF DC block away from its working level (S1).
+     - major
+     - See S1.
+     - row ``wake_long_sleep``; run ``tclsh tcl/review.tcl sleep``
+     - open
+   * - C2
+     - The wake is slew-limited: n2 climbs from VSS on the 0.26 uA of the n2 source for about 8 of the 11.8 us at slow.
+     - major
+     - A boost of n2 after PD falls, ended by an analog condition, in the power-down block.
+     - rows ``wake`` and ``wake_long_sleep``
+     - open
+   * - C3
+     - THD of -25.3 dBc at slow and -28.7 dBc at tt, set by the square law of the biquad's own devices.
+     - stretch
+     - gm1 and C2 scaled by 1.5 together (M1 carries a sixth of the common-gate current). THD is now -27.2 dBc at slow and -30.4 dBc at tt. Two more attempts are recorded in the failure notes; the one that met -30 dBc at slow took the noise at the fast corner to 2.97 pA/rtHz and was dropped.
+     - row ``thd`` (stretch)
+     - missed at slow, listed in ``signoff/pending``
+   * - C4
+     - N4 follows n2 with a gain of 0.52 and 53 degrees of lag at f0, because M3's pole gm3/C1 lies near f0.
+     - major
+     - gm3 / (2 pi f0 C1) is kept at or above its first-cut value at every corner (0.68 to 0.77 against 0.60 to 0.69) and recorded in the node table with the AC ratio N4/n2 at f0.
+     - run ``tclsh tcl/review.tcl nodes``
+     - met
+   * - C5
+     - M1 at +21 mV and M3 at +22 mV at fast, MSRC3 at +29 mV at slow and -29 mV at ss and 85 C, Q of 2.65 at ff and -40 C, mismatch run at tt only.
+     - major
+     - M1 three times as wide, MSHIFT at three times the density of M4, MSRC3 on a low-density line of its own with an hv cut, MSRC1 at five sixths of the sink and fed through a common-gate replica, C1 and C2 as 11 and 7 units. Every saturated device of the core and the buffer keeps at least 52 mV at tt, slow and fast.
+     - run ``tclsh tcl/review.tcl nodes``; ``make mismatch``; ``make crossings``
+     - met
+   * - C6
+     - Three bias devices (MINVP, MINVN, CY) drove a net that nothing read.
+     - minor
+     - Removed from the bias.
+     - row ``startup``
+     - met
