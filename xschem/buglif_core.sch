@@ -49,14 +49,14 @@ C {devices/lab_pin.sym} 230 800 0 0 {name=l118 lab=n3}
 C {devices/lab_pin.sym} 270 830 0 1 {name=l119 lab=x}
 C {devices/lab_pin.sym} 270 800 0 1 {name=l120 lab=x}
 T {level shift: denser than M4, so n3 sits above n2 and M1 keeps its VDS} 300 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=11.4u l=11.4u m=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
-T {2.0 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+T {2.0 pF in ten 0.2 pF units of the common-centroid array: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=11.4u l=11.4u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
-T {0.8 pF plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
+T {0.8 pF in four units of the same array, plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
 
 T {Input stage} 1600 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MCG l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -226,25 +226,6 @@ C {sg13g2_pr/cap_cmim.sym} 3950 300 0 0 {name=CFC model=cap_cmim w=36.5u l=36.5u
 C {devices/lab_pin.sym} 3950 270 0 1 {name=l419 lab=vcg}
 C {devices/lab_pin.sym} 3950 330 0 1 {name=l420 lab=VSS}
 
-T {Wire loads} 3600 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 3650 900 0 0 {name=CWN1 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 3650 870 0 1 {name=l501 lab=n1}
-C {devices/lab_pin.sym} 3650 930 0 1 {name=l502 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3800 900 0 0 {name=CWN2 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 3800 870 0 1 {name=l503 lab=n2}
-C {devices/lab_pin.sym} 3800 930 0 1 {name=l504 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3950 900 0 0 {name=CWN4 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 3950 870 0 1 {name=l505 lab=N4}
-C {devices/lab_pin.sym} 3950 930 0 1 {name=l506 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4100 900 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 4100 870 0 1 {name=l507 lab=IIN}
-C {devices/lab_pin.sym} 4100 930 0 1 {name=l508 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4250 900 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 4250 870 0 1 {name=l509 lab=x}
-C {devices/lab_pin.sym} 4250 930 0 1 {name=l510 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4400 900 0 0 {name=CWN3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 4400 870 0 1 {name=l511 lab=n3}
-C {devices/lab_pin.sym} 4400 930 0 1 {name=l512 lab=VSS}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 400 0 0 {name=MCUT1 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 370 0 1 {name=l701 lab=VDD}

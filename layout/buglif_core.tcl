@@ -1,0 +1,641 @@
+# Buglif core drawing
+
+# Size table: w, l, ng and m as in the core's schematic
+array set size {
+    M1      {8 2 2 1}
+    M2      {0.6 3 1 1}
+    M3      {0.3 2 1 1}
+    M4      {40 4 4 1}
+    MSHIFT  {32 4 4 1}
+    MCG     {40 4 4 1}
+    MSINKIN {0.5 8 1 6}
+    MLN2    {0.5 8 1 1}
+    MLP2    {0.5 8 1 1}
+    MLC2    {0.6 8 1 1}
+    MLC3    {1 8 1 1}
+    MSINK4  {1 4 1 2}
+    MSINKX  {1 4 1 4}
+    ML22    {1 4 1 1}
+    MCUTIN  {8 0.45 2 1}
+    MLP3    {8 0.45 2 1}
+    ML23    {1 0.45 1 1}
+    MLC4    {1 0.45 1 1}
+    MCLAMP  {0.5 0.45 1 1}
+    MSRC1   {0.5 8 1 6}
+    MLP1    {0.5 8 1 1}
+    MSRC2   {2.8 8 1 1}
+    ML21    {4 8 1 1}
+    MSRC3   {1 4 1 4}
+    MLN1    {1 4 1 1}
+    MLC1    {1 4 1 1}
+    MCUT1   {8 0.4 2 1}
+    MCUT2   {4 0.4 1 1}
+    MLN3    {1 0.4 1 1}
+    RFN     {0.5 46 3}
+    RFP     {0.5 46 3}
+    RF2     {0.5 46 3}
+    RFC     {0.5 46 3}
+    RF4     {0.5 46 3}
+    CFN     {36.5 36.5}
+    CFP     {36.5 36.5}
+    CF2     {36.5 36.5}
+    CFC     {36.5 36.5}
+    CF4     {36.5 36.5}
+    CUNIT   {11.4 11.4}
+    C1      10
+    C2      4
+}
+
+# Terminals: drain, gate, source and body of each transistor, then both ends of each resistor and capacitor
+array set pins {
+    M1      {n3 n2 n1 n1}
+    M2      {n2 N4 VSS VSS}
+    M3      {n1 n2 N4 VSS}
+    M4      {VDD n2 x x}
+    MSHIFT  {n3 n3 x x}
+    MCG     {n1 vcg IIN VSS}
+    MSINKIN {IIN vbnqf sinkx VSS}
+    MLN2    {vbnq vbnq VSS VSS}
+    MLP2    {vbpq vbnq lpx VSS}
+    MLC2    {vcgd vcgd rep VSS}
+    MLC3    {rep vbnq lcx VSS}
+    MSINK4  {N4 vbnf VSS VSS}
+    MSINKX  {x VBN VSS VSS}
+    ML22    {vbp2 VBN l2x VSS}
+    MCUTIN  {sinkx PDB VSS VSS}
+    MLP3    {lpx PDB VSS VSS}
+    ML23    {l2x PDB VSS VSS}
+    MLC4    {lcx PDB VSS VSS}
+    MCLAMP  {n2 PD VSS VSS}
+    MSRC1   {n1 vbpqf src1x VDD}
+    MLP1    {vbpq vbpq VDD VDD}
+    MSRC2   {n2 vbp2f src2x VDD}
+    ML21    {vbp2 vbp2 VDD VDD}
+    MSRC3   {n3 VBP VDD VDD}
+    MLN1    {vbnq VBP lnx VDD}
+    MLC1    {vcgd VBP VDD VDD}
+    MCUT1   {src1x PD VDD VDD}
+    MCUT2   {src2x PD VDD VDD}
+    MLN3    {lnx PD VDD VDD}
+    VSS     {VSS VSS VSS VSS}
+    VDD     {VDD VDD VDD VDD}
+    RFN     {vbnq vbnqf}
+    RFP     {vbpq vbpqf}
+    RF2     {vbp2 vbp2f}
+    RFC     {vcgd vcg}
+    RF4     {VBN vbnf}
+    CFN     {vbnqf VSS}
+    CFP     {vbpqf VDD}
+    CF2     {vbp2f VDD}
+    CFC     {vcg VSS}
+    CF4     {vbnf VSS}
+    C1      {N4 VSS}
+    C2      {n2 n1}
+}
+
+# Channel tracks, from the bottom up; the core nodes run next to the devices
+set tracks {
+    VSS VDD PD PDB VBN VBP vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf lpx lnx
+    vbp2 vbp2f l2x src1x src2x sinkx IIN x n3 N4 n2 n1
+}
+set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x}
+
+# Grid of the drawing
+set pitch 0.6
+set track_width 0.3
+set channel_bottom 1.0
+set gap 1.0
+set unit_gap 1.0
+
+# Spread a matched row: dummies at both ends, the line units at the centre
+proc matched {rail main others} {
+    global size
+    set units [expr {[lindex $size($main) 2] * [lindex $size($main) 3]}]
+    set half [expr {$units / 2}]
+    set slots [list $rail]
+    for {set i 0} {$i < $half} {incr i} { lappend slots $main }
+    foreach other $others {
+        for {set i 0} {$i < [lindex $size($other) 2] * [lindex $size($other) 3]} {incr i} { lappend slots $other }
+    }
+    for {set i $half} {$i < $units} {incr i} { lappend slots $main }
+    lappend slots $rail
+    return $slots
+}
+
+# Put half the units of a device inside each end of a matched row
+proc ends {device slots} {
+    set units [unit_slots $device]
+    set half [expr {[llength $units] / 2}]
+    return [concat [lindex $slots 0] [lrange $units 0 $half-1] [lrange $slots 1 end-1] [lrange $units $half end] [lindex $slots end]]
+}
+
+# Expand devices into their units
+proc unit_slots {devices} {
+    global size
+    set slots {}
+    foreach device $devices {
+        lassign $size($device) w l ng m
+        for {set i 0} {$i < $ng * $m} {incr i} { lappend slots $device }
+    }
+    return $slots
+}
+
+# Row from left to right; a lane is a free place for the drops of one filter capacitor
+set row [list \
+    {array} \
+    [list well n1 [list [list sg13_lv_nmos [unit_slots M1]]]] \
+    [list column sg13_lv_nmos [unit_slots M3]] \
+    [list column sg13_lv_nmos [unit_slots M2]] \
+    [list column sg13_hv_nmos [unit_slots MCLAMP]] \
+    [list well x [list [list sg13_lv_nmos [unit_slots M4]] [list sg13_lv_nmos [unit_slots MSHIFT]]]] \
+    [list column sg13_lv_nmos [unit_slots MCG]] \
+    [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
+    {lane CFN} \
+    [list column sg13_lv_nmos [unit_slots MLC3]] \
+    [list column sg13_lv_nmos [unit_slots MLC2]] \
+    [list column sg13_hv_nmos [unit_slots {MCUTIN MLP3}]] \
+    [list column sg13_hv_nmos [unit_slots {ML23 MLC4}]] \
+    [list column sg13_lv_nmos [ends MSINK4 [matched VSS MSINKX ML22]]] \
+    {lane CFC} \
+    [list column sg13_lv_pmos [matched VDD MSRC3 {MLN1 MLC1}]] \
+    [list column sg13_lv_pmos [matched VDD MSRC1 MLP1]] \
+    [list column sg13_lv_pmos [unit_slots MSRC2]] \
+    {lane CFP} \
+    [list column sg13_lv_pmos [unit_slots ML21]] \
+    [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2}]] \
+    [list column sg13_hv_pmos [unit_slots MLN3]] \
+    {resistor RFN} {resistor RFP} \
+    {lane CF2} \
+    {resistor RF2} {resistor RFC} {resistor RF4} \
+    {lane CF4} \
+]
+
+# Geometry helpers
+proc fill {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    fill $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    fill $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc snap {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
+
+# Generate a kit device and note its terminals and extent
+proc generate {args} {
+    global port_at extent
+    set cell [magic::gencell_makecell {*}$args]
+    units microns
+    load $cell
+    select top cell
+    set extent($cell) [box values]
+    set p [port first]
+    while {$p != -1} {
+        set name [port $p name]
+        findlabel $name
+        set port_at($cell,$name) [lrange [box values] 0 1]
+        set p [port $p next]
+    }
+    load buglif_core
+    units microns
+    return $cell
+}
+
+proc put {cell inst x y} {
+    global origin of
+    box values $x $y $x $y
+    getcell $cell child 0 0
+    identify $inst
+    set origin($inst) [list $x $y]
+    set of($inst) $cell
+}
+
+proc at {inst name} {
+    global origin of port_at
+    lassign $port_at($of($inst),$name) px py
+    lassign $origin($inst) ox oy
+    return [list [expr {$px + $ox}] [expr {$py + $oy}]]
+}
+
+# Drop a net from a via on Metal3 at (x, y) down Metal4 to its channel track
+proc drop {net x y} {
+    global track_y drops
+    set yt $track_y($net)
+    pad via3 $x $y 0.29 0.29
+    wire metal4 0.3 $x $y $x [expr {$yt + 0.3}]
+    pad via3 $x [expr {$yt + 0.3}] 0.29 0.29
+    pad via2 $x $yt 0.29 0.29
+    wire metal3 0.29 $x $yt $x [expr {$yt + 0.3}]
+    lappend drops($net) $x
+}
+
+# Drop from Metal1 at (x, y)
+proc drop_m1 {net x y} {
+    pad via1 $x $y 0.29 0.29
+    pad metal2 $x $y 0.5 0.29
+    pad via2 $x $y 0.29 0.29
+    wire metal3 0.29 $x $y $x [expr {$y - 0.3}]
+    drop $net $x [expr {$y - 0.3}]
+}
+
+# Drop from Metal5 at (x, y)
+proc drop_m5 {net x y} {
+    pad via4 $x $y 0.29 0.29
+    pad metal4 $x $y 0.5 0.5
+    global track_y drops
+    set yt $track_y($net)
+    wire metal4 0.3 $x $y $x [expr {$yt + 0.3}]
+    pad via3 $x [expr {$yt + 0.3}] 0.29 0.29
+    pad via2 $x $yt 0.29 0.29
+    wire metal3 0.29 $x $yt $x [expr {$yt + 0.3}]
+    lappend drops($net) $x
+}
+
+# Drop from TopMetal1 at (x, y), outside any MIM plate
+proc drop_tm1 {net x y} {
+    pad metal6 $x $y 1.7 1.7
+    pad via5 $x $y 0.62 0.62
+    pad metal5 $x $y 1.0 1.0
+    drop_m5 $net $x $y
+}
+
+# Place one column of units with its drops, from x; return its right edge
+proc column {type slots x0 {bottom {}}} {
+    global size pins pitch gap port_at extent body_of
+    set first [lindex $slots 0]
+    if {$first in {VSS VDD}} { set first [lindex $slots 1] }
+    lassign $size($first) w l ng
+    set w [expr {$w / double($ng)}]
+    set m [llength $slots]
+    foreach device $slots {
+        if {$device in {VSS VDD}} continue
+        lassign $size($device) wd ld ngd
+        if {abs($wd / double($ngd) - $w) > 1e-6 || $ld != $l} { error "column: $device differs from $first" }
+    }
+    set cell [generate sg13g2::$type w $w l $l nf 1 m $m guard 1]
+    lassign $extent($cell) x1 y1 x2 y2
+    set names {}
+    for {set i 0} {$i < $m} {incr i} { lappend names [expr {$m == 1 ? "" : $i}] }
+
+    # Sort the nets of each side
+    set left {}
+    set right {}
+    set gates {}
+    foreach device $slots {
+        lassign $pins($device) d g s
+        if {$d ni $left} { lappend left $d }
+        if {$s ni $right} { lappend right $s }
+        if {$g ni $gates} { lappend gates $g }
+    }
+    set lx [expr {$x0 + $gap + ([llength $left] - 1) * $pitch}]
+    set cx [snap [expr {$lx + $gap - $x1}]]
+    if {$bottom eq {}} { set bottom $::row_bottom }
+    set cy [snap [expr {$bottom - $y1}]]
+    set inst [string tolower [lindex $slots [expr {$m / 2}]]]_[incr ::serial]
+    put $cell $inst $cx $cy
+    set ::last_top [expr {$cy + $y2}]
+
+    # Place the gate drops inside the gate span
+    set count [llength $gates]
+    set spread [expr {$l / 2.0 - 0.6}]
+    if {$count > 1 && ($count - 1) * 1.2 / 2 > $spread} { error "column: $count gate nets do not fit a gate of $l um" }
+    set gx {}
+    for {set k 0} {$k < $count} {incr k} { lappend gx [expr {$cx + ($k - ($count - 1) / 2.0) * 1.2}] }
+
+    # Route each unit
+    set top {}
+    for {set i 0} {$i < $m} {incr i} {
+        set device [lindex $slots $i]
+        lassign $pins($device) d g s
+        set n [lindex $names $i]
+        lassign [at $inst D$n] xd yd
+        set xv [expr {$lx - [lsearch $left $d] * $pitch}]
+        pad via2 $xd $yd 0.2 0.29
+        wire metal3 0.29 $xd $yd $xv $yd
+        pad via3 $xv $yd 0.29 0.29
+        lappend top [list $d $xv $yd]
+        lassign [at $inst S$n] xs ys
+        set xv [expr {$cx + $x2 + $gap + [lsearch $right $s] * $pitch}]
+        pad via2 $xs $ys 0.2 0.29
+        wire metal3 0.29 $xs $ys $xv $ys
+        pad via3 $xv $ys 0.29 0.29
+        lappend top [list $s $xv $ys]
+        lassign [at $inst G$n] xg yg
+        set xv [lindex $gx [lsearch $gates $g]]
+        pad via2 $xv $yg 0.2 0.29
+        wire metal3 0.29 $xv $yg $xv [expr {$yg + 0.3}]
+        pad via3 $xv [expr {$yg + 0.3}] 0.29 0.29
+        lappend top [list $g $xv [expr {$yg + 0.3}]]
+    }
+
+    # Run each side and gate net down to the channel from its highest via
+    foreach entry [lsort -real -decreasing -index 2 $top] {
+        lassign $entry net xv yv
+        if {[info exists done($net,$xv)]} continue
+        set done($net,$xv) 1
+        drop $net $xv $yv
+    }
+
+    # Tie the guard ring at its lower left corner
+    lassign [at $inst B] xb yb
+    set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
+    set body [lindex $pins([lindex $slots [expr {$m / 2}]]) 3]
+    drop_m1 $body $xb $yb
+
+    return [expr {$cx + $x2 + $gap + ([llength $right] - 1) * $pitch + $gap}]
+}
+
+
+# Write kit cells from KLayout's PCells, for Magic to copy as they are
+proc kit_cells {file args} {
+    global env
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    exec $python - $file {*}$args << $::kit_script
+    gds readonly true
+    gds read $file
+    load buglif_core
+    units microns
+}
+
+set kit_script {
+import os, sys
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+import pya, sg13g2_pycell_lib
+layout = pya.Layout()
+layout.dbu = 0.001
+args = sys.argv[2:]
+while args:
+    kind, name = args[:2]
+    top = layout.create_cell(name)
+    if kind == "isolbox":
+        l, w = args[2:4]
+        args = args[4:]
+        box = layout.create_cell("isolbox", "SG13_dev", {"l": l + "u", "w": w + "u", "cont_ring": "O"})
+        top.insert(pya.CellInstArray(box.cell_index(), pya.Trans()))
+        top.flatten(True)
+    else:
+        x1, y1, x2, y2 = map(float, args[2:6])
+        args = args[6:]
+        # nSD as large as the generated pSD, EXTBlock 0.2 um around the poly
+        for layer, grow in ((7, 0.18), (111, 0.2)):
+            top.shapes(layout.layer(layer, 0)).insert(pya.DBox(x1 - grow, y1 - grow, x2 + grow, y2 + grow))
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(sys.argv[1], options)
+}
+
+# Place columns in an isolated p-well, the kit's isolbox, with its ring on VDD
+proc well {net columns x0} {
+    set ox [snap [expr {$x0 + 2.5}]]
+    set oy [snap [expr {$::row_bottom + 1.05}]]
+    set x [expr {$ox + 0.5}]
+    set top 0
+    foreach entry $columns {
+        set x [column {*}$entry $x [expr {$oy + 1.0}]]
+        set top [expr {max($top, $::last_top)}]
+    }
+    set l [snap [expr {$x + 0.5 - $ox + 2.1}]]
+    set w [snap [expr {$top + 1.0 - $oy + 2.1}]]
+    kit_cells well_$net.gds isolbox isolbox_$net $l $w
+    put isolbox_$net well_$net $ox $oy
+    lappend ::wells $net $l $w
+    drop_m1 VDD [expr {$ox + 0.2}] [expr {$oy - 0.54}]
+    return [expr {$ox + $l - 1.05 + 1.0}]
+}
+
+# Place a filter resistor as rhigh segments in series, with its implants
+proc resistor {name x0} {
+    global size pins extent port_at gap
+    lassign $size($name) w l b
+    set n [expr {$b + 1}]
+    set cell [generate sg13g2::rhigh w $w l $l nx $n snake 0 bar 0 guard 0 vias 0]
+    lassign $extent($cell) x1 y1 x2 y2
+    load $cell
+    select top cell
+    select area xres,pc,poly
+    set poly [select bbox]
+    load buglif_core
+    units microns
+    if {![info exists ::implant($cell)]} {
+        kit_cells implant_[string tolower $name].gds implant implant_$cell {*}$poly
+        set ::implant($cell) implant_$cell
+    }
+    set cx [snap [expr {$x0 + $gap - $x1}]]
+    set cy [snap [expr {$::row_bottom - $y1}]]
+    set inst [string tolower $name]
+    put $cell $inst $cx $cy
+    put $::implant($cell) ${inst}_implant $cx $cy
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? "R1" : "R2"}]
+        lassign [at $inst ${end}_$k] xa ya
+        lassign [at $inst ${end}_[expr {$k + 1}]] xb yb
+        wire metal1 0.29 $xa $ya $xb $yb
+    }
+    lassign $pins($name) a z
+    lassign [at $inst R2_0] x y
+    drop_m1 $a $x $y
+    lassign [at $inst [expr {$n % 2 == 0 ? "R2" : "R1"}]_[expr {$n - 1}]] x y
+    if {$n % 2 == 1} { error "resistor: $name needs an even number of segments" }
+    drop_m1 $z $x $y
+    return [expr {$cx + $x2 + $gap}]
+}
+
+# Keep a lane free for the drops of a filter capacitor, which lies over the row to its right
+proc lane {name x0} {
+    global size pins
+    set x0 [expr {max($x0, $::cap_free + 0.5)}]
+    lassign $size($name) w l
+    set cell [generate sg13g2::cap_cmim w $w l $l wmax 40 lmax 40]
+    lassign $::extent($cell) x1 y1 x2 y2
+    set left [expr {$x0 + 1.9}]
+    set cx [snap [expr {$left - $x1}]]
+    set cy [snap [expr {$::row_bottom + 0.5 - $y1}]]
+    put $cell [string tolower $name] $cx $cy
+    set y [expr {$cy + $y1 + 1.5}]
+    lassign $pins($name) plate bottom
+    set xt [expr {$x0 + 0.7}]
+    wire metal6 1.7 $xt $y [expr {$left + 1.5}] $y
+    drop_tm1 $plate $xt $y
+    drop_m5 $bottom [expr {$x0 + 2.9}] $y
+    set ::cap_free [expr {$cx + $x2 + 1.0}]
+    return [expr {$x0 + 3.6}]
+}
+
+# Common-centroid array of unit capacitors for C1 and C2 in a ring of dummy units
+proc capacitor_array {x0} {
+    global size unit_gap gap
+    set cell [generate sg13g2::cap_cmim w [lindex $size(CUNIT) 0] l [lindex $size(CUNIT) 1]]
+    lassign $::extent($cell) x1 y1 x2 y2
+    set side [expr {$x2 - $x1}]
+    set step [expr {$side + $unit_gap}]
+    set count [expr {$size(C1) + $size(C2)}]
+    set n [expr {int(ceil(sqrt($count)))}]
+    set c [expr {($n - 1) / 2.0}]
+
+    # Rank the inner places from the centre out, each followed by its mirror image
+    set ranked {}
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} {
+            lappend ranked [list $i $j [format %.4f [expr {hypot($i - $c, $j - $c)}]]]
+        }
+    }
+    set places {}
+    foreach place [lsort -real -index 2 $ranked] {
+        lassign $place i j
+        if {[info exists taken($i,$j)]} continue
+        set mi [expr {$n - 1 - $i}]
+        set mj [expr {$n - 1 - $j}]
+        set taken($i,$j) 1
+        lappend places [list $i $j]
+        if {![info exists taken($mi,$mj)]} {
+            set taken($mi,$mj) 1
+            lappend places [list $mi $mj]
+        }
+    }
+    set grid [expr {$n + 2}]
+    for {set i 0} {$i < $grid} {incr i} {
+        for {set j 0} {$j < $grid} {incr j} { set kind($i,$j) D }
+    }
+    set k 0
+    foreach place $places {
+        lassign $place i j
+        set kind([expr {$i + 1}],[expr {$j + 1}]) [expr {$k < $size(C2) ? "C2" : ($k < $count ? "C1" : "D")}]
+        incr k
+    }
+    for {set j [expr {$grid - 1}]} {$j >= 0} {incr j -1} {
+        set line {}
+        for {set i 0} {$i < $grid} {incr i} { append line [format %-3s $kind($i,$j)] }
+        puts "buglif_core: array $line"
+    }
+
+    # Place the units
+    set ax [snap [expr {$x0 + $gap + 3.0}]]
+    set ay [snap [expr {$::row_bottom + 4.0}]]
+    for {set i 0} {$i < $grid} {incr i} {
+        for {set j 0} {$j < $grid} {incr j} {
+            set ux($i) [expr {$ax + $side / 2.0 + $i * $step}]
+            set uy($j) [expr {$ay + $side / 2.0 + $j * $step}]
+            put $cell unit_${i}_$j [snap [expr {$ux($i) - ($x1 + $x2) / 2.0}]] [snap [expr {$uy($j) - ($y1 + $y2) / 2.0}]]
+            set bottom($i,$j) [expr {$kind($i,$j) eq "C2" ? "n1" : "VSS"}]
+        }
+    }
+    set h [expr {$side / 2.0}]
+
+    # Join bottom plates of one net, and the top plates of the dummies
+    for {set i 0} {$i < $grid} {incr i} {
+        for {set j 0} {$j < $grid} {incr j} {
+            if {$i + 1 < $grid && $bottom($i,$j) eq $bottom([expr {$i + 1}],$j)} {
+                fill metal5 [expr {$ux($i) + $h}] [expr {$uy($j) - $h}] [expr {$ux($i) + $step - $h}] [expr {$uy($j) + $h}]
+            }
+            if {$j + 1 < $grid && $bottom($i,$j) eq $bottom($i,[expr {$j + 1}])} {
+                fill metal5 [expr {$ux($i) - $h}] [expr {$uy($j) + $h}] [expr {$ux($i) + $h}] [expr {$uy($j) + $step - $h}]
+            }
+            if {$i + 1 < $grid && $j + 1 < $grid && $bottom($i,$j) eq "VSS" && $bottom([expr {$i + 1}],$j) eq "VSS"
+                    && $bottom($i,[expr {$j + 1}]) eq "VSS" && $bottom([expr {$i + 1}],[expr {$j + 1}]) eq "VSS"} {
+                fill metal5 [expr {$ux($i) + $h}] [expr {$uy($j) + $h}] [expr {$ux($i) + $step - $h}] [expr {$uy($j) + $step - $h}]
+            }
+            if {$kind($i,$j) ne "D"} continue
+            if {$i + 1 < $grid && $kind([expr {$i + 1}],$j) eq "D"} {
+                wire metal6 2.0 $ux($i) $uy($j) $ux([expr {$i + 1}]) $uy($j)
+            }
+            if {$j + 1 < $grid && $kind($i,[expr {$j + 1}]) eq "D"} {
+                wire metal6 2.0 $ux($i) $uy($j) $ux($i) $uy([expr {$j + 1}])
+            }
+        }
+    }
+
+    # Tie the dummies' top plates to their bottom plates above the array
+    set xt $ux(0)
+    set yt [expr {$uy([expr {$grid - 1}]) + $h}]
+    fill metal5 [expr {$xt - 1.5}] [expr {$yt - 0.5}] [expr {$xt + 1.5}] [expr {$yt + 3.5}]
+    wire metal6 2.0 $xt [expr {$yt - 1.0}] $xt [expr {$yt + 2.5}]
+    pad via5 $xt [expr {$yt + 2.5}] 0.62 0.62
+
+    # Strap the top plates of C1 to the left and of C2 to the right on TopMetal2
+    set ye [expr {$ay - 2.5}]
+    set left $ux(0)
+    set right $ux([expr {$grid - 1}])
+    set ymax(C1) $ye
+    set ymax(C2) $ye
+    for {set j 1} {$j <= $n} {incr j} {
+        foreach type {C1 C2} offset {-3.0 3.0} spine [list $left $right] {
+            set xs {}
+            for {set i 1} {$i <= $n} {incr i} {
+                if {$kind($i,$j) ne $type} continue
+                pad via6 $ux($i) [expr {$uy($j) + $offset}] 1.9 1.9
+                lappend xs $ux($i)
+            }
+            if {$xs eq {}} continue
+            set far [expr {$type eq "C1" ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+            wire metal7 2.0 $spine [expr {$uy($j) + $offset}] $far [expr {$uy($j) + $offset}]
+            set ymax($type) [expr {max($ymax($type), $uy($j) + $offset)}]
+        }
+    }
+    foreach type {C1 C2} spine [list $left $right] {
+        wire metal7 2.0 $spine $ye $spine $ymax($type)
+        pad via6 $spine $ye 1.9 1.9
+        drop_tm1 [lindex $::pins($type) 0] $spine $ye
+    }
+
+    # Take n1 from a C2 plate and VSS from a dummy plate
+    foreach place $places {
+        lassign $place i j
+        incr i
+        incr j
+        if {$kind($i,$j) eq "C2"} break
+    }
+    drop_m5 n1 $ux($i) $uy($j)
+    drop_m5 VSS [expr {$ux(0) + 3.0}] [expr {$ay + 1.0}]
+    set ::cap_free [expr {$ax + $grid * $step}]
+    return [expr {$ax + $grid * $step + $gap}]
+}
+
+# Draw the layout
+load buglif_core
+units microns
+set serial 0
+set cap_free 0
+set wells {}
+foreach net $tracks {
+    set track_y($net) [expr {$channel_bottom + [lsearch $tracks $net] * $pitch}]
+}
+set row_bottom [expr {$channel_bottom + [llength $tracks] * $pitch + 2.0}]
+puts "buglif_core: [llength $tracks] channel tracks, row from y = $row_bottom"
+
+set x 0.0
+foreach item $row {
+    switch [lindex $item 0] {
+        array { set x [capacitor_array $x] }
+        well { set x [well [lindex $item 1] [lindex $item 2] $x] }
+        column { set x [column [lindex $item 1] [lindex $item 2] $x] }
+        resistor { set x [resistor [lindex $item 1] $x] }
+        lane { set x [lane [lindex $item 1] $x] }
+    }
+}
+
+# Run the channel tracks and label the ports
+foreach net $tracks {
+    if {![info exists drops($net)]} continue
+    set xs [lsort -real $drops($net)]
+    set y $track_y($net)
+    wire metal2 $track_width [expr {[lindex $xs 0] - 0.3}] $y [expr {[lindex $xs end] + 0.3}] $y
+    if {$net in $ports} {
+        box values [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs 0]}] [expr {$y + 0.15}]
+        label $net c metal2
+        port make
+    }
+}
+
+select top cell
+puts "buglif_core: extent [box values]"
+gds write buglif_core.gds
+quit -noprompt
