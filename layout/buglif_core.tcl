@@ -267,6 +267,12 @@ proc drop_tm1 {net x y} {
     drop_m5 $net $x $y
 }
 
+# Widen a source or drain contact outwards, where a narrow unit leaves too little metal
+proc terminal_pads {x y side w} {
+    fill metal2 $x [expr {$y - 0.145}] [expr {$x + $side * 0.55}] [expr {$y + 0.145}]
+    if {$w < 0.4} { fill metal1 $x [expr {$y - 0.105}] [expr {$x + $side * 0.6}] [expr {$y + 0.105}] }
+}
+
 # Place one column of units with its drops, from x; return its right edge
 proc column {type slots x0 {bottom {}}} {
     global size pins pitch gap port_at extent body_of
@@ -280,7 +286,9 @@ proc column {type slots x0 {bottom {}}} {
         lassign $size($device) wd ld ngd
         if {abs($wd / double($ngd) - $w) > 1e-6 || $ld != $l} { error "column: $device differs from $first" }
     }
-    set cell [generate sg13g2::$type w $w l $l nf 1 m $m guard 1]
+    # A unit narrower than 0.4 um leaves its contacts too little Metal1 inside a guard ring: the neighbours' rings tie its substrate
+    set guard [expr {$w < 0.4 ? 0 : 1}]
+    set cell [generate sg13g2::$type w $w l $l nf 1 m $m guard $guard]
     lassign $extent($cell) x1 y1 x2 y2
     set names {}
     for {set i 0} {$i < $m} {incr i} { lappend names [expr {$m == 1 ? "" : $i}] }
@@ -318,12 +326,14 @@ proc column {type slots x0 {bottom {}}} {
         set n [lindex $names $i]
         lassign [at $inst D$n] xd yd
         set xv [expr {$lx - [lsearch $left $d] * $pitch}]
+        terminal_pads $xd $yd -1 $w
         pad via2 $xd $yd 0.2 0.29
         wire metal3 0.29 $xd $yd $xv $yd
         pad via3 $xv $yd 0.29 0.29
         lappend top [list $d $xv $yd]
         lassign [at $inst S$n] xs ys
         set xv [expr {$cx + $x2 + $gap + [lsearch $right $s] * $pitch}]
+        terminal_pads $xs $ys 1 $w
         pad via2 $xs $ys 0.2 0.29
         wire metal3 0.29 $xs $ys $xv $ys
         pad via3 $xv $ys 0.29 0.29
@@ -336,6 +346,21 @@ proc column {type slots x0 {bottom {}}} {
         lappend top [list $g $xv [expr {$yg + 0.3}]]
     }
 
+    # Join the small gate pads of short units, whose gates are one net
+    if {$l < 1} {
+        if {$count > 1} { error "column: short units need one gate net" }
+        lassign [at $inst D[lindex $names 0]] xd y0
+        lassign [at $inst G[lindex $names 0]] xg yg
+        set dg [expr {$yg - $y0}]
+        set x [lindex $gx 0]
+        fill metal2 [expr {$x - 0.115}] [expr {$y0 - $dg - 0.485}] [expr {$x + 0.115}] [expr {$y0 - $dg}]
+        for {set i 0} {$i < $m} {incr i} {
+            lassign [at $inst D[lindex $names $i]] xd yi
+            set yn [expr {$i + 1 < $m ? [lindex [at $inst D[lindex $names [expr {$i + 1}]]] 1] - $dg : $yi + $dg + 0.485}]
+            fill metal2 [expr {$x - 0.115}] [expr {$yi + $dg}] [expr {$x + 0.115}] $yn
+        }
+    }
+
     # Run each side and gate net down to the channel from its highest via
     foreach entry [lsort -real -decreasing -index 2 $top] {
         lassign $entry net xv yv
@@ -345,6 +370,7 @@ proc column {type slots x0 {bottom {}}} {
     }
 
     # Tie the guard ring at its lower left corner
+    if {!$guard} { return [expr {$cx + $x2 + $gap + ([llength $right] - 1) * $pitch + $gap}] }
     lassign [at $inst B] xb yb
     set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
     set body [lindex $pins([lindex $slots [expr {$m / 2}]]) 3]
