@@ -433,7 +433,7 @@ proc well {net columns x0} {
     set w [snap [expr {$top + 1.0 - $oy + 2.1}]]
     kit_cells well_$net.gds isolbox isolbox_$net $l $w
     put isolbox_$net well_$net $ox $oy
-    lappend ::wells $net $l $w
+    puts "buglif_core: isolated p-well $net drawn as isolbox l=${l}u w=${w}u"
     drop_m1 VDD [expr {$ox + 0.2}] [expr {$oy - 0.54}]
     return [expr {$ox + $l - 1.05 + 1.0}]
 }
@@ -630,7 +630,6 @@ load buglif_core
 units microns
 set serial 0
 set cap_free 0
-set wells {}
 foreach net $tracks {
     set track_y($net) [expr {$channel_bottom + [lsearch $tracks $net] * $pitch}]
 }
@@ -646,6 +645,7 @@ foreach item $row {
         resistor { set x [resistor [lindex $item 1] $x] }
         lane { set x [lane [lindex $item 1] $x] }
     }
+    puts "buglif_core: [lindex $item 0] ends at x = $x"
 }
 
 # Run the channel tracks and label the ports

@@ -1,0 +1,40 @@
+* Buglif core alone: Q with ideal line currents
+vsupply vdd 0 {vdd}
+xcore vdd 0 iin n4 vbn vbp pd pdb n1 n2 x buglif_core
+
+* isolated p-wells of M1 and of M4 with MSHIFT, as drawn
+xw1 n1 vdd 0 isolbox l=11.42u w=15.14u
+xw4 x vdd 0 isolbox l=23.74u w=49.02u
+
+* line masters of four trim diode units each, fed the code 6 current at tt
+ivbn vdd vbn 1.7u
+ivbp vbp 0 1.7u
+xmn1 vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=4
+xmp1 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=4
+
+* running, with the power-down pins idle
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+
+* mixer: Norton source of 50 kOhm and 0.5 pF, DC returned through 1 nF
+iac 0 iin dc 0 ac 1
+rsource iin block 50k
+cblock block 0 1n
+csource iin 0 0.5p
+
+* route to the buffer and its gate
+cn4 n4 0 15f
+
+* start the core near its working state, away from the dead solution with n2 high
+.nodeset v(n1)=0.55 v(n2)=0.75 v(xcore.n3)=0.8 v(n4)=0.3 v(x)=0.62
+
+.options sparse
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(n1) v(n2) v(n4) v(x) v(iin)
+ac dec 80 100k 10meg
+wrdata core_q.dat mag(v(n4))
+.endc
+.end
