@@ -93,10 +93,10 @@ array set pins {
     C2      {n2 n1}
 }
 
-# Channel tracks, from the bottom up; the core nodes run next to the devices
+# Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it
 set tracks {
-    VSS VDD PD PDB VBN VBP vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf lpx lnx
-    vbp2 vbp2f l2x src1x src2x sinkx IIN x n3 N4 n2 n1
+    PD PDB VBN VBP vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf lpx lnx
+    vbp2 vbp2f l2x src1x src2x sinkx VSS - IIN - x - n3 - N4 - VDD - n2 - n1
 }
 set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x}
 
@@ -122,13 +122,6 @@ proc matched {rail main others} {
     return $slots
 }
 
-# Put half the units of a device inside each end of a matched row
-proc ends {device slots} {
-    set units [unit_slots $device]
-    set half [expr {[llength $units] / 2}]
-    return [concat [lindex $slots 0] [lrange $units 0 $half-1] [lrange $slots 1 end-1] [lrange $units $half end] [lindex $slots end]]
-}
-
 # Expand devices into their units
 proc unit_slots {devices} {
     global size
@@ -140,34 +133,34 @@ proc unit_slots {devices} {
     return $slots
 }
 
-# Row from left to right; a lane is a free place for the drops of one filter capacitor
+# Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
 set row [list \
-    {array} \
-    [list well n1 [list [list sg13_lv_nmos [unit_slots M1]]]] \
-    [list column sg13_lv_nmos [unit_slots M3]] \
+    {lane array N4 VSS} \
+    [list column sg13_lv_nmos [unit_slots MSINK4]] \
     [list column sg13_lv_nmos [unit_slots M2]] \
+    [list column sg13_lv_nmos [unit_slots M3]] \
     [list column sg13_hv_nmos [unit_slots MCLAMP]] \
-    [list well x [list [list sg13_lv_nmos [unit_slots M4]] [list sg13_lv_nmos [unit_slots MSHIFT]]]] \
+    [list column sg13_lv_pmos [unit_slots MSRC2]] \
+    [list well n1 [list [list sg13_lv_nmos [unit_slots M1]]]] \
+    {lane array n1} \
+    [list column sg13_lv_pmos [matched VDD MSRC1 MLP1]] \
     [list column sg13_lv_nmos [unit_slots MCG]] \
+    [list well x [list [list sg13_lv_nmos [unit_slots M4]] [list sg13_lv_nmos [unit_slots MSHIFT]]]] \
+    {lane array n2} \
+    [list column sg13_lv_pmos [matched VDD MSRC3 {MLN1 MLC1}]] \
+    [list column sg13_lv_nmos [matched VSS MSINKX ML22]] \
     [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
-    {lane CFN} \
+    {lane cap CFN} {lane cap CFC} \
     [list column sg13_lv_nmos [unit_slots MLC3]] \
     [list column sg13_lv_nmos [unit_slots MLC2]] \
     [list column sg13_hv_nmos [unit_slots {MCUTIN MLP3}]] \
+    {lane cap CFP} {lane cap CF2} \
     [list column sg13_hv_nmos [unit_slots {ML23 MLC4}]] \
-    [list column sg13_lv_nmos [ends MSINK4 [matched VSS MSINKX ML22]]] \
-    {lane CFC} \
-    [list column sg13_lv_pmos [matched VDD MSRC3 {MLN1 MLC1}]] \
-    [list column sg13_lv_pmos [matched VDD MSRC1 MLP1]] \
-    [list column sg13_lv_pmos [unit_slots MSRC2]] \
-    {lane CFP} \
     [list column sg13_lv_pmos [unit_slots ML21]] \
     [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2}]] \
     [list column sg13_hv_pmos [unit_slots MLN3]] \
-    {resistor RFN} {resistor RFP} \
-    {lane CF2} \
-    {resistor RF2} {resistor RFC} {resistor RF4} \
-    {lane CF4} \
+    {lane cap CF4} \
+    {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
 ]
 
 # Geometry helpers
@@ -475,51 +468,80 @@ proc resistor {name x0} {
     return [expr {$cx + $x2 + $gap}]
 }
 
-# Keep a lane free for the drops of a filter capacitor, which lies over the row to its right
-proc lane {name x0} {
+# Keep a lane free: two drops for a filter capacitor, or the drops that the array asks for
+proc lane {args} {
+    set x0 [lindex $args end]
+    set args [lrange $args 0 end-1]
+    if {[lindex $args 0] eq "cap"} {
+        lappend ::caps [lindex $args 1] $x0
+        return [expr {$x0 + 3.6}]
+    }
+    foreach net [lrange $args 1 end] {
+        set x0 [expr {$x0 + 0.7}]
+        set placed 0
+        foreach {low high} $::window($net) {
+            if {$x0 > $high} continue
+            set x0 [expr {max($x0, $low)}]
+            set placed 1
+            break
+        }
+        if {!$placed} { error "lane: the drop of $net at x = $x0 lies past every window of the array" }
+        set ::array_drop($net) $x0
+    }
+    return [expr {$x0 + 0.7}]
+}
+
+# Place a filter capacitor on the lowest free tier to the right of its lane
+proc filter_capacitor {name x0} {
     global size pins
-    set x0 [expr {max($x0, $::cap_free + 0.5)}]
     lassign $size($name) w l
     set cell [generate sg13g2::cap_cmim w $w l $l wmax 40 lmax 40]
     lassign $::extent($cell) x1 y1 x2 y2
     set left [expr {$x0 + 1.9}]
+    set tier 0
+    while {$left < $::cap_free($tier)} {
+        if {[incr tier] > 1} { error "filter_capacitor: no tier is free for $name at x = $x0" }
+    }
+    set bottom [expr {$::channel_bottom + $tier * ($y2 - $y1 + 1.5)}]
     set cx [snap [expr {$left - $x1}]]
-    set cy [snap [expr {$::row_bottom + 0.5 - $y1}]]
+    set cy [snap [expr {$bottom - $y1}]]
     put $cell [string tolower $name] $cx $cy
     set y [expr {$cy + $y1 + 1.5}]
-    lassign $pins($name) plate bottom
+    lassign $pins($name) plate back
     set xt [expr {$x0 + 0.7}]
     wire metal6 1.7 $xt $y [expr {$left + 1.5}] $y
     drop_tm1 $plate $xt $y
-    drop_m5 $bottom [expr {$x0 + 2.9}] $y
-    set ::cap_free [expr {$cx + $x2 + 1.0}]
-    return [expr {$x0 + 3.6}]
+    drop_m5 $back [expr {$x0 + 2.9}] $y
+    set ::cap_free($tier) [expr {$cx + $x2 + 1.0}]
+    set ::cap_top [expr {max($::cap_top, $cy + $y2)}]
 }
 
-# Common-centroid array of unit capacitors for C1 and C2 in a ring of dummy units
+# Common-centroid array of unit capacitors for C1 and C2 in a ring of dummy units, over the channel from x0
 proc capacitor_array {x0} {
-    global size unit_gap gap
+    global size unit_gap gap unit_x unit_y array
     set cell [generate sg13g2::cap_cmim w [lindex $size(CUNIT) 0] l [lindex $size(CUNIT) 1]]
     lassign $::extent($cell) x1 y1 x2 y2
     set side [expr {$x2 - $x1}]
     set step [expr {$side + $unit_gap}]
     set count [expr {$size(C1) + $size(C2)}]
-    set n [expr {int(ceil(sqrt($count)))}]
-    set c [expr {($n - 1) / 2.0}]
+    set rows 2
+    set cols [expr {($count + $rows - 1) / $rows}]
+    set cr [expr {($rows - 1) / 2.0}]
+    set cc [expr {($cols - 1) / 2.0}]
 
     # Rank the inner places from the centre out, each followed by its mirror image
     set ranked {}
-    for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j < $n} {incr j} {
-            lappend ranked [list $i $j [format %.4f [expr {hypot($i - $c, $j - $c)}]]]
+    for {set i 0} {$i < $cols} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            lappend ranked [list $i $j [format %.4f [expr {hypot($i - $cc, $j - $cr)}]]]
         }
     }
     set places {}
     foreach place [lsort -real -index 2 $ranked] {
         lassign $place i j
         if {[info exists taken($i,$j)]} continue
-        set mi [expr {$n - 1 - $i}]
-        set mj [expr {$n - 1 - $j}]
+        set mi [expr {$cols - 1 - $i}]
+        set mj [expr {$rows - 1 - $j}]
         set taken($i,$j) 1
         lappend places [list $i $j]
         if {![info exists taken($mi,$mj)]} {
@@ -527,9 +549,10 @@ proc capacitor_array {x0} {
             lappend places [list $mi $mj]
         }
     }
-    set grid [expr {$n + 2}]
-    for {set i 0} {$i < $grid} {incr i} {
-        for {set j 0} {$j < $grid} {incr j} { set kind($i,$j) D }
+    set nx [expr {$cols + 2}]
+    set ny [expr {$rows + 2}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} { set kind($i,$j) D }
     }
     set k 0
     foreach place $places {
@@ -537,19 +560,19 @@ proc capacitor_array {x0} {
         set kind([expr {$i + 1}],[expr {$j + 1}]) [expr {$k < $size(C2) ? "C2" : ($k < $count ? "C1" : "D")}]
         incr k
     }
-    for {set j [expr {$grid - 1}]} {$j >= 0} {incr j -1} {
+    for {set j [expr {$ny - 1}]} {$j >= 0} {incr j -1} {
         set line {}
-        for {set i 0} {$i < $grid} {incr i} { append line [format %-3s $kind($i,$j)] }
+        for {set i 0} {$i < $nx} {incr i} { append line [format %-3s $kind($i,$j)] }
         puts "buglif_core: array $line"
     }
 
     # Place the units
-    set ax [snap [expr {$x0 + $gap + 3.0}]]
-    set ay [snap [expr {$::row_bottom + 4.0}]]
-    for {set i 0} {$i < $grid} {incr i} {
-        for {set j 0} {$j < $grid} {incr j} {
-            set ux($i) [expr {$ax + $side / 2.0 + $i * $step}]
-            set uy($j) [expr {$ay + $side / 2.0 + $j * $step}]
+    set ax [snap [expr {$x0 + $gap}]]
+    set ay $::channel_bottom
+    for {set i 0} {$i < $nx} {incr i} { set ux($i) [expr {$ax + $side / 2.0 + $i * $step}] }
+    for {set j 0} {$j < $ny} {incr j} { set uy($j) [expr {$ay + $side / 2.0 + $j * $step}] }
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
             put $cell unit_${i}_$j [snap [expr {$ux($i) - ($x1 + $x2) / 2.0}]] [snap [expr {$uy($j) - ($y1 + $y2) / 2.0}]]
             set bottom($i,$j) [expr {$kind($i,$j) eq "C2" ? "n1" : "VSS"}]
         }
@@ -557,45 +580,43 @@ proc capacitor_array {x0} {
     set h [expr {$side / 2.0}]
 
     # Join bottom plates of one net, and the top plates of the dummies
-    for {set i 0} {$i < $grid} {incr i} {
-        for {set j 0} {$j < $grid} {incr j} {
-            if {$i + 1 < $grid && $bottom($i,$j) eq $bottom([expr {$i + 1}],$j)} {
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set i1 [expr {$i + 1}]
+            set j1 [expr {$j + 1}]
+            if {$i1 < $nx && $bottom($i,$j) eq $bottom($i1,$j)} {
                 fill metal5 [expr {$ux($i) + $h}] [expr {$uy($j) - $h}] [expr {$ux($i) + $step - $h}] [expr {$uy($j) + $h}]
             }
-            if {$j + 1 < $grid && $bottom($i,$j) eq $bottom($i,[expr {$j + 1}])} {
+            if {$j1 < $ny && $bottom($i,$j) eq $bottom($i,$j1)} {
                 fill metal5 [expr {$ux($i) - $h}] [expr {$uy($j) + $h}] [expr {$ux($i) + $h}] [expr {$uy($j) + $step - $h}]
             }
-            if {$i + 1 < $grid && $j + 1 < $grid && $bottom($i,$j) eq "VSS" && $bottom([expr {$i + 1}],$j) eq "VSS"
-                    && $bottom($i,[expr {$j + 1}]) eq "VSS" && $bottom([expr {$i + 1}],[expr {$j + 1}]) eq "VSS"} {
+            if {$i1 < $nx && $j1 < $ny && $bottom($i,$j) eq "VSS" && $bottom($i1,$j) eq "VSS"
+                    && $bottom($i,$j1) eq "VSS" && $bottom($i1,$j1) eq "VSS"} {
                 fill metal5 [expr {$ux($i) + $h}] [expr {$uy($j) + $h}] [expr {$ux($i) + $step - $h}] [expr {$uy($j) + $step - $h}]
             }
             if {$kind($i,$j) ne "D"} continue
-            if {$i + 1 < $grid && $kind([expr {$i + 1}],$j) eq "D"} {
-                wire metal6 2.0 $ux($i) $uy($j) $ux([expr {$i + 1}]) $uy($j)
-            }
-            if {$j + 1 < $grid && $kind($i,[expr {$j + 1}]) eq "D"} {
-                wire metal6 2.0 $ux($i) $uy($j) $ux($i) $uy([expr {$j + 1}])
-            }
+            if {$i1 < $nx && $kind($i1,$j) eq "D"} { wire metal6 2.0 $ux($i) $uy($j) $ux($i1) $uy($j) }
+            if {$j1 < $ny && $kind($i,$j1) eq "D"} { wire metal6 2.0 $ux($i) $uy($j) $ux($i) $uy($j1) }
         }
     }
 
     # Tie the dummies' top plates to their bottom plates above the array
     set xt $ux(0)
-    set yt [expr {$uy([expr {$grid - 1}]) + $h}]
+    set yt [expr {$uy([expr {$ny - 1}]) + $h}]
     fill metal5 [expr {$xt - 1.5}] [expr {$yt - 0.5}] [expr {$xt + 1.5}] [expr {$yt + 3.5}]
     wire metal6 2.0 $xt [expr {$yt - 1.0}] $xt [expr {$yt + 2.5}]
     pad via5 $xt [expr {$yt + 2.5}] 0.62 0.62
+    set ::cap_top [expr {$yt + 3.5}]
 
-    # Strap the top plates of C1 to the left and of C2 to the right on TopMetal2
-    set ye [expr {$ay - 2.5}]
-    set left $ux(0)
-    set right $ux([expr {$grid - 1}])
-    set ymax(C1) $ye
-    set ymax(C2) $ye
-    for {set j 1} {$j <= $n} {incr j} {
-        foreach type {C1 C2} offset {-3.0 3.0} spine [list $left $right] {
+    # Strap the top plates of C1 to a spine on the left and those of C2 to one on the right, on TopMetal2
+    set array(exit) [expr {$ay - 2.5}]
+    set array(N4) $ux(0)
+    set array(n2) $ux([expr {$nx - 1}])
+    foreach type {C1 C2} { set ymax($type) $array(exit) }
+    for {set j 1} {$j <= $rows} {incr j} {
+        foreach type {C1 C2} offset {-3.0 3.0} spine [list $array(N4) $array(n2)] {
             set xs {}
-            for {set i 1} {$i <= $n} {incr i} {
+            for {set i 1} {$i <= $cols} {incr i} {
                 if {$kind($i,$j) ne $type} continue
                 pad via6 $ux($i) [expr {$uy($j) + $offset}] 1.9 1.9
                 lappend xs $ux($i)
@@ -606,47 +627,63 @@ proc capacitor_array {x0} {
             set ymax($type) [expr {max($ymax($type), $uy($j) + $offset)}]
         }
     }
-    foreach type {C1 C2} spine [list $left $right] {
-        wire metal7 2.0 $spine $ye $spine $ymax($type)
-        pad via6 $spine $ye 1.9 1.9
-        drop_tm1 [lindex $::pins($type) 0] $spine $ye
-    }
+    wire metal7 2.0 $array(N4) $array(exit) $array(N4) $ymax(C1)
+    wire metal7 2.0 $array(n2) $array(exit) $array(n2) $ymax(C2)
 
-    # Take n1 from a C2 plate and VSS from a dummy plate
-    foreach place $places {
-        lassign $place i j
-        incr i
-        incr j
-        if {$kind($i,$j) eq "C2"} break
+    # Offer windows for the drops: n1 under a C2 plate of the lower row, VSS under the dummy row, the spines anywhere below
+    set ::window(n1) {}
+    for {set i 1} {$i <= $cols} {incr i} {
+        if {$kind($i,1) eq "C2"} { lappend ::window(n1) [expr {$ux($i) - $h + 1.0}] [expr {$ux($i) + $h - 1.0}] }
     }
-    drop_m5 n1 $ux($i) $uy($j)
-    drop_m5 VSS [expr {$ux(0) + 3.0}] [expr {$ay + 1.0}]
-    set ::cap_free [expr {$ax + $grid * $step}]
-    return [expr {$ax + $grid * $step + $gap}]
+    set array(y_n1) $uy(1)
+    set array(y_VSS) $uy(0)
+    set ::window(VSS) [list [expr {$ax + 1.0}] [expr {$ax + $nx * $step - 2.0}]]
+    set ::window(N4) [list $ax [expr {$ax + $nx * $step}]]
+    set ::window(n2) $::window(N4)
+    set ::cap_free(0) [expr {$ax + $nx * $step + 1.0}]
+    set ::cap_free(1) $::cap_free(0)
+}
+
+# Take the array's nets down to the channel at their lanes
+proc array_drops {} {
+    global array array_drop
+    set y $array(exit)
+    foreach net {N4 n2} {
+        set x $array_drop($net)
+        wire metal7 2.0 $array($net) $y $x $y
+        pad via6 $x $y 1.9 1.9
+        pad metal7 $x $y 2.0 2.0
+        drop_tm1 $net $x $y
+    }
+    drop_m5 n1 $array_drop(n1) $array(y_n1)
+    drop_m5 VSS $array_drop(VSS) $array(y_VSS)
 }
 
 # Draw the layout
 load buglif_core
 units microns
 set serial 0
-set cap_free 0
 foreach net $tracks {
     set track_y($net) [expr {$channel_bottom + [lsearch $tracks $net] * $pitch}]
 }
 set row_bottom [expr {$channel_bottom + [llength $tracks] * $pitch + 2.0}]
 puts "buglif_core: [llength $tracks] channel tracks, row from y = $row_bottom"
 
+set caps {}
+set cap_top 0
+capacitor_array 0.0
 set x 0.0
 foreach item $row {
     switch [lindex $item 0] {
-        array { set x [capacitor_array $x] }
         well { set x [well [lindex $item 1] [lindex $item 2] $x] }
         column { set x [column [lindex $item 1] [lindex $item 2] $x] }
         resistor { set x [resistor [lindex $item 1] $x] }
-        lane { set x [lane [lindex $item 1] $x] }
+        lane { set x [lane {*}[lrange $item 1 end] $x] }
     }
     puts "buglif_core: [lindex $item 0] ends at x = $x"
 }
+array_drops
+foreach {name x} $caps { filter_capacitor $name $x }
 
 # Run the channel tracks and label the ports
 foreach net $tracks {
