@@ -579,7 +579,7 @@ proc capacitor_array {x0} {
     }
     set h [expr {$side / 2.0}]
 
-    # Join bottom plates of one net, and the top plates of the dummies
+    # Join the bottom plates of one net, and the top plates of neighbours of one kind
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
             set i1 [expr {$i + 1}]
@@ -594,9 +594,8 @@ proc capacitor_array {x0} {
                     && $bottom($i,$j1) eq "VSS" && $bottom($i1,$j1) eq "VSS"} {
                 fill metal5 [expr {$ux($i) + $h}] [expr {$uy($j) + $h}] [expr {$ux($i) + $step - $h}] [expr {$uy($j) + $step - $h}]
             }
-            if {$kind($i,$j) ne "D"} continue
-            if {$i1 < $nx && $kind($i1,$j) eq "D"} { wire metal6 2.0 $ux($i) $uy($j) $ux($i1) $uy($j) }
-            if {$j1 < $ny && $kind($i,$j1) eq "D"} { wire metal6 2.0 $ux($i) $uy($j) $ux($i) $uy($j1) }
+            if {$i1 < $nx && $kind($i1,$j) eq $kind($i,$j)} { wire metal6 2.0 $ux($i) $uy($j) $ux($i1) $uy($j) }
+            if {$j1 < $ny && $kind($i,$j1) eq $kind($i,$j)} { wire metal6 2.0 $ux($i) $uy($j) $ux($i) $uy($j1) }
         }
     }
 
@@ -608,27 +607,54 @@ proc capacitor_array {x0} {
     pad via5 $xt [expr {$yt + 2.5}] 0.62 0.62
     set ::cap_top [expr {$yt + 3.5}]
 
-    # Strap the top plates of C1 to a spine on the left and those of C2 to one on the right, on TopMetal2
-    set array(exit) [expr {$ay - 2.5}]
-    set array(N4) $ux(0)
-    set array(n2) $ux([expr {$nx - 1}])
-    foreach type {C1 C2} { set ymax($type) $array(exit) }
-    for {set j 1} {$j <= $rows} {incr j} {
-        foreach type {C1 C2} offset {-3.0 3.0} spine [list $array(N4) $array(n2)] {
-            set xs {}
-            for {set i 1} {$i <= $cols} {incr i} {
-                if {$kind($i,$j) ne $type} continue
-                pad via6 $ux($i) [expr {$uy($j) + $offset}] 1.9 1.9
-                lappend xs $ux($i)
+    # Group the units of C1 and of C2 that touch
+    foreach type {C1 C2} {
+        set group($type) {}
+        for {set i 1} {$i <= $cols} {incr i} {
+            for {set j 1} {$j <= $rows} {incr j} {
+                if {$kind($i,$j) ne $type || [info exists member($i,$j)]} continue
+                set members {}
+                set todo [list [list $i $j]]
+                set member($i,$j) 1
+                while {[llength $todo]} {
+                    set todo [lassign $todo place]
+                    lappend members $place
+                    lassign $place a b
+                    foreach {da db} {1 0 -1 0 0 1 0 -1} {
+                        set c [expr {$a + $da}]
+                        set d [expr {$b + $db}]
+                        if {[info exists kind($c,$d)] && $kind($c,$d) eq $type && ![info exists member($c,$d)]} {
+                            set member($c,$d) 1
+                            lappend todo [list $c $d]
+                        }
+                    }
+                }
+                lappend group($type) $members
             }
-            if {$xs eq {}} continue
-            set far [expr {$type eq "C1" ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
-            wire metal7 2.0 $spine [expr {$uy($j) + $offset}] $far [expr {$uy($j) + $offset}]
-            set ymax($type) [expr {max($ymax($type), $uy($j) + $offset)}]
         }
     }
-    wire metal7 2.0 $array(N4) $array(exit) $array(N4) $ymax(C1)
-    wire metal7 2.0 $array(n2) $array(exit) $array(n2) $ymax(C2)
+
+    # Take each group of C1 up over the dummy ring to a bus on TopMetal2 and down the left side, each group of C2 down over the ring
+    set array(exit) [expr {$ay - 2.5}]
+    set top [expr {$ny - 1}]
+    set array(N4) $ux(0)
+    set reach $ux(0)
+    foreach members $group(C1) {
+        set place [lindex [lsort -integer -index 0 [lsearch -all -inline -index 1 $members $rows]] 0]
+        if {$place eq {}} { error "capacitor_array: a group of C1 does not reach the top row" }
+        set x $ux([lindex $place 0])
+        pad via6 $x [expr {$uy($rows) + 3.0}] 1.9 1.9
+        wire metal7 2.0 $x [expr {$uy($rows) + 3.0}] $x $uy($top)
+        set reach [expr {max($reach, $x)}]
+    }
+    wire metal7 2.0 $ux(0) $uy($top) $reach $uy($top)
+    wire metal7 2.0 $ux(0) $array(exit) $ux(0) $uy($top)
+    if {[llength $group(C2)] != 1} { error "capacitor_array: C2 falls into [llength $group(C2)] groups" }
+    set place [lindex [lsort -integer -decreasing -index 0 [lsearch -all -inline -index 1 [lindex $group(C2) 0] 1]] 0]
+    if {$place eq {}} { error "capacitor_array: C2 does not reach the bottom row" }
+    set array(n2) $ux([lindex $place 0])
+    pad via6 $array(n2) [expr {$uy(1) - 3.0}] 1.9 1.9
+    wire metal7 2.0 $array(n2) $array(exit) $array(n2) [expr {$uy(1) - 3.0}]
 
     # Offer windows for the drops: n1 under a C2 plate of the lower row, VSS under the dummy row, the spines anywhere below
     set ::window(n1) {}

@@ -7,9 +7,9 @@ xtrim VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP buglif_trim
 xcore VDD VSS IIN N4 VBN VBP PD PDB N1 N2 X buglif_core
 xbuf VDD VSS N4 OUT VBP PD buglif_buf
 
-* well diodes of the core's isolated p-wells, which the core's LVS cannot compare
-xw1 N1 VDD VSS isolbox l=6u w=12u
-xw4 X VDD VSS isolbox l=12u w=60u
+* well diodes of the core's isolated p-wells as drawn, which the core's LVS cannot compare
+xw1 N1 VDD VSS isolbox l=11.42u w=15.14u
+xw4 X VDD VSS isolbox l=23.74u w=49.02u
 
 * wire loads of the routes between blocks, 0.1 fF/um estimated
 xwn4 N4 VSS cparasitic c=15f
