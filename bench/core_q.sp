@@ -3,12 +3,12 @@ vsupply vdd 0 {vdd}
 xcore vdd 0 iin n4 vbn vbp pd pdb n1 n2 x buglif_core
 
 * isolated p-wells of M1 and of M4 with MSHIFT, as drawn
-xw1 n1 vdd 0 isolbox l=11.42u w=15.14u
-xw4 x vdd 0 isolbox l=23.74u w=49.02u
+xw1 n1 vdd 0 isolbox l=18.56u w=12.2u
+xw4 x vdd 0 isolbox l=36.88u w=16.2u
 
-* line masters of four trim diode units each, fed the code 6 current at tt
-ivbn vdd vbn 1.7u
-ivbp vbp 0 1.7u
+* line masters of four trim diode units each, fed the code 7 current at tt
+ivbn vdd vbn 1.8u
+ivbp vbp 0 1.8u
 xmn1 vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=4
 xmp1 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=4
 

@@ -2,34 +2,39 @@
 
 # Size table: w, l, ng and m as in the core's schematic
 array set size {
-    M1      {8 2 2 1}
+    M1      {24 2 4 1}
     M2      {0.6 3 1 1}
-    M3      {0.3 2 1 1}
+    M3      {0.4 2 1 1}
     M4      {40 4 4 1}
-    MSHIFT  {32 4 4 1}
+    MSHIFT  {6 4 1 1}
     MCG     {40 4 4 1}
     MSINKIN {0.5 8 1 6}
     MLN2    {0.5 8 1 1}
     MLP2    {0.5 8 1 1}
+    MLPC    {6.67 4 1 1}
     MLC2    {0.6 8 1 1}
     MLC3    {1 8 1 1}
     MSINK4  {1 4 1 2}
     MSINKX  {1 4 1 4}
     ML22    {1 4 1 1}
+    ML32    {1 4 1 1}
     MCUTIN  {8 0.45 2 1}
     MLP3    {8 0.45 2 1}
     ML23    {1 0.45 1 1}
+    ML33    {1 0.45 1 1}
     MLC4    {1 0.45 1 1}
     MCLAMP  {0.5 0.45 1 1}
-    MSRC1   {0.5 8 1 6}
-    MLP1    {0.5 8 1 1}
+    MSRC1   {0.75 8 1 5}
+    MLP1    {0.75 8 1 1}
     MSRC2   {2.8 8 1 1}
     ML21    {4 8 1 1}
-    MSRC3   {1 4 1 4}
+    MSRC3   {84 8 8 1}
+    ML31    {20 8 1 1}
     MLN1    {1 4 1 1}
     MLC1    {1 4 1 1}
     MCUT1   {8 0.4 2 1}
     MCUT2   {4 0.4 1 1}
+    MCUT3   {8 0.4 2 1}
     MLN3    {1 0.4 1 1}
     RFN     {0.5 46 3}
     RFP     {0.5 46 3}
@@ -41,9 +46,9 @@ array set size {
     CF2     {36.5 36.5}
     CFC     {36.5 36.5}
     CF4     {36.5 36.5}
-    CUNIT   {11.4 11.4}
-    C1      10
-    C2      4
+    CUNIT   {10.7 10.7}
+    C1      11
+    C2      7
 }
 
 # Terminals: drain, gate, source and body of each transistor, then both ends of each resistor and capacitor
@@ -56,26 +61,31 @@ array set pins {
     MCG     {n1 vcg IIN VSS}
     MSINKIN {IIN vbnqf sinkx VSS}
     MLN2    {vbnq vbnq VSS VSS}
-    MLP2    {vbpq vbnq lpx VSS}
+    MLP2    {lpc vbnq lpx VSS}
+    MLPC    {vbpq vcg lpc VSS}
     MLC2    {vcgd vcgd rep VSS}
     MLC3    {rep vbnq lcx VSS}
     MSINK4  {N4 vbnf VSS VSS}
     MSINKX  {x VBN VSS VSS}
     ML22    {vbp2 VBN l2x VSS}
+    ML32    {vbp3 VBN l3x VSS}
     MCUTIN  {sinkx PDB VSS VSS}
     MLP3    {lpx PDB VSS VSS}
     ML23    {l2x PDB VSS VSS}
+    ML33    {l3x PDB VSS VSS}
     MLC4    {lcx PDB VSS VSS}
     MCLAMP  {n2 PD VSS VSS}
     MSRC1   {n1 vbpqf src1x VDD}
     MLP1    {vbpq vbpq VDD VDD}
     MSRC2   {n2 vbp2f src2x VDD}
     ML21    {vbp2 vbp2 VDD VDD}
-    MSRC3   {n3 VBP VDD VDD}
+    MSRC3   {n3 vbp3 src3x VDD}
+    ML31    {vbp3 vbp3 VDD VDD}
     MLN1    {vbnq VBP lnx VDD}
     MLC1    {vcgd VBP VDD VDD}
     MCUT1   {src1x PD VDD VDD}
     MCUT2   {src2x PD VDD VDD}
+    MCUT3   {src3x PD VDD VDD}
     MLN3    {lnx PD VDD VDD}
     VSS     {VSS VSS VSS VSS}
     VDD     {VDD VDD VDD VDD}
@@ -96,7 +106,7 @@ array set pins {
 # Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it
 set tracks {
     PD PDB VBN VBP vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf lpx lnx
-    vbp2 vbp2f l2x src1x src2x sinkx VSS - IIN - x - n3 - N4 - VDD - n2 - n1
+    vbp2 vbp2f l2x vbp3 l3x lpc src1x src2x src3x sinkx VSS - IIN - x - n3 - N4 - VDD - n2 - n1
 }
 set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x}
 
@@ -140,26 +150,29 @@ set row [list \
     [list column sg13_lv_nmos [unit_slots M2]] \
     [list column sg13_lv_nmos [unit_slots M3]] \
     [list column sg13_hv_nmos [unit_slots MCLAMP]] \
+    {well n1 {{fingers sg13_lv_nmos M1 4}}} \
+    {lane array n1 n2} \
     [list column sg13_lv_pmos [unit_slots MSRC2]] \
-    [list well n1 [list [list sg13_lv_nmos [unit_slots M1]]]] \
-    {lane array n1} \
     [list column sg13_lv_pmos [matched VDD MSRC1 MLP1]] \
     [list column sg13_lv_nmos [unit_slots MCG]] \
-    [list well x [list [list sg13_lv_nmos [unit_slots M4]] [list sg13_lv_nmos [unit_slots MSHIFT]]]] \
-    {lane array n2} \
-    [list column sg13_lv_pmos [matched VDD MSRC3 {MLN1 MLC1}]] \
-    [list column sg13_lv_nmos [matched VSS MSINKX ML22]] \
-    [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
+    {well x {{fingers sg13_lv_nmos M4 4} {fingers sg13_lv_nmos MSHIFT 1}}} \
     {lane cap CFN} {lane cap CFC} \
+    [list column sg13_lv_pmos [lrange [unit_slots MSRC3] 0 3]] \
+    [list column sg13_lv_pmos [unit_slots ML31]] \
+    [list column sg13_lv_pmos [lrange [unit_slots MSRC3] 4 end]] \
+    {lane cap CFP} {lane cap CF2} \
+    [list column sg13_lv_nmos [matched VSS MSINKX {ML22 ML32}]] \
+    [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
+    [list column sg13_lv_nmos [unit_slots MLPC]] \
+    {lane cap CF4} \
+    [list column sg13_lv_pmos [concat VDD [unit_slots {MLN1 MLC1}] VDD]] \
     [list column sg13_lv_nmos [unit_slots MLC3]] \
     [list column sg13_lv_nmos [unit_slots MLC2]] \
     [list column sg13_hv_nmos [unit_slots {MCUTIN MLP3}]] \
-    {lane cap CFP} {lane cap CF2} \
-    [list column sg13_hv_nmos [unit_slots {ML23 MLC4}]] \
+    [list column sg13_hv_nmos [unit_slots {ML23 MLC4 ML33}]] \
     [list column sg13_lv_pmos [unit_slots ML21]] \
-    [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2}]] \
+    [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2 MCUT3}]] \
     [list column sg13_hv_pmos [unit_slots MLN3]] \
-    {lane cap CF4} \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
 ]
 
@@ -263,7 +276,7 @@ proc drop_tm1 {net x y} {
 # Widen a source or drain contact outwards, where a narrow unit leaves too little metal
 proc terminal_pads {x y side w} {
     fill metal2 $x [expr {$y - 0.145}] [expr {$x + $side * 0.55}] [expr {$y + 0.145}]
-    if {$w < 0.4} { fill metal1 $x [expr {$y - 0.105}] [expr {$x + $side * 0.6}] [expr {$y + 0.105}] }
+    if {$w < 0.5} { fill metal1 $x [expr {$y - 0.105}] [expr {$x + $side * 0.6}] [expr {$y + 0.105}] }
 }
 
 # Place one column of units with its drops, from x; return its right edge
@@ -279,8 +292,8 @@ proc column {type slots x0 {bottom {}}} {
         lassign $size($device) wd ld ngd
         if {abs($wd / double($ngd) - $w) > 1e-6 || $ld != $l} { error "column: $device differs from $first" }
     }
-    # A unit narrower than 0.4 um leaves its contacts too little Metal1 inside a guard ring: the neighbours' rings tie its substrate
-    set guard [expr {$w < 0.4 ? 0 : 1}]
+    # A unit narrower than 0.5 um leaves its contacts too little Metal1 inside a guard ring: the neighbours' rings tie its substrate
+    set guard [expr {$w < 0.5 ? 0 : 1}]
     set cell [generate sg13g2::$type w $w l $l nf 1 m $m guard $guard]
     lassign $extent($cell) x1 y1 x2 y2
     set names {}
@@ -373,6 +386,68 @@ proc column {type slots x0 {bottom {}}} {
 }
 
 
+# Place one device with its fingers side by side in one cell, for the small isolated wells: drains join on Metal3 above the centre, sources below it
+proc fingers {type device count x0 {bottom {}}} {
+    global size pins pitch gap extent
+    lassign $size($device) w l ng
+    set wf [expr {$w / double($ng)}]
+    set cell [generate sg13g2::$type w $wf l $l nf $count m 1 guard 1]
+    lassign $extent($cell) x1 y1 x2 y2
+    lassign $pins($device) d g s body
+    set lx [expr {$x0 + $gap}]
+    set cx [snap [expr {$lx + $gap - $x1}]]
+    if {$bottom eq {}} { set bottom $::row_bottom }
+    set cy [snap [expr {$bottom - $y1}]]
+    set inst [string tolower $device]_[incr ::serial]
+    put $cell $inst $cx $cy
+    set ::last_top [expr {$cy + $y2}]
+    set rx [expr {$cx + $x2 + $gap}]
+
+    # Find the stripes: even ones are drains, odd ones sources
+    if {$count == 1} {
+        set xs [list [lindex [at $inst D] 0] [lindex [at $inst S] 0]]
+    } else {
+        set first [lindex [at $inst D0] 0]
+        set step [expr {[lindex [at $inst S1] 0] - $first}]
+        set xs {}
+        for {set k 0} {$k <= $count} {incr k} { lappend xs [expr {$first + $k * $step}] }
+    }
+    set yd [expr {$cy + $wf / 4.0}]
+    set ys [expr {$cy - $wf / 4.0}]
+    set drains {}
+    set sources {}
+    foreach x $xs k [lsearch -all $xs *] {
+        if {$k % 2 == 0} {
+            pad via2 $x $yd 0.2 0.29
+            lappend drains $x
+        } else {
+            pad via2 $x $ys 0.2 0.29
+            lappend sources $x
+        }
+    }
+    wire metal3 0.29 $lx $yd [tcl::mathfunc::max {*}$drains] $yd
+    drop $d $lx $yd
+    wire metal3 0.29 [tcl::mathfunc::min {*}$sources] $ys $rx $ys
+    drop $s $rx $ys
+
+    # Join the gates on Metal3 and take them down through the cell
+    set gates {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [at $inst [expr {$count == 1 ? "G" : "G$k"}]] xg yg
+        pad via2 $xg $yg 0.2 0.29
+        lappend gates $xg
+    }
+    set xg [lindex $gates 0]
+    wire metal3 0.29 $xg $yg [lindex $gates end] $yg
+    wire metal3 0.29 $xg $yg $xg [expr {$yg + 0.3}]
+    drop $g $xg [expr {$yg + 0.3}]
+
+    # Tie the guard ring at its lower left corner
+    lassign [at $inst B] xb yb
+    drop_m1 $body [expr {$cx + $x1 + ($yb - $cy - $y1)}] $yb
+    return [expr {$rx + $gap}]
+}
+
 # Write kit cells from KLayout's PCells, for Magic to copy as they are
 proc kit_cells {file args} {
     global env
@@ -412,14 +487,14 @@ options.write_context_info = False
 layout.write(sys.argv[1], options)
 }
 
-# Place columns in an isolated p-well, the kit's isolbox, with its ring on VDD
+# Place devices in an isolated p-well, the kit's isolbox, with its ring on VDD
 proc well {net columns x0} {
     set ox [snap [expr {$x0 + 2.5}]]
     set oy [snap [expr {$::row_bottom + 1.05}]]
     set x [expr {$ox + 0.5}]
     set top 0
     foreach entry $columns {
-        set x [column {*}$entry $x [expr {$oy + 1.0}]]
+        set x [[lindex $entry 0] {*}[lrange $entry 1 end] $x [expr {$oy + 1.0}]]
         set top [expr {max($top, $::last_top)}]
     }
     set l [snap [expr {$x + 0.5 - $ox + 2.1}]]
@@ -524,7 +599,7 @@ proc capacitor_array {x0} {
     set side [expr {$x2 - $x1}]
     set step [expr {$side + $unit_gap}]
     set count [expr {$size(C1) + $size(C2)}]
-    set rows 2
+    set rows [expr {max(2, int(sqrt($count / 2.0) + 0.5))}]
     set cols [expr {($count + $rows - 1) / $rows}]
     set cr [expr {($rows - 1) / 2.0}]
     set cc [expr {($cols - 1) / 2.0}]
@@ -703,6 +778,7 @@ foreach item $row {
     switch [lindex $item 0] {
         well { set x [well [lindex $item 1] [lindex $item 2] $x] }
         column { set x [column [lindex $item 1] [lindex $item 2] $x] }
+        fingers { set x [fingers {*}[lrange $item 1 end] $x] }
         resistor { set x [resistor [lindex $item 1] $x] }
         lane { set x [lane {*}[lrange $item 1 end] $x] }
     }

@@ -8,8 +8,8 @@ xcore VDD VSS IIN N4 VBN VBP PD PDB N1 N2 X buglif_core
 xbuf VDD VSS N4 OUT VBP PD buglif_buf
 
 * well diodes of the core's isolated p-wells as drawn, which the core's LVS cannot compare
-xw1 N1 VDD VSS isolbox l=11.42u w=15.14u
-xw4 X VDD VSS isolbox l=23.74u w=49.02u
+xw1 N1 VDD VSS isolbox l=18.56u w=12.2u
+xw4 X VDD VSS isolbox l=36.88u w=16.2u
 
 * wire loads of the routes between blocks, 0.1 fF/um estimated
 xwn4 N4 VSS cparasitic c=15f
