@@ -146,13 +146,11 @@ proc unit_slots {devices} {
 # Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
 set row [list \
     {lane array N4 VSS} \
-    [list column sg13_lv_nmos [unit_slots MSINK4]] \
-    [list column sg13_lv_nmos [unit_slots M2]] \
-    [list column sg13_lv_nmos [unit_slots M3]] \
-    [list column sg13_hv_nmos [unit_slots MCLAMP]] \
+    [list stack [list [list sg13_lv_nmos [unit_slots MSINK4]] [list sg13_lv_nmos [unit_slots M2]] \
+        [list sg13_lv_nmos [unit_slots M3]] [list sg13_hv_nmos [unit_slots MCLAMP]]]] \
     {well n1 {{fingers sg13_lv_nmos M1 4}}} \
     {lane array n1 n2} \
-    [list column sg13_lv_pmos [unit_slots MSRC2]] \
+    [list stack [list [list sg13_lv_pmos [unit_slots MSRC2]] [list sg13_lv_nmos [unit_slots MLPC]]]] \
     [list column sg13_lv_pmos [matched VDD MSRC1 MLP1]] \
     [list column sg13_lv_nmos [unit_slots MCG]] \
     {well x {{fingers sg13_lv_nmos M4 4} {fingers sg13_lv_nmos MSHIFT 1}}} \
@@ -163,16 +161,13 @@ set row [list \
     {lane cap CFP} {lane cap CF2} \
     [list column sg13_lv_nmos [matched VSS MSINKX {ML22 ML32}]] \
     [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
-    [list column sg13_lv_nmos [unit_slots MLPC]] \
+    [list stack [list [list sg13_lv_nmos [unit_slots MLC3]] [list sg13_lv_nmos [unit_slots MLC2]] \
+        [list sg13_lv_pmos [concat VDD [unit_slots {MLN1 MLC1}] VDD]]]] \
     {lane cap CF4} \
-    [list column sg13_lv_pmos [concat VDD [unit_slots {MLN1 MLC1}] VDD]] \
-    [list column sg13_lv_nmos [unit_slots MLC3]] \
-    [list column sg13_lv_nmos [unit_slots MLC2]] \
     [list column sg13_hv_nmos [unit_slots {MCUTIN MLP3}]] \
-    [list column sg13_hv_nmos [unit_slots {ML23 MLC4 ML33}]] \
-    [list column sg13_lv_pmos [unit_slots ML21]] \
+    [list stack [list [list sg13_hv_nmos [unit_slots {ML23 MLC4 ML33}]] [list sg13_lv_pmos [unit_slots ML21]] \
+        [list sg13_hv_pmos [unit_slots MLN3]]]] \
     [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2 MCUT3}]] \
-    [list column sg13_hv_pmos [unit_slots MLN3]] \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
 ]
 
@@ -279,6 +274,20 @@ proc terminal_pads {x y side w} {
     if {$w < 0.5} { fill metal1 $x [expr {$y - 0.105}] [expr {$x + $side * 0.6}] [expr {$y + 0.105}] }
 }
 
+# Join the small gate pads of short units on Metal2, since a lone pad is under the least area
+proc gate_pads {inst names x} {
+    set m [llength $names]
+    lassign [at $inst D[lindex $names 0]] xd y0
+    lassign [at $inst G[lindex $names 0]] xg yg
+    set dg [expr {$yg - $y0}]
+    fill metal2 [expr {$x - 0.115}] [expr {$y0 - $dg - 0.485}] [expr {$x + 0.115}] [expr {$y0 - $dg}]
+    for {set i 0} {$i < $m} {incr i} {
+        lassign [at $inst D[lindex $names $i]] xd yi
+        set yn [expr {$i + 1 < $m ? [lindex [at $inst D[lindex $names [expr {$i + 1}]]] 1] - $dg : $yi + $dg + 0.485}]
+        fill metal2 [expr {$x - 0.115}] [expr {$yi + $dg}] [expr {$x + 0.115}] $yn
+    }
+}
+
 # Place one column of units with its drops, from x; return its right edge
 proc column {type slots x0 {bottom {}}} {
     global size pins pitch gap port_at extent body_of
@@ -355,16 +364,7 @@ proc column {type slots x0 {bottom {}}} {
     # Join the small gate pads of short units, whose gates are one net
     if {$l < 1} {
         if {$count > 1} { error "column: short units need one gate net" }
-        lassign [at $inst D[lindex $names 0]] xd y0
-        lassign [at $inst G[lindex $names 0]] xg yg
-        set dg [expr {$yg - $y0}]
-        set x [lindex $gx 0]
-        fill metal2 [expr {$x - 0.115}] [expr {$y0 - $dg - 0.485}] [expr {$x + 0.115}] [expr {$y0 - $dg}]
-        for {set i 0} {$i < $m} {incr i} {
-            lassign [at $inst D[lindex $names $i]] xd yi
-            set yn [expr {$i + 1 < $m ? [lindex [at $inst D[lindex $names [expr {$i + 1}]]] 1] - $dg : $yi + $dg + 0.485}]
-            fill metal2 [expr {$x - 0.115}] [expr {$yi + $dg}] [expr {$x + 0.115}] $yn
-        }
+        gate_pads $inst $names [lindex $gx 0]
     }
 
     # Run each side and gate net down to the channel from its highest via
@@ -385,6 +385,100 @@ proc column {type slots x0 {bottom {}}} {
     return [expr {$cx + $x2 + $gap + ([llength $right] - 1) * $pitch + $gap}]
 }
 
+
+# Stack short cells of one unit width in one place, every terminal led sideways on Metal3 to a drop beside the stack
+proc stack {cells x0} {
+    global size pins pitch gap extent
+    set left {}
+    set right {}
+    set made {}
+    foreach entry $cells {
+        lassign $entry type slots
+        set first [lindex $slots [expr {[lindex $slots 0] in {VSS VDD} ? 1 : 0}]]
+        lassign $size($first) w l ng
+        set w [expr {$w / double($ng)}]
+        set guard [expr {$w < 0.5 ? 0 : 1}]
+        set cell [generate sg13g2::$type w $w l $l nf 1 m [llength $slots] guard $guard]
+        lappend made [list $cell $slots $w $l $guard]
+        foreach device $slots {
+            lassign $pins($device) d g s body
+            foreach net [list $d $g $body] {
+                if {$net ni $left} { lappend left $net }
+            }
+            if {$s ni $right} { lappend right $s }
+        }
+    }
+    set lx [expr {$x0 + $gap + ([llength $left] - 1) * $pitch}]
+    set edge [expr {$lx + $gap}]
+    set rx $edge
+    set y $::row_bottom
+    set top {}
+    foreach entry $made {
+        lassign $entry cell slots w l guard
+        lassign $extent($cell) x1 y1 x2 y2
+        set cx [snap [expr {$edge - $x1}]]
+        set cy [snap [expr {$y - $y1}]]
+        set m [llength $slots]
+        set inst [string tolower [lindex $slots [expr {$m / 2}]]]_[incr ::serial]
+        put $cell $inst $cx $cy
+        set y [expr {$cy + $y2 + 1.5}]
+        lappend placed [list $inst $slots $w $l $guard $cx $x1 $cy $y1]
+        set rx [expr {max($rx, $cx + $x2 + $gap)}]
+    }
+    foreach entry $placed {
+        lassign $entry inst slots w l guard cx x1 cy y1
+        set m [llength $slots]
+        for {set i 0} {$i < $m} {incr i} {
+            lassign $pins([lindex $slots $i]) d g s body
+            set n [expr {$m == 1 ? "" : $i}]
+            lassign [at $inst D$n] xd yd
+            set xv [expr {$lx - [lsearch $left $d] * $pitch}]
+            terminal_pads $xd $yd -1 $w
+            pad via2 $xd $yd 0.2 0.29
+            wire metal3 0.29 $xd $yd $xv $yd
+            pad via3 $xv $yd 0.29 0.29
+            lappend top [list $d $xv $yd]
+            lassign [at $inst S$n] xs ys
+            set xv [expr {$rx + [lsearch $right $s] * $pitch}]
+            terminal_pads $xs $ys 1 $w
+            pad via2 $xs $ys 0.2 0.29
+            wire metal3 0.29 $xs $ys $xv $ys
+            pad via3 $xv $ys 0.29 0.29
+            lappend top [list $s $xv $ys]
+            lassign [at $inst G$n] xg yg
+            set xv [expr {$lx - [lsearch $left $g] * $pitch}]
+            pad via2 $xg $yg 0.2 0.29
+            wire metal3 0.29 $xg $yg $xg [expr {$yg + 0.5}]
+            wire metal3 0.29 $xg [expr {$yg + 0.5}] $xv [expr {$yg + 0.5}]
+            pad via3 $xv [expr {$yg + 0.5}] 0.29 0.29
+            lappend top [list $g $xv [expr {$yg + 0.5}]]
+        }
+        if {$l < 1} {
+            set names {}
+            for {set i 0} {$i < $m} {incr i} { lappend names [expr {$m == 1 ? "" : $i}] }
+            gate_pads $inst $names [lindex [at $inst G[lindex $names 0]] 0]
+        }
+        if {$guard} {
+            lassign [at $inst B] xb yb
+            set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
+            set xv [expr {$lx - [lsearch $left $body] * $pitch}]
+            pad via1 $xb $yb 0.29 0.29
+            pad metal2 $xb $yb 0.5 0.29
+            pad via2 $xb $yb 0.29 0.29
+            wire metal3 0.29 $xb $yb $xv $yb
+            pad via3 $xv $yb 0.29 0.29
+            lappend top [list $body $xv $yb]
+        }
+    }
+    foreach entry [lsort -real -decreasing -index 2 $top] {
+        lassign $entry net xv yv
+        if {[info exists done($net,$xv)]} continue
+        set done($net,$xv) 1
+        drop $net $xv $yv
+    }
+    set ::last_top $y
+    return [expr {$rx + ([llength $right] - 1) * $pitch + $gap}]
+}
 
 # Place one device with its fingers side by side in one cell, for the small isolated wells: drains join on Metal3 above the centre, sources below it
 proc fingers {type device count x0 {bottom {}}} {
@@ -779,6 +873,7 @@ foreach item $row {
         well { set x [well [lindex $item 1] [lindex $item 2] $x] }
         column { set x [column [lindex $item 1] [lindex $item 2] $x] }
         fingers { set x [fingers {*}[lrange $item 1 end] $x] }
+        stack { set x [stack [lindex $item 1] $x] }
         resistor { set x [resistor [lindex $item 1] $x] }
         lane { set x [lane {*}[lrange $item 1 end] $x] }
     }
