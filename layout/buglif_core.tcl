@@ -144,6 +144,8 @@ proc unit_slots {devices} {
 }
 
 # Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
+set msrc3 [unit_slots MSRC3]
+set half [expr {[llength $msrc3] / 2}]
 set row [list \
     {lane array N4 VSS} \
     [list stack [list [list sg13_lv_nmos [unit_slots MSINK4]] [list sg13_lv_nmos [unit_slots M2]] \
@@ -155,9 +157,9 @@ set row [list \
     [list column sg13_lv_nmos [unit_slots MCG]] \
     {well x {{fingers sg13_lv_nmos M4 4} {fingers sg13_lv_nmos MSHIFT 1}}} \
     {lane cap CFN} {lane cap CFC} \
-    [list column sg13_lv_pmos [lrange [unit_slots MSRC3] 0 3]] \
+    [list column sg13_lv_pmos [lrange $msrc3 0 $half-1]] \
     [list column sg13_lv_pmos [unit_slots ML31]] \
-    [list column sg13_lv_pmos [lrange [unit_slots MSRC3] 4 end]] \
+    [list column sg13_lv_pmos [lrange $msrc3 $half end]] \
     {lane cap CFP} {lane cap CF2} \
     [list column sg13_lv_nmos [matched VSS MSINKX {ML22 ML32}]] \
     [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
@@ -226,11 +228,11 @@ proc at {inst name} {
     return [list [expr {$px + $ox}] [expr {$py + $oy}]]
 }
 
-# Drop a net from a via on Metal3 at (x, y) down Metal4 to its channel track
-proc drop {net x y} {
+# Drop a net from a via on Metal3 at (x, y), or from Metal4 alone, down Metal4 to its channel track
+proc drop {net x y {from via3}} {
     global track_y drops
     set yt $track_y($net)
-    pad via3 $x $y 0.29 0.29
+    if {$from eq "via3"} { pad via3 $x $y 0.29 0.29 }
     wire metal4 0.3 $x $y $x [expr {$yt + 0.3}]
     pad via3 $x [expr {$yt + 0.3}] 0.29 0.29
     pad via2 $x $yt 0.29 0.29
@@ -251,13 +253,7 @@ proc drop_m1 {net x y} {
 proc drop_m5 {net x y} {
     pad via4 $x $y 0.29 0.29
     pad metal4 $x $y 0.5 0.5
-    global track_y drops
-    set yt $track_y($net)
-    wire metal4 0.3 $x $y $x [expr {$yt + 0.3}]
-    pad via3 $x [expr {$yt + 0.3}] 0.29 0.29
-    pad via2 $x $yt 0.29 0.29
-    wire metal3 0.29 $x $yt $x [expr {$yt + 0.3}]
-    lappend drops($net) $x
+    drop $net $x $y metal4
 }
 
 # Drop from TopMetal1 at (x, y), outside any MIM plate
@@ -290,7 +286,7 @@ proc gate_pads {inst names x} {
 
 # Place one column of units with its drops, from x; return its right edge
 proc column {type slots x0 {bottom {}}} {
-    global size pins pitch gap port_at extent body_of
+    global size pins pitch gap port_at extent
     set first [lindex $slots 0]
     if {$first in {VSS VDD}} { set first [lindex $slots 1] }
     lassign $size($first) w l ng
@@ -376,15 +372,13 @@ proc column {type slots x0 {bottom {}}} {
     }
 
     # Tie the guard ring at its lower left corner
-    if {!$guard} { return [expr {$cx + $x2 + $gap + ([llength $right] - 1) * $pitch + $gap}] }
-    lassign [at $inst B] xb yb
-    set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
-    set body [lindex $pins([lindex $slots [expr {$m / 2}]]) 3]
-    drop_m1 $body $xb $yb
-
+    if {$guard} {
+        lassign [at $inst B] xb yb
+        set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
+        drop_m1 [lindex $pins([lindex $slots [expr {$m / 2}]]) 3] $xb $yb
+    }
     return [expr {$cx + $x2 + $gap + ([llength $right] - 1) * $pitch + $gap}]
 }
-
 
 # Stack short cells of one unit width in one place, every terminal led sideways on Metal3 to a drop beside the stack
 proc stack {cells x0} {
@@ -605,6 +599,7 @@ proc resistor {name x0} {
     global size pins extent port_at gap
     lassign $size($name) w l b
     set n [expr {$b + 1}]
+    if {$n % 2 == 1} { error "resistor: $name needs an even number of segments, so that both ends lie at the bottom" }
     set cell [generate sg13g2::rhigh w $w l $l nx $n snake 0 bar 0 guard 0 vias 0]
     lassign $extent($cell) x1 y1 x2 y2
     load $cell
@@ -631,8 +626,7 @@ proc resistor {name x0} {
     lassign $pins($name) a z
     lassign [at $inst R2_0] x y
     drop_m1 $a $x $y
-    lassign [at $inst [expr {$n % 2 == 0 ? "R2" : "R1"}]_[expr {$n - 1}]] x y
-    if {$n % 2 == 1} { error "resistor: $name needs an even number of segments" }
+    lassign [at $inst R2_[expr {$n - 1}]] x y
     drop_m1 $z $x $y
     return [expr {$cx + $x2 + $gap}]
 }
