@@ -56,6 +56,10 @@ The thd bench at slow gave -25.3 dBc. An AC run at f0 with 100 nA at the input p
 
 After attempt 1 the same AC run at slow put M2 first (13.8 mV at N4 against a gm/Id of 20 V^-1), with M3 as a follower next and M1 third. M2 was made four times as wide and given an rppd source resistor of 55 kOhm (212 squares), so that its loop gain gm2 R (about 0.4) follows the rppd bias and stays the same at every corner. In the exploration run of the core (schematic, tt, slow and fast) the wider M2 lowered VGS2 by about 35 mV, which took the N4 sink to +1 mV and the common-gate device to +3 mV above their saturation voltages at the fast corner, and Q at the fast corner fell to 2.76. A resistor under an unchanged M2 would instead raise N4 and n2 by gm2 R times 50 mV, which the n2 and n3 sources at 1.08 V cannot give. The change was dropped and the design kept the sizes of attempt 1.
 
+## THD of 100 nA at f0, attempt 3: gm2, C1 and gm3 scaled by 1.25
+
+M2 and the n2 source were made 1.25 times as wide (same density, 1.25 times the current), C1 grew from 11 to 14 units of 11.4 um, and M3 and the N4 sink were scaled with them so that gm3 / (2 pi f0 C1) held. In `signoff sim signoff/buglif.toml thd` (schematic) THD reached -30.2 dBc at slow and -32.6 dBc at tt, but the noise at the fast corner rose from 2.66 to 2.97 pA/rtHz against the 3.0 limit (trim bench, schematic). The noise run at the fast corner put 1.58 pA/rtHz on the n2 source and 1.37 on M2, which grow with the square root of gm2. A noise row met by 1 % leaves nothing for mismatch and extraction, so the change was dropped and THD at slow stays at -27.2 dBc, the figure of attempt 1. Its noise would need the n2 source at a higher density, which the 84 mV left at n2 at 1.08 V and -40 C cannot give.
+
 ## The drawn isolated wells raised Q to 4.6
 
 The first drawing stacked M1 as four units of 6 um and M4 with MSHIFT as units of 10 and 6 um, which needed isolated wells of 11.4 x 33.0 um and 23.7 x 49.0 um (outer isolbox size), against 6 x 12 um and 12 x 60 um in the top cell. An AC run of the macro at tt and code 7 on the schematic netlists (an exploration deck, not kept) gave Q 4.64 and f0 1.021 MHz with the drawn wells, against 3.22 and 1.084 MHz with the old ones. The n1 well alone gave Q 4.20 and the x well alone 3.57. The cause is the junction of each p-well to its buried n-layer, which loads n1 and x and grows with the well. M1, M4 and MSHIFT are now drawn with their fingers side by side, in wells of 18.6 x 12.2 um and 36.9 x 16.2 um, and the top cell carries these sizes.
