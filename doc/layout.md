@@ -43,6 +43,17 @@ The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` mod
 | Farthest N+ from a substrate tie (LU.b) | 5.65 um | `python3 layout/rules.py build/layout/buglif_core.gds buglif_core` |
 | Wide-line spacing rules | pass | the same |
 | Q of the core alone, extracted, ideal line currents | 3.30 (tt), 3.51 (slow), 3.00 (fast) | `signoff run signoff/buglif_core.toml`, row core_q |
+| One C2 unit wired as C1 (planted fault) | caught by LVS | the same |
+
+The macro simulates the extracted core in every row, since `signoff/buglif.toml` gives the core its layout. The trim bench at tt and at fast gave these figures, against the schematic netlists with the same well sizes in the top cell:
+
+| Trim bench | Code | f0 | Q | Peak | Noise at f0 | Q over 30 mismatch samples |
+|---|---|---|---|---|---|---|
+| tt, schematic | 6 | 1.009 MHz | 3.53 | 104.1 dBohm | 2.40 pA/rtHz | 3.33 to 3.65 |
+| tt, extracted core | 8 | 0.996 MHz | 3.36 | 102.6 dBohm | 2.57 pA/rtHz | 3.24 to 3.46 |
+| fast, extracted core | 4 | 0.976 MHz | 3.14 | 102.5 dBohm | 2.90 pA/rtHz | 3.07 to 3.21 |
+
+The runs were `signoff sim signoff/buglif.toml trim --corner tt` (with `--schematic` for the first line) and `--corner fast`; the trim mirror is extracted in both. The wiring of the core costs two trim codes at tt, 1.5 dB of peak and 0.17 pA/rtHz of noise, which leaves the noise row at the fast corner 3 % inside its limit. The slow corner and the other benches were not run on the extracted core here.
 
 The row core_q drives the core alone through its VBN and VBP lines with 1.8 uA each (the line current at code 7 at tt) into diode masters of four trim units, and its input through the 50 kOhm and 0.5 pF Norton source, and reads Q at N4.
 
