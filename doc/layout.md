@@ -53,7 +53,7 @@ The macro simulates the extracted core in every row, since `signoff/buglif.toml`
 | tt, extracted core | 8 | 0.996 MHz | 3.36 | 102.6 dBohm | 2.57 pA/rtHz | 3.24 to 3.46 |
 | fast, extracted core | 4 | 0.976 MHz | 3.14 | 102.5 dBohm | 2.90 pA/rtHz | 3.07 to 3.21 |
 
-The runs were `signoff sim signoff/buglif.toml trim --corner tt` (with `--schematic` for the first line) and `--corner fast`; the trim mirror is extracted in both. The wiring of the core costs two trim codes at tt, 1.5 dB of peak and 0.17 pA/rtHz of noise, which leaves the noise row at the fast corner 3 % inside its limit. The slow corner and the other benches were not run on the extracted core here.
+The runs were `signoff sim signoff/buglif.toml trim --corner tt` (with `--schematic` for the first line, which simulates every cell's schematic) and `--corner fast`, where the trim mirror is extracted too. A run at tt with the trim mirror's schematic and the extracted core gave the same figures within 0.01 pA/rtHz, so the difference is the core's. The wiring of the core costs two trim codes at tt, 1.5 dB of peak and 0.17 pA/rtHz of noise, which leaves the noise row at the fast corner 3 % inside its limit. The slow corner and the other benches were not run on the extracted core here.
 
 The row core_q drives the core alone through its VBN and VBP lines with 1.8 uA each (the line current at code 7 at tt) into diode masters of four trim units, and its input through the 50 kOhm and 0.5 pF Norton source, and reads Q at N4.
 
