@@ -34,6 +34,8 @@ The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` mod
 | n1 | M1 | l = 18.56 um, w = 12.2 um |
 | x | M4, MSHIFT | l = 36.88 um, w = 16.2 um |
 
+`make layout` prints the size of each well in `build/layout/buglif_core.log`. When a size changes, copy it to the `isolbox` lines of `spice/buglif.spice` and of `bench/core_q.sp`.
+
 ## Results
 
 | Figure | Value | Run |
