@@ -676,7 +676,6 @@ proc filter_capacitor {name x0} {
     drop_tm1 $plate $xt $y
     drop_m5 $back [expr {$x0 + 2.9}] $y
     set ::cap_free($tier) [expr {$cx + $x2 + 1.0}]
-    set ::cap_top [expr {max($::cap_top, $cy + $y2)}]
 }
 
 # Common-centroid array of unit capacitors for C1 and C2 in a ring of dummy units, over the channel from x0
@@ -768,7 +767,6 @@ proc capacitor_array {x0} {
     fill metal5 [expr {$xt - 1.5}] [expr {$yt - 0.5}] [expr {$xt + 1.5}] [expr {$yt + 3.5}]
     wire metal6 2.0 $xt [expr {$yt - 1.0}] $xt [expr {$yt + 2.5}]
     pad via5 $xt [expr {$yt + 2.5}] 0.62 0.62
-    set ::cap_top [expr {$yt + 3.5}]
 
     # Group the units of C1 and of C2 that touch
     foreach type {C1 C2} {
@@ -858,8 +856,8 @@ foreach net $tracks {
 set row_bottom [expr {$channel_bottom + [llength $tracks] * $pitch + 2.0}]
 puts "buglif_core: [llength $tracks] channel tracks, row from y = $row_bottom"
 
+# Place the array, the row and the filter capacitors
 set caps {}
-set cap_top 0
 capacitor_array 0.0
 set x 0.0
 foreach item $row {
