@@ -54,8 +54,9 @@ The macro simulates the extracted core in every row, since `signoff/buglif.toml`
 | tt, schematic | 6 | 1.009 MHz | 3.53 | 104.1 dBohm | 2.40 pA/rtHz | 3.33 to 3.65 |
 | tt, extracted core | 8 | 0.996 MHz | 3.36 | 102.6 dBohm | 2.57 pA/rtHz | 3.24 to 3.46 |
 | fast, extracted core | 4 | 0.976 MHz | 3.14 | 102.5 dBohm | 2.90 pA/rtHz | 3.07 to 3.21 |
+| slow, extracted core | 13 | 1.009 MHz | 3.50 | 102.4 dBohm | 2.24 pA/rtHz | 3.35 to 3.62 |
 
-The runs were `signoff sim signoff/buglif.toml trim --corner tt` (with `--schematic` for the first line, which simulates every cell's schematic) and `--corner fast`, where the trim mirror is extracted too. A run at tt with the trim mirror's schematic and the extracted core gave the same figures within 0.01 pA/rtHz, so the difference is the core's. The wiring of the core costs two trim codes at tt, 1.5 dB of peak and 0.17 pA/rtHz of noise, which leaves the noise row at the fast corner 3 % inside its limit. The slow corner and the other benches were not run on the extracted core here.
+The runs were `signoff sim signoff/buglif.toml trim --corner tt` (with `--schematic` for the first line, which simulates every cell's schematic) and `--corner fast` and `--corner slow`, where the trim mirror is extracted too. A run at tt with the trim mirror's schematic and the extracted core gave the same figures within 0.01 pA/rtHz, so the difference is the core's. The wiring of the core costs two trim codes at tt, 1.5 dB of peak and 0.17 pA/rtHz of noise, which leaves the noise row at the fast corner 3 % inside its limit. At slow the searched code rises to 13 of 15, and in the mismatch samples to 15. The other benches were not run on the extracted core here, except the step bench at tt (decay -69.5 dB).
 
 The row core_q drives the core alone through its VBN and VBP lines with 1.8 uA each (the line current at code 7 at tt) into diode masters of four trim units, and its input through the 50 kOhm and 0.5 pF Norton source, and reads Q at N4.
 
