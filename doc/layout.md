@@ -42,12 +42,12 @@ The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` mod
 |---|---|---|
 | DRC, LVS and extraction | pass | `signoff run signoff/buglif_core.toml` |
 | Area | 24028 um^2 (298.9 x 80.4 um) | the same |
-| Farthest N+ from a substrate tie (LU.b) | 5.65 um | `python3 layout/rules.py build/layout/buglif_core.gds buglif_core` |
+| Farthest N+ from a substrate tie (LU.b) | 5.65 um | `make rules` |
 | Wide-line spacing rules | pass | the same |
 | Q of the core alone, extracted, ideal line currents | 3.30 (tt), 3.51 (slow), 3.00 (fast) | `signoff run signoff/buglif_core.toml`, row core_q |
 | One C2 unit wired as C1 (planted fault) | caught by LVS | the same |
 
-The macro simulates the extracted core in every row, since `signoff/buglif.toml` gives the core its layout. The trim bench at tt and at fast gave these figures, against the schematic netlists with the same well sizes in the top cell:
+The macro simulates the extracted core in every row, since `signoff/buglif.toml` gives the core its layout. The trim bench at tt, fast and slow gave these figures, against the schematic netlists with the same well sizes in the top cell:
 
 | Trim bench | Code | f0 | Q | Peak | Noise at f0 | Q over 30 mismatch samples |
 |---|---|---|---|---|---|---|
