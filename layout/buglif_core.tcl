@@ -1,0 +1,893 @@
+# Buglif core drawing
+
+# Size table: w, l, ng and m as in the core's schematic
+array set size {
+    M1      {24 2 4 1}
+    M2      {0.6 3 1 1}
+    M3      {0.4 2 1 1}
+    M4      {40 4 4 1}
+    MSHIFT  {6 4 1 1}
+    MCG     {40 4 4 1}
+    MSINKIN {0.5 8 1 6}
+    MLN2    {0.5 8 1 1}
+    MLP2    {0.5 8 1 1}
+    MLPC    {6.67 4 1 1}
+    MLC2    {0.6 8 1 1}
+    MLC3    {1 8 1 1}
+    MSINK4  {1 4 1 2}
+    MSINKX  {1 4 1 4}
+    ML22    {1 4 1 1}
+    ML32    {1 4 1 1}
+    MCUTIN  {8 0.45 2 1}
+    MLP3    {8 0.45 2 1}
+    ML23    {1 0.45 1 1}
+    ML33    {1 0.45 1 1}
+    MLC4    {1 0.45 1 1}
+    MCLAMP  {0.5 0.45 1 1}
+    MSRC1   {0.75 8 1 5}
+    MLP1    {0.75 8 1 1}
+    MSRC2   {2.8 8 1 1}
+    ML21    {4 8 1 1}
+    MSRC3   {84 8 8 1}
+    ML31    {20 8 1 1}
+    MLN1    {1 4 1 1}
+    MLC1    {1 4 1 1}
+    MCUT1   {8 0.4 2 1}
+    MCUT2   {4 0.4 1 1}
+    MCUT3   {8 0.4 2 1}
+    MLN3    {1 0.4 1 1}
+    RFN     {0.5 46 3}
+    RFP     {0.5 46 3}
+    RF2     {0.5 46 3}
+    RFC     {0.5 46 3}
+    RF4     {0.5 46 3}
+    CFN     {36.5 36.5}
+    CFP     {36.5 36.5}
+    CF2     {36.5 36.5}
+    CFC     {36.5 36.5}
+    CF4     {36.5 36.5}
+    CUNIT   {10.8 10.8}
+    C1      11
+    C2      7
+}
+
+# Terminals: drain, gate, source and body of each transistor, then both ends of each resistor and capacitor
+array set pins {
+    M1      {n3 n2 n1 n1}
+    M2      {n2 N4 VSS VSS}
+    M3      {n1 n2 N4 VSS}
+    M4      {VDD n2 x x}
+    MSHIFT  {n3 n3 x x}
+    MCG     {n1 vcg IIN VSS}
+    MSINKIN {IIN vbnqf sinkx VSS}
+    MLN2    {vbnq vbnq VSS VSS}
+    MLP2    {lpc vbnq lpx VSS}
+    MLPC    {vbpq vcg lpc VSS}
+    MLC2    {vcgd vcgd rep VSS}
+    MLC3    {rep vbnq lcx VSS}
+    MSINK4  {N4 vbnf VSS VSS}
+    MSINKX  {x VBN VSS VSS}
+    ML22    {vbp2 VBN l2x VSS}
+    ML32    {vbp3 VBN l3x VSS}
+    MCUTIN  {sinkx PDB VSS VSS}
+    MLP3    {lpx PDB VSS VSS}
+    ML23    {l2x PDB VSS VSS}
+    ML33    {l3x PDB VSS VSS}
+    MLC4    {lcx PDB VSS VSS}
+    MCLAMP  {n2 PD VSS VSS}
+    MSRC1   {n1 vbpqf src1x VDD}
+    MLP1    {vbpq vbpq VDD VDD}
+    MSRC2   {n2 vbp2f src2x VDD}
+    ML21    {vbp2 vbp2 VDD VDD}
+    MSRC3   {n3 vbp3 src3x VDD}
+    ML31    {vbp3 vbp3 VDD VDD}
+    MLN1    {vbnq VBP lnx VDD}
+    MLC1    {vcgd VBP VDD VDD}
+    MCUT1   {src1x PD VDD VDD}
+    MCUT2   {src2x PD VDD VDD}
+    MCUT3   {src3x PD VDD VDD}
+    MLN3    {lnx PD VDD VDD}
+    VSS     {VSS VSS VSS VSS}
+    VDD     {VDD VDD VDD VDD}
+    RFN     {vbnq vbnqf}
+    RFP     {vbpq vbpqf}
+    RF2     {vbp2 vbp2f}
+    RFC     {vcgd vcg}
+    RF4     {VBN vbnf}
+    CFN     {vbnqf VSS}
+    CFP     {vbpqf VDD}
+    CF2     {vbp2f VDD}
+    CFC     {vcg VSS}
+    CF4     {vbnf VSS}
+    C1      {N4 VSS}
+    C2      {n2 n1}
+}
+
+# Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it
+set tracks {
+    PD PDB VBN VBP vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf lpx lnx
+    vbp2 vbp2f l2x vbp3 l3x lpc src1x src2x src3x sinkx VSS - IIN - x - n3 - N4 - VDD - n2 - n1
+}
+set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x}
+
+# Grid of the drawing
+set pitch 0.6
+set track_width 0.3
+set channel_bottom 1.0
+set gap 1.0
+set unit_gap 1.0
+
+# Spread a matched row: dummies at both ends, the line units at the centre
+proc matched {rail main others} {
+    global size
+    set units [expr {[lindex $size($main) 2] * [lindex $size($main) 3]}]
+    set half [expr {$units / 2}]
+    set slots [list $rail]
+    for {set i 0} {$i < $half} {incr i} { lappend slots $main }
+    foreach other $others {
+        for {set i 0} {$i < [lindex $size($other) 2] * [lindex $size($other) 3]} {incr i} { lappend slots $other }
+    }
+    for {set i $half} {$i < $units} {incr i} { lappend slots $main }
+    lappend slots $rail
+    return $slots
+}
+
+# Expand devices into their units
+proc unit_slots {devices} {
+    global size
+    set slots {}
+    foreach device $devices {
+        lassign $size($device) w l ng m
+        for {set i 0} {$i < $ng * $m} {incr i} { lappend slots $device }
+    }
+    return $slots
+}
+
+# Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
+set msrc3 [unit_slots MSRC3]
+set half [expr {[llength $msrc3] / 2}]
+set row [list \
+    {lane array N4 VSS} \
+    [list stack [list [list sg13_lv_nmos [unit_slots MSINK4]] [list sg13_lv_nmos [unit_slots M2]] \
+        [list sg13_lv_nmos [unit_slots M3]] [list sg13_hv_nmos [unit_slots MCLAMP]]]] \
+    {well n1 {{fingers sg13_lv_nmos M1 4}}} \
+    {lane array n1 n2} \
+    [list stack [list [list sg13_lv_pmos [unit_slots MSRC2]] [list sg13_lv_nmos [unit_slots MLPC]]]] \
+    [list column sg13_lv_pmos [matched VDD MSRC1 MLP1]] \
+    [list column sg13_lv_nmos [unit_slots MCG]] \
+    {well x {{fingers sg13_lv_nmos M4 4} {fingers sg13_lv_nmos MSHIFT 1}}} \
+    {lane cap CFN} {lane cap CFC} \
+    [list column sg13_lv_pmos [lrange $msrc3 0 $half-1]] \
+    [list column sg13_lv_pmos [unit_slots ML31]] \
+    [list column sg13_lv_pmos [lrange $msrc3 $half end]] \
+    {lane cap CFP} {lane cap CF2} \
+    [list column sg13_lv_nmos [matched VSS MSINKX {ML22 ML32}]] \
+    [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
+    [list stack [list [list sg13_lv_nmos [unit_slots MLC3]] [list sg13_lv_nmos [unit_slots MLC2]] \
+        [list sg13_lv_pmos [concat VDD [unit_slots {MLN1 MLC1}] VDD]]]] \
+    {lane cap CF4} \
+    [list column sg13_hv_nmos [unit_slots {MCUTIN MLP3}]] \
+    [list stack [list [list sg13_hv_nmos [unit_slots {ML23 MLC4 ML33}]] [list sg13_lv_pmos [unit_slots ML21]] \
+        [list sg13_hv_pmos [unit_slots MLN3]]]] \
+    [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2 MCUT3}]] \
+    {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
+]
+
+# Geometry helpers
+proc fill {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    fill $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    fill $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc snap {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
+
+# Generate a kit device and note its terminals and extent
+proc generate {args} {
+    global port_at extent
+    set cell [magic::gencell_makecell {*}$args]
+    units microns
+    load $cell
+    select top cell
+    set extent($cell) [box values]
+    set p [port first]
+    while {$p != -1} {
+        set name [port $p name]
+        findlabel $name
+        set port_at($cell,$name) [lrange [box values] 0 1]
+        set p [port $p next]
+    }
+    load buglif_core
+    units microns
+    return $cell
+}
+
+proc put {cell inst x y} {
+    global origin of
+    box values $x $y $x $y
+    getcell $cell child 0 0
+    identify $inst
+    set origin($inst) [list $x $y]
+    set of($inst) $cell
+}
+
+proc at {inst name} {
+    global origin of port_at
+    lassign $port_at($of($inst),$name) px py
+    lassign $origin($inst) ox oy
+    return [list [expr {$px + $ox}] [expr {$py + $oy}]]
+}
+
+# Drop a net from a via on Metal3 at (x, y), or from Metal4 alone, down Metal4 to its channel track
+proc drop {net x y {from via3}} {
+    global track_y drops
+    set yt $track_y($net)
+    if {$from eq "via3"} { pad via3 $x $y 0.29 0.29 }
+    wire metal4 0.3 $x $y $x [expr {$yt + 0.3}]
+    pad via3 $x [expr {$yt + 0.3}] 0.29 0.29
+    pad via2 $x $yt 0.29 0.29
+    wire metal3 0.29 $x $yt $x [expr {$yt + 0.3}]
+    lappend drops($net) $x
+}
+
+# Drop from Metal1 at (x, y)
+proc drop_m1 {net x y} {
+    pad via1 $x $y 0.29 0.29
+    pad metal2 $x $y 0.5 0.29
+    pad via2 $x $y 0.29 0.29
+    wire metal3 0.29 $x $y $x [expr {$y - 0.3}]
+    drop $net $x [expr {$y - 0.3}]
+}
+
+# Drop from Metal5 at (x, y)
+proc drop_m5 {net x y} {
+    pad via4 $x $y 0.29 0.29
+    pad metal4 $x $y 0.5 0.5
+    drop $net $x $y metal4
+}
+
+# Drop from TopMetal1 at (x, y), outside any MIM plate
+proc drop_tm1 {net x y} {
+    pad metal6 $x $y 1.7 1.7
+    pad via5 $x $y 0.62 0.62
+    pad metal5 $x $y 1.0 1.0
+    drop_m5 $net $x $y
+}
+
+# Widen a source or drain contact outwards, where a narrow unit leaves too little metal
+proc terminal_pads {x y side w} {
+    fill metal2 $x [expr {$y - 0.145}] [expr {$x + $side * 0.55}] [expr {$y + 0.145}]
+    if {$w < 0.5} { fill metal1 $x [expr {$y - 0.105}] [expr {$x + $side * 0.6}] [expr {$y + 0.105}] }
+}
+
+# Join the small gate pads of short units on Metal2, since a lone pad is under the least area
+proc gate_pads {inst names x} {
+    set m [llength $names]
+    lassign [at $inst D[lindex $names 0]] xd y0
+    lassign [at $inst G[lindex $names 0]] xg yg
+    set dg [expr {$yg - $y0}]
+    fill metal2 [expr {$x - 0.115}] [expr {$y0 - $dg - 0.485}] [expr {$x + 0.115}] [expr {$y0 - $dg}]
+    for {set i 0} {$i < $m} {incr i} {
+        lassign [at $inst D[lindex $names $i]] xd yi
+        set yn [expr {$i + 1 < $m ? [lindex [at $inst D[lindex $names [expr {$i + 1}]]] 1] - $dg : $yi + $dg + 0.485}]
+        fill metal2 [expr {$x - 0.115}] [expr {$yi + $dg}] [expr {$x + 0.115}] $yn
+    }
+}
+
+# Place one column of units with its drops, from x; return its right edge
+proc column {type slots x0 {bottom {}}} {
+    global size pins pitch gap port_at extent
+    set first [lindex $slots 0]
+    if {$first in {VSS VDD}} { set first [lindex $slots 1] }
+    lassign $size($first) w l ng
+    set w [expr {$w / double($ng)}]
+    set m [llength $slots]
+    foreach device $slots {
+        if {$device in {VSS VDD}} continue
+        lassign $size($device) wd ld ngd
+        if {abs($wd / double($ngd) - $w) > 1e-6 || $ld != $l} { error "column: $device differs from $first" }
+    }
+    # A unit narrower than 0.5 um leaves its contacts too little Metal1 inside a guard ring: the neighbours' rings tie its substrate
+    set guard [expr {$w < 0.5 ? 0 : 1}]
+    set cell [generate sg13g2::$type w $w l $l nf 1 m $m guard $guard]
+    lassign $extent($cell) x1 y1 x2 y2
+    set names {}
+    for {set i 0} {$i < $m} {incr i} { lappend names [expr {$m == 1 ? "" : $i}] }
+
+    # Sort the nets of each side
+    set left {}
+    set right {}
+    set gates {}
+    foreach device $slots {
+        lassign $pins($device) d g s
+        if {$d ni $left} { lappend left $d }
+        if {$s ni $right} { lappend right $s }
+        if {$g ni $gates} { lappend gates $g }
+    }
+    set lx [expr {$x0 + $gap + ([llength $left] - 1) * $pitch}]
+    set cx [snap [expr {$lx + $gap - $x1}]]
+    if {$bottom eq {}} { set bottom $::row_bottom }
+    set cy [snap [expr {$bottom - $y1}]]
+    set inst [string tolower [lindex $slots [expr {$m / 2}]]]_[incr ::serial]
+    put $cell $inst $cx $cy
+    set ::last_top [expr {$cy + $y2}]
+
+    # Place the gate drops inside the gate span
+    set count [llength $gates]
+    set spread [expr {$l / 2.0 - 0.6}]
+    if {$count > 1 && ($count - 1) * 1.2 / 2 > $spread} { error "column: $count gate nets do not fit a gate of $l um" }
+    set gx {}
+    for {set k 0} {$k < $count} {incr k} { lappend gx [expr {$cx + ($k - ($count - 1) / 2.0) * 1.2}] }
+
+    # Route each unit
+    set top {}
+    for {set i 0} {$i < $m} {incr i} {
+        set device [lindex $slots $i]
+        lassign $pins($device) d g s
+        set n [lindex $names $i]
+        lassign [at $inst D$n] xd yd
+        set xv [expr {$lx - [lsearch $left $d] * $pitch}]
+        terminal_pads $xd $yd -1 $w
+        pad via2 $xd $yd 0.2 0.29
+        wire metal3 0.29 $xd $yd $xv $yd
+        pad via3 $xv $yd 0.29 0.29
+        lappend top [list $d $xv $yd]
+        lassign [at $inst S$n] xs ys
+        set xv [expr {$cx + $x2 + $gap + [lsearch $right $s] * $pitch}]
+        terminal_pads $xs $ys 1 $w
+        pad via2 $xs $ys 0.2 0.29
+        wire metal3 0.29 $xs $ys $xv $ys
+        pad via3 $xv $ys 0.29 0.29
+        lappend top [list $s $xv $ys]
+        lassign [at $inst G$n] xg yg
+        set xv [lindex $gx [lsearch $gates $g]]
+        pad via2 $xv $yg 0.2 0.29
+        wire metal3 0.29 $xv $yg $xv [expr {$yg + 0.3}]
+        pad via3 $xv [expr {$yg + 0.3}] 0.29 0.29
+        lappend top [list $g $xv [expr {$yg + 0.3}]]
+    }
+
+    # Join the small gate pads of short units, whose gates are one net
+    if {$l < 1} {
+        if {$count > 1} { error "column: short units need one gate net" }
+        gate_pads $inst $names [lindex $gx 0]
+    }
+
+    # Run each side and gate net down to the channel from its highest via
+    foreach entry [lsort -real -decreasing -index 2 $top] {
+        lassign $entry net xv yv
+        if {[info exists done($net,$xv)]} continue
+        set done($net,$xv) 1
+        drop $net $xv $yv
+    }
+
+    # Tie the guard ring at its lower left corner
+    if {$guard} {
+        lassign [at $inst B] xb yb
+        set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
+        drop_m1 [lindex $pins([lindex $slots [expr {$m / 2}]]) 3] $xb $yb
+    }
+    return [expr {$cx + $x2 + $gap + ([llength $right] - 1) * $pitch + $gap}]
+}
+
+# Stack short cells of one unit width in one place, every terminal led sideways on Metal3 to a drop beside the stack
+proc stack {cells x0} {
+    global size pins pitch gap extent
+    set left {}
+    set right {}
+    set made {}
+    foreach entry $cells {
+        lassign $entry type slots
+        set first [lindex $slots [expr {[lindex $slots 0] in {VSS VDD} ? 1 : 0}]]
+        lassign $size($first) w l ng
+        set w [expr {$w / double($ng)}]
+        set guard [expr {$w < 0.5 ? 0 : 1}]
+        set cell [generate sg13g2::$type w $w l $l nf 1 m [llength $slots] guard $guard]
+        lappend made [list $cell $slots $w $l $guard]
+        foreach device $slots {
+            lassign $pins($device) d g s body
+            foreach net [list $d $g $body] {
+                if {$net ni $left} { lappend left $net }
+            }
+            if {$s ni $right} { lappend right $s }
+        }
+    }
+    set lx [expr {$x0 + $gap + ([llength $left] - 1) * $pitch}]
+    set edge [expr {$lx + $gap}]
+    set rx $edge
+    set y $::row_bottom
+    set top {}
+    foreach entry $made {
+        lassign $entry cell slots w l guard
+        lassign $extent($cell) x1 y1 x2 y2
+        set cx [snap [expr {$edge - $x1}]]
+        set cy [snap [expr {$y - $y1}]]
+        set m [llength $slots]
+        set inst [string tolower [lindex $slots [expr {$m / 2}]]]_[incr ::serial]
+        put $cell $inst $cx $cy
+        set y [expr {$cy + $y2 + 1.5}]
+        lappend placed [list $inst $slots $w $l $guard $cx $x1 $cy $y1]
+        set rx [expr {max($rx, $cx + $x2 + $gap)}]
+    }
+    foreach entry $placed {
+        lassign $entry inst slots w l guard cx x1 cy y1
+        set m [llength $slots]
+        for {set i 0} {$i < $m} {incr i} {
+            lassign $pins([lindex $slots $i]) d g s body
+            set n [expr {$m == 1 ? "" : $i}]
+            lassign [at $inst D$n] xd yd
+            set xv [expr {$lx - [lsearch $left $d] * $pitch}]
+            terminal_pads $xd $yd -1 $w
+            pad via2 $xd $yd 0.2 0.29
+            wire metal3 0.29 $xd $yd $xv $yd
+            pad via3 $xv $yd 0.29 0.29
+            lappend top [list $d $xv $yd]
+            lassign [at $inst S$n] xs ys
+            set xv [expr {$rx + [lsearch $right $s] * $pitch}]
+            terminal_pads $xs $ys 1 $w
+            pad via2 $xs $ys 0.2 0.29
+            wire metal3 0.29 $xs $ys $xv $ys
+            pad via3 $xv $ys 0.29 0.29
+            lappend top [list $s $xv $ys]
+            lassign [at $inst G$n] xg yg
+            set xv [expr {$lx - [lsearch $left $g] * $pitch}]
+            pad via2 $xg $yg 0.2 0.29
+            wire metal3 0.29 $xg $yg $xg [expr {$yg + 0.5}]
+            wire metal3 0.29 $xg [expr {$yg + 0.5}] $xv [expr {$yg + 0.5}]
+            pad via3 $xv [expr {$yg + 0.5}] 0.29 0.29
+            lappend top [list $g $xv [expr {$yg + 0.5}]]
+        }
+        if {$l < 1} {
+            set names {}
+            for {set i 0} {$i < $m} {incr i} { lappend names [expr {$m == 1 ? "" : $i}] }
+            gate_pads $inst $names [lindex [at $inst G[lindex $names 0]] 0]
+        }
+        if {$guard} {
+            lassign [at $inst B] xb yb
+            set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
+            set xv [expr {$lx - [lsearch $left $body] * $pitch}]
+            pad via1 $xb $yb 0.29 0.29
+            pad metal2 $xb $yb 0.5 0.29
+            pad via2 $xb $yb 0.29 0.29
+            wire metal3 0.29 $xb $yb $xv $yb
+            pad via3 $xv $yb 0.29 0.29
+            lappend top [list $body $xv $yb]
+        }
+    }
+    foreach entry [lsort -real -decreasing -index 2 $top] {
+        lassign $entry net xv yv
+        if {[info exists done($net,$xv)]} continue
+        set done($net,$xv) 1
+        drop $net $xv $yv
+    }
+    set ::last_top $y
+    return [expr {$rx + ([llength $right] - 1) * $pitch + $gap}]
+}
+
+# Place one device with its fingers side by side in one cell, for the small isolated wells: drains join on Metal3 above the centre, sources below it
+proc fingers {type device count x0 {bottom {}}} {
+    global size pins pitch gap extent
+    lassign $size($device) w l ng
+    set wf [expr {$w / double($ng)}]
+    set cell [generate sg13g2::$type w $wf l $l nf $count m 1 guard 1]
+    lassign $extent($cell) x1 y1 x2 y2
+    lassign $pins($device) d g s body
+    set lx [expr {$x0 + $gap}]
+    set cx [snap [expr {$lx + $gap - $x1}]]
+    if {$bottom eq {}} { set bottom $::row_bottom }
+    set cy [snap [expr {$bottom - $y1}]]
+    set inst [string tolower $device]_[incr ::serial]
+    put $cell $inst $cx $cy
+    set ::last_top [expr {$cy + $y2}]
+    set rx [expr {$cx + $x2 + $gap}]
+
+    # Find the stripes: even ones are drains, odd ones sources
+    if {$count == 1} {
+        set xs [list [lindex [at $inst D] 0] [lindex [at $inst S] 0]]
+    } else {
+        set first [lindex [at $inst D0] 0]
+        set step [expr {[lindex [at $inst S1] 0] - $first}]
+        set xs {}
+        for {set k 0} {$k <= $count} {incr k} { lappend xs [expr {$first + $k * $step}] }
+    }
+    set yd [expr {$cy + $wf / 4.0}]
+    set ys [expr {$cy - $wf / 4.0}]
+    set drains {}
+    set sources {}
+    foreach x $xs k [lsearch -all $xs *] {
+        if {$k % 2 == 0} {
+            pad via2 $x $yd 0.2 0.29
+            lappend drains $x
+        } else {
+            pad via2 $x $ys 0.2 0.29
+            lappend sources $x
+        }
+    }
+    wire metal3 0.29 $lx $yd [tcl::mathfunc::max {*}$drains] $yd
+    drop $d $lx $yd
+    wire metal3 0.29 [tcl::mathfunc::min {*}$sources] $ys $rx $ys
+    drop $s $rx $ys
+
+    # Join the gates on Metal3 and take them down through the cell
+    set gates {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [at $inst [expr {$count == 1 ? "G" : "G$k"}]] xg yg
+        pad via2 $xg $yg 0.2 0.29
+        lappend gates $xg
+    }
+    set xg [lindex $gates 0]
+    wire metal3 0.29 $xg $yg [lindex $gates end] $yg
+    wire metal3 0.29 $xg $yg $xg [expr {$yg + 0.3}]
+    drop $g $xg [expr {$yg + 0.3}]
+
+    # Tie the guard ring at its lower left corner
+    lassign [at $inst B] xb yb
+    drop_m1 $body [expr {$cx + $x1 + ($yb - $cy - $y1)}] $yb
+    return [expr {$rx + $gap}]
+}
+
+# Write kit cells from KLayout's PCells, for Magic to copy as they are
+proc kit_cells {file args} {
+    global env
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    exec $python - $file {*}$args << $::kit_script
+    gds readonly true
+    gds read $file
+    load buglif_core
+    units microns
+}
+
+set kit_script {
+import os, sys
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+import pya, sg13g2_pycell_lib
+layout = pya.Layout()
+layout.dbu = 0.001
+args = sys.argv[2:]
+while args:
+    kind, name = args[:2]
+    top = layout.create_cell(name)
+    if kind == "isolbox":
+        l, w = args[2:4]
+        args = args[4:]
+        box = layout.create_cell("isolbox", "SG13_dev", {"l": l + "u", "w": w + "u", "cont_ring": "O"})
+        top.insert(pya.CellInstArray(box.cell_index(), pya.Trans()))
+        top.flatten(True)
+    else:
+        x1, y1, x2, y2 = map(float, args[2:6])
+        args = args[6:]
+        # nSD as large as the generated pSD, EXTBlock 0.2 um around the poly
+        for layer, grow in ((7, 0.18), (111, 0.2)):
+            top.shapes(layout.layer(layer, 0)).insert(pya.DBox(x1 - grow, y1 - grow, x2 + grow, y2 + grow))
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(sys.argv[1], options)
+}
+
+# Place devices in an isolated p-well, the kit's isolbox, with its ring on VDD
+proc well {net columns x0} {
+    set ox [snap [expr {$x0 + 2.5}]]
+    set oy [snap [expr {$::row_bottom + 1.05}]]
+    set x [expr {$ox + 0.5}]
+    set top 0
+    foreach entry $columns {
+        set x [[lindex $entry 0] {*}[lrange $entry 1 end] $x [expr {$oy + 1.0}]]
+        set top [expr {max($top, $::last_top)}]
+    }
+    set l [snap [expr {$x + 0.5 - $ox + 2.1}]]
+    set w [snap [expr {$top + 1.0 - $oy + 2.1}]]
+    kit_cells well_$net.gds isolbox isolbox_$net $l $w
+    put isolbox_$net well_$net $ox $oy
+    puts "buglif_core: isolated p-well $net drawn as isolbox l=${l}u w=${w}u"
+    drop_m1 VDD [expr {$ox + 0.2}] [expr {$oy - 0.54}]
+    return [expr {$ox + $l - 1.05 + 1.0}]
+}
+
+# Place a filter resistor as rhigh segments in series, with its implants
+proc resistor {name x0} {
+    global size pins extent port_at gap
+    lassign $size($name) w l b
+    set n [expr {$b + 1}]
+    if {$n % 2 == 1} { error "resistor: $name needs an even number of segments, so that both ends lie at the bottom" }
+    set cell [generate sg13g2::rhigh w $w l $l nx $n snake 0 bar 0 guard 0 vias 0]
+    lassign $extent($cell) x1 y1 x2 y2
+    load $cell
+    select top cell
+    select area xres,pc,poly
+    set poly [select bbox]
+    load buglif_core
+    units microns
+    if {![info exists ::implant($cell)]} {
+        kit_cells implant_[string tolower $name].gds implant implant_$cell {*}$poly
+        set ::implant($cell) implant_$cell
+    }
+    set cx [snap [expr {$x0 + $gap - $x1}]]
+    set cy [snap [expr {$::row_bottom - $y1}]]
+    set inst [string tolower $name]
+    put $cell $inst $cx $cy
+    put $::implant($cell) ${inst}_implant $cx $cy
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? "R1" : "R2"}]
+        lassign [at $inst ${end}_$k] xa ya
+        lassign [at $inst ${end}_[expr {$k + 1}]] xb yb
+        wire metal1 0.29 $xa $ya $xb $yb
+    }
+    lassign $pins($name) a z
+    lassign [at $inst R2_0] x y
+    drop_m1 $a $x $y
+    lassign [at $inst R2_[expr {$n - 1}]] x y
+    drop_m1 $z $x $y
+    return [expr {$cx + $x2 + $gap}]
+}
+
+# Keep a lane free: two drops for a filter capacitor, or the drops that the array asks for
+proc lane {args} {
+    set x0 [lindex $args end]
+    set args [lrange $args 0 end-1]
+    if {[lindex $args 0] eq "cap"} {
+        lappend ::caps [lindex $args 1] $x0
+        return [expr {$x0 + 3.6}]
+    }
+    foreach net [lrange $args 1 end] {
+        set x0 [expr {$x0 + 0.7}]
+        set placed 0
+        foreach {low high} $::window($net) {
+            if {$x0 > $high} continue
+            set x0 [expr {max($x0, $low)}]
+            set placed 1
+            break
+        }
+        if {!$placed} { error "lane: the drop of $net at x = $x0 lies past every window of the array" }
+        set ::array_drop($net) $x0
+    }
+    return [expr {$x0 + 0.7}]
+}
+
+# Place a filter capacitor on the lowest free tier to the right of its lane
+proc filter_capacitor {name x0} {
+    global size pins
+    lassign $size($name) w l
+    set cell [generate sg13g2::cap_cmim w $w l $l wmax 40 lmax 40]
+    lassign $::extent($cell) x1 y1 x2 y2
+    set left [expr {$x0 + 1.9}]
+    set tier 0
+    while {$left < $::cap_free($tier)} {
+        if {[incr tier] > 1} { error "filter_capacitor: no tier is free for $name at x = $x0" }
+    }
+    set bottom [expr {$::channel_bottom + $tier * ($y2 - $y1 + 1.5)}]
+    set cx [snap [expr {$left - $x1}]]
+    set cy [snap [expr {$bottom - $y1}]]
+    put $cell [string tolower $name] $cx $cy
+    set y [expr {$cy + $y1 + 1.5}]
+    lassign $pins($name) plate back
+    set xt [expr {$x0 + 0.7}]
+    wire metal6 1.7 $xt $y [expr {$left + 1.5}] $y
+    drop_tm1 $plate $xt $y
+    drop_m5 $back [expr {$x0 + 2.9}] $y
+    set ::cap_free($tier) [expr {$cx + $x2 + 1.0}]
+}
+
+# Common-centroid array of unit capacitors for C1 and C2 in a ring of dummy units, over the channel from x0
+proc capacitor_array {x0} {
+    global size unit_gap gap unit_x unit_y array
+    set cell [generate sg13g2::cap_cmim w [lindex $size(CUNIT) 0] l [lindex $size(CUNIT) 1]]
+    lassign $::extent($cell) x1 y1 x2 y2
+    set side [expr {$x2 - $x1}]
+    set step [expr {$side + $unit_gap}]
+    set count [expr {$size(C1) + $size(C2)}]
+    set rows [expr {max(2, int(sqrt($count / 2.0) + 0.5))}]
+    set cols [expr {($count + $rows - 1) / $rows}]
+    set cr [expr {($rows - 1) / 2.0}]
+    set cc [expr {($cols - 1) / 2.0}]
+
+    # Rank the inner places from the centre out, each followed by its mirror image
+    set ranked {}
+    for {set i 0} {$i < $cols} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            lappend ranked [list $i $j [format %.4f [expr {hypot($i - $cc, $j - $cr)}]]]
+        }
+    }
+    set places {}
+    foreach place [lsort -real -index 2 $ranked] {
+        lassign $place i j
+        if {[info exists taken($i,$j)]} continue
+        set mi [expr {$cols - 1 - $i}]
+        set mj [expr {$rows - 1 - $j}]
+        set taken($i,$j) 1
+        lappend places [list $i $j]
+        if {![info exists taken($mi,$mj)]} {
+            set taken($mi,$mj) 1
+            lappend places [list $mi $mj]
+        }
+    }
+    set nx [expr {$cols + 2}]
+    set ny [expr {$rows + 2}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} { set kind($i,$j) D }
+    }
+    set k 0
+    foreach place $places {
+        lassign $place i j
+        set kind([expr {$i + 1}],[expr {$j + 1}]) [expr {$k < $size(C2) ? "C2" : ($k < $count ? "C1" : "D")}]
+        incr k
+    }
+    for {set j [expr {$ny - 1}]} {$j >= 0} {incr j -1} {
+        set line {}
+        for {set i 0} {$i < $nx} {incr i} { append line [format %-3s $kind($i,$j)] }
+        puts "buglif_core: array $line"
+    }
+
+    # Place the units
+    set ax [snap [expr {$x0 + $gap}]]
+    set ay $::channel_bottom
+    for {set i 0} {$i < $nx} {incr i} { set ux($i) [expr {$ax + $side / 2.0 + $i * $step}] }
+    for {set j 0} {$j < $ny} {incr j} { set uy($j) [expr {$ay + $side / 2.0 + $j * $step}] }
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            put $cell unit_${i}_$j [snap [expr {$ux($i) - ($x1 + $x2) / 2.0}]] [snap [expr {$uy($j) - ($y1 + $y2) / 2.0}]]
+            set bottom($i,$j) [expr {$kind($i,$j) eq "C2" ? "n1" : "VSS"}]
+        }
+    }
+    set h [expr {$side / 2.0}]
+
+    # Join the bottom plates of one net, and the top plates of neighbours of one kind
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set i1 [expr {$i + 1}]
+            set j1 [expr {$j + 1}]
+            if {$i1 < $nx && $bottom($i,$j) eq $bottom($i1,$j)} {
+                fill metal5 [expr {$ux($i) + $h}] [expr {$uy($j) - $h}] [expr {$ux($i) + $step - $h}] [expr {$uy($j) + $h}]
+            }
+            if {$j1 < $ny && $bottom($i,$j) eq $bottom($i,$j1)} {
+                fill metal5 [expr {$ux($i) - $h}] [expr {$uy($j) + $h}] [expr {$ux($i) + $h}] [expr {$uy($j) + $step - $h}]
+            }
+            if {$i1 < $nx && $j1 < $ny && $bottom($i,$j) eq "VSS" && $bottom($i1,$j) eq "VSS"
+                    && $bottom($i,$j1) eq "VSS" && $bottom($i1,$j1) eq "VSS"} {
+                fill metal5 [expr {$ux($i) + $h}] [expr {$uy($j) + $h}] [expr {$ux($i) + $step - $h}] [expr {$uy($j) + $step - $h}]
+            }
+            if {$i1 < $nx && $kind($i1,$j) eq $kind($i,$j)} { wire metal6 2.0 $ux($i) $uy($j) $ux($i1) $uy($j) }
+            if {$j1 < $ny && $kind($i,$j1) eq $kind($i,$j)} { wire metal6 2.0 $ux($i) $uy($j) $ux($i) $uy($j1) }
+        }
+    }
+
+    # Tie the dummies' top plates to their bottom plates above the array
+    set xt $ux(0)
+    set yt [expr {$uy([expr {$ny - 1}]) + $h}]
+    fill metal5 [expr {$xt - 1.5}] [expr {$yt - 0.5}] [expr {$xt + 1.5}] [expr {$yt + 3.5}]
+    wire metal6 2.0 $xt [expr {$yt - 1.0}] $xt [expr {$yt + 2.5}]
+    pad via5 $xt [expr {$yt + 2.5}] 0.62 0.62
+
+    # Group the units of C1 and of C2 that touch
+    foreach type {C1 C2} {
+        set group($type) {}
+        for {set i 1} {$i <= $cols} {incr i} {
+            for {set j 1} {$j <= $rows} {incr j} {
+                if {$kind($i,$j) ne $type || [info exists member($i,$j)]} continue
+                set members {}
+                set todo [list [list $i $j]]
+                set member($i,$j) 1
+                while {[llength $todo]} {
+                    set todo [lassign $todo place]
+                    lappend members $place
+                    lassign $place a b
+                    foreach {da db} {1 0 -1 0 0 1 0 -1} {
+                        set c [expr {$a + $da}]
+                        set d [expr {$b + $db}]
+                        if {[info exists kind($c,$d)] && $kind($c,$d) eq $type && ![info exists member($c,$d)]} {
+                            set member($c,$d) 1
+                            lappend todo [list $c $d]
+                        }
+                    }
+                }
+                lappend group($type) $members
+            }
+        }
+    }
+
+    # Take each group of C1 up over the dummy ring to a bus on TopMetal2 and down the left side, each group of C2 down over the ring
+    set array(exit) [expr {$ay - 2.5}]
+    set top [expr {$ny - 1}]
+    set array(N4) $ux(0)
+    set reach $ux(0)
+    foreach members $group(C1) {
+        set place [lindex [lsort -integer -index 0 [lsearch -all -inline -index 1 $members $rows]] 0]
+        if {$place eq {}} { error "capacitor_array: a group of C1 does not reach the top row" }
+        set x $ux([lindex $place 0])
+        pad via6 $x [expr {$uy($rows) + 3.0}] 1.9 1.9
+        wire metal7 2.0 $x [expr {$uy($rows) + 3.0}] $x $uy($top)
+        set reach [expr {max($reach, $x)}]
+    }
+    wire metal7 2.0 $ux(0) $uy($top) $reach $uy($top)
+    wire metal7 2.0 $ux(0) $array(exit) $ux(0) $uy($top)
+    if {[llength $group(C2)] != 1} { error "capacitor_array: C2 falls into [llength $group(C2)] groups" }
+    set place [lindex [lsort -integer -decreasing -index 0 [lsearch -all -inline -index 1 [lindex $group(C2) 0] 1]] 0]
+    if {$place eq {}} { error "capacitor_array: C2 does not reach the bottom row" }
+    set array(n2) $ux([lindex $place 0])
+    pad via6 $array(n2) [expr {$uy(1) - 3.0}] 1.9 1.9
+    wire metal7 2.0 $array(n2) $array(exit) $array(n2) [expr {$uy(1) - 3.0}]
+
+    # Offer windows for the drops: n1 under a C2 plate of the lower row, VSS under the dummy row, the spines anywhere below
+    set ::window(n1) {}
+    for {set i 1} {$i <= $cols} {incr i} {
+        if {$kind($i,1) eq "C2"} { lappend ::window(n1) [expr {$ux($i) - $h + 1.0}] [expr {$ux($i) + $h - 1.0}] }
+    }
+    set array(y_n1) $uy(1)
+    set array(y_VSS) $uy(0)
+    set ::window(VSS) [list [expr {$ax + 1.0}] [expr {$ax + $nx * $step - 2.0}]]
+    set ::window(N4) [list $ax [expr {$ax + $nx * $step}]]
+    set ::window(n2) $::window(N4)
+    set ::cap_free(0) [expr {$ax + $nx * $step + 1.0}]
+    set ::cap_free(1) $::cap_free(0)
+}
+
+# Take the array's nets down to the channel at their lanes
+proc array_drops {} {
+    global array array_drop
+    set y $array(exit)
+    foreach net {N4 n2} {
+        set x $array_drop($net)
+        wire metal7 2.0 $array($net) $y $x $y
+        pad via6 $x $y 1.9 1.9
+        pad metal7 $x $y 2.0 2.0
+        drop_tm1 $net $x $y
+    }
+    drop_m5 n1 $array_drop(n1) $array(y_n1)
+    drop_m5 VSS $array_drop(VSS) $array(y_VSS)
+}
+
+# Draw the layout
+load buglif_core
+units microns
+set serial 0
+foreach net $tracks {
+    set track_y($net) [expr {$channel_bottom + [lsearch $tracks $net] * $pitch}]
+}
+set row_bottom [expr {$channel_bottom + [llength $tracks] * $pitch + 2.0}]
+puts "buglif_core: [llength $tracks] channel tracks, row from y = $row_bottom"
+
+# Place the array, the row and the filter capacitors
+set caps {}
+capacitor_array 0.0
+set x 0.0
+foreach item $row {
+    switch [lindex $item 0] {
+        well { set x [well [lindex $item 1] [lindex $item 2] $x] }
+        column { set x [column [lindex $item 1] [lindex $item 2] $x] }
+        fingers { set x [fingers {*}[lrange $item 1 end] $x] }
+        stack { set x [stack [lindex $item 1] $x] }
+        resistor { set x [resistor [lindex $item 1] $x] }
+        lane { set x [lane {*}[lrange $item 1 end] $x] }
+    }
+    puts "buglif_core: [lindex $item 0] ends at x = $x"
+}
+array_drops
+foreach {name x} $caps { filter_capacitor $name $x }
+
+# Run the channel tracks and label the ports
+foreach net $tracks {
+    if {![info exists drops($net)]} continue
+    set xs [lsort -real $drops($net)]
+    set y $track_y($net)
+    wire metal2 $track_width [expr {[lindex $xs 0] - 0.3}] $y [expr {[lindex $xs end] + 0.3}] $y
+    if {$net in $ports} {
+        box values [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs 0]}] [expr {$y + 0.15}]
+        label $net c metal2
+        port make
+    }
+}
+
+select top cell
+puts "buglif_core: extent [box values]"
+gds write buglif_core.gds
+quit -noprompt

@@ -59,3 +59,15 @@ After attempt 1 the same AC run at slow put M2 first (13.8 mV at N4 against a gm
 ## THD of 100 nA at f0, attempt 3: gm2, C1 and gm3 scaled by 1.25
 
 M2 and the n2 source were made 1.25 times as wide (same density, 1.25 times the current), C1 grew from 11 to 14 units of 11.4 um, and M3 and the N4 sink were scaled with them so that gm3 / (2 pi f0 C1) held. In `signoff sim signoff/buglif.toml thd` (schematic) THD reached -30.2 dBc at slow and -32.6 dBc at tt, but the noise at the fast corner rose from 2.66 to 2.97 pA/rtHz against the 3.0 limit (trim bench, schematic). The noise run at the fast corner put 1.58 pA/rtHz on the n2 source and 1.37 on M2, which grow with the square root of gm2. A noise row met by 1 % leaves nothing for mismatch and extraction, so the change was dropped and THD at slow stays at -27.2 dBc, the figure of attempt 1. Its noise would need the n2 source at a higher density, which the 84 mV left at n2 at 1.08 V and -40 C cannot give.
+
+## The drawn isolated wells raised Q to 4.6
+
+The first drawing stacked M1 as four units of 6 um and M4 with MSHIFT as units of 10 and 6 um, which needed isolated wells of 11.4 x 33.0 um and 23.7 x 49.0 um (outer isolbox size), against 6 x 12 um and 12 x 60 um in the top cell. An AC run of the macro at tt and code 7 on the schematic netlists (an exploration deck, not kept) gave Q 4.64 and f0 1.021 MHz with the drawn wells, against 3.22 and 1.084 MHz with the old ones. The n1 well alone gave Q 4.20 and the x well alone 3.57. The cause is the junction of each p-well to its buried n-layer, which loads n1 and x and grows with the well. M1, M4 and MSHIFT are now drawn with their fingers side by side, in wells of 18.6 x 12.2 um and 36.9 x 16.2 um, and the top cell carries these sizes.
+
+## The first drawing's wiring took 10 % off f0 and 12 % off Q
+
+The first drawing put the capacitors beside a 400 um row, so the tracks of n1, n2 and N4 ran side by side for about 300 um. The core alone (row core_q at tt, sizes before the merge of the n3 line) gave f0 0.884 MHz and Q 3.39 extracted, against 0.981 MHz and 3.86 on the schematic. Magic extracted 123 fF on n2 and 122 fF on N4, of which 37 fF lay between n1 and n2 and 37 fF between n2 and N4. The capacitors now lie over the row and the channel, the devices on the core nodes sit together under the array, each core node has a free track beside it, and the top plates of C1 and of C2 join on TopMetal1 and leave over the dummy ring instead of crossing each other's plates on TopMetal2.
+
+## Magic's rhigh snake
+
+The one-device rhigh of 0.5 x 46 um with b = 3, drawn as Magic's snake of four segments (`nx 4 snake 1`), extracted with both ends on one net and failed Rhi.a, Rhi.d, Rhi.f and Sal.e at its second head. With a guard ring it also failed EXTB.c and Rhi.b, because the ring's pSD merged with the resistor's and no longer matched the nSD that the script adds (trial cell, `signoff run --only drc,lvs,pex` on a throwaway configuration). Each filter resistor is now four straight segments without a guard ring, joined in series on Metal1, which passes DRC and LVS against `b=3`.
