@@ -29,7 +29,7 @@ array set size {
     MSRC2   {2.8 8 1 1}
     ML21    {4 8 1 1}
     MSRC3   {84 8 8 1}
-    ML31    {20 8 1 1}
+    ML31    {20 8 2 1}
     MLN1    {1 4 1 1}
     MLC1    {1 4 1 1}
     MCUT1   {8 0.4 2 1}
@@ -144,6 +144,7 @@ proc unit_slots {devices} {
 }
 
 # Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
+# MSRC3 is split around its two line fingers.
 set msrc3 [unit_slots MSRC3]
 set half [expr {[llength $msrc3] / 2}]
 set row [list \

@@ -258,12 +258,12 @@ C {sg13g2_pr/cap_cmim.sym} 2950 2000 0 0 {name=CF4 model=cap_cmim w=36.5u l=36.5
 C {devices/lab_pin.sym} 2950 1970 0 1 {name=l803 lab=vbnf}
 C {devices/lab_pin.sym} 2950 2030 0 1 {name=l804 lab=VSS}
 T {Line of the n3 source} 4800 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4850 0 0 0 {name=ML31 l=8u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4850 0 0 0 {name=ML31 l=8u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4870 -30 0 1 {name=l901 lab=VDD}
 C {devices/lab_pin.sym} 4830 0 0 0 {name=l902 lab=vbp3}
 C {devices/lab_pin.sym} 4870 30 0 1 {name=l903 lab=vbp3}
 C {devices/lab_pin.sym} 4870 0 0 1 {name=l904 lab=VDD}
-T {a fifth of the n2 line's density, so MSRC3 sits near weak inversion; unfiltered, since n3 is a diode node} 4900 -10 0 0 0.2 0.2 {}
+T {two MSRC3 fingers, at a fifth of the n2 line's density, so MSRC3 sits near weak inversion; unfiltered, since n3 is a diode node} 4900 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4850 200 0 0 {name=ML32 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4870 170 0 1 {name=l905 lab=vbp3}
 C {devices/lab_pin.sym} 4830 200 0 0 {name=l906 lab=VBN}
