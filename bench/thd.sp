@@ -23,10 +23,11 @@ rtrim3 trim3_drive trim3 1k
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
-* start the core near its working state, away from the dead solution with n2 high
-.nodeset v(xdut.n1)=0.55 v(xdut.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.x)=0.62
+* start the core and the input near their working state, away from the dead solution with n2 high and IIN low
+.nodeset v(xdut.n1)=0.55 v(xdut.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.x)=0.62 v(iin)=0.25 v(block)=0.25
 
-.options method=gear reltol=1e-5
+* reltol of 1e-4 as in the other benches: at 1e-5 the operating point of the extracted core falls into the dead solution
+.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

@@ -106,5 +106,5 @@ proc run::testbench {code args} {
 # Return starting guesses for the operating point
 proc run::nodeset {} {
     # Start the core near its working state: with n2 high and M3 in triode the loop has a second, dead solution
-    return ".nodeset v(xdut.n1)=0.55 v(xdut.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.x)=0.62"
+    return ".nodeset v(xdut.n1)=0.55 v(xdut.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.x)=0.62 v(iin)=0.25 v(block)=0.25"
 }

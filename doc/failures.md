@@ -71,3 +71,7 @@ The first drawing put the capacitors beside a 400 um row, so the tracks of n1, n
 ## Magic's rhigh snake
 
 The one-device rhigh of 0.5 x 46 um with b = 3, drawn as Magic's snake of four segments (`nx 4 snake 1`), extracted with both ends on one net and failed Rhi.a, Rhi.d, Rhi.f and Sal.e at its second head. With a guard ring it also failed EXTB.c and Rhi.b, because the ring's pSD merged with the resistor's and no longer matched the nSD that the script adds (trial cell, `signoff run --only drc,lvs,pex` on a throwaway configuration). Each filter resistor is now four straight segments without a guard ring, joined in series on Metal1, which passes DRC and LVS against `b=3`.
+
+## The operating point of the extracted core fell into the dead solution
+
+The first sign-off run on the extracted core and trim mirror (`signoff run signoff/buglif.toml`) reported a transient-fallback operating point in the function, step and thd decks at tt. The fallback left n1 at 0.09 V, IIN at 0.09 V and n2 at 0.95 V, the second DC solution of the loop, and the function deck then read the tone frequency from that state and gave 7.7 mV instead of about 14 mV. A supply ramp with PD low in a transient (0 to 1.2 V in 10 us, extracted core) reaches the working state by 400 us, so the dead solution is one that only the DC solver finds. The nodesets of the decks and of the Tcl benches now start IIN and the DC block at 0.25 V as well, and the thd deck runs at a reltol of 1e-4 like the other benches, since at 1e-5 Newton still fell into the dead solution. With these the decks converge without the fallback at tt, slow and fast, and THD on the extracted core is -32.9, -30.2 and -36.1 dBc at tt, slow and fast (`signoff sim signoff/buglif.toml thd`).
