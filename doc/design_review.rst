@@ -98,9 +98,9 @@ The netlists and waveforms of the first cut were read after it landed. Each find
    * - C3
      - THD of -25.3 dBc at slow and -28.7 dBc at tt, set by the square law of the biquad's own devices.
      - stretch
-     - gm1 and C2 scaled by 1.5 together (M1 carries a sixth of the common-gate current). THD is now -27.2 dBc at slow and -30.4 dBc at tt. Two more attempts are recorded in the failure notes; the one that met -30 dBc at slow took the noise at the fast corner to 2.97 pA/rtHz and was dropped.
+     - gm1 and C2 scaled by 1.5 together (M1 carries a sixth of the common-gate current). On the schematic THD became -27.2 dBc at slow and -30.4 dBc at tt; two more attempts are recorded in the failure notes and were dropped. On the extracted core THD is -32.9, -30.2 and -36.1 dBc at tt, slow and fast.
      - row ``thd`` (stretch)
-     - missed at slow, listed in ``signoff/pending``
+     - met on the extracted core, by 0.2 dB at slow
    * - C4
      - N4 follows n2 with a gain of 0.52 and 53 degrees of lag at f0, because M3's pole gm3/C1 lies near f0.
      - major
