@@ -4,7 +4,7 @@
 xpd VDD VSS PD PDB N4 buglif_pd
 xbias VDD VSS PD PDB IREF buglif_bias
 xtrim VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP buglif_trim
-xcore VDD VSS IIN N4 VBN VBP PD PDB N1 N2 X buglif_core
+xcore VDD VSS IIN N4 VBN VBP PD PDB N1 N2 X VBNQF buglif_core
 xbuf VDD VSS N4 OUT VBP PD buglif_buf
 
 * well diodes of the core's isolated p-wells, which the core's LVS cannot compare

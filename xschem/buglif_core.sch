@@ -17,6 +17,7 @@ C {devices/ipin.sym} 0 -190 0 0 {name=p8 lab=PDB}
 C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=n1}
 C {devices/iopin.sym} 0 -130 0 0 {name=p10 lab=n2}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=x}
+C {devices/iopin.sym} 0 -70 0 0 {name=p12 lab=vbnqf}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

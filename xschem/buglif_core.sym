@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 210 100 210 {}
-L 4 -100 -20 -100 210 {}
-L 4 100 -20 100 210 {}
+L 4 -100 230 100 230 {}
+L 4 -100 -20 -100 230 {}
+L 4 100 -20 100 230 {}
 T {@symname} -90 -50 0 0 0.3 0.3 {}
-T {@name} -90 220 0 0 0.25 0.25 {}
+T {@name} -90 240 0 0 0.25 0.25 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 7 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -46,3 +46,6 @@ T {n2} 70 174 0 0 0.2 0.2 {}
 B 5 117.5 197.5 122.5 202.5 {name=x dir=inout}
 L 7 100 200 120 200 {}
 T {x} 70 194 0 0 0.2 0.2 {}
+B 5 117.5 217.5 122.5 222.5 {name=vbnqf dir=inout}
+L 7 100 220 120 220 {}
+T {vbnqf} 50 214 0 0 0.2 0.2 {}
