@@ -1,7 +1,7 @@
 * Buglif top cell
 
 .subckt buglif VDD VSS IIN OUT PD TRIM0 TRIM1 TRIM2 TRIM3
-xpd VDD VSS PD PDB N4 buglif_pd
+xpd VDD VSS PD PDB N2 VBP VBNQF IIN TRIM0 TRIM1 TRIM2 TRIM3 buglif_pd
 xbias VDD VSS PD PDB IREF buglif_bias
 xtrim VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP buglif_trim
 xcore VDD VSS IIN N4 VBN VBP PD PDB N1 N2 X VBNQF buglif_core
