@@ -47,7 +47,7 @@ crossings: netlist
 	tclsh tcl/crossings.tcl doc/runs/crossings.md
 
 review: netlist
-	for run in nodes codes m4 noise leakage sleep; do tclsh tcl/review.tcl $$run || exit 1; done
+	for run in nodes codes m4 noise leakage sleep keeper supplyup; do tclsh tcl/review.tcl $$run || exit 1; done
 
 unit:
 	tclsh tests/all.tcl

@@ -4,6 +4,7 @@ set here [file dirname [info script]]
 source [file join $here .. tcl run.tcl]
 source [file join $here .. tcl measure.tcl]
 source [file join $here response.tcl]
+source [file join $here asleep.tcl]
 
 # Search the code at 1.2 V and 27 C on this corner's process
 set found [measure::search_code [list response::f0 [run::header 1.2 27]] 1.0e6]
@@ -52,3 +53,31 @@ set after [measure::mean $times $input [expr {$wake - $period}] $wake]
 puts [format "wake_us = %.4f" [expr {$settle * 1e6}]]
 puts [format "iin_drift_mv = %.4f" [expr {($after - $before) * 1e3}]]
 puts [format "tone_settled_mv = %.4f" [expr {$final * 1e3}]]
+
+# Wake after a long sleep, from the settled operating point with PD high
+set working [dict get $response::guess iin]
+set settled [asleep::settle $code $header wake_cold]
+set data [file join $folder wake_cold.dat]
+file delete $data
+set text "$header\n[run::cells]\n[string map [list [run::nodeset] [asleep::nodeset $settled]] [run::testbench $code]]
+itone 0 iin dc 0 sin(0 100n $f0)
+vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran $step 160u 0 $step
+wrdata $data v(out)
+.endc"
+set log [run::ngspice wake_cold $text]
+if {[string match "*Transient op finished*" $log]} {
+    error "wake: the operating point with PD high converged only by ngspice's transient fallback"
+}
+set table [measure::read $data]
+set times [measure::column $table time]
+set output [measure::column $table v(out)]
+set end [lindex $times end]
+set final [measure::tone $times $output $f0 [expr {$end - 10 * $period}] $end]
+set settle [measure::settle_time $times $output $f0 2.001e-6 $final 1.0]
+puts [format "wake_cold_us = %.4f" [expr {$settle * 1e6}]]
+puts [format "iin_held_mv = %.4f" [expr {([dict get $settled iin] - $working) * 1e3}]]

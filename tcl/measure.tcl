@@ -590,6 +590,41 @@ proc measure::start_time {times values start fraction} {
     return [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0) - $start}]
 }
 
+# Return the time after START from which the values stay within TOLERANCE of LEVEL to the end of the data
+proc measure::dwell {times values start level tolerance} {
+    lassign [series $times $values measure::dwell] times values
+    set start [number $start "measure::dwell: start"]
+    set level [number $level "measure::dwell: level"]
+    set tolerance [positive $tolerance "measure::dwell: tolerance"]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first || $start >= $last} {
+        error "measure::dwell: start $start lies outside the data \[$first, $last\)"
+    }
+    if {abs([lindex $values end] - $level) > $tolerance} {
+        error "measure::dwell: the value ends [lindex $values end], not within $tolerance of $level"
+    }
+
+    # Find the last sample outside the band, then interpolate the crossing into it
+    set i [locate $times $start]
+    set ts [concat [list $start] [lrange $times $i+1 end]]
+    set vs [concat [list [at $times $values $start]] [lrange $values $i+1 end]]
+    for {set j [expr {[llength $ts] - 1}]} {$j >= 0} {incr j -1} {
+        if {abs([lindex $vs $j] - $level) > $tolerance} {
+            break
+        }
+    }
+    if {$j < 0} {
+        return 0.0
+    }
+    set v0 [lindex $vs $j]
+    set v1 [lindex $vs $j+1]
+    set edge [expr {$v0 > $level ? $level + $tolerance : $level - $tolerance}]
+    set t0 [lindex $ts $j]
+    set t1 [lindex $ts $j+1]
+    return [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0) - $start}]
+}
+
 # Trim search
 
 proc measure::search_code {script target} {

@@ -1,11 +1,12 @@
 # Review runs of the whole macro outside signoff
 
-# Usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage
+# Usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup
 set here [file dirname [info script]]
 source [file join $here corner.tcl]
 source [file join $here run.tcl]
 source [file join $here measure.tcl]
 source [file join $here .. bench response.tcl]
+source [file join $here .. bench asleep.tcl]
 
 set corners {
     tt   {tt 27 1.2}
@@ -244,17 +245,24 @@ proc sleep {} {
     set working [dict get $response::guess iin]
     set period [expr {1.0 / $f0}]
     set step [expr {$period / 50.0}]
-    set lines [list [format "Code %d at tt, 1.2 V, 27 C; tone of 100 nA at %.4f MHz. The macro starts asleep with the 1 nF DC block of the source held at the level given, PD falls at 2 us, and the wake time is the time until the tone stays within 1 dB of its amplitude at 240 us. The block rests at %.4f V while the macro runs." $code [expr {$f0 / 1e6}] $working] ""]
+    set lines [list [format "Code %d at tt, 1.2 V, 27 C; tone of 100 nA at %.4f MHz. The macro starts asleep with the 1 nF DC block of the source held at the level given, PD falls at 2 us, and the wake time is the time until the tone stays within 1 dB of its amplitude at 240 us. The block rests at %.4f V while the macro runs." $code [expr {$f0 / 1e6}] $working]]
+    set settled [asleep::settle $code [run::header] sleep_asleep]
+    set held [dict get $settled iin]
+    lappend lines [format "While asleep the keeper holds the block at %.4f V, %+.2f mV from the working level, and the row \"keeper level\" starts from that settled operating point with PD high." $held [expr {($held - $working) * 1e3}]] ""
     lappend lines "| DC block at wake | Wake (us) | Block after 240 us (mV from working) |" "|---|---|---|"
-    foreach {label offset} {"working level" 0 "10 mV high" 0.010 "10 mV low" -0.010 "100 mV high" 0.100 "100 mV low" -0.100 "never charged (0 V)" none} {
+    foreach {label offset} {"keeper level (long sleep)" held "working level" 0 "10 mV high" 0.010 "10 mV low" -0.010 "100 mV high" 0.100 "100 mV low" -0.100 "never charged (0 V)" none} {
         set folder [run::setting dir]
         set data [file join $folder sleep.dat]
         file delete $data
-        set initial [expr {$offset eq "none" ? 0.0 : $working + $offset}]
-        set text "[run::header]\n[run::cells]\n[run::testbench $code]
+        if {$offset eq "held"} {
+            set start ""
+        } else {
+            set start ".ic v(block)=[expr {$offset eq "none" ? 0.0 : $working + $offset}]"
+        }
+        set text "[run::header]\n[run::cells]\n[string map [list [run::nodeset] [asleep::nodeset $settled]] [run::testbench $code]]
 itone 0 iin dc 0 sin(0 100n $f0)
 vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-.ic v(block)=$initial
+$start
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
@@ -286,6 +294,96 @@ wrdata $data v(out) v(block)
     publish long_sleep.md "Wake after a long sleep at tt" "tclsh tcl/review.tcl sleep" $lines
 }
 
+# Compare the level the keeper holds while asleep with the working level of IIN at every corner and crossing
+proc keeper {} {
+    global corners
+    set points [concat $corners {tt_cold {tt -40 1.08} tt_hot {tt 85 1.32}}]
+    set keepers {mla mlr mlc mst msu mia mib mom moo mpd mpuc}
+    set lines {"The code is searched at 1.2 V and 27 C on each process and held at the point. The running level is IIN at the operating point with PD low, the held level IIN at the settled operating point with PD high (a sleep of any length). The keeper current is what its devices draw from VDD while asleep, the supply current that of the whole macro asleep at that code." ""}
+    lappend lines "| Point | Process, VDD, temperature | Code | IIN running (V) | IIN held (V) | Held error (mV) | Keeper current (nA) | Supply asleep (nA) |" "|---|---|---|---|---|---|---|---|"
+    set codes {}
+    foreach {name setting} $points {
+        lassign $setting process temp vdd
+        if {![dict exists $codes $process]} {
+            dict set codes $process [search $process]
+        }
+        set code [dict get $codes $process]
+        corner::prepare keeper $process $temp $vdd
+        response::sweep $code [run::header] keeper_ac
+        set working [dict get $response::guess iin]
+        set settled [asleep::settle $code [run::header] keeper_asleep]
+        set prints {}
+        foreach device $keepers {
+            set model [expr {$device in {mst mpuc} ? "sg13_hv_pmos" : "sg13_lv_pmos"}]
+            lappend prints "@n.xdut.xpd.x$device.n$model\[ids\]"
+        }
+        set text "[run::header]\n[run::cells]\n[string map [list [run::nodeset] [asleep::nodeset $settled]] [run::testbench $code]]
+vpd pd_drive 0 {vdd}
+.control
+op
+print i(vsupply) [join $prints { }]
+.endc"
+        set log [run::ngspice keeper_current $text]
+        if {[string match "*Transient op*" $log]} {
+            error "review: the keeper current at $name converged only by ngspice's transient fallback"
+        }
+        if {![regexp {i\(vsupply\) = (\S+)} $log -> supply]} {
+            error "review: the keeper current run at $name printed no supply current"
+        }
+        set current 0.0
+        set count 0
+        foreach line [split $log \n] {
+            if {[regexp {^@n\.xdut\.xpd\.\w+\.\S+\[ids\] = (\S+)$} [string trim $line] -> value]} {
+                set current [expr {$current + abs($value)}]
+                incr count
+            }
+        }
+        if {$count != [llength $keepers]} {
+            error "review: the keeper current run at $name printed $count of [llength $keepers] device currents"
+        }
+        set held [dict get $settled iin]
+        lappend lines [format "| %s | %s, %s V, %s C | %d | %.4f | %.4f | %+.1f | %.2f | %.2f |" $name $process $vdd $temp $code $working $held \
+            [expr {($held - $working) * 1e3}] [expr {$current * 1e9}] [expr {-$supply * 1e9}]]
+    }
+    publish keeper_level.md "Level of IIN held while asleep, at the corners and crossings" "tclsh tcl/review.tcl keeper" $lines
+}
+
+# Ramp the supply with PD high and the DC block at 0 V, and time the block until it stays within 10 mV of its level
+proc supplyup {} {
+    set lines {"The supply ramps from 0 V to VDD in 100 us with PD high from the start, and the 1 nF DC block starts at 0 V. The level is IIN at the settled operating point with PD high. The dwell is the time from the start of the ramp until the block stays within 10 mV of that level; the reference start is the time until the current of the keeper reference reaches 90 % of its settled value." ""}
+    lappend lines "| Corner | Code | Level (V) | Block at the end (V) | Reference start (us) | Dwell (ms) |" "|---|---|---|---|---|---|"
+    foreach {name process temp vdd stop} {tt tt 27 1.2 20m slow ss -40 1.08 40m fast ff 85 1.32 20m} {
+        set code [search $process]
+        corner::prepare supplyup $process $temp $vdd
+        response::sweep $code [run::header] supplyup_ac
+        set level [dict get [asleep::settle $code [run::header] supplyup_asleep] iin]
+        set folder [run::setting dir]
+        set data [file join $folder supplyup.dat]
+        file delete $data
+        set testbench [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 100u {vdd})" [run::nodeset] ""] [run::testbench $code]]
+        set probe "@n.xdut.xpd.xmnb.nsg13_lv_nmos\[ids\]"
+        set text "[run::header]\n[run::cells]\n$testbench
+vpd pd_drive 0 pwl(0 0 100u {vdd})
+.save v(block) $probe
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u $stop 0 10u uic
+wrdata $data v(block) $probe
+.endc"
+        run::ngspice supplyup $text
+        set table [measure::read $data]
+        set times [measure::column $table time]
+        set block [measure::column $table v(block)]
+        set reference [measure::column $table $probe]
+        set start [measure::start_time $times $reference 0 0.9]
+        set dwell [measure::dwell $times $block 0 $level 0.01]
+        lappend lines [format "| %s (%s, %s V, %s C) | %d | %.4f | %.4f | %.1f | %.2f |" $name $process $vdd $temp $code $level [lindex $block end] [expr {$start * 1e6}] [expr {$dwell * 1e3}]]
+    }
+    publish supply_up.md "Dwell with PD high after supply-up" "tclsh tcl/review.tcl supplyup" $lines
+}
+
 switch -- [lindex $argv 0] {
     nodes { nodes }
     codes { codes }
@@ -293,8 +391,10 @@ switch -- [lindex $argv 0] {
     noise { noise }
     leakage { leakage }
     sleep { sleep }
+    keeper { keeper }
+    supplyup { supplyup }
     default {
-        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep"
+        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup"
         exit 2
     }
 }

@@ -534,6 +534,61 @@ test start_time-2.5 {empty lists} -body {
     measure::start_time {} {} 1e-6 0.9
 } -returnCodes error -match glob -result {*no data}
 
+# Dwell after supply-up
+
+puts "---- dwell"
+
+# A block charges from 0 V toward 0.25 V with tau = 2 ms after a start at 0.1 ms, so it
+# comes within 10 mV at 0.1 ms + 2 ms ln 25 = 6.538 ms. The falling case starts at 0.5 V.
+set dwellTimes [timeGrid 20e-3 2e-5]
+set charging [lmap t $dwellTimes {
+    expr {$t < 1e-4 ? 0.0 : 0.25 * (1 - exp(-($t - 1e-4) / 2e-3))}
+}]
+set discharging [lmap t $dwellTimes {
+    expr {$t < 1e-4 ? 0.5 : 0.25 + 0.25 * exp(-($t - 1e-4) / 2e-3)}
+}]
+
+test dwell-1.1 {charging block} {
+    near [measure::dwell $dwellTimes $charging 0 0.25 0.01] [expr {1e-4 + 2e-3 * log(25)}] 2e-3
+} ok
+
+test dwell-1.2 {discharging block, from the same start} {
+    near [measure::dwell $dwellTimes $discharging 0 0.25 0.01] [expr {1e-4 + 2e-3 * log(25)}] 2e-3
+} ok
+
+test dwell-1.3 {counted from a later start} {
+    near [measure::dwell $dwellTimes $charging 1e-3 0.25 0.01] [expr {1e-4 + 2e-3 * log(25) - 1e-3}] 2e-3
+} ok
+
+test dwell-1.4 {a later excursion restarts the count} {
+    set values [lmap t $dwellTimes value $charging {expr {$t >= 12e-3 && $t < 13e-3 ? 0.2 : $value}}]
+    near [measure::dwell $dwellTimes $values 0 0.25 0.01] 13e-3 3e-5 absolute
+} ok
+
+test dwell-1.5 {inside the band from the start} {
+    measure::dwell $dwellTimes $charging 15e-3 0.25 0.01
+} 0.0
+
+test dwell-2.1 {never reaches the level} -body {
+    measure::dwell $dwellTimes $charging 0 0.3 0.01
+} -returnCodes error -match glob -result {*not within 0.01 of 0.3}
+
+test dwell-2.2 {start past the data} -body {
+    measure::dwell $dwellTimes $charging 25e-3 0.25 0.01
+} -returnCodes error -match glob -result {*lies outside the data*}
+
+test dwell-2.3 {zero tolerance} -body {
+    measure::dwell $dwellTimes $charging 0 0.25 0
+} -returnCodes error -match glob -result {*tolerance must be positive*}
+
+test dwell-2.4 {garbled level} -body {
+    measure::dwell $dwellTimes $charging 0 0.25V 0.01
+} -returnCodes error -match glob -result {*"0.25V" is not a finite number}
+
+test dwell-2.5 {lists of unequal length} -body {
+    measure::dwell $dwellTimes [lrange $charging 1 end] 0 0.25 0.01
+} -returnCodes error -match glob -result {*scale points but*}
+
 # Trim search
 
 puts "---- search_code"
