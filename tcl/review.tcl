@@ -377,8 +377,10 @@ wrdata $data v(block) $probe
         set times [measure::column $table time]
         set block [measure::column $table v(block)]
         set reference [measure::column $table $probe]
-        set start [measure::start_time $times $reference 0 0.9]
-        set dwell [measure::dwell $times $block 0 $level 0.01]
+        # Count from the first sample, which ngspice writes 10 ns into the ramp
+        set first [lindex $times 0]
+        set start [expr {[measure::start_time $times $reference $first 0.9] + $first}]
+        set dwell [expr {[measure::dwell $times $block $first $level 0.01] + $first}]
         lappend lines [format "| %s (%s, %s V, %s C) | %d | %.4f | %.4f | %.1f | %.2f |" $name $process $vdd $temp $code $level [lindex $block end] [expr {$start * 1e6}] [expr {$dwell * 1e3}]]
     }
     publish supply_up.md "Dwell with PD high after supply-up" "tclsh tcl/review.tcl supplyup" $lines

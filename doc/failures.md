@@ -52,3 +52,27 @@ The node table (run `tclsh tcl/review.tcl nodes`, schematic) still shows these d
 | MSINKIN | ff at -40 C | +36 mV |
 
 M1 keeps its drain on n3, which follows n2 through M4, so its gds adds to gm1 rather than damping the biquad. M3 and the two n2 and n3 sources lose their margin at the top of the stack, where 1.08 V leaves about two gate-source voltages. MSHIFT is diode-connected, so its printed margin is not a saturation margin. Every row of the specification is still met at these points, as the crossings run shows.
+
+## The held common-gate line as the keeper's reference
+
+The first keeper plan took its level from vcg, which CFC holds through power-down, minus the gate-source voltage of a small replica of MCG. An operating point of the macro with PD high, before the keeper (schematic), put vcg at 0.379 V against 0.457 V running at tt and at 0.374 V against 0.485 V at slow, because in a long sleep the line settles where the leakage of MLC1 and that of the cut replica chain meet. A keeper on that line would hold IIN 80 to 110 mV off, and after supply-up with PD high the line was never charged at all. The keeper now takes its level from a reference of its own that runs in both modes (see the next entries).
+
+## The keeper kicked the DC block when PD rose
+
+The first self-biased keeper was powered only while asleep. After a 100 us sleep at tt the wake took 79 us with the block 26 mV above its working level (a wake transient of the macro, schematic). Its reference stacks charge from currents of 0.1 nA and take milliseconds to settle, and meanwhile the comparator saw IIN far below its level and drove MPU at up to 50 tail currents. The reference and the comparator now run in both modes at nanoamperes, and only the output is cut while the macro runs (MPUC), so the keeper resumes from a settled reference.
+
+## Gate current of the trim switches moved the keeper level
+
+With 0.3u/0.3u switches in stack B, the keeper level at ff and -40 C was 12 mV lower at 1.32 V than at 1.08 V (DC runs of the keeper alone at the crossings, schematic). Each on switch draws 40 pA of gate current at 1.32 V and -40 C, and 100 pA at 85 C, into stack nodes that carry 20 to 100 pA. The switches are now 0.15u/0.13u, which draw 0.5 to 2 pA.
+
+## The n2 boost ended on N4 drove n2 to VDD
+
+A boost follower whose end was an M2 replica on N4 took wake_cold_us at slow to 17 us (a wake transient from the settled operating point with PD high, schematic). After a long sleep the filtered lines come back slowly and n1 stays near 0.3 V for 10 us, so M3 cannot lift N4, the detector never ended the boost, and n2 rose to 1.08 V. The follower gate now comes from a replica of the n2 level itself (MR2 and MR3 at the current densities of M2 and M3), so the boost ends at that level whatever N4 does.
+
+## The sink line drew its charge from the unit diode
+
+Even with the boost, wake_cold_us was 17.2 us at slow (same run). After a long sleep vbnqf sits near 0 V, CFN charges through RFN out of the 0.3 uA of MLN1, and vbnq sagged to 0.26 V and took 11 us to return to 0.437 V. MLC3 was then starved, vcg overshot to 0.546 V against 0.485 V, and n1 stayed low. A precharge follower now feeds vbnqf from VDD until one MSINKIN unit on the line carries 0.8 of a unit current, which took wake_cold_us at slow to 9.4 us.
+
+## The keeper made M3 the only cut of a path
+
+With IIN held and MCG on, the path from MPU through IIN, MCG, n1, M3 and N4 to MHOLD had M3, a long sg13_lv device with its gate at VSS, as its only cut (2.9 nA at fast in a DC run with PD high, schematic). MHOLD was removed. N4 now rests at 2 to 13 mV through the leakage of MSINK4, whose gate line is clamped, so M3 and MSINK4 are two cuts in series. The current of that path is still the leakage of M3, because MSINK4 is the wider device, and the keeper supplies it. M2 cannot conduct while asleep because MCLAMP holds its drain at VSS.
