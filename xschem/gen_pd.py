@@ -69,7 +69,7 @@ mos("sg13_lv_pmos", 1750, -880, "MLB", "16u", "2u", 1, "nb", "ga", "xr", "VDD",
     "eight times the W/L of MLA: its gate-source voltage falls by n UT ln 8 and puts the PTAT drop on MLR")
 mos("sg13_lv_pmos", 2050, -880, "MLR", "0.15u", "260u", 2, "xr", "gr", "VDD", "VDD",
     "two units of MLC in parallel, triode in moderate inversion; drawn as a series stack of 10 um segments. "
-    "Sets 0.5 to 2.8 nA per branch over the corners")
+    "Its length sets about 1 nA per branch")
 mos("sg13_lv_pmos", 2350, -880, "MLC", "0.15u", "200u", 1, "gr", "gr", "VDD", "VDD",
     "diode that sets the gate of MLR; the same narrow width as MLR so the narrow-width shift cancels")
 mos("sg13_lv_nmos", 1450, -600, "MNA", "0.3u", "20u", 1, "ga", "nb", "VSS", "VSS",
