@@ -17,6 +17,7 @@ C {devices/ipin.sym} 0 -190 0 0 {name=p8 lab=PDB}
 C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=n1}
 C {devices/iopin.sym} 0 -130 0 0 {name=p10 lab=n2}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=x}
+C {devices/iopin.sym} 0 -70 0 0 {name=p12 lab=vbnqf}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
 T {As built, f0 and Q come from gm1 and gm2 against C1 and C2 (Eq. 3 of the first reference) with the pole of M3: gm3 is about 0.74 of 2 pi f0 C1,
