@@ -54,12 +54,13 @@ puts [format "wake_us = %.4f" [expr {$settle * 1e6}]]
 puts [format "iin_drift_mv = %.4f" [expr {($after - $before) * 1e3}]]
 puts [format "tone_settled_mv = %.4f" [expr {$final * 1e3}]]
 
-# Wake after a long sleep, from the settled operating point with PD high
+# Wake after a long sleep, from the settled operating point with PD high. The transient starts
+# with every node held at that state (.ic), so it needs no Newton solution of its own.
 set working [dict get $response::guess iin]
 set settled [asleep::settle $code $header wake_cold]
 set data [file join $folder wake_cold.dat]
 file delete $data
-set text "$header\n[run::cells]\n[string map [list [run::nodeset] [asleep::nodeset $settled]] [run::testbench $code]]
+set text "$header\n[run::cells]\n[string map [list [run::nodeset] [asleep::ic $settled]] [run::testbench $code]]
 itone 0 iin dc 0 sin(0 100n $f0)
 vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 .options method=gear reltol=1e-4
