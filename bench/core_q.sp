@@ -1,6 +1,6 @@
 * Buglif core alone: Q with ideal line currents
 vsupply vdd 0 {vdd}
-xcore vdd 0 iin n4 vbn vbp pd pdb n1 n2 x vbnqf buglif_core
+xcore vdd 0 iin n4 vbn vbp pd pdb n1 n2 x vbnqf vbpqf vbp2f vbp3 buglif_core
 
 * isolated p-wells of M1 and of M4 with MSHIFT, as drawn
 xw1 n1 vdd 0 isolbox l=18.56u w=12.2u

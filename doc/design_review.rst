@@ -64,9 +64,9 @@ The plan of Buglif was reviewed before any design work by reading it against the
    * - S1
      - Wake is tested only after a 100 us sleep. After a long sleep the 1 nF DC block leaks away from its working level, and before the first wake after power-up it was never charged. A block 100 mV off or never charged takes 115 to 175 us to wake at tt.
      - major
-     - None yet. A fix must hold IIN near its working level while asleep at leakage-level current. The filter capacitors need no hold, since each line settles through its own 1 us filter whatever its state after the sleep.
-     - run ``tclsh tcl/review.tcl sleep``
-     - open
+     - A keeper in the power-down cell holds IIN at its working level while asleep. Its reference runs in both modes at nanoamperes and compares IIN, through a stack that follows the trim code as the input stage does, with a stack fed from the same reference. Its output is up to 50 tail currents far from the level and a tail current near it. The held level lies within -6.0 to +8.2 mV of the running level at the three corners and six crossings, and the supply current asleep stays under 30 nA at fast. After supply-up with PD high, the block reaches its level within 9.7, 10.9 and 3.5 ms at tt, slow and fast, which the datasheet states as a condition of use.
+     - row ``wake_long_sleep``; runs ``tclsh tcl/review.tcl keeper``, ``sleep`` and ``supplyup``
+     - met
 
 Review of the first cut
 -----------------------
@@ -86,15 +86,15 @@ The netlists and waveforms of the first cut were read after it landed. Each find
    * - C1
      - A long sleep, or the first wake after supply-up, leaves the 1 nF DC block away from its working level (S1).
      - major
-     - See S1.
+     - See S1. The filtered PMOS lines of the n1, n2 and n3 sources drift up in a long sleep and came back only on their replica current, which took ``wake_cold_us`` to 19 us at slow on the extracted core. Each now has a self-ending pull-down in the power-down cell.
      - row ``wake_long_sleep``; run ``tclsh tcl/review.tcl sleep``
-     - open
+     - met
    * - C2
      - The wake is slew-limited: n2 climbs from VSS on the 0.26 uA of the n2 source for about 8 of the 11.8 us at slow.
      - major
-     - A boost of n2 after PD falls, ended by an analog condition, in the power-down block.
+     - A follower boosts n2 after PD falls and stops at a replica of the n2 level (MR2 and MR3 at the densities of M2 and M3). A precharge follower brings the input sink line up until one sink unit carries 0.8 of its current, and the three PMOS source lines have pull-downs of the same kind. Every one of them has an hv cut on PD or PDB.
      - rows ``wake`` and ``wake_long_sleep``
-     - open
+     - met
    * - C3
      - THD of -25.3 dBc at slow and -28.7 dBc at tt, set by the square law of the biquad's own devices.
      - stretch
@@ -118,4 +118,50 @@ The netlists and waveforms of the first cut were read after it landed. Each find
      - minor
      - Removed from the bias.
      - row ``startup``
+     - met
+
+Review of the plan for drawing and the model
+--------------------------------------------
+
+The plan for the drawing and the model was read against the specification and the design as built, without simulation. Each finding below gives the failing case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - D1
+     - Holding n1, n2 and N4 at their working levels while asleep turns M2 and M3 on, about 1 uA against the 40 nA limit, and holding n2 alone leaves a long sg13_lv device as the only cut of M4's path.
+     - blocking
+     - No core node is held while asleep. After PD falls, the n2 boost, the sink line precharge and the source line pull-downs each stop on an analog condition (a replica level or a line current), with no timer and no logic, and each has an hv cut.
+     - rows ``idd_pd``, ``wake`` and ``wake_long_sleep``; run ``tclsh tcl/review.tcl leakage``
+     - met
+   * - D2
+     - A keeper from a replica at leakage current misses the active level of IIN, which moves from 0.19 to 0.35 V over the corners, by far more than the 10 mV that a fast wake needs. After supply-up, the block needs milliseconds to charge.
+     - major
+     - The keeper of S1, with its reference started by MST while st is low. The held level is within 10 mV at every corner and crossing, ``wake_cold_us`` is a row at every corner, and the supply-up run gives the dwell that the datasheet states.
+     - row ``wake_long_sleep``; runs ``tclsh tcl/review.tcl keeper`` and ``supplyup``
+     - met
+   * - D3
+     - A halved C2 judged on the filter rows does not show that the model moved, because the trim search hides much of it and a model that takes C2 from the circuit follows it.
+     - major
+     - An own row on the model's Q at a fixed code, and a fault that halves C2 in the schematic and the drawing together. The model is not written yet.
+     - row ``model_q``; the C2 fault
+     - open
+   * - D4
+     - With the only drawing target signing off itself, a fault whose build draws the layout would crash, and ``make test`` would sign off with no layout.
+     - major
+     - ``make layout`` runs the drawing scripts alone into ``build/layout``. ``make signoff`` and ``make core-lvs`` depend on it, and the planted layout faults use it as their build.
+     - ``make test``; the faults of ``signoff/buglif_core.toml`` and ``signoff/buglif_trim.toml``
+     - met
+   * - D5
+     - Run only on the two clean cells, a rule script with a wrong layer finds no shapes and reports no violation.
+     - major
+     - ``layout/rules.py`` fails on a missing GDS and on a cell in which it finds no N+ area or no substrate tie. Its tests draw small layouts at run time on both sides of each limit (a tie at 19.5 and 20.5 um, Metal1 of 0.31 um at 0.21 and 0.23 um, Metal2 of 0.40 um at 0.23 and 0.25 um, a wide line at 0.55 and 0.65 um).
+     - ``make rules``; ``tests/rules.test``
      - met

@@ -108,7 +108,7 @@ set tracks {
     PD PDB VBN VBP vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf lpx lnx
     vbp2 vbp2f l2x vbp3 l3x lpc src1x src2x src3x sinkx VSS - IIN - x - n3 - N4 - VDD - n2 - n1
 }
-set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf}
+set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3}
 
 # Grid of the drawing
 set pitch 0.6

@@ -18,6 +18,9 @@ C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=n1}
 C {devices/iopin.sym} 0 -130 0 0 {name=p10 lab=n2}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=x}
 C {devices/iopin.sym} 0 -70 0 0 {name=p12 lab=vbnqf}
+C {devices/iopin.sym} 0 -40 0 0 {name=p13 lab=vbpqf}
+C {devices/iopin.sym} 0 -10 0 0 {name=p14 lab=vbp2f}
+C {devices/iopin.sym} 0 20 0 0 {name=p15 lab=vbp3}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
 T {As built, f0 and Q come from gm1 and gm2 against C1 and C2 (Eq. 3 of the first reference) with the pole of M3: gm3 is about 0.74 of 2 pi f0 C1,

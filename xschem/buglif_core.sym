@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 230 100 230 {}
-L 4 -100 -20 -100 230 {}
-L 4 100 -20 100 230 {}
+L 4 -100 290 100 290 {}
+L 4 -100 -20 -100 290 {}
+L 4 100 -20 100 290 {}
 T {@symname} -90 -50 0 0 0.3 0.3 {}
-T {@name} -90 240 0 0 0.25 0.25 {}
+T {@name} -90 300 0 0 0.25 0.25 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 7 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -49,3 +49,12 @@ T {x} 70 194 0 0 0.2 0.2 {}
 B 5 117.5 217.5 122.5 222.5 {name=vbnqf dir=inout}
 L 7 100 220 120 220 {}
 T {vbnqf} 50 214 0 0 0.2 0.2 {}
+B 5 117.5 237.5 122.5 242.5 {name=vbpqf dir=inout}
+L 7 100 240 120 240 {}
+T {vbpqf} 50 234 0 0 0.2 0.2 {}
+B 5 117.5 257.5 122.5 262.5 {name=vbp2f dir=inout}
+L 7 100 260 120 260 {}
+T {vbp2f} 50 254 0 0 0.2 0.2 {}
+B 5 117.5 277.5 122.5 282.5 {name=vbp3 dir=inout}
+L 7 100 280 120 280 {}
+T {vbp3} 50 274 0 0 0.2 0.2 {}

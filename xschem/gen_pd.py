@@ -49,11 +49,11 @@ def title(x, y, body):
 # ports, in subcircuit order
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "PD"), ("opin", "PDB"), ("iopin", "N2"), ("ipin", "VBP"),
          ("iopin", "VBNQF"), ("iopin", "IIN"), ("ipin", "TRIM0"), ("ipin", "TRIM1"), ("ipin", "TRIM2"),
-         ("ipin", "TRIM3")]
+         ("ipin", "TRIM3"), ("ipin", "VBN"), ("iopin", "VBPQF"), ("iopin", "VBP2F"), ("iopin", "VBP3")]
 for index, (kind, net) in enumerate(ports):
     items.append(f"C {{devices/{kind}.sym}} 0 {-1000 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
-title(0, -1200, "Power-down cell: PDB, the IIN keeper, the n2 boost and the sink line precharge")
+title(0, -1200, "Power-down cell: PDB, the IIN keeper, the n2 boost and the line precharges")
 
 # PD inverter
 title(600, -1000, "PD inverter")
@@ -169,14 +169,48 @@ mos("sg13_lv_nmos", 5850, 80, "MPF", "0.15u", "4u", 1, "fsup", "ph", "VBNQF", "V
     "follower, about 1 uA into CFN: the line charges in about 1 us instead of drawing its charge from MLN1")
 cap(6150, -180, "cap_cpara", "CWVBNQF", "model=cparasitic C=3f", "VBNQF", "VSS", "line route to the precharge")
 
+
+# source line pull-downs
+def pulldown(x, tag, line, detector, load, follower, line_note, load_note):
+    title(x, -300, f"Wake pull-down of {line}")
+    dw, dl = detector
+    mos("sg13_lv_pmos", x + 350, -180, f"M{tag}DET", dw, dl, 1, f"h{tag}", line, "VDD", "VDD", line_note)
+    lw, ll, lg, count = load
+    top = f"h{tag}"
+    for unit in range(1, count + 1):
+        bottom = f"c{tag}{unit}"
+        mos("sg13_lv_nmos", x + 350, -180 + 200 * unit, f"M{tag}LOAD{unit}", lw, ll, 1, top, lg, bottom, "VSS",
+            load_note if unit == 1 else "as the unit above")
+        top = bottom
+    mos("sg13_hv_nmos", x + 350, -180 + 200 * (count + 1), f"M{tag}LCUT", "0.5u", "0.45u", 1, top, "PDB", "VSS", "VSS",
+        "power-down cut of the load: asleep the detector lifts h to VDD, which holds the follower off")
+    fw, fl = follower
+    mos("sg13_lv_pmos", x + 650, -180, f"M{tag}F", fw, fl, 1, f"f{tag}", f"h{tag}", line, line,
+        "follower in its own n-well, so its threshold carries no body effect near the end of the pull-down")
+    mos("sg13_hv_nmos", x + 650, 80, f"M{tag}CUT", "0.5u", "0.45u", 1, f"f{tag}", "PDB", "VSS", "VSS",
+        "power-down cut of the pull-down")
+    cap(x + 950, -180, "cap_cpara", f"CW{line}", "model=cparasitic C=3f", line, "VSS", "line route to the pull-down")
+
+
+pulldown(6500, "Q", "VBPQF", ("0.75u", "8u"), ("0.5u", "8u", "VBNQF", 2), ("0.5u", "1u"),
+         "one MLP1 unit on the filtered line: h rises once the line carries half its current",
+         "two MSINKIN units in series carry half the current of MLP1 at any inversion level")
+pulldown(7400, "V2", "VBP2F", ("2u", "8u"), ("1u", "4u", "VBN", 4), ("0.5u", "1u"),
+         "half of ML21 on the filtered line",
+         "four ML22 units in series: a quarter of the line current, half of what the detector carries at the level")
+pulldown(8300, "V3", "VBP3", ("10u", "8u"), ("1u", "4u", "VBN", 4), ("1u", "1u"),
+         "half of ML31, one of its two fingers",
+         "four ML32 units in series, as for the n2 source line")
+
 with open(os.path.join(ROOT, "buglif_pd.sch"), "w") as schematic:
     schematic.write(VERSION + "\n".join(items) + "\n")
 
 # symbol
-left = ["VDD", "VSS", "PD", "VBP", "IIN", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
-right = ["PDB", "N2", "VBNQF"]
+left = ["VDD", "VSS", "PD", "VBP", "VBN", "IIN", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+right = ["PDB", "N2", "VBNQF", "VBPQF", "VBP2F", "VBP3"]
 order = [net for _, net in ports]
-directions = {"VDD": "inout", "VSS": "inout", "PDB": "out", "N2": "inout", "VBNQF": "inout", "IIN": "inout"}
+directions = {"VDD": "inout", "VSS": "inout", "PDB": "out", "N2": "inout", "VBNQF": "inout", "IIN": "inout",
+              "VBPQF": "inout", "VBP2F": "inout", "VBP3": "inout"}
 height = 20 * len(left) + 20
 lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
          'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}"]

@@ -101,3 +101,15 @@ Even with the boost, wake_cold_us was 17.2 us at slow (same run). After a long s
 ## The keeper made M3 the only cut of a path
 
 With IIN held and MCG on, the path from MPU through IIN, MCG, n1, M3 and N4 to MHOLD had M3, a long sg13_lv device with its gate at VSS, as its only cut (2.9 nA at fast in a DC run with PD high, schematic). MHOLD was removed. N4 now rests at 2 to 13 mV through the leakage of MSINK4, whose gate line is clamped, so M3 and MSINK4 are two cuts in series. The current of that path is still the leakage of M3, because MSINK4 is the wider device, and the keeper supplies it. M2 cannot conduct while asleep because MCLAMP holds its drain at VSS.
+
+## No DC operating point with PD high on the extracted core at slow
+
+The wake bench takes the state of a long sleep from a DC operating point with PD high. With the extracted core at ss and -40 C, Newton ran into NaN in the well diode of the n1 isolbox from every guess (the state after a 2 ms sleep, the same with N4 at its DC level, and the solution at 85 C). The bench now falls back to the state after a sleep of 1 s, a transient started by `.ic` from the 2 ms state, and it fails unless IIN moved by less than 0.2 mV over the last quarter of that second. The long-sleep wake then starts by `.ic` from that state and needs no Newton solution of its own. It prints which of the two states it used.
+
+## The PMOS source lines floated up in a long sleep
+
+With the 1 s sleep state at slow, `signoff sim signoff/buglif.toml wake --corner slow` (extracted core and trim mirror) gave a wake_cold_us of 18.95 us against 15 us. In a long sleep each filtered PMOS line drifts up to where the leakage of its diode meets that of its cut chain: vbpqf (the n1 source) sat at 0.92 V against 0.49 V running, vbp2f (the n2 source) at 0.96 V against 0.66 V and vbp3 (the n3 source) at 0.94 V against 0.77 V. After PD falls, each line comes down only on the current of its replica diode, about 0.1 uA into 2 pF or more. The same wake deck, started with one group of lines at its working level, gave 12.2 us with vbpqf alone, 18.0 us with vbp2f or vbp3 alone and 7.8 us with all of them. The power-down cell now holds a self-ending pull-down for each of the three lines. A detector at the density of the line's diode compares the line with a load of half the current that the detector carries at the working level, and a PMOS follower pulls the line down until the detector carries that load. The load and the follower each have an hv cut on PDB. With the loads of the next entry, the same bench gives a wake of 9.2 us after 100 us asleep and 7.8 us after the long sleep at slow, 4.9 and 5.9 us at tt and 5.6 and 5.0 us at fast (`signoff sim signoff/buglif.toml wake`, extracted core and trim mirror).
+
+## The pull-downs of the n2 and n3 source lines did not end at slow
+
+The first pull-downs set their loads by length (a 1u/10u device against the 1u/4u unit of the line) and held each PMOS clamp of the detector node on PDB. An operating point of the macro with PD low at ss and -40 C (schematic) found the followers of vbp2f and vbp3 still drawing 0.6 and 14 nA, because the long load carried 0.53 of the unit's current instead of 0.4, which is more than the half-size detector gives at the working level. The clamps also left the lv load as the only cut of a path while asleep. Each load is now a series stack of the line's own NMOS unit (two units for the n1 source line, four for the n2 and n3 lines), which divides the current at any inversion level, and an hv cut sits under the stack instead of the clamp. At the three corners and four crossings every follower now carries under 0.2 pA running.

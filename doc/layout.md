@@ -8,7 +8,7 @@ Each device size and each capacitor's unit count is one entry of the size table 
 
 The devices stand in one row above a channel of Metal2 tracks, one track per net. Every terminal drops to its track on Metal4, and Metal3 carries the short stubs from a device to its drop. The C1 and C2 array and the five 2 pF filter capacitors lie over the row and the channel on Metal5, TopMetal1 and TopMetal2, so they cost no area of their own. A lane in the row keeps a place free for the drops of each capacitor.
 
-The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, each with a free track beside it, and the devices on them sit at the left end under the capacitor array. The filter capacitors and the five rhigh resistors sit to the right of the array, away from the core nodes. The port labels lie on the Metal2 tracks of the top cell.
+The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, each with a free track beside it, and the devices on them sit at the left end under the capacitor array. The filter capacitors and the five rhigh resistors sit to the right of the array, away from the core nodes. The port labels lie on the Metal2 tracks of the top cell. Besides the core nodes, four filtered lines are ports (vbnqf, vbpqf, vbp2f and vbp3), because the wake precharge and the wake pull-downs of the power-down cell reach them.
 
 ![Core layout](buglif_core.png)
 
