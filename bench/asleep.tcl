@@ -94,7 +94,10 @@ proc asleep::settle {code header name} {
         if {![regsub -line {^\.temp .*$} $header ".temp 85" hot]} {
             error "asleep: the header holds no .temp line"
         }
-        set warm [solve $code $hot $name.hot {}]
+        if {[catch {solve $code $hot $name.hot {}} warm]} {
+            puts "asleep: the DC solution of $name at 85 C failed as well: $warm"
+            set warm {}
+        }
         if {[dict size $warm] > 0} {
             set nodes [solve $code $header $name.op $warm]
         }

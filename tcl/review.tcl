@@ -338,27 +338,35 @@ proc keeper {} {
         set working [dict get $response::guess iin]
         set settled [asleep::settle $code [run::header] keeper_asleep]
         set prints {}
+        set saves {".save i(vsupply)"}
         foreach device $keepers {
             set model [expr {$device in {mst mpuc} ? "sg13_hv_pmos" : "sg13_lv_pmos"}]
-            lappend prints "@n.xdut.xpd.x$device.n$model\[ids\]"
+            lappend prints "@n.xdut.xpd.x$device.n$model\[ids\]\[n\]"
+            lappend saves ".save @n.xdut.xpd.x$device.n$model\[ids\]"
         }
-        set text "[run::header]\n[run::cells]\n[string map [list [run::nodeset] [asleep::nodeset $settled]] [run::testbench $code]]
+
+        # Read the currents 100 us into a transient that starts from the settled state, which needs
+        # no DC solution where only the 1 s sleep gave that state
+        set text "[run::header]\n[run::cells]\n[string map [list [run::nodeset] [asleep::ic $settled]] [run::testbench $code]]
 vpd pd_drive 0 {vdd}
+[join $saves \n]
+.options method=gear reltol=1e-4
 .control
-op
-print i(vsupply) [join $prints { }]
+tran 1u 100u
+let n = length(time) - 1
+print i(vsupply)\[n\] [join $prints { }]
 .endc"
         set log [run::ngspice keeper_current $text]
         if {[string match "*Transient op*" $log]} {
-            error "review: the keeper current at $name converged only by ngspice's transient fallback"
+            error "review: the start of the keeper current run at $name converged only by ngspice's transient fallback"
         }
-        if {![regexp {i\(vsupply\) = (\S+)} $log -> supply]} {
+        if {![regexp {i\(vsupply\)\[n\] = (\S+)} $log -> supply]} {
             error "review: the keeper current run at $name printed no supply current"
         }
         set current 0.0
         set count 0
         foreach line [split $log \n] {
-            if {[regexp {^@n\.xdut\.xpd\.\w+\.\S+\[ids\] = (\S+)$} [string trim $line] -> value]} {
+            if {[regexp {^@n\.xdut\.xpd\.\w+\.\S+\[ids\]\[n\] = (\S+)$} [string trim $line] -> value]} {
                 set current [expr {$current + abs($value)}]
                 incr count
             }

@@ -8,7 +8,7 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
               |        ^ VBN, VBP (filtered locally)                        |             |
  TRIM[3:0] ---+--> buglif_trim: I_T = IU x (11 + code) <-- IREF -- buglif_bias     v     |
               |                                    (beta multiplier on rppd,  buglif_buf --+--> OUT
- PD ----------+--> buglif_pd: PDB, hold of N4       static start-up)        (PMOS follower) |   0.5 pF
+ PD ----------+--> buglif_pd: PDB, IIN keeper       static start-up)        (PMOS follower) |   0.5 pF
  VDD, VSS ----+------------------------------------------------------------------------------+
 ```
 
@@ -22,39 +22,71 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, no layout yet), from the run `signoff run signoff/buglif.toml` of 2026-12-24. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 6 at tt, 11 at slow, 3 at fast.
+The figures below come from the run `signoff run signoff/buglif.toml` of 2026-12-24, with the core and the trim mirror as extracted from their drawings (Magic, with parasitic capacitance) and the bias, the buffer and the power-down cell as schematic netlists with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| f0 after trim | 0.92 to 1.08 MHz | 0.985 | 1.019 | 0.998 | met |
-| f0 after trim, stretch | 0.95 to 1.05 MHz | 0.985 | 1.019 | 0.998 | met |
-| Q | 2.5 to 3.8 | 3.18 | 3.38 | 3.03 | met |
-| Q, 30 mismatch samples at tt | 2.5 to 3.8 | 3.01 to 3.40 | | | met |
-| Peak transimpedance | 86 dBohm or more | 103.3 | 103.0 | 103.3 | met |
-| Input-referred noise at f0 | 3 pA/rtHz or less | 2.33 | 2.08 | 2.61 | met |
-| Wake-up from PD | 15 us or less | 10.7 | 11.8 | 7.5 | met |
-| Active supply current, code 15 | 24 uA or less | 19.8 | | | met |
-| Power-down current | 40 nA or less | | | 13.5 | met |
-| THD, 100 nA at f0, stretch | -30 dBc or better | -28.7 | -25.3 | -31.8 | missed (stretch) |
-| Tone at f0 after a wake, typical | 2 mV or more | 14.6 | | | met |
-| Tone at f0 after a wake | 2 mV or more | 14.6 | 15.6 | 13.9 | met |
-| Ringing 10 us after a step | -40 dB or less | -71.7 | -66.6 | -78.1 | met |
-| Bias start-up | 5 us or less | 0.21 | 0.40 | 0.14 | met |
-| Model against transistors | 1 dB or less | | | | pending: no model yet |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| f0 after trim | 0.92 to 1.08 MHz | 1.013 | 1.029 | 0.991 | extracted core and trim | met |
+| f0 after trim, stretch | 0.95 to 1.05 MHz | 1.013 | 1.029 | 0.991 | extracted core and trim | met |
+| Q | 2.5 to 3.8 | 3.14 | 3.25 | 2.88 | extracted core and trim | met |
+| Q, 30 mismatch samples at tt | 2.5 to 3.8 | 3.06 to 3.20 | | | extracted core and trim | met |
+| Peak transimpedance | 86 dBohm or more | 102.6 | 102.4 | 102.3 | extracted core and trim | met |
+| Input-referred noise at f0 | 3 pA/rtHz or less | 2.46 | 2.15 | 2.76 | extracted core and trim | met |
+| Wake-up from PD after 100 us asleep | 15 us or less | 4.9 | 9.2 | 5.6 | extracted core and trim | met |
+| Wake-up after a sleep of any length | 15 us or less | 5.9 | 7.8 | 5.0 | extracted core and trim | met |
+| Active supply current, code 15 | 24 uA or less | 22.0 | | | extracted core and trim | met |
+| Power-down current | 40 nA or less | | | 23.1 | extracted core and trim | met |
+| THD, 100 nA at f0, stretch | -30 dBc or better | -33.0 | -30.4 | -37.0 | extracted core and trim | met |
+| Tone at f0 after a wake, typical | 2 mV or more | 13.6 | | | extracted core and trim | met |
+| Tone at f0 after a wake | 2 mV or more | 13.6 | 14.6 | 12.2 | extracted core and trim | met |
+| Ringing 10 us after a step | -40 dB or less | -71.9 | -65.8 | -77.5 | extracted core and trim | met |
+| Bias start-up | 5 us or less | 0.22 | 0.48 | 0.14 | extracted core and trim | met |
+| Model against transistors | 1 dB or less | | | | | pending: no model yet |
+| Core Q alone, ideal line currents | 2.5 to 3.8 | 3.16 | 3.29 | 2.90 | extracted core (`signoff/buglif_core.toml`) | met |
+| Trim current, code 15 over code 0 | 2.293 to 2.435 | 2.348 | 2.350 | 2.346 | extracted trim (`signoff/buglif_trim.toml`) | met |
 
-The verdict of that run is SIGNOFF OPEN: every row is met on the schematic but the gap of the Verilog-A model, which is not built yet. `signoff/pending` lists it with every part not built yet (the model, the drawn core and trim mirror, two planted faults, the own rule checks) and the open case of a wake after a long sleep. The records of the review runs are in `doc/runs/`, the trim codes in `doc/trim_codes.md`, the review table in `doc/design_review.rst` and the design failures in `doc/failures.md`.
+The verdict of that run is SIGNOFF OPEN, with only the gap of the Verilog-A model open. `signoff/buglif_core.toml` and `signoff/buglif_trim.toml` each end in SIGNOFF PASS (DRC, LVS, extraction and the block's own row). `signoff/pending` lists what is still open: the model, its row and its planted fault, and three mismatch samples at slow that find no operating point.
+
+The mismatch runs at slow, fast and ff at -40 C (`make mismatch`, schematic netlists, 30 samples each) are in `doc/runs/mismatch.md`, the crossings (`make crossings`, schematic) in `doc/runs/crossings.md`, and the review runs (`make review`, schematic) in `doc/runs/`. The crossings run gives f0 of 0.918 MHz at ss, 1.08 V and 85 C with the code searched on the schematic, below the 0.92 MHz limit, which the specification states at tt, slow and fast only. The review table is `doc/design_review.rst` and the design failures are in `doc/failures.md`.
+
+| Drawn cell | Area | Drawing script |
+|---|---|---|
+| buglif_core | 24,003 um^2 | `layout/buglif_core.tcl` |
+| buglif_trim | 4,044 um^2 | `layout/buglif_trim.tcl` |
+
+The bias, the buffer and the power-down cell are not drawn yet. `doc/layout.md` describes the two drawings.
+
+### Exceptions
+
+- The core's LVS does not compare the well diodes of the isolated p-wells of M1 and of M4 with MSHIFT, because signoff's netlist reader does not know the kit's `isolbox`. The wells are ports of the core (n1 and x), and the kit's `isolbox` models at the drawn sizes sit in `spice/buglif.spice`, so every bench simulates the diodes.
+- At slow, no DC operating point with PD high converges on the extracted core. The wake bench then takes the state after a sleep of 1 s, checked to have settled, as the state of a long sleep, and prints which state it used.
+
+### Condition of use
+
+After the supply comes up, hold PD high until the input's DC block has charged to its level: 9.4 ms at tt, 10.7 ms at slow and 3.3 ms at fast for the 1 nF block of the testbench (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake before then takes up to 170 us. Once charged, the keeper holds the block through a sleep of any length.
 
 ## Running it
 
-You need the tools of this machine: ngspice 45, xschem, Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), and `signoff`. `signoff` is a tool that the project needs, and it judges the design; its last line is the verdict, and only SIGNOFF PASS is signed off.
+You need the tools of this machine: ngspice 45, xschem, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), and `signoff`. `signoff` is a tool that the project needs, and it judges the design; its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-Run the main job, the trim search and the filter response at one corner:
+Run the main job, the trim search and the filter response at one corner, on the schematic netlists:
 
 ```
 make sim CORNER=ss TEMP=-40 VDD=1.08
 ```
 
-It netlists the schematics, searches the code at 1.2 V and 27 C on that process and prints the code, f0, Q, the peak transimpedance and the input-referred noise from `.noise`. `make wake CORNER=ff TEMP=85 VDD=1.32` prints the wake-up time, `make trim` records the codes of the three process corners in `doc/trim_codes.md`, `make crossings` and `make review` repeat the recorded runs of `doc/runs/`.
+It netlists the schematics, searches the code at 1.2 V and 27 C on that process and prints the code, f0, Q, the peak transimpedance and the input-referred noise from `.noise`. The other targets are:
+
+| Target | What it does |
+|---|---|
+| `make wake` | wake-up time at one corner (`CORNER`, `TEMP`, `VDD`), schematic |
+| `make layout` | draws the core and the trim mirror from their Magic scripts into `build/layout`, and signs off nothing |
+| `make core-lvs` | draws, then runs DRC, LVS, extraction and the block's own row through `signoff run` on each configuration of kind analog |
+| `make rules` | measures LU.b and the wide-line spacing rules on both drawn cells with `layout/rules.py` |
+| `make plots` | writes the PNG of each drawn cell into `doc/` |
+| `make trim`, `make review`, `make crossings` | repeat the records of `doc/trim_codes.md` and `doc/runs/` |
+| `make mismatch` | 30 mismatch samples at slow, fast and ff at -40 C into `doc/runs/mismatch.md`; about 25 minutes on three cores, outside CI |
+| `make signoff` | draws, then runs `signoff run` on every configuration in `signoff/` |
 
 Run the tests and the sign-off:
 
@@ -62,4 +94,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and runs `signoff run` on each configuration in `signoff/`. `.ci/run` calls it; on 8 cores a run in a fresh clone took 150 s.
+It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it.

@@ -2,7 +2,7 @@
 
 Buglif is a current-in, voltage-out band-pass filter centred on 1.00 MHz for the low-IF path of a duty-cycled 2.4 GHz receiver on IHP SG13G2. You connect the passive mixer's output to IIN through its DC block, set the trim code of your process corner on TRIM0 to TRIM3, and read the band-passed voltage at OUT with a 0.5 pF ADC input.
 
-Every figure here comes from the schematic netlists (xschem leaf cells with estimated wire loads), because nothing is drawn yet. Each figure names its run; the sign-off figures come from `signoff run signoff/buglif.toml` of 2026-12-24.
+The sign-off figures come from `signoff run signoff/buglif.toml` of 2026-12-24, with the core and the trim mirror extracted from their drawings and the bias, the buffer and the power-down cell as schematic netlists with estimated wire loads. Every other figure names its run and its netlists.
 
 ## Operation
 
@@ -12,32 +12,39 @@ A constant-gm beta multiplier on rppd sets the reference current, so every gm fo
 
 | Pin | Direction | Description |
 |---|---|---|
-| IIN | input | Mixer current through its DC block. IIN sits at 0.19 to 0.35 V (schematic, `tclsh tcl/review.tcl nodes`). |
-| OUT | output | Band-passed voltage into 0.5 pF, at 0.50 to 0.80 V DC (schematic, `tclsh tcl/review.tcl nodes`). Held at VSS in power-down. |
+| IIN | input | Mixer current through its DC block. IIN sits at 0.18 to 0.34 V (schematic, `tclsh tcl/review.tcl nodes`). |
+| OUT | output | Band-passed voltage into 0.5 pF, at 0.49 to 0.79 V DC (schematic, `tclsh tcl/review.tcl nodes`). Held at VSS in power-down. |
 | PD | input | 1 powers down, 0 runs. |
 | TRIM0..TRIM3 | input | f0 code, TRIM3 is the MSB. |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
 ## Trim
 
-Choose the code at 1.2 V and 27 C for your process corner (`make trim`, recorded in `doc/trim_codes.md`): 6 at tt, 11 at ss with high rppd and cap_cmim, 3 at ff with low rppd and cap_cmim. One code step moves f0 by 2.6 to 7.1 % at tt (`tclsh tcl/review.tcl codes`, in `doc/runs/trim_sweep.md`), and the 16 codes span 0.71 to 1.32 MHz there.
+Choose the code at 1.2 V and 27 C for your process corner. On the extracted core the sign-off run searched 7 at tt, 12 at ss with high rppd and cap_cmim, and 3 at ff with low rppd and cap_cmim. On the schematic netlists the codes are 4, 9 and 1 (`tclsh tcl/review.tcl nodes`), because the drawing adds capacitance to the core nodes. The step sizes of the code at tt are in `doc/runs/trim_sweep.md`.
 
 ## Characteristics
 
 | Parameter | Condition | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| f0 | code held from 27 C and 1.2 V | 0.985 | 1.019 | 0.998 | MHz |
-| Q | | 3.18 | 3.38 | 3.03 | |
-| Peak transimpedance | OUT over source current | 103.3 | 103.0 | 103.3 | dBohm |
-| Input-referred noise at f0 | source resistor included | 2.33 | 2.08 | 2.61 | pA/rtHz |
-| Wake-up | PD falling to a tone within 1 dB | 10.7 | 11.8 | 7.5 | us |
-| Tone at OUT | 100 nA at f0 after a wake | 14.6 | 15.6 | 13.9 | mV |
-| THD | 100 nA peak at f0 | -28.7 | -25.3 | -31.8 | dBc |
-| Supply current | code 15 | 19.8 | | | uA |
-| Power-down current | | | | 13.5 | nA |
+| f0 | code held from 27 C and 1.2 V | 1.013 | 1.029 | 0.991 | MHz |
+| Q | | 3.14 | 3.25 | 2.88 | |
+| Peak transimpedance | OUT over source current | 102.6 | 102.4 | 102.3 | dBohm |
+| Input-referred noise at f0 | source resistor included | 2.46 | 2.15 | 2.76 | pA/rtHz |
+| Wake-up | after 100 us asleep, PD falling to a tone within 1 dB | 4.9 | 9.2 | 5.6 | us |
+| Wake-up | after a sleep of any length | 5.9 | 7.8 | 5.0 | us |
+| Tone at OUT | 100 nA at f0 after a wake | 13.6 | 14.6 | 12.2 | mV |
+| THD | 100 nA peak at f0 | -33.0 | -30.4 | -37.0 | dBc |
+| Supply current | code 15 | 22.0 | | | uA |
+| Power-down current | | | | 23.1 | nA |
 
-Slow is ss at 1.08 V and -40 C with high rppd and cap_cmim, fast is ff at 1.32 V and 85 C with low ones. Q ranged from 3.01 to 3.40 over 30 mismatch samples at tt. The crossings outside these corners (sf and fs, each process at the other end of the temperature range, both ends of the supply at tt) met every row (`make crossings`, in `doc/runs/crossings.md`). The largest noise sources at the fast corner are the n2 source and M2 (`doc/runs/noise_fast.md`). After a sleep that leaves the input's DC block 100 mV away from its working level, the wake takes 115 to 160 us (`doc/runs/long_sleep.md`); this case is still open.
+Slow is ss at 1.08 V and -40 C with high rppd and cap_cmim, fast is ff at 1.32 V and 85 C with low ones. Q ranged from 3.06 to 3.20 over 30 mismatch samples at tt (sign-off run), and from 2.84 to 3.60 over the samples at slow, fast and ff at -40 C (`make mismatch`, schematic, in `doc/runs/mismatch.md`). The crossings outside these corners are in `doc/runs/crossings.md` (schematic). At ss, 1.08 V and 85 C, f0 falls to 0.918 MHz there, so a part that runs hot at low supply needs the next code. The largest noise sources at the fast corner are in `doc/runs/noise_fast.md`.
+
+## Power-down and wake
+
+While PD is high, every branch is cut and a keeper of a few nanoamperes holds IIN within 10 mV of its running level (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending boosts bring n2 and the filtered bias lines back to their levels.
+
+After the supply comes up, hold PD high until the DC block has charged: 9.4 ms at tt, 10.7 ms at slow and 3.3 ms at fast for a 1 nF block (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake with the block 100 mV away from its level takes 105 to 170 us at tt (`doc/runs/long_sleep.md`).
 
 ## Area
 
-Nothing is drawn yet. The cap_cmim capacitors alone take 8,670 um^2, summed from the sizes in the schematics: C1 (2.0 pF), C2 (0.8 pF), five 2 pF line filters in the core and three small start-up capacitors in the bias.
+The core takes 24,003 um^2 and the trim mirror 4,044 um^2 as drawn (`signoff/buglif_core.toml` and `signoff/buglif_trim.toml`). The bias, the buffer and the power-down cell are not drawn yet.

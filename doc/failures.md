@@ -42,7 +42,7 @@ The noise run at the fast corner put 0.5 to 0.7 pA/rtHz on each of several bias 
 
 The node table of the first cut (run `tclsh tcl/review.tcl nodes`, schematic) left M1 at +21 mV and M3 at +22 mV at the fast corner, and MSRC3 at +29 mV at slow and -29 mV at ss and 85 C. The stack has two opposite needs. At 85 C VGS1 falls to about 0.12 V, so M3 (VDS3 = VGS3 - VGS1) wants a small VGS1 while M1 (VDS1 = VGS1 + VGS(MSHIFT) - VGS4) wants a large one, and at 1.08 V and -40 C n3 sits so high that MSRC3 has about 0.18 V left. Four changes close it. M1 is three times as wide, which lowers VGS1 by about 28 mV at 85 C and gives M3 its margin. MSHIFT now runs at three times the density of M4, so n3 sits above n2 by a step that grows with temperature (PTAT in weak inversion) and M1 keeps its drain at 85 C while n3 rises less at -40 C. MSRC3 moved from VBP to a line of its own (ML31 to ML33) at a fifth of the density of the n2 line, which brings its VDSAT near its weak-inversion floor, and it gained the hv cut MCUT3 because its gate line no longer goes to VDD while asleep. A first try put MSRC3 on the n2 line with that line widened five times, which raised the noise of MSRC2 from 1.37 to 1.77 pA/rtHz at the fast corner (3.00 pA/rtHz in total), so the n2 line went back to its own density.
 
-The margins are now at least 54 mV at tt, slow and fast for every saturated device of the core and the buffer (table of `tclsh tcl/review.tcl nodes`). Three points of the crossings stay below 50 mV: MSRC2 and MSRC3 at ss and 85 C (+33 and +35 mV) and MSINKIN at ff and -40 C (+36 mV). Each is still saturated, and every row of the specification is met there, as the crossings run shows. MSHIFT is diode-connected, so its printed margin is no saturation margin.
+After C1 and C2 became 10 and 7 units of 10.7 um, the codes searched on the schematic fell to 4, 9 and 1 at tt, slow and fast, and the node table (`tclsh tcl/review.tcl nodes`, schematic) gives at least 50 mV at tt, slow and fast for every saturated device of the core and the buffer except M1 at fast, at +47 mV. M1's drain sits on n3, which follows n2 through M4, so a lower margin there turns part of its gds into gm1 instead of damping the biquad, and Q, f0 and the peak at fast are met on the extracted core. Three points of the crossings stay below 50 mV: MSRC2 and MSRC3 at ss and 85 C (+33 and +35 mV) and MSINKIN at ff and -40 C (+36 mV). Each is still saturated, and every row of the specification is met there, as the crossings run shows. MSHIFT is diode-connected, so its printed margin is no saturation margin.
 
 ## M1's share rested on a difference of mirrors at ff and -40 C
 
@@ -113,3 +113,7 @@ With the 1 s sleep state at slow, `signoff sim signoff/buglif.toml wake --corner
 ## The pull-downs of the n2 and n3 source lines did not end at slow
 
 The first pull-downs set their loads by length (a 1u/10u device against the 1u/4u unit of the line) and held each PMOS clamp of the detector node on PDB. An operating point of the macro with PD low at ss and -40 C (schematic) found the followers of vbp2f and vbp3 still drawing 0.6 and 14 nA, because the long load carried 0.53 of the unit's current instead of 0.4, which is more than the half-size detector gives at the working level. The clamps also left the lv load as the only cut of a path while asleep. Each load is now a series stack of the line's own NMOS unit (two units for the n1 source line, four for the n2 and n3 lines), which divides the current at any inversion level, and an hv cut sits under the stack instead of the clamp. At the three corners and four crossings every follower now carries under 0.2 pA running.
+
+## Three mismatch samples at slow found no operating point
+
+In the 30-sample mismatch run at slow (`make mismatch`, schematic), samples 1, 6 and 29 gave no figures. In each, the trim search at 1.2 V and 27 C met a code whose operating point converged only by ngspice's transient fallback, and the supply sweep that the response bench then tries stopped with a time step too small, at 0.31 to 0.59 V, on the well diode of the n1 isolbox (sample 6 at code 8, rerun alone with the same seed). Lowering gmin or refining the sweep did not move it past the diode. The three samples stay in the record as samples without figures, and the item stands in the pending list until the bench finds their operating points.

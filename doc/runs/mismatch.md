@@ -6,6 +6,12 @@ Each sample draws the kit's mismatch models with its own seed (1 to 30), searche
 
 | Corner | Samples | Failed | Code | f0 (MHz) | Q min | Q mean | Q max | Q sigma |
 |---|---|---|---|---|---|---|---|---|
-| slow (ss, 1.08 V, -40 C) | 30 | 0 | 8 to 14 | 0.987 to 1.040 | 3.090 | 3.255 | 3.364 | 0.068 |
-| fast (ff, 1.32 V, 85 C) | 30 | 0 | 1 to 4 | 0.936 to 1.001 | 2.838 | 2.930 | 3.018 | 0.044 |
-| fast_cold (ff, 1.32 V, -40 C) | 30 | 0 | 1 to 4 | 0.994 to 1.110 | 2.710 | 2.952 | 3.199 | 0.099 |
+| slow (ss, 1.08 V, -40 C) | 30 | 3 | 7 to 11 | 0.990 to 1.042 | 3.279 | 3.410 | 3.602 | 0.081 |
+| fast (ff, 1.32 V, 85 C) | 30 | 0 | 0 to 2 | 0.938 to 1.003 | 2.840 | 2.989 | 3.122 | 0.071 |
+| fast_cold (ff, 1.32 V, -40 C) | 30 | 0 | 0 to 2 | 1.016 to 1.112 | 2.850 | 3.184 | 3.464 | 0.144 |
+
+Samples that gave no figures:
+
+- slow, sample 1 failed:     (file "tcl/../bench/trim.tcl" line 15)
+- slow, sample 6 failed:     (file "tcl/../bench/trim.tcl" line 10)
+- slow, sample 29 failed:     (file "tcl/../bench/trim.tcl" line 10)

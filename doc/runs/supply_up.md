@@ -6,6 +6,6 @@ The supply ramps from 0 V to VDD in 100 us with PD high from the start, and the 
 
 | Corner | Code | Level (V) | Block at the end (V) | Reference start (us) | Dwell (ms) |
 |---|---|---|---|---|---|
-| tt (tt, 1.2 V, 27 C) | 6 | 0.2604 | 0.2603 | 34.5 | 9.72 |
-| slow (ss, 1.08 V, -40 C) | 11 | 0.2108 | 0.2109 | 58.2 | 10.92 |
-| fast (ff, 1.32 V, 85 C) | 3 | 0.3041 | 0.3041 | 19.8 | 3.53 |
+| tt (tt, 1.2 V, 27 C) | 4 | 0.2526 | 0.2526 | 34.8 | 9.42 |
+| slow (ss, 1.08 V, -40 C) | 9 | 0.2064 | 0.2064 | 58.4 | 10.72 |
+| fast (ff, 1.32 V, 85 C) | 1 | 0.2915 | 0.2915 | 19.7 | 3.31 |
