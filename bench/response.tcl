@@ -127,9 +127,17 @@ proc response::sweep {code header name} {
     set folder [run::setting dir]
     set data [file join $folder $name.dat]
 
-    # Retry a failed operating point from the end of a supply ramp, which carries the solution along
-    foreach attempt {first ramped} {
+    # Retry a failed operating point from the fixed starting guesses, since the last operating point can lie
+    # several codes away, and then from the end of a supply ramp, which carries the solution along
+    variable guess
+    set last $guess
+    foreach attempt {first fresh ramped} {
+        if {$attempt eq "fresh"} {
+            if {[llength $last] == 0} continue
+            set guess {}
+        }
         if {$attempt eq "ramped"} {
+            set guess $last
             ramp $code $header $name
         }
         file delete $data

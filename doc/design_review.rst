@@ -64,7 +64,7 @@ The plan of Buglif was reviewed before any design work by reading it against the
    * - S1
      - Wake is tested only after a 100 us sleep. After a long sleep the 1 nF DC block leaks away from its working level, and before the first wake after power-up it was never charged. A block 100 mV off or never charged takes 115 to 175 us to wake at tt.
      - major
-     - A keeper in the power-down cell holds IIN at its working level while asleep. Its reference runs in both modes at nanoamperes and compares IIN, through a stack that follows the trim code as the input stage does, with a stack fed from the same reference. Its output is up to 50 tail currents far from the level and a tail current near it. The held level lies within -6.0 to +8.2 mV of the running level at the three corners and six crossings, and the supply current asleep stays under 30 nA at fast. After supply-up with PD high, the block reaches its level within 9.7, 10.9 and 3.5 ms at tt, slow and fast, which the datasheet states as a condition of use.
+     - A keeper in the power-down cell holds IIN at its working level while asleep. Its reference runs in both modes at nanoamperes and compares IIN, through a stack that follows the trim code as the input stage does, with a stack fed from the same reference. Its output is up to 50 tail currents far from the level and a tail current near it. The held level lies within -5.3 to +7.5 mV of the running level at the three corners and six crossings, and the supply current asleep stays under 30 nA at fast. After supply-up with PD high, the block reaches its level within 9.4, 10.6 and 3.3 ms at tt, slow and fast, which the datasheet states as a condition of use.
      - row ``wake_long_sleep``; runs ``tclsh tcl/review.tcl keeper``, ``sleep`` and ``supplyup``
      - met
 

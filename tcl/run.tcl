@@ -105,6 +105,10 @@ proc run::testbench {code args} {
 
 # Return starting guesses for the operating point
 proc run::nodeset {} {
-    # Start the core near its working state: with n2 high and M3 in triode the loop has a second, dead solution
-    return ".nodeset v(xdut.n1)=0.55 v(xdut.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.x)=0.62 v(iin)=0.25 v(block)=0.25"
+    # Start the core near its working state: with n2 high and M3 in triode the loop has a second, dead solution.
+    # The filtered source lines and the pull-down detectors start near their levels as well, since at slow
+    # Newton otherwise falls back on a transient that can end in the dead solution.
+    return ".nodeset v(xdut.n1)=0.55 v(xdut.n2)=0.75 v(xdut.xcore.n3)=0.8 v(xdut.n4)=0.3 v(xdut.x)=0.62 v(iin)=0.25 v(block)=0.25
++ v(xdut.vbpqf)={vdd-0.63} v(xdut.vbp2f)={vdd-0.53} v(xdut.vbp3)={vdd-0.45} v(xdut.vbnqf)=0.43
++ v(xdut.xpd.hq)={vdd-0.05} v(xdut.xpd.hv2)={vdd-0.05} v(xdut.xpd.hv3)={vdd-0.05}"
 }

@@ -94,8 +94,8 @@ mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD"
 mos("sg13_lv_pmos", 3650, -680, "PA2", "0.3u", "30u", 1, "a1", "a1", "a2", "a2",
     "stack unit; body at its source so the stacks carry no body effect")
 mos("sg13_lv_pmos", 3650, -480, "PA1", "0.3u", "30u", 1, "VSS", "VSS", "a1", "a1", "stack unit")
-mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "7.2u", 1, "b2", "ga", "VDD", "VDD",
-    "one copy unit, shortened to 7.2 um: 1.11 units, which trims the keeper level to the active level of IIN")
+mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "6.9u", 1, "b2", "ga", "VDD", "VDD",
+    "one copy unit, shortened to 6.9 um: 1.16 units, which trims the keeper level to the active level of IIN")
 mos("sg13_lv_pmos", 3950, -680, "PB2", "0.3u", "30u", 11, "b1", "b1", "b2", "b2",
     "11 base units; stack B holds 11 + code units, so its density follows the trim code as the input stage does")
 mos("sg13_lv_pmos", 3950, -480, "PB1", "0.3u", "30u", 11, "IIN", "IIN", "b1", "b1", "11 base units, as PB2")

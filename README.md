@@ -63,7 +63,7 @@ The bias, the buffer and the power-down cell are not drawn yet. `doc/layout.md` 
 
 ### Condition of use
 
-After the supply comes up, hold PD high until the input's DC block has charged to its level: 9.4 ms at tt, 10.7 ms at slow and 3.3 ms at fast for the 1 nF block of the testbench (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake before then takes up to 170 us. Once charged, the keeper holds the block through a sleep of any length.
+After the supply comes up, hold PD high until the input's DC block has charged to its level: 9.4 ms at tt, 10.6 ms at slow and 3.3 ms at fast for the 1 nF block of the testbench (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake before then takes up to 170 us at tt. Once charged, the keeper holds the block through a sleep of any length.
 
 ## Running it
 

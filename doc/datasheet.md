@@ -43,7 +43,7 @@ Slow is ss at 1.08 V and -40 C with high rppd and cap_cmim, fast is ff at 1.32 V
 
 While PD is high, every branch is cut and a keeper of a few nanoamperes holds IIN within 10 mV of its running level (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending boosts bring n2 and the filtered bias lines back to their levels.
 
-After the supply comes up, hold PD high until the DC block has charged: 9.4 ms at tt, 10.7 ms at slow and 3.3 ms at fast for a 1 nF block (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake with the block 100 mV away from its level takes 105 to 170 us at tt (`doc/runs/long_sleep.md`).
+After the supply comes up, hold PD high until the DC block has charged: 9.4 ms at tt, 10.6 ms at slow and 3.3 ms at fast for a 1 nF block (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake with the block 100 mV away from its level takes 105 to 142 us at tt, and 170 us with a block never charged (`doc/runs/long_sleep.md`).
 
 ## Area
 

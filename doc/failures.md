@@ -116,4 +116,12 @@ The first pull-downs set their loads by length (a 1u/10u device against the 1u/4
 
 ## Three mismatch samples at slow found no operating point
 
-In the 30-sample mismatch run at slow (`make mismatch`, schematic), samples 1, 6 and 29 gave no figures. In each, the trim search at 1.2 V and 27 C met a code whose operating point converged only by ngspice's transient fallback, and the supply sweep that the response bench then tries stopped with a time step too small, at 0.31 to 0.59 V, on the well diode of the n1 isolbox (sample 6 at code 8, rerun alone with the same seed). Lowering gmin or refining the sweep did not move it past the diode. The three samples stay in the record as samples without figures, and the item stands in the pending list until the bench finds their operating points.
+In the 30-sample mismatch run at slow (`make mismatch`, schematic), samples 1, 6 and 29 first gave no figures. In each, the trim search at 1.2 V and 27 C met a code whose operating point converged only by ngspice's transient fallback, which ended in the dead solution (n2 at VDD, n1 near 0.2 V), and the supply sweep that the response bench then tries stopped with a time step too small, at 0.31 to 0.59 V, on the well diode of the n1 isolbox. Lowering gmin or refining the sweep did not move it past the diode. The starting guesses now include the filtered source lines and the detector nodes of the pull-downs, and a failed operating point is tried again from those guesses before the sweep, since the last operating point of the search can lie four codes away. Samples 1 and 6 then converge (rerun alone with the same seeds), and sample 29 still ends in the dead solution at code 11. The rerun of the whole slow set is in the mismatch record, and the item stands in the pending list while any sample there gives no figures.
+
+## The keeper level drifted with the codes
+
+After C1 and C2 became 10 and 7 units, the codes searched on the schematic fell by two, and the keeper run (`tclsh tcl/review.tcl keeper`, schematic) put the held level of IIN 10.1 mV above its running level at fs, 1.2 V and 27 C, with -2.2 to +8.6 mV at the other points. Stack B follows the code, but its share of the keeper's reference current did not move with the new codes. MIB, the copy unit that feeds stack B, is now 6.9 um long instead of 7.2 um, which gives -5.3 to +7.5 mV at the points that set the ends of the range (DC runs of the macro with PD high at fs, at ss and 85 C, and at ff and -40 C, schematic).
+
+## The function and THD decks fell into the dead solution at slow
+
+After the MIB change, `signoff run signoff/buglif.toml` gave a tone of 6.0 mV after a wake and THD of -24.4 dBc at slow, against 14.6 mV and -30.4 dBc in the run before. Both decks start from an operating point with PD low, which at slow on the extracted core converged only by ngspice's transient fallback and ended with n1 at 0.06 V, the dead solution. The starting guesses of every deck and bench now also hold the three filtered source lines, the sink line and the detector nodes of the pull-downs, and Newton then converges on the working state at tt, slow and fast without the fallback. The next run gave 14.6 mV and -30.4 dBc at slow again.

@@ -6,6 +6,6 @@ The supply ramps from 0 V to VDD in 100 us with PD high from the start, and the 
 
 | Corner | Code | Level (V) | Block at the end (V) | Reference start (us) | Dwell (ms) |
 |---|---|---|---|---|---|
-| tt (tt, 1.2 V, 27 C) | 4 | 0.2526 | 0.2526 | 34.8 | 9.42 |
-| slow (ss, 1.08 V, -40 C) | 9 | 0.2064 | 0.2064 | 58.4 | 10.72 |
-| fast (ff, 1.32 V, 85 C) | 1 | 0.2915 | 0.2915 | 19.7 | 3.31 |
+| tt (tt, 1.2 V, 27 C) | 4 | 0.2501 | 0.2500 | 34.8 | 9.35 |
+| slow (ss, 1.08 V, -40 C) | 9 | 0.2045 | 0.2045 | 58.4 | 10.64 |
+| fast (ff, 1.32 V, 85 C) | 1 | 0.2889 | 0.2889 | 19.7 | 3.28 |
