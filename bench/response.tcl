@@ -60,6 +60,11 @@ proc response::ramp {code header name} {
         lappend sweeps temperature "dc temp 27 $temp $step" [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
     }
     lappend sweeps supply "dc vsupply 0.5 [run::supply $header] 0.01" [run::testbench $code]
+
+    # Ramp the supply in time from 0 V as the last way, since the DC sweep can stall on the well diodes
+    # and a running macro comes up from a supply ramp in the working state
+    set ramped [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 20u {vdd})"] [run::testbench $code]]
+    lappend sweeps "supply ramp in time" "tran 2u 600u 0 2u" $ramped
     set failure ""
     foreach {kind sweep testbench} $sweeps {
         file delete $data
