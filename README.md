@@ -45,9 +45,9 @@ The figures below come from the run `signoff run signoff/buglif.toml` of 2026-12
 | Core Q alone, ideal line currents | 2.5 to 3.8 | 3.16 | 3.29 | 2.90 | extracted core (`signoff/buglif_core.toml`) | met |
 | Trim current, code 15 over code 0 | 2.293 to 2.435 | 2.348 | 2.350 | 2.346 | extracted trim (`signoff/buglif_trim.toml`) | met |
 
-The verdict of that run is SIGNOFF OPEN, with only the gap of the Verilog-A model open. `signoff/buglif_core.toml` and `signoff/buglif_trim.toml` each end in SIGNOFF PASS (DRC, LVS, extraction and the block's own row). `signoff/pending` lists what is still open: the model, its row and its planted fault, and three mismatch samples at slow that find no operating point.
+The verdict of that run is SIGNOFF OPEN, with only the gap of the Verilog-A model open. `signoff/buglif_core.toml` and `signoff/buglif_trim.toml` each end in SIGNOFF PASS (DRC, LVS, extraction and the block's own row). `signoff/pending` lists what is still open: the model, its row and its planted fault, and one mismatch sample at slow (of 30) that finds no operating point.
 
-The mismatch runs at slow, fast and ff at -40 C (`make mismatch`, schematic netlists, 30 samples each) are in `doc/runs/mismatch.md`, the crossings (`make crossings`, schematic) in `doc/runs/crossings.md`, and the review runs (`make review`, schematic) in `doc/runs/`. The crossings run gives f0 of 0.918 MHz at ss, 1.08 V and 85 C with the code searched on the schematic, below the 0.92 MHz limit, which the specification states at tt, slow and fast only. The review table is `doc/design_review.rst` and the design failures are in `doc/failures.md`.
+The mismatch runs at slow, fast and ff at -40 C (`make mismatch`, schematic netlists, 30 samples each) are in `doc/runs/mismatch.md` (f0 reaches 1.112 MHz at ff and -40 C there, a point that the specification does not state), the crossings (`make crossings`, schematic) in `doc/runs/crossings.md`, and the review runs (`make review`, schematic) in `doc/runs/`. The crossings run gives f0 of 0.918 MHz at ss, 1.08 V and 85 C with the code searched on the schematic, below the 0.92 MHz limit, which the specification states at tt, slow and fast only. The review table is `doc/design_review.rst` and the design failures are in `doc/failures.md`.
 
 | Drawn cell | Area | Drawing script |
 |---|---|---|
@@ -94,4 +94,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it.
+It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone took 10 minutes (2026-12-24).

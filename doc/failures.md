@@ -116,7 +116,7 @@ The first pull-downs set their loads by length (a 1u/10u device against the 1u/4
 
 ## Three mismatch samples at slow found no operating point
 
-In the 30-sample mismatch run at slow (`make mismatch`, schematic), samples 1, 6 and 29 first gave no figures. In each, the trim search at 1.2 V and 27 C met a code whose operating point converged only by ngspice's transient fallback, which ended in the dead solution (n2 at VDD, n1 near 0.2 V), and the supply sweep that the response bench then tries stopped with a time step too small, at 0.31 to 0.59 V, on the well diode of the n1 isolbox. Lowering gmin or refining the sweep did not move it past the diode. The starting guesses now include the filtered source lines and the detector nodes of the pull-downs, and a failed operating point is tried again from those guesses before the sweep, since the last operating point of the search can lie four codes away. Samples 1 and 6 then converge (rerun alone with the same seeds), and sample 29 still ends in the dead solution at code 11. The rerun of the whole slow set is in the mismatch record, and the item stands in the pending list while any sample there gives no figures.
+In the 30-sample mismatch run at slow (`make mismatch`, schematic), samples 1, 6 and 29 first gave no figures. In each, the trim search at 1.2 V and 27 C met a code whose operating point converged only by ngspice's transient fallback, which ended in the dead solution (n2 at VDD, n1 near 0.2 V), and the supply sweep that the response bench then tries stopped with a time step too small, at 0.31 to 0.59 V, on the well diode of the n1 isolbox. Lowering gmin or refining the sweep did not move it past the diode. The starting guesses now include the filtered source lines and the detector nodes of the pull-downs, and a failed operating point is tried again from those guesses before the sweep, since the last operating point of the search can lie four codes away. As the last way, the response bench now ramps the supply in time from 0 V, which brings a running macro up in the working state. In the rerun of the whole slow set (mismatch record) samples 1 and 6 give figures, and sample 29 finds its code (7) but its operating point at 1.08 V and -40 C still converges only by the transient fallback, after every way. The item stands in the pending list while a sample gives no figures.
 
 ## The keeper level drifted with the codes
 
