@@ -49,7 +49,7 @@ proc response::remember {log name} {
 
 # Find an operating point by a sweep from a known state, and keep its last point as the guess
 # Away from 27 C the temperature is swept first from the last guess, since the supply ramp can stall on the
-# isolated wells' diodes at -40 C; the supply ramp from 0.5 V is the second way.
+# isolated wells' diodes at -40 C; the supply sweep from 0.5 V is the second way and a supply ramp in time the third.
 proc response::ramp {code header name} {
     variable guess
     set folder [run::setting dir]
