@@ -3,6 +3,8 @@
 namespace eval response {
     # Node voltages of the last operating point that converged, used as the next run's starting guess
     variable guess {}
+    # Relative tolerance of the operating point when the header's own does not converge, else empty
+    variable tolerance ""
 }
 
 # Return the starting guess for the next operating point
@@ -62,9 +64,10 @@ proc response::ramp {code header name} {
     lappend sweeps supply "dc vsupply 0.5 [run::supply $header] 0.01" [run::testbench $code]
 
     # Ramp the supply in time from 0 V as the last way, since the DC sweep can stall on the well diodes
-    # and a running macro comes up from a supply ramp in the working state
+    # and a running macro comes up from a supply ramp in the working state. The run lasts 5 ms, since at
+    # slow and -40 C the level-shift node n3 still moves by a millivolt per 100 us after 600 us.
     set ramped [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 20u {vdd})"] [run::testbench $code]]
-    lappend sweeps "supply ramp in time" "tran 2u 600u 0 2u" $ramped
+    lappend sweeps "supply ramp in time" "tran 50u 5m 0 2u" $ramped
     set failure ""
     foreach {kind sweep testbench} $sweeps {
         file delete $data
@@ -120,11 +123,13 @@ wrdata $data all
 
 # Return the deck up to its control section: models, cells, testbench, a running macro and the AC source
 proc response::small_signal {code header} {
+    variable tolerance
     set testbench [string map [list [run::nodeset] [nodeset]] [run::testbench $code]]
+    set options [expr {$tolerance eq "" ? "sparse" : "sparse reltol=$tolerance"}]
     return "$header\n[run::cells]\n$testbench
 vpd pd_drive 0 0
 iac 0 iin dc 0 ac 1
-.options sparse"
+.options $options"
 }
 
 # Write and run an AC sweep at one code, return the band-pass figures
@@ -133,10 +138,15 @@ proc response::sweep {code header name} {
     set data [file join $folder $name.dat]
 
     # Retry a failed operating point from the fixed starting guesses, since the last operating point can lie
-    # several codes away, and then from the end of a supply ramp, which carries the solution along
+    # several codes away, and then from the end of a supply ramp, which carries the solution along.
+    # The last way keeps the ramp's end as the guess and loosens the operating point's relative tolerance
+    # from the header's 1e-4 to 1e-3: in one slow mismatch sample Newton reaches the working state only so,
+    # even from a guess settled over 5 ms. The figures then say so, and the noise run keeps that tolerance.
     variable guess
+    variable tolerance
+    set tolerance ""
     set last $guess
-    foreach attempt {first fresh ramped} {
+    foreach attempt {first fresh ramped coarse} {
         if {$attempt eq "fresh"} {
             if {[llength $last] == 0} continue
             set guess {}
@@ -144,6 +154,10 @@ proc response::sweep {code header name} {
         if {$attempt eq "ramped"} {
             set guess $last
             ramp $code $header $name
+        }
+        if {$attempt eq "coarse"} {
+            set tolerance 1e-3
+            puts "response: operating point of $name at reltol $tolerance from the end of the supply ramp"
         }
         file delete $data
         set text "[small_signal $code $header]
@@ -167,6 +181,14 @@ wrdata $data mag(v(out))
     }
     set table [measure::read $data]
     set figures [measure::bandpass [measure::column $table frequency] [measure::column $table mag(v(out))]]
+    # The relative tolerance that the operating point met: this deck's own, else the header's, else ngspice's 1e-3
+    if {$tolerance ne ""} {
+        dict set figures reltol $tolerance
+    } elseif {[regexp {reltol=([0-9.eE+-]+)} $header -> value]} {
+        dict set figures reltol $value
+    } else {
+        dict set figures reltol 1e-3
+    }
     puts [format "response: code %d f0 %.4f MHz q %.3f" $code [expr {[dict get $figures f0] / 1e6}] [dict get $figures q]]
     return $figures
 }

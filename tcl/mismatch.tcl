@@ -20,11 +20,14 @@ proc samples {name count} {
     for {set seed 1} {$seed <= $count} {incr seed} {
         set run [corner::prepare mismatch-$name $process $temp $vdd $seed]
         if {[catch {exec tclsh [file join $here .. bench trim.tcl] 2>@1} log]} {
-            set reason [lsearch -inline -all -not [split [string trim $log] \n] "child process exited abnormally"]
-            set line "sample $seed failed: [lindex $reason end]"
+            # The reason is the error message, the line before the stack trace that tclsh prints
+            set lines [split [string trim $log] \n]
+            set at [lsearch -regexp $lines {^\s+while executing$}]
+            set reason [expr {$at > 0 ? [lindex $lines [expr {$at - 1}]] : [lindex $lines end]}]
+            set line "sample $seed failed: [string trim $reason]"
         } else {
             set figures {}
-            foreach key {code f0_mhz q peak_dbohm noise_pa} {
+            foreach key {code f0_mhz q peak_dbohm noise_pa op_reltol} {
                 if {![regexp -line "^$key = (\\S+)$" $log -> value]} {
                     error "mismatch: sample $seed at $name printed no $key; see $run"
                 }
@@ -44,6 +47,7 @@ proc table {} {
     global corners folder
     set lines {"| Corner | Samples | Failed | Code | f0 (MHz) | Q min | Q mean | Q max | Q sigma |" "|---|---|---|---|---|---|---|---|---|"}
     set notes {}
+    set loose {}
     foreach {name setting} $corners {
         set path [file join $folder $name.txt]
         if {![file readable $path]} {
@@ -63,6 +67,12 @@ proc table {} {
                 continue
             }
             set figures [lrange $row 2 end]
+            if {![dict exists $figures op_reltol]} {
+                error "mismatch: a row of $path has no op_reltol; rerun tclsh tcl/mismatch.tcl $name"
+            }
+            if {[dict get $figures op_reltol] > 1e-4} {
+                lappend loose "- $name, sample [lindex $row 1]: operating point at reltol [dict get $figures op_reltol] (at the header's 1e-4 Newton did not converge)"
+            }
             lappend codes [dict get $figures code]
             lappend f0s [dict get $figures f0_mhz]
             lappend qs [dict get $figures q]
@@ -90,6 +100,10 @@ proc table {} {
     if {[llength $notes]} {
         puts $handle "\nSamples that gave no figures:\n"
         puts $handle [join $notes \n]
+    }
+    if {[llength $loose]} {
+        puts $handle "\nSamples whose operating point converged only at a looser relative tolerance (bench/response.tcl, its last way):\n"
+        puts $handle [join $loose \n]
     }
     close $handle
     puts "mismatch: wrote $path"
