@@ -45,9 +45,9 @@ The figures below come from the run `signoff run signoff/buglif.toml` of 2026-12
 | Core Q alone, ideal line currents | 2.5 to 3.8 | 3.16 | 3.29 | 2.90 | extracted core (`signoff/buglif_core.toml`) | met |
 | Trim current, code 15 over code 0 | 2.293 to 2.435 | 2.348 | 2.350 | 2.346 | extracted trim (`signoff/buglif_trim.toml`) | met |
 
-The verdict of that run is SIGNOFF OPEN, with only the gap of the Verilog-A model open. `signoff/buglif_core.toml` and `signoff/buglif_trim.toml` each end in SIGNOFF PASS (DRC, LVS, extraction and the block's own row). `signoff/pending` lists what is still open: the model, its row and its planted fault, and one mismatch sample at slow (of 30) that finds no operating point.
+The verdict of that run is SIGNOFF OPEN, with only the gap of the Verilog-A model open. `signoff/buglif_core.toml` and `signoff/buglif_trim.toml` each end in SIGNOFF PASS (DRC, LVS, extraction and the block's own row). `signoff/pending` lists what is still open: the model, its row and its planted fault.
 
-The mismatch runs at slow, fast and ff at -40 C (`make mismatch`, schematic netlists, 30 samples each) are in `doc/runs/mismatch.md` (f0 reaches 1.112 MHz at ff and -40 C there, a point that the specification does not state), the crossings (`make crossings`, schematic) in `doc/runs/crossings.md`, and the review runs (`make review`, schematic) in `doc/runs/`. The crossings run gives f0 of 0.918 MHz at ss, 1.08 V and 85 C with the code searched on the schematic, below the 0.92 MHz limit, which the specification states at tt, slow and fast only. The review table is `doc/design_review.rst` and the design failures are in `doc/failures.md`.
+The mismatch runs at slow, fast and ff at -40 C (`make mismatch`, schematic netlists, 30 samples each) are in `doc/runs/mismatch.md` (every sample gives figures, one at slow with its operating point at a relative tolerance of 1e-3, and f0 reaches 1.112 MHz at ff and -40 C, a point that the specification does not state), the crossings (`make crossings`, schematic) in `doc/runs/crossings.md`, and the review runs (`make review`, schematic) in `doc/runs/`. The crossings run gives f0 of 0.918 MHz at ss, 1.08 V and 85 C with the code searched on the schematic, below the 0.92 MHz limit, which the specification states at tt, slow and fast only. The review table is `doc/design_review.rst` and the design failures are in `doc/failures.md`.
 
 | Drawn cell | Area | Drawing script |
 |---|---|---|
@@ -85,7 +85,7 @@ It netlists the schematics, searches the code at 1.2 V and 27 C on that process 
 | `make rules` | measures LU.b and the wide-line spacing rules on both drawn cells with `layout/rules.py` |
 | `make plots` | writes the PNG of each drawn cell into `doc/` |
 | `make trim`, `make review`, `make crossings` | repeat the records of `doc/trim_codes.md` and `doc/runs/` |
-| `make mismatch` | 30 mismatch samples at slow, fast and ff at -40 C into `doc/runs/mismatch.md`; about 25 minutes on three cores, outside CI |
+| `make mismatch` | 30 mismatch samples at slow, fast and ff at -40 C into `doc/runs/mismatch.md`; about 45 minutes on three cores, outside CI |
 | `make signoff` | draws, then runs `signoff run` on every configuration in `signoff/` |
 
 Run the tests and the sign-off:

@@ -37,7 +37,7 @@ Choose the code at 1.2 V and 27 C for your process corner. On the extracted core
 | Supply current | code 15 | 22.0 | | | uA |
 | Power-down current | | | | 23.1 | nA |
 
-Slow is ss at 1.08 V and -40 C with high rppd and cap_cmim, fast is ff at 1.32 V and 85 C with low ones. Q ranged from 3.06 to 3.20 over 30 mismatch samples at tt (sign-off run), and from 2.84 to 3.60 over the samples at slow, fast and ff at -40 C (`make mismatch`, schematic, in `doc/runs/mismatch.md`, where one sample at slow gave no figures). In that run f0 at ff and -40 C reached 1.112 MHz, above 1.08 MHz, at the code searched at 27 C. The crossings outside these corners are in `doc/runs/crossings.md` (schematic). At ss, 1.08 V and 85 C, f0 falls to 0.918 MHz there, so a part that runs hot at low supply needs the next code. The largest noise sources at the fast corner are in `doc/runs/noise_fast.md`.
+Slow is ss at 1.08 V and -40 C with high rppd and cap_cmim, fast is ff at 1.32 V and 85 C with low ones. Q ranged from 3.06 to 3.20 over 30 mismatch samples at tt (sign-off run), and from 2.84 to 3.60 over the samples at slow, fast and ff at -40 C (`make mismatch`, schematic, in `doc/runs/mismatch.md`). In that run f0 at ff and -40 C reached 1.112 MHz, above 1.08 MHz, at the code searched at 27 C. The crossings outside these corners are in `doc/runs/crossings.md` (schematic). At ss, 1.08 V and 85 C, f0 falls to 0.918 MHz there, so a part that runs hot at low supply needs the next code. The largest noise sources at the fast corner are in `doc/runs/noise_fast.md`.
 
 ## Power-down and wake
 

@@ -116,7 +116,7 @@ The first pull-downs set their loads by length (a 1u/10u device against the 1u/4
 
 ## Three mismatch samples at slow found no operating point
 
-In the 30-sample mismatch run at slow (`make mismatch`, schematic), samples 1, 6 and 29 first gave no figures. In each, the trim search at 1.2 V and 27 C met a code whose operating point converged only by ngspice's transient fallback, which ended in the dead solution (n2 at VDD, n1 near 0.2 V), and the supply sweep that the response bench then tries stopped with a time step too small, at 0.31 to 0.59 V, on the well diode of the n1 isolbox. Lowering gmin or refining the sweep did not move it past the diode. The starting guesses now include the filtered source lines and the detector nodes of the pull-downs, and a failed operating point is tried again from those guesses before the sweep, since the last operating point of the search can lie four codes away. As the last way, the response bench now ramps the supply in time from 0 V, which brings a running macro up in the working state. In the rerun of the whole slow set (mismatch record) samples 1 and 6 give figures, and sample 29 finds its code (7) but its operating point at 1.08 V and -40 C still converges only by the transient fallback, after every way. Sample 29 was then read by hand (decks of `tcl/corner.tcl` at ss, 1.08 V, -40 C, seed 29). The supply ramp in time ends in the working state (n2 0.854 V, N4 0.362 V), and a 5 ms run holds it within 0.3 mV, so the macro does run there. Newton from that state as the starting guess does not converge at the relative tolerance of 1e-4 of the header, even with 1000 iterations, while at 1e-3 it converges at once on the same state; at 1e-3 from the end of a 600 us ramp it does not, since the level-shift node n3 still moves by about 1 mV per 100 us there. Fix, in the response bench: the supply ramp in time runs 5 ms, and as its last way the bench takes the ramp's end as the guess and the operating point at reltol 1e-3; the trim bench prints the tolerance that its operating point met (`op_reltol`), and the mismatch record lists each sample that needed the looser one. Sample 29 then gives code 7, f0 1.030 MHz and Q 3.19 at slow (by-hand run of the trim bench on its corner and seed, schematic).
+In the 30-sample mismatch run at slow (`make mismatch`, schematic), samples 1, 6 and 29 first gave no figures. In each, the trim search at 1.2 V and 27 C met a code whose operating point converged only by ngspice's transient fallback, which ended in the dead solution (n2 at VDD, n1 near 0.2 V), and the supply sweep that the response bench then tries stopped with a time step too small, at 0.31 to 0.59 V, on the well diode of the n1 isolbox. Lowering gmin or refining the sweep did not move it past the diode. The starting guesses now include the filtered source lines and the detector nodes of the pull-downs, and a failed operating point is tried again from those guesses before the sweep, since the last operating point of the search can lie four codes away. As the last way, the response bench now ramps the supply in time from 0 V, which brings a running macro up in the working state. In the rerun of the whole slow set (mismatch record) samples 1 and 6 give figures, and sample 29 finds its code (7) but its operating point at 1.08 V and -40 C still converges only by the transient fallback, after every way. The decks of sample 29 were then run one at a time outside the bench (`tcl/corner.tcl` at ss, 1.08 V, -40 C, seed 29). The supply ramp in time ends in the working state (n2 0.854 V, N4 0.362 V), and a 5 ms run holds it within 0.3 mV, so the macro does run there. Newton from that state as the starting guess does not converge at the relative tolerance of 1e-4 of the header, even with 1000 iterations, while at 1e-3 it converges at once on the same state; at 1e-3 from the end of a 600 us ramp it does not, since the level-shift node n3 still moves by about 1 mV per 100 us there. Fix, in the response bench: the supply ramp in time runs 5 ms, and as its last way the bench takes the ramp's end as the guess and the operating point at reltol 1e-3; the trim bench prints the tolerance that its operating point met (`op_reltol`), and the mismatch record lists each sample that needed the looser one. In the rerun of all three corners (`make mismatch`, schematic, mismatch record) every sample gives figures, and sample 29 at slow gives code 7, f0 1.030 MHz and Q 3.19 with its operating point at 1e-3.
 
 ## The keeper level drifted with the codes
 

@@ -6,10 +6,10 @@ Each sample draws the kit's mismatch models with its own seed (1 to 30), searche
 
 | Corner | Samples | Failed | Code | f0 (MHz) | Q min | Q mean | Q max | Q sigma |
 |---|---|---|---|---|---|---|---|---|
-| slow (ss, 1.08 V, -40 C) | 30 | 1 | 7 to 11 | 0.990 to 1.042 | 3.279 | 3.412 | 3.602 | 0.080 |
+| slow (ss, 1.08 V, -40 C) | 30 | 0 | 7 to 11 | 0.990 to 1.042 | 3.191 | 3.404 | 3.602 | 0.088 |
 | fast (ff, 1.32 V, 85 C) | 30 | 0 | 0 to 2 | 0.938 to 1.003 | 2.840 | 2.989 | 3.122 | 0.071 |
 | fast_cold (ff, 1.32 V, -40 C) | 30 | 0 | 0 to 2 | 1.016 to 1.112 | 2.850 | 3.184 | 3.464 | 0.144 |
 
-Samples that gave no figures:
+Samples whose operating point converged only at a looser relative tolerance (bench/response.tcl, its last way):
 
-- slow, sample 29 failed:     (file "tcl/../bench/trim.tcl" line 15)
+- slow, sample 29: operating point at reltol 0.001 (at the header's 1e-4 Newton did not converge)
