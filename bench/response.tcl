@@ -223,3 +223,27 @@ proc response::measure {code header} {
     dict set figures noise $noise
     return $figures
 }
+
+# Sweep the input-referred noise from 100 kHz to 10 MHz into noise_spectrum.dat, at the operating point of the last sweep
+proc response::noise_spectrum {code header} {
+    set data [file join [run::setting dir] noise_spectrum.dat]
+    file delete $data
+    set text "[small_signal $code $header]
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(out) iac dec 20 100k 10meg
+setplot noise1
+wrdata $data inoise_spectrum onoise_spectrum
+.endc"
+    set log [run::ngspice noise_spectrum $text]
+    if {[string match "*Transient op finished*" $log]} {
+        error "response: the operating point of noise_spectrum converged only by ngspice's transient fallback"
+    }
+    set table [measure::read $data]
+    set frequencies [measure::column $table frequency]
+    measure::column $table inoise_spectrum
+    puts [format "response: noise spectrum of %d points from %.0f kHz to %.1f MHz in %s" [llength $frequencies] \
+        [expr {[lindex $frequencies 0] / 1e3}] [expr {[lindex $frequencies end] / 1e6}] $data]
+    return $data
+}

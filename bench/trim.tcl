@@ -19,3 +19,6 @@ puts [format "q = %.4f" [dict get $result q]]
 puts [format "peak_dbohm = %.3f" [expr {20 * log10([dict get $result peak])}]]
 puts [format "noise_pa = %.4f" [expr {[dict get $result noise] * 1e12}]]
 puts [format "op_reltol = %g" [dict get $result reltol]]
+
+# Keep the noise spectrum for the plots
+response::noise_spectrum $code [run::header]
