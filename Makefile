@@ -36,9 +36,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "layout: $< wrote no $@; see build/layout/$*.log"; exit 1; }
 
-# Plot each drawn cell into doc/; CI does not run this
+# Plot the drawn cells and the bench data of one run into doc/; CI does not run this
+RUN ?= build/signoff/buglif
+MODEL ?= run
 plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds $$cell doc/$$cell.png || exit 1; done
+	tclsh tcl/plots.tcl $(RUN) $(MODEL)
 
 sim: netlist
 	tclsh tcl/standalone.tcl trim $(CORNER) $(TEMP) $(VDD)

@@ -83,7 +83,7 @@ It netlists the schematics, searches the code at 1.2 V and 27 C on that process 
 | `make layout` | draws the core and the trim mirror from their Magic scripts into `build/layout`, and signs off nothing |
 | `make core-lvs` | draws, then runs DRC, LVS, extraction and the block's own row through `signoff run` on each configuration of kind analog |
 | `make rules` | measures LU.b and the wide-line spacing rules on both drawn cells with `layout/rules.py` |
-| `make plots` | writes the PNG of each drawn cell into `doc/` |
+| `make plots` | writes the PNG of each drawn cell into `doc/`, and plots the transimpedance, the noise spectrum, f0 against the code and the wake from the trim, wake and model benches' data of one run (`RUN`, by default the sign-off run in `build/signoff/buglif`; `MODEL=none` leaves the model out), as listed in `doc/plots.md`. It needs gnuplot (`gnuplot-nox`), and CI does not run it |
 | `make trim`, `make review`, `make crossings` | repeat the records of `doc/trim_codes.md` and `doc/runs/` |
 | `make mismatch` | 30 mismatch samples at slow, fast and ff at -40 C into `doc/runs/mismatch.md`; about 25 minutes on three cores, outside CI |
 | `make signoff` | draws, then runs `signoff run` on every configuration in `signoff/` |
