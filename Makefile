@@ -81,5 +81,8 @@ test: netlist unit rules signoff
 clean:
 	rm -rf build
 
-va:
-	@echo "make $@: not built yet; its rows stand in signoff/pending"; exit 1
+# Build the model, then compare it with the transistors at one corner (CORNER, TEMP, VDD), schematic
+va: netlist
+	@mkdir -p build/va
+	openvaf va/buglif.va -o build/va/buglif.osdi
+	tclsh tcl/standalone.tcl model $(CORNER) $(TEMP) $(VDD)

@@ -121,13 +121,13 @@ proc wake_figures {times output freq} {
         fall [model::fall_tau $times $output 2.0005e-6 $level] level $level]
 }
 
-# Macro response at code 6, the figure that the model is judged against
+# Run the macro at code 6, the response that the model is judged against
 puts "model: macro response at code $code"
 set macro [response::sweep $code $header macro]
 set table [measure::read [file join $folder macro.dat]]
 write_curve $table mag(v(out)) [file join $folder macro_ac.dat]
 
-# Core admittances at its operating point: a test current into each node in turn, the others open
+# Measure the core's admittances at its operating point, with a test current into each node in turn
 puts "model: core admittances at [expr {$frequency / 1e6}] MHz"
 set probes [dict create n1 xdut.n1 n2 xdut.n2 n4 xdut.n4 iin iin x xdut.x n3 xdut.xcore.n3]
 set sources {}
@@ -169,7 +169,7 @@ foreach probe $model::nodes {
 }
 set admittance [model::invert $impedance]
 
-# Capacitors C1 and C2 as the netlist holds them, at the corner
+# Measure C1 and C2 as the netlist holds them, at the corner
 puts "model: capacitors C1 and C2"
 set lines {}
 dict for {name instances} [capacitors [run::setting netlist] buglif_core {c1 {N4 VSS} c2 {n2 n1}}] {
@@ -195,7 +195,7 @@ foreach name {c1 c2} {
     set capacitance($name) [measure::positive $value "model: $name"]
 }
 
-# Map the admittances onto the core's parameters, and report how closely the model's own matrix follows
+# Map the admittances onto the model, and report how closely the model's own matrix follows them
 set parameters [model::core $admittance $omega $source $capacitance(c1) $capacitance(c2)]
 set rebuilt [model::admittance $parameters $omega $source]
 set worst 0.0
@@ -206,7 +206,7 @@ foreach row $admittance rebuiltRow $rebuilt {
 }
 puts [format "model: the model's admittances differ from the core's by %.4f uS at most" [expr {$worst * 1e6}]]
 
-# Buffer alone at its working input level, into its load
+# Run the buffer alone at its working input level, into its load
 puts "model: buffer alone"
 foreach node {xdut.n4 xdut.vbp} {
     if {![dict exists $response::guess $node]} {
@@ -251,7 +251,7 @@ if {![file exists $osdi]} {
     error "model: openvaf wrote no $osdi"
 }
 
-# Model response at code 6
+# Run the model at code 6
 puts "model: model response"
 set data [file join $folder model.dat]
 file delete $data
@@ -266,10 +266,25 @@ wrdata $data mag(v(out))
 set table [measure::read $data]
 set response [measure::bandpass [measure::column $table frequency] [measure::column $table mag(v(out))]]
 write_curve $table mag(v(out)) [file join $folder model_ac.dat]
+
+# Compare the two curves point by point over the sweep
+set macroTable [measure::read [file join $folder macro.dat]]
+set modelFreqs [measure::column $table frequency]
+set macroFreqs [measure::column $macroTable frequency]
+if {[llength $modelFreqs] != [llength $macroFreqs]} {
+    error "model: the sweeps of the model and the macro have [llength $modelFreqs] and [llength $macroFreqs] points"
+}
+set curveGap 0.0
+foreach modelFreq $modelFreqs macroFreq $macroFreqs modelPoint [measure::column $table mag(v(out))] macroPoint [measure::column $macroTable mag(v(out))] {
+    if {abs($modelFreq - $macroFreq) > 1e-6 * $macroFreq} {
+        error "model: the sweeps of the model and the macro differ at $macroFreq Hz"
+    }
+    set curveGap [expr {max($curveGap, abs(20.0 * log10($modelPoint / $macroPoint)))}]
+}
 set f0 [dict get $response f0]
 puts [format "model: f0 %.4f MHz q %.3f" [expr {$f0 / 1e6}] [dict get $response q]]
 
-# Wake of the macro at code 6 with a tone at the model's f0, as in the wake bench. The envelope settles from
+# Wake the macro at code 6 with a tone at the model's f0, as in the wake bench. The envelope settles from
 # above, as the DC error rings down, which a first-order state cannot follow: tau_wake is the time constant
 # that comes within 1 dB of the tone when the macro does, and tau_off that of the output's fall after PD rises.
 # The settling time steps by half a period, so the crossing is taken a quarter period after it.
@@ -279,12 +294,12 @@ set macroWake [wake_figures $times $output $f0]
 dict set parameters tau_wake [dict get $macroWake rise]
 dict set parameters tau_off [dict get $macroWake fall]
 
-# Wake of the model with the same tone
+# Wake the model with the same tone
 puts "model: wake of the model"
 lassign [wake_run model_wake [model_deck $osdi $parameters $supply $source {{rpd pd_drive pd 1k}}] $f0] times output
 set modelWake [wake_figures $times $output $f0]
 
-# Figures
+# Print the figures
 set peakModel [expr {20 * log10([dict get $response peak])}]
 set peakMacro [expr {20 * log10([dict get $macro peak])}]
 puts [format "gap_db = %.4f" [expr {abs($peakModel - $peakMacro)}]]
@@ -296,6 +311,7 @@ puts [format "q_macro = %.4f" [dict get $macro q]]
 puts [format "peak_macro_dbohm = %.3f" $peakMacro]
 puts [format "f0_gap_pct = %.3f" [expr {100.0 * ($f0 / [dict get $macro f0] - 1.0)}]]
 puts [format "q_gap_pct = %.3f" [expr {100.0 * ([dict get $response q] / [dict get $macro q] - 1.0)}]]
+puts [format "curve_gap_db = %.4f" $curveGap]
 puts [format "alpha = %.4f" [expr {[dict get $parameters gm_cg] / ([dict get $parameters gm_cg] + 1.0 / [dict get $source r])}]]
 dict for {name value} $parameters {
     switch -glob $name {
