@@ -125,3 +125,15 @@ After C1 and C2 became 10 and 7 units, the codes searched on the schematic fell 
 ## The function and THD decks fell into the dead solution at slow
 
 After the MIB change, `signoff run signoff/buglif.toml` gave a tone of 6.0 mV after a wake and THD of -24.4 dBc at slow, against 14.6 mV and -30.4 dBc in the run before. Both decks start from an operating point with PD low, which at slow on the extracted core converged only by ngspice's transient fallback and ended with n1 at 0.06 V, the dead solution. The starting guesses of every deck and bench now also hold the three filtered source lines, the sink line and the detector nodes of the pull-downs, and Newton then converges on the working state at tt, slow and fast without the fallback. The next run gave 14.6 mV and -30.4 dBc at slow again.
+
+## The model on n1, n2 and N4 alone missed the peak by 7.5 dB
+
+The first Verilog-A model held the core on n1, n2 and N4 only, with one capacitance for each pair of nodes, the mean of what the two ends see in the core's admittance matrix at 1 MHz. At tt on the extracted core (`tclsh bench/model.tcl` with the netlist of a `signoff sim` run) it gave Q 1.60 and a peak of 95.2 dBohm, against 3.11 and 102.7 dBohm of the macro at code 6. The matrix showed why: n2 sees 0.37 pF more towards n1 than n1 sees towards n2, and 0.48 uS that has no counterpart. M1's signal current returns through MSHIFT and moves x, and M4's gate capacitance (about 0.4 pF) passes that movement back into n2, a path that raises Q. The model now holds x and n3 as nodes of their own (M1 from n3 to n1, M4 as a follower from n2 to x, MSHIFT between n3 and x) and writes each coupling from both of its ends, because the MOS charges are not reciprocal. The gap of the peaks is then 0.04 dB at tt, 0.05 dB at slow and 0.03 dB at fast (`doc/runs/model.md`).
+
+## The wake envelope of the macro settles from above
+
+After a wake at code 6, the tone at OUT of the extracted macro first rises to five times its settled amplitude, as the DC error of the biquad rings down at f0, and then settles (wake transient of the model bench at tt). A least-squares fit of 1 - exp(-t/tau) to that envelope has no rise to fit, so tau_wake is the time constant that comes within 1 dB of the tone when the macro does. The first model also scaled the buffer's DC level by the wake state, and the tone fit read that ramp of 0.65 V as tone for 1.5 us longer (a model wake of 6.67 us against 5.13 us at tt). The level now follows PD directly, because the macro's own level settles within 1.5 us.
+
+## The C2 fault with fewer units did not draw
+
+C2 drawn as 3 or 4 units beside the 10 of C1 stopped the drawing script (`make layout` on a patched copy) with "a group of C1 does not reach the top row", because the array then has three rows of five places and a group of C1 units is cut off from the top row. The fault keeps the seven places of C2 and draws them from units of half the area (7.57 um square), each with its Metal5 bottom plate at the full unit size, so that the joins of the array still meet it. DRC (`signoff run signoff/buglif_core.toml --only drc` on the patched copy) and LVS pass on that drawing.
