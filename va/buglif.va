@@ -1,11 +1,12 @@
 // Buglif macro model
 //
-// Each parameter is measured by bench/model.tcl at the corner, code 6:
+// The parameters are measured by bench/model.tcl at the corner, code 6:
 //   core run     the admittances of n1, n2, N4, IIN, x and n3 at 1 MHz, with the core at its
 //                operating point in the macro: every gm, gds, conductance and parasitic below
 //   capacitors   the cap_cmim instances that the netlist holds on N4-VSS and n2-n1: c1, c2
 //   buffer run   buglif_buf alone into 0.5 pF at its working input level: ab, wb, v_out
 //   wake run     the envelope of the macro's wake at the model's f0: tau_wake, tau_off
+// v_edge, the width of the step at which PD is read, is the model's own choice.
 
 `include "disciplines.vams"
 
