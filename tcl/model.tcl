@@ -124,8 +124,8 @@ set model::couplings {n1 n2 c2 n1 n3 {} n2 n3 {} n2 n4 {} n2 x {} n3 x {}}
 # Y(j,k) is the current that leaves node j into the circuit for 1 V on node k, with the
 # testbench's source still in Y(IIN, IIN), at the angular frequency omega. The capacitors C1
 # and C2 as the netlist holds them are given, so that the rest of each node's capacitance
-# remains as its parasitics (Eq. 11 of the first reference). Couplings to other nodes are
-# counted to ground.
+# remains as its parasitics, grouped as in Eq. 11 of "Transimpedance type MOS-C bandpass
+# analog filter core circuits" (Section 3). Couplings to other nodes are counted to ground.
 proc model::core {admittance omega source c1 c2} {
     variable nodes
     variable couplings

@@ -7,6 +7,11 @@
 //   buffer run   buglif_buf alone into 0.5 pF at its working input level: ab, wb, v_out
 //   wake run     the envelope of the macro's wake at the model's f0: tau_wake, tau_off
 // v_edge, the width of the step at which PD is read, is the model's own choice.
+//
+// The core is Fig. 1d of "Transimpedance type MOS-C bandpass analog filter core circuits" (Section 3)
+// as built. With ideal devices it is Eq. 3, the gds terms give the zero of Eq. 9, and the parasitics
+// are grouped by node as in Eq. 11. n3 and x are nodes of their own, as n3 is in Eq. 12, because
+// M4's gate capacitance passes M1's current, which returns through MSHIFT and x, back into n2.
 
 `include "disciplines.vams"
 
