@@ -35,7 +35,3 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l14 lab=PD}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l16 lab=VSS}
 T {holds OUT at VSS while asleep} 650 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -100 0 0 {name=CWOUT model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -130 0 1 {name=l17 lab=OUT}
-C {devices/lab_pin.sym} 800 -70 0 1 {name=l18 lab=VSS}
-T {OUT route to the pin} 830 -110 0 0 0.2 0.2 {}
