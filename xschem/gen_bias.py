@@ -56,10 +56,6 @@ PASSIVE = [
     ('sg13g2_pr/rppd.sym', 'R4', 'rtap3', 'foot2', f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'equal to R1'),
     ('sg13g2_pr/cap_cmim.sym', 'CP', 'vbp', 'VDD', 'model=cap_cmim w=10u l=10u m=1', 'VBP follows VDD on the ramp'),
     ('sg13g2_pr/cap_cmim.sym', 'CX', 'kick', 'VDD', 'model=cap_cmim w=5u l=5u m=1', 'KICK follows VDD at power-up'),
-    ('sg13g2_pr/cap_cpara.sym', 'CW1', 'vbn', 'VSS', 'model=cparasitic C=5f', 'wire load, VBN runs to MN2 and MOUT'),
-    ('sg13g2_pr/cap_cpara.sym', 'CW2', 'vbp', 'VSS', 'model=cparasitic C=5f', 'wire load, VBP spans the mirror'),
-    ('sg13g2_pr/cap_cpara.sym', 'CW3', 'vbc', 'VSS', 'model=cparasitic C=3f', 'wire load, VBC to the cascodes'),
-    ('sg13g2_pr/cap_cpara.sym', 'CW4', 'rtop', 'VSS', 'model=cparasitic C=3f', 'wire load, MN2 sources to the rppd'),
 ]
 PINS = [('devices/iopin.sym', 'VDD'), ('devices/iopin.sym', 'VSS'), ('devices/ipin.sym', 'PD'),
         ('devices/ipin.sym', 'PDB'), ('devices/opin.sym', 'IREF')]
