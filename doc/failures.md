@@ -125,3 +125,11 @@ After C1 and C2 became 10 and 7 units, the codes searched on the schematic fell 
 ## The function and THD decks fell into the dead solution at slow
 
 After the MIB change, `signoff run signoff/buglif.toml` gave a tone of 6.0 mV after a wake and THD of -24.4 dBc at slow, against 14.6 mV and -30.4 dBc in the run before. Both decks start from an operating point with PD low, which at slow on the extracted core converged only by ngspice's transient fallback and ended with n1 at 0.06 V, the dead solution. The starting guesses of every deck and bench now also hold the three filtered source lines, the sink line and the detector nodes of the pull-downs, and Newton then converges on the working state at tt, slow and fast without the fallback. The next run gave 14.6 mV and -30.4 dBc at slow again.
+
+## Units of the buffer's source left unwired
+
+The first drawing of the buffer failed LVS (`signoff extract signoff/buglif_buf.toml buglif_buf`): three of the five units in the MSRC column were extracted with floating terminals. Each Metal4 drop started at the highest via of its net, and the Metal3 stubs of the lower units ended under the drop without a via to it. Every stub now ends in its own via. The same run then showed four Metal2 islands under the least area (M2.d) at the gate contacts of MFOL, whose two fingers cannot be joined on Metal2 past the source stripe, so each contact is lengthened away from the stripes.
+
+## Narrow bias units inside a guard ring
+
+The units of the bias narrower than 0.5 um (0.3u and 0.15u wide) were first drawn like the others, in the generator's guard ring with its vias (one-device cells, `signoff run --only drc,lvs,pex` on a throwaway configuration). With the drain and source leads widened on Metal1, LVS found them shorted to the ring. Without the widening DRC still failed M1.b, M1.d and M2.b, because the generator's vias leave no room between the contacts, the gate contact and the ring. They are now drawn without the ring and without the generator's vias, with Metal1 leads to vias beside the unit. Without a ring, `make rules` put the far end of the 0.3u/10u MHOLD 29.8 um from the nearest substrate tie (LU.b), so each narrow unit has a tie strip of its own below it. At MCLN the strip first lay under the lengthened lower gate contact and shorted PD to VSS (LVS), and it was smaller than the Activ and pSD areas (Act.d, pSD.k). The strip now lies at least 0.9 um below the lower gate contact and is at least 2 um long.

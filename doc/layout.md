@@ -1,10 +1,25 @@
-# Layout of the core
+# Layout
+
+Four of the five blocks are drawn, each by one Magic Tcl script in `layout/` that places the kit's own devices from Magic's SG13G2 generators and wires them with explicit paths. `make layout` runs every script in `build/layout` and writes one GDS per cell, and `make plots` draws each cell into `doc/`. Nothing that the scripts write is committed. The power-down cell (`buglif_pd`) is not drawn yet, so the macro still simulates its schematic with estimated wire loads.
+
+| Cell | Drawing script | Configuration | Area |
+|---|---|---|---|
+| buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 24,003 um^2 (298.5 x 80.4 um) |
+| buglif_trim | `layout/buglif_trim.tcl` | `signoff/buglif_trim.toml` | 4,044 um^2 (55.1 x 73.4 um) |
+| buglif_bias | `layout/buglif_bias.tcl` | `signoff/buglif_bias.toml` | 12,665 um^2 (171.8 x 73.7 um) |
+| buglif_buf | `layout/buglif_buf.tcl` | `signoff/buglif_buf.toml` | 555 um^2 (32.2 x 17.2 um) |
+
+The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for the bias and the buffer. The four cells take 41,267 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro.
+
+Every drawn cell has its layout key in `signoff/buglif.toml`, so every row of the macro simulates its extracted netlist (capacitance only), and its schematic carries no wire loads. Each also has a configuration of kind analog of its own with DRC, LVS, extraction and one row on the block alone. `make rules` measures LU.b and the wide-line spacing on every drawn cell.
+
+## Core
 
 The core (`buglif_core`) is drawn by one Magic Tcl script, `layout/buglif_core.tcl`. It places the kit's own devices from Magic's SG13G2 generators, copies in the kit's KLayout `isolbox` cell for the two isolated p-wells, and wires everything with explicit paths. `make layout` runs it in `build/layout` and writes `build/layout/buglif_core.gds`. Nothing it writes is committed.
 
 Each device size and each capacitor's unit count is one entry of the size table at the top of the script, in the terms of the core's schematic (w, l, ng and m). When a size changes in the schematic, change the same entry and run `make layout`; the rows, the capacitor array and the channel follow.
 
-## Floorplan
+### Floorplan
 
 The devices stand in one row above a channel of Metal2 tracks, one track per net. Every terminal drops to its track on Metal4, and Metal3 carries the short stubs from a device to its drop. The C1 and C2 array and the five 2 pF filter capacitors lie over the row and the channel on Metal5, TopMetal1 and TopMetal2, so they cost no area of their own. A lane in the row keeps a place free for the drops of each capacitor.
 
@@ -12,7 +27,7 @@ The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, ea
 
 ![Core layout](buglif_core.png)
 
-## Matching
+### Matching
 
 | Group | Drawn as |
 |---|---|
@@ -25,7 +40,7 @@ The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, ea
 
 The dummies have every terminal on their rail, so LVS drops them.
 
-## Isolated wells
+### Isolated wells
 
 The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` models for them stand in `spice/buglif.spice` at the drawn sizes, because signoff's LVS does not know the isolbox. M1, M4 and MSHIFT are drawn with their fingers side by side, which keeps the wells small. The well junction loads n1 and x and moves Q strongly (see the design failure notes).
 
@@ -36,12 +51,12 @@ The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` mod
 
 `make layout` prints the size of each well in `build/layout/buglif_core.log`. When a size changes, copy it to the `isolbox` lines of `spice/buglif.spice` and of `bench/core_q.sp`.
 
-## Results
+### Results
 
 | Figure | Value | Run |
 |---|---|---|
 | DRC, LVS and extraction | pass | `signoff run signoff/buglif_core.toml` |
-| Area | 24028 um^2 (298.9 x 80.4 um) | the same |
+| Area | 24,003 um^2 (298.5 x 80.4 um) | bounding box of `make layout` |
 | Farthest N+ from a substrate tie (LU.b) | 5.65 um | `make rules` |
 | Wide-line spacing rules | pass | the same |
 | Q of the core alone, extracted, ideal line currents | 3.30 (tt), 3.51 (slow), 3.00 (fast) | `signoff run signoff/buglif_core.toml`, row core_q |
@@ -60,6 +75,62 @@ The runs were `signoff sim signoff/buglif.toml trim --corner tt` (with `--schema
 
 The row core_q drives the core alone through its VBN and VBP lines with 1.8 uA each (the line current at code 7 at tt) into diode masters of four trim units, and its input through the 50 kOhm and 0.5 pF Norton source, and reads Q at N4.
 
+## Output buffer
+
+The buffer (`buglif_buf`) stands in one row above a channel of seven Metal2 tracks, in the manner of the core: every terminal leads sideways on Metal3 to a Metal4 drop onto its track, and the port labels (VDD, VSS, N4, OUT, VBP, PD) lie on the tracks. From the left the row holds MHOLD, MFOL, MSRC and MCUT. MFOL (two 4 um fingers) has its own n-well and guard ring on OUT, because its body is at its source. MSRC is one column of its three 1u/4u units between two dummies on VDD, since its master (the VBP diode) lies in the trim mirror. MCUT shares VDD with the well of MSRC but has a ring of its own.
+
+![Buffer layout](buglif_buf.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, LVS and extraction | pass | `signoff run signoff/buglif_buf.toml` |
+| Wiring capacitance | 31.7 fF in all | the same |
+| Farthest N+ from a substrate tie (LU.b) | 0.69 um | `make rules` |
+| Wide-line spacing rules | pass | the same |
+| Gain from N4 to OUT into 0.5 pF at 1 MHz, extracted | 0.989 (tt), 0.990 (slow), 0.988 (fast) | `signoff run signoff/buglif_buf.toml`, row buf_gain |
+| Phase at 1 MHz, extracted | -6.0 (tt), -5.1 (slow), -6.9 (fast) degrees | the same |
+
+The row buf_gain drives N4 at 0.3 V through 1 kOhm and 15 fF and feeds VBP from a diode master of four trim units carrying 1.8 uA. Its limit of 0.891 (1 dB) is a sixth of the 6 dB that the peak transimpedance keeps above its limit at slow in the budgets of the architecture, since the buffer's gain multiplies the peak directly.
+
+## Bias
+
+The bias (`buglif_bias`) is drawn in the same manner, one row over a channel of 19 tracks with its ports (VDD, VSS, PD, PDB, IREF) labelled on the tracks. The row holds, from the left, the two NMOS columns of 4u/4u units, the rppd, the PMOS column, the power-down cuts, the start-up devices and the two MIM capacitors.
+
+![Bias layout](buglif_bias.png)
+
+| Group | Drawn as |
+|---|---|
+| MN1, MOUT and the eight MN2 units | one column, MN1 and MOUT at the centre with four MN2 units on each side, a dummy on VSS at each end |
+| MNC, MNCO and the four MNC2 units | one column, MNC and MNCO at the centre with two MNC2 units on each side, then a unit of MXDN and a dummy at each end |
+| MP1 with MP2A and MP2B | one column, MP1 between the two MP2 units, a dummy on VDD at each end |
+| R1 to R4 | four straight rppd segments of 0.5 x 23.77 um joined in series on Metal1, in a guard ring on VSS, with EXTBlock (111/0) added from a KLayout-written cell |
+| MSWP1 with MSWP2A and MSWP2B; MSW1, MSW2A, MSW2B and MSWO | one column each |
+| CP and CX | cap_cmim beside the row, top plate on TopMetal1 to vbp and kick, bottom plate on VDD |
+
+MXDN (8u/4u in the schematic) is drawn as two 4 um units in parallel at the ends of the cascode column, which LVS merges into the schematic's device. The seven units narrower than 0.5 um (MCLP, MXSET, MCLN, MSTART, MHOLD, MXUP2 and MXUP) are drawn without the generator's guard ring and without its vias. Each leads its drain, source and gate out on Metal1 to vias of its own and ties its body on a strip of its own below it (a substrate tie, or an n-tie inside an n-well grown over the strip).
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, LVS and extraction | pass | `signoff run signoff/buglif_bias.toml` |
+| Wiring capacitance | 426 fF in all | the same |
+| Farthest N+ from a substrate tie (LU.b) | 2.55 um | `make rules` |
+| Wide-line spacing rules | pass | the same |
+| Reference current into the trim input at tt, extracted | 0.500 uA | `signoff run signoff/buglif_bias.toml`, row iref |
+
+The row iref ramps the supply over 100 us with PD low and reads the current that the bias sinks from IREF at 300 us into a copy of the trim mirror's input (five 0.5u/6u units behind the hv cascode). Its limits of 0.471 to 0.529 uA are one trim step at the nominal code (1/17) around the 0.50 uA that sets code 6. The schematic gives 0.500, 0.337 and 0.696 uA at tt, slow and fast (`signoff sim signoff/buglif_bias.toml bias_iref --schematic`), and the row holds at tt alone, because the trim takes up the spread of the other corners.
+
+## The macro with the drawn blocks
+
+The trim bench at tt was run after each block was drawn (`signoff sim signoff/buglif.toml trim --corner tt`, 30 mismatch samples for Q). The first line is the sign-off run on the extracted core and trim mirror (`signoff run signoff/buglif.toml`), with the bias and the buffer as schematics with wire loads.
+
+| Extracted blocks | Code | f0 | Q | Peak | Noise at f0 | Q over 30 mismatch samples |
+|---|---|---|---|---|---|---|
+| core and trim | 7 | 1.013 MHz | 3.14 | 102.6 dBohm | 2.46 pA/rtHz | 3.06 to 3.20 |
+| core, trim and buffer | 7 | 1.013 MHz | 3.14 | 102.6 dBohm | 2.46 pA/rtHz | 3.06 to 3.20 |
+| core, trim, buffer and bias | 7 | 1.013 MHz | 3.14 | 102.6 dBohm | 2.46 pA/rtHz | 3.05 to 3.20 |
+
+With the bias extracted, the start-up bench at tt gives 0.27 us against 0.22 us in that sign-off run (`signoff sim signoff/buglif.toml startup --corner tt`). The other benches and corners were not run with the bias and the buffer extracted.
+
 ## Kit facts found on one-device cells
 
 Each device type was first drawn alone and checked with `signoff run --only drc,lvs,pex` on a throwaway configuration.
@@ -69,11 +140,14 @@ Each device type was first drawn alone and checked with `signoff run --only drc,
 | sg13_lv_nmos, w 2 x 4 um, l 2 um, in the kit's isolbox | passes. Magic extracts the isolated p-well as the body net when the isolbox is left out of the schematic. |
 | rhigh, 0.5 x 46 um, b = 3 | passes as four straight segments (`nx 4 snake 0`) in series on Metal1, with nSD (7/0) and EXTBlock (111/0) added from a KLayout-written cell. LVS merges the segments against `b=3`. |
 | cap_cmim, 11.5 um and 36.5 um, two units joined on TopMetal1 | passes. A 2.0 um TopMetal1 bridge across a 1.0 um gap between plates is clean. |
+| rppd, 0.5 x 23.77 um, b = 0, four in series | passes as four straight segments (`nx 4 snake 0 bar 0 guard 1`) in series on Metal1, with EXTBlock (111/0) 0.2 um around the poly from a KLayout-written cell. The guard ring on VSS is clean around an rppd, which takes pSD like the ring. |
+| sg13_lv_nmos 8u/4u as two 4 um units in parallel | passes. LVS merges the two units into the schematic's one device. |
+| sg13_hv_nmos 0.3u/10u, 0.3u/2u and 0.3u/0.45u, sg13_hv_pmos 0.3u/0.4u, sg13_lv_pmos 0.15u/10u | pass without the generator's guard ring and vias, with Metal1 leads to vias beside the unit and a tie strip below it. Inside the generator's guard ring the contacts of these units have no room for the Metal1 of a via (M1.b, M1.d), and a widened lead shorts to the ring. |
 
 - Magic's generators stack the `m` copies of a device in y, each with its own D, S and G labels, inside one guard ring. They label `D`, `S` and `G` without an index when m is 1.
 - With `nf` above 1 the generator joins nothing: every other stripe is a drain, and the last one carries no label.
 - The generator's Metal2 over the contacts of units narrower than about 0.8 um, and over the gate contacts of the short sg13_hv devices, is under the Metal2 area (0.144 um^2). The script widens the source and drain pads outwards and joins the gate pads of a short column.
-- Units narrower than 0.5 um leave too little Metal1 on their contacts inside a guard ring, so they are drawn without one and lean on the rings beside them for their substrate tie.
+- Units narrower than 0.5 um leave too little Metal1 on their contacts inside a guard ring, so they are drawn without one. In the core they lean on the rings beside them for their substrate tie. In the bias, whose 0.3u/10u MHOLD would otherwise lie 29.8 um from the nearest tie (LU.b), each has a tie strip of its own.
 - `botc 0` (no lower gate contact) breaks the generator's pSD spacing to the gate, and `conn_gates 1` puts the joined gate pads 0.15 um from the stripe ends on Metal2.
 - Magic's generator stops cap_cmim at 30 um; `wmax 40 lmax 40` lets it draw the 36.5 um filter capacitors, well inside the kit's 5625 um^2 (MIM.g).
 - Magic's rhigh snake (`snake 1`) extracts with both ends on one net and fails Rhi.a and Sal.e at its second head; a guard ring around an rhigh fails EXTB.c and Rhi.b, because its pSD then differs from the nSD that the resistor needs.
