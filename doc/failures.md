@@ -137,3 +137,11 @@ After a wake at code 6, the tone at OUT of the extracted macro first rises to fi
 ## The C2 fault with fewer units did not draw
 
 C2 drawn as 3 or 4 units beside the 10 of C1 stopped the drawing script (`make layout` on a patched copy) with "a group of C1 does not reach the top row", because the array then has three rows of five places and a group of C1 units is cut off from the top row. The fault keeps the seven places of C2 and draws them from units of half the area (7.57 um square), each with its Metal5 bottom plate at the full unit size, so that the joins of the array still meet it. DRC (`signoff run signoff/buglif_core.toml --only drc` on the patched copy) and LVS pass on that drawing.
+
+## Units of the buffer's source left unwired
+
+The first drawing of the buffer failed LVS (`signoff extract signoff/buglif_buf.toml buglif_buf`): three of the five units in the MSRC column were extracted with floating terminals. Each Metal4 drop started at the highest via of its net, and the Metal3 stubs of the lower units ended under the drop without a via to it. Every stub now ends in its own via. The same run then showed four Metal2 islands under the least area (M2.d) at the gate contacts of MFOL, whose two fingers cannot be joined on Metal2 past the source stripe, so each contact is lengthened away from the stripes.
+
+## Narrow bias units inside a guard ring
+
+The units of the bias narrower than 0.5 um (0.3u and 0.15u wide) were first drawn like the others, in the generator's guard ring with its vias (one-device cells, `signoff run --only drc,lvs,pex` on a throwaway configuration). With the drain and source leads widened on Metal1, LVS found them shorted to the ring. Without the widening DRC still failed M1.b, M1.d and M2.b, because the generator's vias leave no room between the contacts, the gate contact and the ring. They are now drawn without the ring and without the generator's vias, with Metal1 leads to vias beside the unit. Without a ring, `make rules` put the far end of the 0.3u/10u MHOLD 29.8 um from the nearest substrate tie (LU.b), so each narrow unit has a tie strip of its own below it. At MCLN the strip first lay under the lengthened lower gate contact and shorted PD to VSS (LVS), and it was smaller than the Activ and pSD areas (Act.d, pSD.k). The strip now lies at least 0.9 um below the lower gate contact and is at least 2 um long.
