@@ -59,7 +59,6 @@ title(0, -1200, "Power-down cell: PDB, the IIN keeper, the n2 boost and the line
 title(600, -1000, "PD inverter")
 mos("sg13_hv_pmos", 650, -880, "MINVP", "1u", "0.4u", 1, "PDB", "PD", "VDD", "VDD", "thick oxide: leaks pA at 85 C")
 mos("sg13_hv_nmos", 650, -680, "MINVN", "0.5u", "0.45u", 1, "PDB", "PD", "VSS", "VSS", "thick oxide: leaks pA at 85 C")
-cap(950, -880, "cap_cpara", "CWPDB", "model=cparasitic C=20f", "PDB", "VSS", "PDB route to every block")
 
 # keeper reference
 title(1400, -1000, "Keeper current reference, runs in both modes")
@@ -131,7 +130,6 @@ mos("sg13_lv_nmos", 3250, -180, "MSK", "0.3u", "40u", 1, "IIN", "nb", "skx", "VS
     "half a mirror copy: a defined pull-down, so the keeper also corrects from above")
 mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "VSS",
     "cuts the pull-down while the macro runs")
-cap(3550, -180, "cap_cpara", "CWIIN", "model=cparasitic C=5f", "IIN", "VSS", "IIN route from the keeper")
 
 # n2 boost
 title(3900, -300, "Wake boost of n2")
@@ -152,7 +150,6 @@ mos("sg13_lv_nmos", 4550, 480, "MR2", "0.6u", "5u", 1, "r1", "r1", "VSS", "VSS",
     "replica of M2 at its current density: r1 sits at the level of N4")
 mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "PD", "VSS", "VSS",
     "holds the boost off while asleep")
-cap(4850, -180, "cap_cpara", "CWN2", "model=cparasitic C=3f", "N2", "VSS", "n2 route to the boost")
 
 # sink line precharge
 title(5200, -300, "Wake precharge of the input sink line")
@@ -167,7 +164,6 @@ mos("sg13_hv_pmos", 5850, -180, "MPFCUT", "1u", "0.4u", 1, "fsup", "PD", "VDD", 
     "power-down cut of the precharge, on the drain side as MBCUT")
 mos("sg13_lv_nmos", 5850, 80, "MPF", "0.15u", "4u", 1, "fsup", "ph", "VBNQF", "VSS",
     "follower, about 1 uA into CFN: the line charges in about 1 us instead of drawing its charge from MLN1")
-cap(6150, -180, "cap_cpara", "CWVBNQF", "model=cparasitic C=3f", "VBNQF", "VSS", "line route to the precharge")
 
 
 # source line pull-downs
@@ -189,7 +185,6 @@ def pulldown(x, tag, line, detector, load, follower, line_note, load_note):
         "follower in its own n-well, so its threshold carries no body effect near the end of the pull-down")
     mos("sg13_hv_nmos", x + 650, 80, f"M{tag}CUT", "0.5u", "0.45u", 1, f"f{tag}", "PDB", "VSS", "VSS",
         "power-down cut of the pull-down")
-    cap(x + 950, -180, "cap_cpara", f"CW{line}", "model=cparasitic C=3f", line, "VSS", "line route to the pull-down")
 
 
 pulldown(6500, "Q", "VBPQF", ("0.75u", "8u"), ("0.5u", "8u", "VBNQF", 2), ("0.5u", "1u"),

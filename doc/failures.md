@@ -133,3 +133,7 @@ The first drawing of the buffer failed LVS (`signoff extract signoff/buglif_buf.
 ## Narrow bias units inside a guard ring
 
 The units of the bias narrower than 0.5 um (0.3u and 0.15u wide) were first drawn like the others, in the generator's guard ring with its vias (one-device cells, `signoff run --only drc,lvs,pex` on a throwaway configuration). With the drain and source leads widened on Metal1, LVS found them shorted to the ring. Without the widening DRC still failed M1.b, M1.d and M2.b, because the generator's vias leave no room between the contacts, the gate contact and the ring. They are now drawn without the ring and without the generator's vias, with Metal1 leads to vias beside the unit. Without a ring, `make rules` put the far end of the 0.3u/10u MHOLD 29.8 um from the nearest substrate tie (LU.b), so each narrow unit has a tie strip of its own below it. At MCLN the strip first lay under the lengthened lower gate contact and shorted PD to VSS (LVS), and it was smaller than the Activ and pSD areas (Act.d, pSD.k). The strip now lies at least 0.9 um below the lower gate contact and is at least 2 um long.
+
+## Power-down cell: split n-wells, far n-ties and notched leads
+
+The first drawing of the power-down cell failed LVS (`signoff extract signoff/buglif_pd.toml buglif_pd`): with no guard ring, Magic's generator gives each unit of a stack its own n-well, so the units of the PB1 and PB2 stacks had floating bodies. One n-well now covers each stack and its tie strip. DRC (`signoff run signoff/buglif_pd.toml`) then found P+ of the 26-unit stacks more than 20 um from an n-tie (LU.a), Metal1 under the least area at the lower gate contacts of the 0.15u/0.13u trim switches, and M2.b and M3.b at the 0.5u/0.4u MRCUT and MPLCUT in the generator's guard ring. Each PMOS stack now has a second tie strip above its gate via, the lower gate contacts of short narrow units are lengthened by 0.6 um, and MRCUT and MPLCUT are drawn like the narrow units. Their 0.21 um drain and source leads then left notches against the 0.26 um contact and the 0.29 um via pad (M1.b), so the leads of units 0.5 um wide are 0.29 um.

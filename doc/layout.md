@@ -1,6 +1,6 @@
 # Layout
 
-Four of the five blocks are drawn, each by one Magic Tcl script in `layout/` that places the kit's own devices from Magic's SG13G2 generators and wires them with explicit paths. `make layout` runs every script in `build/layout` and writes one GDS per cell, and `make plots` draws each cell into `doc/`. Nothing that the scripts write is committed. The power-down cell (`buglif_pd`) is not drawn yet, so the macro still simulates its schematic with estimated wire loads.
+All five blocks are drawn, each by one Magic Tcl script in `layout/` that places the kit's own devices from Magic's SG13G2 generators and wires them with explicit paths. `make layout` runs every script in `build/layout` and writes one GDS per cell, and `make plots` draws each cell into `doc/`. Nothing that the scripts write is committed.
 
 | Cell | Drawing script | Configuration | Area |
 |---|---|---|---|
@@ -8,8 +8,9 @@ Four of the five blocks are drawn, each by one Magic Tcl script in `layout/` tha
 | buglif_trim | `layout/buglif_trim.tcl` | `signoff/buglif_trim.toml` | 4,044 um^2 (55.1 x 73.4 um) |
 | buglif_bias | `layout/buglif_bias.tcl` | `signoff/buglif_bias.toml` | 12,665 um^2 (171.8 x 73.7 um) |
 | buglif_buf | `layout/buglif_buf.tcl` | `signoff/buglif_buf.toml` | 555 um^2 (32.2 x 17.2 um) |
+| buglif_pd | `layout/buglif_pd.tcl` | `signoff/buglif_pd.toml` | 44,692 um^2 (290.9 x 153.6 um) |
 
-The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for the bias and the buffer. The four cells take 41,267 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro.
+The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for the bias, the buffer and the power-down cell. The five cells take 85,959 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone is about half of it, because its keeper reference holds two 260 um and one 200 um gate, and its stacks 52 units of 0.3u/30u.
 
 Every drawn cell has its layout key in `signoff/buglif.toml`, so every row of the macro simulates its extracted netlist (capacitance only), and its schematic carries no wire loads. Each also has a configuration of kind analog of its own with DRC, LVS, extraction and one row on the block alone. `make rules` measures LU.b and the wide-line spacing on every drawn cell.
 
@@ -119,17 +120,55 @@ MXDN (8u/4u in the schematic) is drawn as two 4 um units in parallel at the ends
 
 The row iref ramps the supply over 100 us with PD low and reads the current that the bias sinks from IREF at 300 us into a copy of the trim mirror's input (five 0.5u/6u units behind the hv cascode). Its limits of 0.471 to 0.529 uA are one trim step at the nominal code (1/17) around the 0.50 uA that sets code 6. The schematic gives 0.500, 0.337 and 0.696 uA at tt, slow and fast (`signoff sim signoff/buglif_bias.toml bias_iref --schematic`), and the row holds at tt alone, because the trim takes up the spread of the other corners.
 
+## Power-down cell
+
+The power-down cell (`buglif_pd`) is drawn in five rows, each over a channel of its own, in the manner of the other cells. MLR (two units of 0.15u/260u) fills the lowest row alone, and MLC (0.15u/200u) the next with the small start-up devices. A net on the channels of several rows is joined by a Metal4 riser left of the rows, and each port is labelled on its lowest track.
+
+![Power-down cell layout](buglif_pd.png)
+
+| Group | Drawn as |
+|---|---|
+| MLA, MIA, MSU, MOM, MOO and MPD | two columns of 0.5u/8u units, each with two MIA units nearest its centre and a dummy on VDD at each end |
+| MPU | four columns of 0.5u/8u units (13, 13, 12 and 12) |
+| PB2 with PB2K0 to PB2K3; PB1 with PB1K0 to PB1K3 | one stack each of 26 units of 0.3u/30u in its own n-well (b2 and b1), the 11 base units and the code units interleaved and mirrored about the centre |
+| PA2 and PA1 | one unit each in its own n-well (a2 and a1) |
+| MNA, MNB, MOT and MNC | one stack of 0.3u/20u units |
+| MO1 and MO2 | one column between two dummies on VSS |
+| MLB and MRB | four 4u/2u units, and eight 7.5u/1u units in four columns, which LVS merges into 16u/2u and 60u/1u |
+| MQF, MV2F and MV3F | each in its own n-well and guard ring on its line |
+
+The units narrower than 0.5 um are drawn as in the bias, without a guard ring and with a tie strip of their own. A stack of several such PMOS units shares one n-well with a strip below it and a second one above its gate via, because the 26-unit stacks otherwise leave P+ more than 20 um from an n-tie (LU.a). MRCUT and MPLCUT (0.5u/0.4u) are drawn the same way, since in the generator's guard ring their gate and drain vias fail M2.b and M3.b.
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC, LVS and extraction | pass | `signoff run signoff/buglif_pd.toml` |
+| Wiring capacitance | 3.34 pF in all, of which 268 fF on IIN, 94 fF on VBNQF and 1.7 fF on N2 | the same |
+| Farthest N+ from a substrate tie (LU.b) | 4.80 um | `make rules` |
+| Wide-line spacing rules | pass | the same |
+| Supply current of the cell alone asleep at fast, extracted | 12.5 nA | `signoff run signoff/buglif_pd.toml`, row pd_sleep |
+
+The row pd_sleep holds PD high through 1 kOhm at code 15 (the largest keeper stack), VBP at VDD, VBN and N2 at VSS, VBNQF at VSS and the three PMOS source lines 0.4 V below VDD, as the other blocks hold them in a long sleep, and IIN on the Norton source of the benches. It reads the cell's supply current from an operating point. Its limit of 20 nA is the power-down current that the budgets of the architecture give the whole macro. The schematic gives 3.3 nA at tt and 12.3 nA at fast (`signoff sim signoff/buglif_pd.toml pd_sleep --schematic`).
+
 ## The macro with the drawn blocks
 
-The trim bench at tt was run after each block was drawn (`signoff sim signoff/buglif.toml trim --corner tt`, 30 mismatch samples for Q). The first line is the sign-off run on the extracted core and trim mirror (`signoff run signoff/buglif.toml`), with the bias and the buffer as schematics with wire loads.
+The trim bench at tt was run after each block was drawn (`signoff sim signoff/buglif.toml trim --corner tt`, 30 mismatch samples for Q). The first line is the sign-off run on the extracted core and trim mirror (`signoff run signoff/buglif.toml`), with the other blocks as schematics with wire loads.
 
 | Extracted blocks | Code | f0 | Q | Peak | Noise at f0 | Q over 30 mismatch samples |
 |---|---|---|---|---|---|---|
 | core and trim | 7 | 1.013 MHz | 3.14 | 102.6 dBohm | 2.46 pA/rtHz | 3.06 to 3.20 |
 | core, trim and buffer | 7 | 1.013 MHz | 3.14 | 102.6 dBohm | 2.46 pA/rtHz | 3.06 to 3.20 |
 | core, trim, buffer and bias | 7 | 1.013 MHz | 3.14 | 102.6 dBohm | 2.46 pA/rtHz | 3.05 to 3.20 |
+| all five blocks | 7 | 1.015 MHz | 3.13 | 102.5 dBohm | 2.47 pA/rtHz | 3.00 to 3.22 |
 
-With the bias extracted, the start-up bench at tt gives 0.27 us against 0.22 us in that sign-off run (`signoff sim signoff/buglif.toml startup --corner tt`). The other benches and corners were not run with the bias and the buffer extracted.
+With every block extracted, the wake and start-up benches gave the figures below against that sign-off run (`signoff sim signoff/buglif.toml wake` and `startup`). The 268 fF of wiring on IIN and the 94 fF on VBNQF in the power-down cell cost 2 us of wake at tt and little at slow. The other benches and corners were not run with the bias, the buffer and the power-down cell extracted.
+
+| Figure | Sign-off run, core and trim extracted | All five blocks extracted |
+|---|---|---|
+| Wake after 100 us asleep, tt | 4.9 us | 6.9 us |
+| Wake after a sleep of any length, tt | 5.9 us | 6.4 us |
+| Wake after 100 us asleep, slow | 9.2 us | 9.2 us |
+| Wake after a sleep of any length, slow | 7.8 us | 8.3 us |
+| Bias start-up, tt | 0.22 us | 0.27 us (0.27 us with the bias alone extracted) |
 
 ## Kit facts found on one-device cells
 
@@ -142,6 +181,7 @@ Each device type was first drawn alone and checked with `signoff run --only drc,
 | cap_cmim, 11.5 um and 36.5 um, two units joined on TopMetal1 | passes. A 2.0 um TopMetal1 bridge across a 1.0 um gap between plates is clean. |
 | rppd, 0.5 x 23.77 um, b = 0, four in series | passes as four straight segments (`nx 4 snake 0 bar 0 guard 1`) in series on Metal1, with EXTBlock (111/0) 0.2 um around the poly from a KLayout-written cell. The guard ring on VSS is clean around an rppd, which takes pSD like the ring. |
 | sg13_lv_nmos 8u/4u as two 4 um units in parallel | passes. LVS merges the two units into the schematic's one device. |
+| sg13_lv_pmos 0.15u/260u, m = 2 | was not drawn alone. The generator draws each unit as one 260 um gate, and it passes DRC and LVS within the power-down cell, drawn like the narrow units of the bias. |
 | sg13_hv_nmos 0.3u/10u, 0.3u/2u and 0.3u/0.45u, sg13_hv_pmos 0.3u/0.4u, sg13_lv_pmos 0.15u/10u | pass without the generator's guard ring and vias, with Metal1 leads to vias beside the unit and a tie strip below it. Inside the generator's guard ring the contacts of these units have no room for the Metal1 of a via (M1.b, M1.d), and a widened lead shorts to the ring. |
 
 - Magic's generators stack the `m` copies of a device in y, each with its own D, S and G labels, inside one guard ring. They label `D`, `S` and `G` without an index when m is 1.
