@@ -28,7 +28,9 @@ rpd pd_drive pd 1k
 + v(xdut.vbpqf)={vdd-0.63} v(xdut.vbp2f)={vdd-0.53} v(xdut.vbp3)={vdd-0.45} v(xdut.vbnqf)=0.43
 + v(xdut.xpd.hq)={vdd-0.05} v(xdut.xpd.hv2)={vdd-0.05} v(xdut.xpd.hv3)={vdd-0.05}
 
-.options method=gear reltol=1e-4
+* Newton finds no operating point at reltol 1e-4 at slow with every block extracted, and the
+* transient fallback can end in the dead solution, so this deck runs at ngspice's default of 1e-3
+.options method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames

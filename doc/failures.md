@@ -149,3 +149,7 @@ The units of the bias narrower than 0.5 um (0.3u and 0.15u wide) were first draw
 ## Power-down cell: split n-wells, far n-ties and notched leads
 
 The first drawing of the power-down cell failed LVS (`signoff extract signoff/buglif_pd.toml buglif_pd`): with no guard ring, Magic's generator gives each unit of a stack its own n-well, so the units of the PB1 and PB2 stacks had floating bodies. One n-well now covers each stack and its tie strip. DRC (`signoff run signoff/buglif_pd.toml`) then found P+ of the 26-unit stacks more than 20 um from an n-tie (LU.a), Metal1 under the least area at the lower gate contacts of the 0.15u/0.13u trim switches, and M2.b and M3.b at the 0.5u/0.4u MRCUT and MPLCUT in the generator's guard ring. Each PMOS stack now has a second tie strip above its gate via, the lower gate contacts of short narrow units are lengthened by 0.6 um, and MRCUT and MPLCUT are drawn like the narrow units. Their 0.21 um drain and source leads then left notches against the 0.26 um contact and the 0.29 um via pad (M1.b), so the leads of units 0.5 um wide are 0.29 um.
+
+## The function and step decks fell into the dead solution with every block drawn
+
+Once the bias, the buffer and the power-down cell were drawn, the sign-off run (`make signoff`, every block extracted) gave no tone after a wake at slow and a ringing of -6.6 dB after a step at slow, against 14.6 mV and -65.8 dB before. At ss, 1.08 V and -40 C Newton finds no operating point at the relative tolerance of 1e-4 from the decks' starting guesses, with gmin of 1e-12 or rshunt of 1e12 neither, and ngspice's transient fallback ended in the dead solution. At 1e-3, ngspice's default, the operating point converges on the working state by gmin stepping. The function, step and THD decks now set 1e-3 in their own options, and at slow they give 14.6 mV, -65.7 dB and -30.3 dBc with no transient fallback (`signoff sim` of each bench at slow).
