@@ -150,8 +150,8 @@ The plan for the drawing and the model was read against the specification and th
    * - D3
      - A halved C2 judged on the filter rows does not show that the model moved, because the trim search hides much of it and a model that takes C2 from the circuit follows it.
      - major
-     - An own row, ``model_q``, holds the Q of the Verilog-A model at code 6 to the specification's range of 2.5 to 3.8, with every parameter of the model from the block runs at the corner. The planted fault draws C2 from units of half the area in the schematic and the drawing together, so LVS still matches and C2 falls from 1.21 to 0.61 pF at tt. On the extracted core the model's Q then rises from 3.13 to 4.26 at tt, 3.13 to 4.32 at slow and 3.04 to 3.97 at fast, while its gap to the transistors stays at 0.07 dB or less, as the review expected.
-     - row ``model_q``; fault ``tests/faults/core_c2_half.patch``; ``signoff sim signoff/buglif.toml model`` on a patched copy
+     - An own row, ``model_q``, holds the Q of the Verilog-A model at code 6 to the specification's range of 2.5 to 3.8, with every parameter of the model from the block runs at the corner. The planted fault draws C2 from units of half the area in the schematic and the drawing together, so LVS still matches and C2 falls from 1.21 to 0.61 pF at tt. In the fault's run within `make signoff` of 2026-12-24 (every block extracted) the model's Q rises from 3.12 to 4.25 at tt, from 3.15 to 4.37 at slow and from 2.89 to 3.70 at fast, so the row fails at tt and slow, while the gap of the peaks stays at 0.07 dB or less, as the review expected.
+     - row ``model_q``; fault ``tests/faults/core_c2_half.patch`` in ``make signoff``
      - met
    * - D4
      - With the only drawing target signing off itself, a fault whose build draws the layout would crash, and ``make test`` would sign off with no layout.

@@ -153,3 +153,11 @@ The first drawing of the power-down cell failed LVS (`signoff extract signoff/bu
 ## The function and step decks fell into the dead solution with every block drawn
 
 Once the bias, the buffer and the power-down cell were drawn, the sign-off run (`make signoff`, every block extracted) gave no tone after a wake at slow and a ringing of -6.6 dB after a step at slow, against 14.6 mV and -65.8 dB before. At ss, 1.08 V and -40 C Newton finds no operating point at the relative tolerance of 1e-4 from the decks' starting guesses, with gmin of 1e-12 or rshunt of 1e12 neither, and ngspice's transient fallback ended in the dead solution. At 1e-3, ngspice's default, the operating point converges on the working state by gmin stepping. The function, step and THD decks now set 1e-3 in their own options, and at slow they give 14.6 mV, -65.7 dB and -30.3 dBc with no transient fallback (`signoff sim` of each bench at slow).
+
+## The start-up fault stopped being caught once the bias was drawn
+
+With the bias drawn, the planted fault that leaves the start-up device open changed only the schematic, while every row simulates the extracted bias, so the fault copy ran the unchanged drawing. Its LVS no longer matched either, so the extracted nets kept Magic's own names and the start-up deck found no `xdut.xbias.rtop`. The patch now opens the start-up device in the bias drawing as well (its drain on a track of its own), with `make netlist layout` as its build. LVS of the bias then matches, and the start-up row reads 50 us at tt (`signoff sim` of the start-up bench on a patched copy) and fails in `make signoff`.
+
+## f0 within 5 % missed at fast with every block drawn
+
+In `make signoff` of 2026-12-24 with every block extracted, the search at ff, 1.2 V and 27 C gave 0.977 MHz at code 2 and 1.029 MHz at code 3 and chose code 2, and at the fast corner (85 C, 1.32 V) f0 fell to 0.94995 MHz, below the 0.95 MHz of the stretch row. Before the power-down cell was drawn the search chose code 3 and f0 at fast was 0.991 MHz. The binding row (0.92 to 1.08 MHz) keeps 3 % of margin. No attempt has been made yet. The row stands in the pending list.
