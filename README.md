@@ -107,4 +107,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone took 10 minutes (2026-12-24).
+It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone took 16 minutes (2026-12-24), with every block drawn and extracted.
