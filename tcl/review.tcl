@@ -1,6 +1,6 @@
 # Review runs of the whole macro outside signoff
 
-# Usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup
+# Usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup|drift
 set here [file dirname [info script]]
 source [file join $here corner.tcl]
 source [file join $here run.tcl]
@@ -419,6 +419,44 @@ wrdata $data v(block) $probe
     publish supply_up.md "Dwell with PD high after supply-up" "tclsh tcl/review.tcl supplyup" $lines
 }
 
+# Hold the code searched at 1.2 V and 27 C and read f0 and Q at the ends of the supply and temperature range
+proc drift {} {
+    set points {{27 1.2} {-40 1.08} {-40 1.32} {85 1.08} {85 1.32}}
+    set lines {"The code is searched at 1.2 V and 27 C on each process (typical passives at tt, wcs at ss, bcs at ff) and held at every point. The span is the largest f0 less the smallest, over f0 at 1.2 V and 27 C, and the largest step is the point furthest from 1.2 V and 27 C." ""}
+    set header "| Process | Code |"
+    set rule "|---|---|"
+    foreach point $points {
+        lassign $point temp vdd
+        append header " f0 (MHz), Q at $vdd V, $temp C |"
+        append rule "---|"
+    }
+    lappend lines "$header Span of f0 | Largest step |" "$rule---|---|"
+    foreach process {tt ss ff} {
+        set code [search $process]
+        set row "| $process | $code |"
+        set frequencies {}
+        foreach point $points {
+            lassign $point temp vdd
+            corner::prepare drift $process $temp $vdd
+            set figures [response::sweep $code [run::header] drift]
+            set f0 [dict get $figures f0]
+            lappend frequencies $f0
+            append row [format " %.4f, %.3f |" [expr {$f0 / 1e6}] [dict get $figures q]]
+        }
+        set nominal [lindex $frequencies 0]
+        set high [dict get [measure::worst $frequencies max] value]
+        set low [dict get [measure::worst $frequencies min] value]
+        set steps [lmap f0 $frequencies {expr {abs($f0 - $nominal)}}]
+        set far [measure::worst $steps max]
+        set step [expr {([lindex $frequencies [dict get $far index]] - $nominal) / $nominal * 100}]
+        append row [format " %.2f %% | %+.2f %% at %s V, %s C |" [expr {($high - $low) / $nominal * 100}] $step \
+            [lindex $points [dict get $far index] 1] [lindex $points [dict get $far index] 0]]
+        puts "review: $row"
+        lappend lines $row
+    }
+    publish f0_drift.md "Drift of f0 over supply and temperature at a held code" "tclsh tcl/review.tcl drift" $lines
+}
+
 switch -- [lindex $argv 0] {
     nodes { nodes }
     codes { codes }
@@ -428,8 +466,9 @@ switch -- [lindex $argv 0] {
     sleep { sleep }
     keeper { keeper }
     supplyup { supplyup }
+    drift { drift }
     default {
-        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup"
+        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup|drift"
         exit 2
     }
 }
