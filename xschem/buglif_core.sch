@@ -21,6 +21,7 @@ C {devices/iopin.sym} 0 -70 0 0 {name=p12 lab=vbnqf}
 C {devices/iopin.sym} 0 -40 0 0 {name=p13 lab=vbpqf}
 C {devices/iopin.sym} 0 -10 0 0 {name=p14 lab=vbp2f}
 C {devices/iopin.sym} 0 20 0 0 {name=p15 lab=vbp3}
+C {devices/ipin.sym} 0 50 0 0 {name=p16 lab=VBNC}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
 T {As built, f0 and Q come from gm1 and gm2 against C1 and C2 (Eq. 3 of the first reference) with the pole of M3: gm3 is about 0.80 of 2 pi f0 C1,
@@ -184,16 +185,22 @@ C {devices/lab_pin.sym} 2670 1230 0 1 {name=l335 lab=vbp2}
 C {devices/lab_pin.sym} 2670 1200 0 1 {name=l336 lab=VDD}
 T {low density, so MSRC2 stays saturated at 1.08 V and -40 C} 2700 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2650 1400 0 0 {name=ML22 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2670 1370 0 1 {name=l337 lab=vbp2}
+C {devices/lab_pin.sym} 2670 1370 0 1 {name=l337 lab=l2c}
 C {devices/lab_pin.sym} 2630 1400 0 0 {name=l338 lab=VBN}
 C {devices/lab_pin.sym} 2670 1430 0 1 {name=l339 lab=l2x}
 C {devices/lab_pin.sym} 2670 1400 0 1 {name=l340 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1600 0 0 {name=ML23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1600 0 0 {name=ML23 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 1570 0 1 {name=l341 lab=l2x}
 C {devices/lab_pin.sym} 2630 1600 0 0 {name=l342 lab=PDB}
 C {devices/lab_pin.sym} 2670 1630 0 1 {name=l343 lab=VSS}
 C {devices/lab_pin.sym} 2670 1600 0 1 {name=l344 lab=VSS}
 T {power-down cut} 2700 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 1300 0 0 {name=ML22C l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2370 1270 0 1 {name=l349 lab=vbp2}
+C {devices/lab_pin.sym} 2330 1300 0 0 {name=l350 lab=VBNC}
+C {devices/lab_pin.sym} 2370 1330 0 1 {name=l351 lab=l2c}
+C {devices/lab_pin.sym} 2370 1300 0 1 {name=l352 lab=VSS}
+T {cascode at the density of the trim's MCAS_REF, so ML22 sits at the VDS of the VBN master and its current no longer follows VDD} 2000 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2950 1300 0 0 {name=RF2 model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 2950 1270 0 1 {name=l345 lab=vbp2}
 C {devices/lab_pin.sym} 2950 1330 0 1 {name=l346 lab=vbp2f}
@@ -241,13 +248,13 @@ C {devices/lab_pin.sym} 1330 400 0 0 {name=l702 lab=PD}
 C {devices/lab_pin.sym} 1370 430 0 1 {name=l703 lab=src1x}
 C {devices/lab_pin.sym} 1370 400 0 1 {name=l704 lab=VDD}
 T {cut of MSRC1, since its gate line is held while asleep; as wide as MCUTIN} 1100 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 600 0 0 {name=MCUT2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 600 0 0 {name=MCUT2 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 570 0 1 {name=l705 lab=VDD}
 C {devices/lab_pin.sym} 1330 600 0 0 {name=l706 lab=PD}
 C {devices/lab_pin.sym} 1370 630 0 1 {name=l707 lab=src2x}
 C {devices/lab_pin.sym} 1370 600 0 1 {name=l708 lab=VDD}
 T {cut of MSRC2; wide, so it takes under 1 mV of the tight headroom at n2} 1100 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 1000 0 0 {name=MCUT3 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 1000 0 0 {name=MCUT3 l=0.4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 970 0 1 {name=l709 lab=VDD}
 C {devices/lab_pin.sym} 1330 1000 0 0 {name=l710 lab=PD}
 C {devices/lab_pin.sym} 1370 1030 0 1 {name=l711 lab=src3x}
@@ -269,12 +276,18 @@ C {devices/lab_pin.sym} 4870 30 0 1 {name=l903 lab=vbp3}
 C {devices/lab_pin.sym} 4870 0 0 1 {name=l904 lab=VDD}
 T {two MSRC3 fingers, at a fifth of the n2 line's density, so MSRC3 sits near weak inversion; unfiltered, since n3 is a diode node} 4900 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4850 200 0 0 {name=ML32 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4870 170 0 1 {name=l905 lab=vbp3}
+C {devices/lab_pin.sym} 4870 170 0 1 {name=l905 lab=l3c}
 C {devices/lab_pin.sym} 4830 200 0 0 {name=l906 lab=VBN}
 C {devices/lab_pin.sym} 4870 230 0 1 {name=l907 lab=l3x}
 C {devices/lab_pin.sym} 4870 200 0 1 {name=l908 lab=VSS}
 T {one VBN unit} 4900 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4850 400 0 0 {name=ML33 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5250 200 0 0 {name=ML32C l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5270 170 0 1 {name=l917 lab=vbp3}
+C {devices/lab_pin.sym} 5230 200 0 0 {name=l918 lab=VBNC}
+C {devices/lab_pin.sym} 5270 230 0 1 {name=l919 lab=l3c}
+C {devices/lab_pin.sym} 5270 200 0 1 {name=l920 lab=VSS}
+T {cascode, as ML22C} 5300 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4850 400 0 0 {name=ML33 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4870 370 0 1 {name=l909 lab=l3x}
 C {devices/lab_pin.sym} 4830 400 0 0 {name=l910 lab=PDB}
 C {devices/lab_pin.sym} 4870 430 0 1 {name=l911 lab=VSS}

@@ -58,3 +58,6 @@ T {vbp2f} 50 254 0 0 0.2 0.2 {}
 B 5 117.5 277.5 122.5 282.5 {name=vbp3 dir=inout}
 L 7 100 280 120 280 {}
 T {vbp3} 50 274 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=VBNC dir=in}
+L 7 -120 160 -100 160 {}
+T {VBNC} -95 154 0 0 0.2 0.2 {}

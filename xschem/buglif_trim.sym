@@ -44,5 +44,8 @@ T {VBN} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=VBP dir=out}
 L 7 80 20 100 20 {}
 T {VBP} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VBNC dir=out}
+L 7 80 40 100 40 {}
+T {VBNC} 75 34 0 1 0.2 0.2 {}
 T {@symname} -30 84 0 0 0.25 0.25 {}
 T {@name} -80 -35 0 0 0.2 0.2 {}

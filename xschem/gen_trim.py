@@ -44,7 +44,7 @@ def pin(kind, x, y, net):
 # ports, in subcircuit order
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "PD"), ("ipin", "PDB"), ("ipin", "IREF"),
          ("ipin", "TRIM0"), ("ipin", "TRIM1"), ("ipin", "TRIM2"), ("ipin", "TRIM3"),
-         ("opin", "VBN"), ("opin", "VBP")]
+         ("opin", "VBN"), ("opin", "VBP"), ("opin", "VBNC")]
 for index, (kind, net) in enumerate(ports):
     pin(kind, -700, -600 + 60 * index, net)
 
@@ -60,9 +60,10 @@ items.append("T {Clamps} 5360 350 0 0 0.4 0.4 {}")
 UNIT_W, UNIT_L = "0.5u", "6u"
 unit_first = ("Unit 0.5u/6u. The long L keeps the ratio error from the drain-voltage difference small, "
               "the narrow W puts IU in moderate inversion for matching, and 3 um2 of gate keeps the IREF "
-              "load low for wake.")
+              "load low for wake. Ten input units set IU to a tenth of IREF, which halves the DAC current; "
+              "the 36 units fill a 6 x 6 array.")
 unit_repeat = "Unit, identical to MI1"
-groups = [("IN", 5), ("BASE", 11), ("BIT0", 1), ("BIT1", 2), ("BIT2", 4), ("BIT3", 8)]
+groups = [("IN", 10), ("BASE", 11), ("BIT0", 1), ("BIT1", 2), ("BIT2", 4), ("BIT3", 8)]
 drain = {"IN": "input_drain", "BASE": "base_drain", "BIT0": "bit0_drain", "BIT1": "bit1_drain",
          "BIT2": "bit2_drain", "BIT3": "bit3_drain"}
 x = 0
@@ -89,7 +90,7 @@ hv_note = {"IN": "hv power-down cut, one 1u/0.45u finger per unit so every group
                    "drains a gate-source voltage up, near the drain voltage of the input units.",
            "BIT0": "hv power-down cut, 1 finger, as MH_IN", "BIT1": "hv power-down cut, 2 fingers, as MH_IN",
            "BIT2": "hv power-down cut, 4 fingers, as MH_IN", "BIT3": "hv power-down cut, 8 fingers, as MH_IN"}
-low = {"IN": "IREF", "BASE": "cascode", "BIT0": "bit0", "BIT1": "bit1", "BIT2": "bit2", "BIT3": "bit3"}
+low = {"IN": "IREF", "BASE": "VBNC", "BIT0": "bit0", "BIT1": "bit1", "BIT2": "bit2", "BIT3": "bit3"}
 for group, count in groups:
     mos("sg13_hv_pmos", group_x[group], -250, f"MH_{group}", "1u", "0.45u", count,
         low[group], "PD", drain[group], "VDD", hv_note[group])
@@ -102,36 +103,39 @@ for bit in range(4):
         "minimum lowers VTH for the slow corner." if bit == 0 else "Trim switch, as MT0")
 
 # cascode diode carried by the base units
-mos("sg13_lv_nmos", group_x["BASE"], 100, "MCAS_REF", "0.5u", "2u", 11, "cascode", "cascode", "VBN", "VSS",
+mos("sg13_lv_nmos", group_x["BASE"], 100, "MCAS_REF", "0.5u", "2u", 11, "VBNC", "VBNC", "VBN", "VSS",
     "Cascode reference, 11 fingers of 0.5u/2u for the 11 base units, so its current density equals that "
-    "of the VBP cascode at every code. L=2u gives a low VTH for headroom.")
+    "of the VBP cascode at every code. L=2u gives a low VTH for headroom. Its line VBNC also biases the "
+    "cascodes of the core's line feeds.")
 
 # VBN master
-for index in range(4):
+for index in range(2):
     mos("sg13_lv_nmos", 260 * index, 450, f"MN{index + 1}", "1u", "4u", 1, "VBN", "VBN", "VSS", "VSS",
-        "VBN master unit 1u/4u, the device the core mirrors" if index == 0 else "VBN master unit, as MN1")
+        "VBN master unit 1u/4u, the device the core mirrors. The two units share 0.05 uA x (11 + code), "
+        "0.45 uA each at code 7" if index == 0 else "VBN master unit, as MN1")
 
 # mirror into the VBP master
-for index in range(4):
+for index in range(2):
     mos("sg13_lv_nmos", 1200 + 260 * index, 450, f"MR{index + 1}", "1u", "4u", 1, "mirror", "VBN", "cut", "VSS",
         "VBP feed, same unit as MN1 for a 1:1 copy" if index == 0 else "VBP feed, as MR1")
 mos("sg13_hv_nmos", 2400, 450, "MCUT", "10u", "0.45u", 4, "cut", "PDB", "VSS", "VSS",
-    "hv power-down cut of the VBP branch. It is 40u wide so its drop hardly degenerates MR1 to MR4, "
+    "hv power-down cut of the VBP branch. It is 40u wide so its drop, which follows VDD through its gate, "
+    "hardly degenerates MR1 and MR2, "
     "and thick oxide keeps its leakage low.")
 
 # cascode fingers follow the code
-mos("sg13_lv_nmos", 1200, 800, "MCAS_BASE", "0.5u", "2u", 11, "VBP", "cascode", "mirror", "VSS",
+mos("sg13_lv_nmos", 1200, 800, "MCAS_BASE", "0.5u", "2u", 11, "VBP", "VBNC", "mirror", "VSS",
     "Cascode, 11 fingers as MCAS_REF. It holds the mirror drain at VBN.")
 for bit in range(4):
     xb = 1600 + 500 * bit
-    mos("sg13_lv_nmos", xb, 800, f"MCAS_BIT{bit}", "0.5u", "2u", 2 ** bit, f"segment{bit}", "cascode", "mirror",
+    mos("sg13_lv_nmos", xb, 800, f"MCAS_BIT{bit}", "0.5u", "2u", 2 ** bit, f"segment{bit}", "VBNC", "mirror",
         "VSS", f"Cascode, {2 ** bit} finger{'s' if bit else ''} switched in with bit {bit}")
     mos("sg13_lv_nmos", xb + 240, 800, f"MS{bit}", "1u", "1u", 1, "VBP", f"TRIM{bit}", f"segment{bit}", "VSS",
         "Segment switch 1u/1u. The long L lowers VTH because VBP sits close to VBN at the slow corner."
         if bit == 0 else "Segment switch, as MS0")
 
 # VBP master
-for index in range(4):
+for index in range(2):
     mos("sg13_lv_pmos", 260 * index, 800, f"MP{index + 1}", "1u", "4u", 1, "VBP", "VBP", "VDD", "VDD",
         "VBP master unit 1u/4u, the device the core and buffer mirror" if index == 0
         else "VBP master unit, as MP1")
@@ -149,8 +153,8 @@ with open(os.path.join(ROOT, "buglif_trim.sch"), "w") as schematic:
 
 # symbol
 left = ["VDD", "VSS", "PD", "PDB", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
-right = ["VBN", "VBP"]
-directions = {"VDD": "inout", "VSS": "inout", "VBN": "out", "VBP": "out"}
+right = ["VBN", "VBP", "VBNC"]
+directions = {"VDD": "inout", "VSS": "inout", "VBN": "out", "VBP": "out", "VBNC": "out"}
 height = 20 * len(left) + 20
 lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
          'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}"]
