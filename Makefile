@@ -30,7 +30,7 @@ build/netlist/%.spice: xschem/%.sch
 # Draw each cell from its Magic script into build/layout, with nothing signed off
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1

@@ -112,7 +112,6 @@ set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3}
 
 # Grid of the drawing
 set pitch 0.6
-set track_width 0.3
 set channel_bottom 1.0
 set gap 1.0
 set unit_gap 1.0
@@ -174,211 +173,29 @@ set row [list \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
 ]
 
-# Geometry helpers
-proc fill {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
+set layout_cell buglif_core
+source [file join [file dirname [info script]] drawing.tcl]
 
-proc pad {layer x y w h} {
-    fill $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-proc wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    fill $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc snap {value} {
-    return [expr {round($value * 100) / 100.0}]
-}
-
-# Generate a kit device and note its terminals and extent
-proc generate {args} {
-    global port_at extent
-    set cell [magic::gencell_makecell {*}$args]
-    units microns
-    load $cell
-    select top cell
-    set extent($cell) [box values]
-    set p [port first]
-    while {$p != -1} {
-        set name [port $p name]
-        findlabel $name
-        set port_at($cell,$name) [lrange [box values] 0 1]
-        set p [port $p next]
-    }
-    load buglif_core
-    units microns
-    return $cell
-}
-
-proc put {cell inst x y} {
-    global origin of
-    box values $x $y $x $y
-    getcell $cell child 0 0
-    identify $inst
-    set origin($inst) [list $x $y]
-    set of($inst) $cell
-}
-
-proc at {inst name} {
-    global origin of port_at
-    lassign $port_at($of($inst),$name) px py
-    lassign $origin($inst) ox oy
-    return [list [expr {$px + $ox}] [expr {$py + $oy}]]
-}
-
-# Drop a net from a via on Metal3 at (x, y), or from Metal4 alone, down Metal4 to its channel track
-proc drop {net x y {from via3}} {
-    global track_y drops
-    set yt $track_y($net)
-    if {$from eq "via3"} { pad via3 $x $y 0.29 0.29 }
-    wire metal4 0.3 $x $y $x [expr {$yt + 0.3}]
-    pad via3 $x [expr {$yt + 0.3}] 0.29 0.29
-    pad via2 $x $yt 0.29 0.29
-    wire metal3 0.29 $x $yt $x [expr {$yt + 0.3}]
-    lappend drops($net) $x
-}
-
-# Drop from Metal1 at (x, y)
-proc drop_m1 {net x y} {
-    pad via1 $x $y 0.29 0.29
-    pad metal2 $x $y 0.5 0.29
-    pad via2 $x $y 0.29 0.29
-    wire metal3 0.29 $x $y $x [expr {$y - 0.3}]
-    drop $net $x [expr {$y - 0.3}]
-}
-
-# Drop from Metal5 at (x, y)
-proc drop_m5 {net x y} {
-    pad via4 $x $y 0.29 0.29
-    pad metal4 $x $y 0.5 0.5
-    drop $net $x $y metal4
-}
-
-# Drop from TopMetal1 at (x, y), outside any MIM plate
-proc drop_tm1 {net x y} {
-    pad metal6 $x $y 1.7 1.7
-    pad via5 $x $y 0.62 0.62
-    pad metal5 $x $y 1.0 1.0
-    drop_m5 $net $x $y
-}
-
-# Widen a source or drain contact outwards, where a narrow unit leaves too little metal
-proc terminal_pads {x y side w} {
-    fill metal2 $x [expr {$y - 0.145}] [expr {$x + $side * 0.55}] [expr {$y + 0.145}]
-    if {$w < 0.5} { fill metal1 $x [expr {$y - 0.105}] [expr {$x + $side * 0.6}] [expr {$y + 0.105}] }
-}
-
-# Join the small gate pads of short units on Metal2, since a lone pad is under the least area
-proc gate_pads {inst names x} {
-    set m [llength $names]
-    lassign [at $inst D[lindex $names 0]] xd y0
-    lassign [at $inst G[lindex $names 0]] xg yg
-    set dg [expr {$yg - $y0}]
-    fill metal2 [expr {$x - 0.115}] [expr {$y0 - $dg - 0.485}] [expr {$x + 0.115}] [expr {$y0 - $dg}]
-    for {set i 0} {$i < $m} {incr i} {
-        lassign [at $inst D[lindex $names $i]] xd yi
-        set yn [expr {$i + 1 < $m ? [lindex [at $inst D[lindex $names [expr {$i + 1}]]] 1] - $dg : $yi + $dg + 0.485}]
-        fill metal2 [expr {$x - 0.115}] [expr {$yi + $dg}] [expr {$x + 0.115}] $yn
-    }
-}
-
-# Place one column of units with its drops, from x; return its right edge
-proc column {type slots x0 {bottom {}}} {
-    global size pins pitch gap port_at extent
+# Place one column of units of the size table, from x; return its right edge
+proc sized_column {type slots x0 {bottom {}}} {
+    global size
     set first [lindex $slots 0]
     if {$first in {VSS VDD}} { set first [lindex $slots 1] }
     lassign $size($first) w l ng
     set w [expr {$w / double($ng)}]
-    set m [llength $slots]
     foreach device $slots {
         if {$device in {VSS VDD}} continue
         lassign $size($device) wd ld ngd
         if {abs($wd / double($ngd) - $w) > 1e-6 || $ld != $l} { error "column: $device differs from $first" }
     }
-    # A unit narrower than 0.5 um leaves its contacts too little Metal1 inside a guard ring: the neighbours' rings tie its substrate
-    set guard [expr {$w < 0.5 ? 0 : 1}]
-    set cell [generate sg13g2::$type w $w l $l nf 1 m $m guard $guard]
-    lassign $extent($cell) x1 y1 x2 y2
-    set names {}
-    for {set i 0} {$i < $m} {incr i} { lappend names [expr {$m == 1 ? "" : $i}] }
+    return [column $type $w $l $slots $x0 $bottom]
+}
 
-    # Sort the nets of each side
-    set left {}
-    set right {}
-    set gates {}
-    foreach device $slots {
-        lassign $pins($device) d g s
-        if {$d ni $left} { lappend left $d }
-        if {$s ni $right} { lappend right $s }
-        if {$g ni $gates} { lappend gates $g }
-    }
-    set lx [expr {$x0 + $gap + ([llength $left] - 1) * $pitch}]
-    set cx [snap [expr {$lx + $gap - $x1}]]
-    if {$bottom eq {}} { set bottom $::row_bottom }
-    set cy [snap [expr {$bottom - $y1}]]
-    set inst [string tolower [lindex $slots [expr {$m / 2}]]]_[incr ::serial]
-    put $cell $inst $cx $cy
-    set ::last_top [expr {$cy + $y2}]
-
-    # Place the gate drops inside the gate span
-    set count [llength $gates]
-    set spread [expr {$l / 2.0 - 0.6}]
-    if {$count > 1 && ($count - 1) * 1.2 / 2 > $spread} { error "column: $count gate nets do not fit a gate of $l um" }
-    set gx {}
-    for {set k 0} {$k < $count} {incr k} { lappend gx [expr {$cx + ($k - ($count - 1) / 2.0) * 1.2}] }
-
-    # Route each unit
-    set top {}
-    for {set i 0} {$i < $m} {incr i} {
-        set device [lindex $slots $i]
-        lassign $pins($device) d g s
-        set n [lindex $names $i]
-        lassign [at $inst D$n] xd yd
-        set xv [expr {$lx - [lsearch $left $d] * $pitch}]
-        terminal_pads $xd $yd -1 $w
-        pad via2 $xd $yd 0.2 0.29
-        wire metal3 0.29 $xd $yd $xv $yd
-        pad via3 $xv $yd 0.29 0.29
-        lappend top [list $d $xv $yd]
-        lassign [at $inst S$n] xs ys
-        set xv [expr {$cx + $x2 + $gap + [lsearch $right $s] * $pitch}]
-        terminal_pads $xs $ys 1 $w
-        pad via2 $xs $ys 0.2 0.29
-        wire metal3 0.29 $xs $ys $xv $ys
-        pad via3 $xv $ys 0.29 0.29
-        lappend top [list $s $xv $ys]
-        lassign [at $inst G$n] xg yg
-        set xv [lindex $gx [lsearch $gates $g]]
-        pad via2 $xv $yg 0.2 0.29
-        wire metal3 0.29 $xv $yg $xv [expr {$yg + 0.3}]
-        pad via3 $xv [expr {$yg + 0.3}] 0.29 0.29
-        lappend top [list $g $xv [expr {$yg + 0.3}]]
-    }
-
-    # Join the small gate pads of short units, whose gates are one net
-    if {$l < 1} {
-        if {$count > 1} { error "column: short units need one gate net" }
-        gate_pads $inst $names [lindex $gx 0]
-    }
-
-    # Run each side and gate net down to the channel from its highest via
-    foreach entry [lsort -real -decreasing -index 2 $top] {
-        lassign $entry net xv yv
-        if {[info exists done($net,$xv)]} continue
-        set done($net,$xv) 1
-        drop $net $xv $yv
-    }
-
-    # Tie the guard ring at its lower left corner
-    if {$guard} {
-        lassign [at $inst B] xb yb
-        set xb [expr {$cx + $x1 + ($yb - $cy - $y1)}]
-        drop_m1 [lindex $pins([lindex $slots [expr {$m / 2}]]) 3] $xb $yb
-    }
-    return [expr {$cx + $x2 + $gap + ([llength $right] - 1) * $pitch + $gap}]
+# Place one device of the size table with its fingers side by side in one cell, for the small isolated wells
+proc sized_fingers {type device count x0 {bottom {}}} {
+    global size
+    lassign $size($device) w l ng
+    return [fingers $type $device [expr {$w / double($ng)}] $l $count $x0 $bottom]
 }
 
 # Stack short cells of one unit width in one place, every terminal led sideways on Metal3 to a drop beside the stack
@@ -414,7 +231,7 @@ proc stack {cells x0} {
         set cx [snap [expr {$edge - $x1}]]
         set cy [snap [expr {$y - $y1}]]
         set m [llength $slots]
-        set inst [string tolower [lindex $slots [expr {$m / 2}]]]_[incr ::serial]
+        set inst [instance_name [lindex $slots [expr {$m / 2}]]]
         put $cell $inst $cx $cy
         set y [expr {$cy + $y2 + 1.5}]
         lappend placed [list $inst $slots $w $l $guard $cx $x1 $cy $y1]
@@ -449,8 +266,7 @@ proc stack {cells x0} {
             lappend top [list $g $xv [expr {$yg + 0.5}]]
         }
         if {$l < 1} {
-            set names {}
-            for {set i 0} {$i < $m} {incr i} { lappend names [expr {$m == 1 ? "" : $i}] }
+            set names [unit_names $m]
             gate_pads $inst $names [lindex [at $inst G[lindex $names 0]] 0]
         }
         if {$guard} {
@@ -465,115 +281,9 @@ proc stack {cells x0} {
             lappend top [list $body $xv $yb]
         }
     }
-    foreach entry [lsort -real -decreasing -index 2 $top] {
-        lassign $entry net xv yv
-        if {[info exists done($net,$xv)]} continue
-        set done($net,$xv) 1
-        drop $net $xv $yv
-    }
+    drop_vias $top
     set ::last_top $y
     return [expr {$rx + ([llength $right] - 1) * $pitch + $gap}]
-}
-
-# Place one device with its fingers side by side in one cell, for the small isolated wells: drains join on Metal3 above the centre, sources below it
-proc fingers {type device count x0 {bottom {}}} {
-    global size pins pitch gap extent
-    lassign $size($device) w l ng
-    set wf [expr {$w / double($ng)}]
-    set cell [generate sg13g2::$type w $wf l $l nf $count m 1 guard 1]
-    lassign $extent($cell) x1 y1 x2 y2
-    lassign $pins($device) d g s body
-    set lx [expr {$x0 + $gap}]
-    set cx [snap [expr {$lx + $gap - $x1}]]
-    if {$bottom eq {}} { set bottom $::row_bottom }
-    set cy [snap [expr {$bottom - $y1}]]
-    set inst [string tolower $device]_[incr ::serial]
-    put $cell $inst $cx $cy
-    set ::last_top [expr {$cy + $y2}]
-    set rx [expr {$cx + $x2 + $gap}]
-
-    # Find the stripes: even ones are drains, odd ones sources
-    if {$count == 1} {
-        set xs [list [lindex [at $inst D] 0] [lindex [at $inst S] 0]]
-    } else {
-        set first [lindex [at $inst D0] 0]
-        set step [expr {[lindex [at $inst S1] 0] - $first}]
-        set xs {}
-        for {set k 0} {$k <= $count} {incr k} { lappend xs [expr {$first + $k * $step}] }
-    }
-    set yd [expr {$cy + $wf / 4.0}]
-    set ys [expr {$cy - $wf / 4.0}]
-    set drains {}
-    set sources {}
-    foreach x $xs k [lsearch -all $xs *] {
-        if {$k % 2 == 0} {
-            pad via2 $x $yd 0.2 0.29
-            lappend drains $x
-        } else {
-            pad via2 $x $ys 0.2 0.29
-            lappend sources $x
-        }
-    }
-    wire metal3 0.29 $lx $yd [tcl::mathfunc::max {*}$drains] $yd
-    drop $d $lx $yd
-    wire metal3 0.29 [tcl::mathfunc::min {*}$sources] $ys $rx $ys
-    drop $s $rx $ys
-
-    # Join the gates on Metal3 and take them down through the cell
-    set gates {}
-    for {set k 0} {$k < $count} {incr k} {
-        lassign [at $inst [expr {$count == 1 ? "G" : "G$k"}]] xg yg
-        pad via2 $xg $yg 0.2 0.29
-        lappend gates $xg
-    }
-    set xg [lindex $gates 0]
-    wire metal3 0.29 $xg $yg [lindex $gates end] $yg
-    wire metal3 0.29 $xg $yg $xg [expr {$yg + 0.3}]
-    drop $g $xg [expr {$yg + 0.3}]
-
-    # Tie the guard ring at its lower left corner
-    lassign [at $inst B] xb yb
-    drop_m1 $body [expr {$cx + $x1 + ($yb - $cy - $y1)}] $yb
-    return [expr {$rx + $gap}]
-}
-
-# Write kit cells from KLayout's PCells, for Magic to copy as they are
-proc kit_cells {file args} {
-    global env
-    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-    exec $python - $file {*}$args << $::kit_script
-    gds readonly true
-    gds read $file
-    load buglif_core
-    units microns
-}
-
-set kit_script {
-import os, sys
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
-import pya, sg13g2_pycell_lib
-layout = pya.Layout()
-layout.dbu = 0.001
-args = sys.argv[2:]
-while args:
-    kind, name = args[:2]
-    top = layout.create_cell(name)
-    if kind == "isolbox":
-        l, w = args[2:4]
-        args = args[4:]
-        box = layout.create_cell("isolbox", "SG13_dev", {"l": l + "u", "w": w + "u", "cont_ring": "O"})
-        top.insert(pya.CellInstArray(box.cell_index(), pya.Trans()))
-        top.flatten(True)
-    else:
-        x1, y1, x2, y2 = map(float, args[2:6])
-        args = args[6:]
-        # nSD as large as the generated pSD, EXTBlock 0.2 um around the poly
-        for layer, grow in ((7, 0.18), (111, 0.2)):
-            top.shapes(layout.layer(layer, 0)).insert(pya.DBox(x1 - grow, y1 - grow, x2 + grow, y2 + grow))
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(sys.argv[1], options)
 }
 
 # Place devices in an isolated p-well, the kit's isolbox, with its ring on VDD
@@ -583,7 +293,7 @@ proc well {net columns x0} {
     set x [expr {$ox + 0.5}]
     set top 0
     foreach entry $columns {
-        set x [[lindex $entry 0] {*}[lrange $entry 1 end] $x [expr {$oy + 1.0}]]
+        set x [sized_[lindex $entry 0] {*}[lrange $entry 1 end] $x [expr {$oy + 1.0}]]
         set top [expr {max($top, $::last_top)}]
     }
     set l [snap [expr {$x + 0.5 - $ox + 2.1}]]
@@ -593,43 +303,6 @@ proc well {net columns x0} {
     puts "buglif_core: isolated p-well $net drawn as isolbox l=${l}u w=${w}u"
     drop_m1 VDD [expr {$ox + 0.2}] [expr {$oy - 0.54}]
     return [expr {$ox + $l - 1.05 + 1.0}]
-}
-
-# Place a filter resistor as rhigh segments in series, with its implants
-proc resistor {name x0} {
-    global size pins extent port_at gap
-    lassign $size($name) w l b
-    set n [expr {$b + 1}]
-    if {$n % 2 == 1} { error "resistor: $name needs an even number of segments, so that both ends lie at the bottom" }
-    set cell [generate sg13g2::rhigh w $w l $l nx $n snake 0 bar 0 guard 0 vias 0]
-    lassign $extent($cell) x1 y1 x2 y2
-    load $cell
-    select top cell
-    select area xres,pc,poly
-    set poly [select bbox]
-    load buglif_core
-    units microns
-    if {![info exists ::implant($cell)]} {
-        kit_cells implant_[string tolower $name].gds implant implant_$cell {*}$poly
-        set ::implant($cell) implant_$cell
-    }
-    set cx [snap [expr {$x0 + $gap - $x1}]]
-    set cy [snap [expr {$::row_bottom - $y1}]]
-    set inst [string tolower $name]
-    put $cell $inst $cx $cy
-    put $::implant($cell) ${inst}_implant $cx $cy
-    for {set k 0} {$k < $n - 1} {incr k} {
-        set end [expr {$k % 2 == 0 ? "R1" : "R2"}]
-        lassign [at $inst ${end}_$k] xa ya
-        lassign [at $inst ${end}_[expr {$k + 1}]] xb yb
-        wire metal1 0.29 $xa $ya $xb $yb
-    }
-    lassign $pins($name) a z
-    lassign [at $inst R2_0] x y
-    drop_m1 $a $x $y
-    lassign [at $inst R2_[expr {$n - 1}]] x y
-    drop_m1 $z $x $y
-    return [expr {$cx + $x2 + $gap}]
 }
 
 # Keep a lane free: two drops for a filter capacitor, or the drops that the array asks for
@@ -864,10 +537,12 @@ set x 0.0
 foreach item $row {
     switch [lindex $item 0] {
         well { set x [well [lindex $item 1] [lindex $item 2] $x] }
-        column { set x [column [lindex $item 1] [lindex $item 2] $x] }
-        fingers { set x [fingers {*}[lrange $item 1 end] $x] }
+        column { set x [sized_column [lindex $item 1] [lindex $item 2] $x] }
         stack { set x [stack [lindex $item 1] $x] }
-        resistor { set x [resistor [lindex $item 1] $x] }
+        resistor {
+            lassign $size([lindex $item 1]) w l b
+            set x [resistor rhigh [lindex $item 1] $w $l [expr {$b + 1}] $x]
+        }
         lane { set x [lane {*}[lrange $item 1 end] $x] }
     }
     puts "buglif_core: [lindex $item 0] ends at x = $x"
@@ -876,17 +551,7 @@ array_drops
 foreach {name x} $caps { filter_capacitor $name $x }
 
 # Run the channel tracks and label the ports
-foreach net $tracks {
-    if {![info exists drops($net)]} continue
-    set xs [lsort -real $drops($net)]
-    set y $track_y($net)
-    wire metal2 $track_width [expr {[lindex $xs 0] - 0.3}] $y [expr {[lindex $xs end] + 0.3}] $y
-    if {$net in $ports} {
-        box values [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs 0]}] [expr {$y + 0.15}]
-        label $net c metal2
-        port make
-    }
-}
+run_tracks $tracks $ports
 
 select top cell
 puts "buglif_core: extent [box values]"

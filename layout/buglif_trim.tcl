@@ -1,5 +1,8 @@
 # Buglif trim mirror layout
 
+set layout_cell buglif_trim
+source [file join [file dirname [info script]] drawing.tcl]
+
 # Open the cell in microns
 drc off
 units microns
@@ -9,20 +12,6 @@ box 0 0 0 0
 set pitch 0.52
 set rows {}
 set labels {VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP}
-
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# Draw a via box; the wire through it supplies the end cap
-proc via {layer x y {width 0.2} {height 0.29}} {
-    rect $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]
-}
 
 proc position {label} {
     findlabel $label
@@ -145,7 +134,7 @@ proc place {name y {trial 0}} {
     set row($name,y) $y
     foreach spec $row($name,devices) {
         set dev [lindex $spec 0]
-        set at [list [snap $x] [snap [expr {$y - [lindex $device($dev,regions) 0 1]}]]]
+        set at [list [snap $x 200] [snap [expr {$y - [lindex $device($dev,regions) 0 1]}] 200]]
         set device($dev,at) $at
         if {!$trial} {
             select cell $dev
@@ -188,25 +177,25 @@ proc tie {dev} {
     lassign [lindex [points $dev regions] 1] rx ry
     lassign [lindex [points $dev gates] 0] gx gy
     set half [expr {$device($dev,l) / 2.0 - 0.3}]
-    rect m1 [expr {$lx - 0.13}] [expr {$gy - 0.08}] [expr {$lx + 0.13}] $ly
-    rect m1 [expr {$lx - 0.13}] [expr {$gy - 0.08}] [expr {$gx - $half}] [expr {$gy + 0.08}]
-    rect m1 [expr {$rx - 0.13}] [expr {$gy - 0.08}] [expr {$rx + 0.13}] $ry
-    rect m1 [expr {$gx + $half}] [expr {$gy - 0.08}] [expr {$rx + 0.13}] [expr {$gy + 0.08}]
+    fill m1 [expr {$lx - 0.13}] [expr {$gy - 0.08}] [expr {$lx + 0.13}] $ly
+    fill m1 [expr {$lx - 0.13}] [expr {$gy - 0.08}] [expr {$gx - $half}] [expr {$gy + 0.08}]
+    fill m1 [expr {$rx - 0.13}] [expr {$gy - 0.08}] [expr {$rx + 0.13}] $ry
+    fill m1 [expr {$gx + $half}] [expr {$gy - 0.08}] [expr {$rx + 0.13}] [expr {$gy + 0.08}]
 }
 
 # Join the gate contacts of a multi-finger device in Metal1
 proc gate_bar {dev} {
     lassign [lindex [points $dev gates] 0] x1 y
     lassign [lindex [points $dev gates] end] x2 y
-    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    fill m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
 }
 
 # Draw a substrate or well tie strip
 proc strip {type y x1 x2} {
     set diffusion [dict get {psc psd nsc nsd} $type]
-    rect $type $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x2 + 0.05}] [expr {$y + 0.08}]
+    fill $type $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    fill $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    fill m1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x2 + 0.05}] [expr {$y + 0.08}]
 }
 
 # Place the power-down cut, the VBN clamp, the trim switches and the segment switches
@@ -419,12 +408,12 @@ foreach name $rows {
         set side [expr {$direction eq "down" ? "below" : "above"}]
         set track [dict get $row($name,$side) $net]
         if {$direction eq "down"} {
-            rect m1 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.08}]
+            fill m1 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.08}]
             set y [expr {$y - 0.08}]
         } else {
-            rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+            fill m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
         }
-        via via1 $x $y
+        pad via1 $x $y 0.2 0.29
 
         # Lengthen a short stub at its terminal end to reach the Metal2 minimum area
         set low [expr {min($y, $track) - 0.145}]
@@ -437,9 +426,9 @@ foreach name $rows {
                 set high [expr {$high + $short}]
             }
         }
-        rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-        via via2 $x $track 0.2 0.24
-        lappend tracks($net,[snap $track]) $x
+        fill m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        pad via2 $x $track 0.2 0.24
+        lappend tracks($net,[format %.3f [snap $track 200]]) $x
     }
 }
 
@@ -468,9 +457,9 @@ foreach net [lsort [lsort -unique [lmap key [array names tracks] {lindex [split 
         }
     }
     lappend risers [list $net $x $low $high]
-    rect m4 [expr {$x - 0.12}] [expr {$low - 0.3}] [expr {$x + 0.12}] [expr {$high + 0.3}]
+    fill m4 [expr {$x - 0.12}] [expr {$low - 0.3}] [expr {$x + 0.12}] [expr {$high + 0.3}]
     foreach level $levels {
-        via via3 $x $level 0.2 0.24
+        pad via3 $x $level 0.2 0.24
         lappend tracks($net,$level) $x
     }
 }
@@ -479,20 +468,20 @@ foreach net [lsort [lsort -unique [lmap key [array names tracks] {lindex [split 
 foreach key [lsort [array names tracks]] {
     lassign [split $key ,] net level
     set xs [lsort -real $tracks($key)]
-    rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$level - 0.12}] [expr {[lindex $xs end] + 0.3}] [expr {$level + 0.12}]
+    fill m3 [expr {[lindex $xs 0] - 0.3}] [expr {$level - 0.12}] [expr {[lindex $xs end] + 0.3}] [expr {$level + 0.12}]
 }
 foreach net $labels {
     set key [lindex [lsort [array names tracks $net,*]] 0]
     set level [lindex [split $key ,] 1]
     set x [lindex [lsort -real $tracks($key)] 0]
-    box [snap [expr {$x - 0.3}]]um [snap [expr {$level - 0.12}]]um [snap [expr {$x - 0.1}]]um [snap [expr {$level + 0.12}]]um
+    box [snap [expr {$x - 0.3}] 200]um [snap [expr {$level - 0.12}] 200]um [snap [expr {$x - 0.1}] 200]um [snap [expr {$level + 0.12}] 200]um
     label $net c m3
     port make
 }
 
 # Cover the PMOS rows with one n-well
 lassign [reach master] - bottom
-rect nwell [expr {$left - 0.6}] [expr {$row(master,y) - $bottom}] [expr {$right + 0.6}] \
+fill nwell [expr {$left - 0.6}] [expr {$row(master,y) - $bottom}] [expr {$right + 0.6}] \
     [expr {$row([lindex $rows end],strip_y) + 0.6}]
 
 # Write the GDS beside the log

@@ -2,6 +2,12 @@
 
 All five blocks are drawn, each by one Magic Tcl script in `layout/` that places the kit's own devices from Magic's SG13G2 generators and wires them with explicit paths. `make layout` runs every script in `build/layout` and writes one GDS per cell, and `make plots` draws each cell into `doc/`. Nothing that the scripts write is committed.
 
+The scripts share their drawing helpers from `layout/drawing.tcl`: the geometry, the kit's generators, the drops to the channel tracks, a column of equal units, a stack of narrow units, a device of several fingers, a resistor of straight segments and a MIM capacitor. A script sets `layout_cell` to its top cell before it sources the file. When you change a helper, draw every cell before and after and compare each pair shape by shape on every layer:
+
+```
+$PYTHON_EXE layout/compare.py before/buglif_core.gds build/layout/buglif_core.gds buglif_core
+```
+
 | Cell | Drawing script | Configuration | Area |
 |---|---|---|---|
 | buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 24,003 um^2 (298.5 x 80.4 um) |
