@@ -52,6 +52,11 @@ wake: netlist
 trim: netlist
 	tclsh tcl/trim_table.tcl doc/trim_codes.md
 
+# Records of the crossings, the mismatch and the review runs take their cells from CELLS_FROM, a folder of
+# the five cells' netlists (extracted ones, for example); by default they use the schematics
+CELLS_FROM ?=
+export BUGLIF_NETLISTS := $(CELLS_FROM)
+
 crossings: netlist
 	tclsh tcl/crossings.tcl doc/runs/crossings.md
 

@@ -2,11 +2,28 @@
 
 namespace eval corner {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Take the cells from the folder that BUGLIF_NETLISTS names, extracted ones for example, else from the schematics
+    variable cells [file join $root build netlist]
+    if {[info exists ::env(BUGLIF_NETLISTS)] && $::env(BUGLIF_NETLISTS) ne ""} {
+        set cells [file normalize $::env(BUGLIF_NETLISTS)]
+    }
+}
+
+# Say where the cells of a record come from
+proc corner::source_words {} {
+    variable root
+    variable cells
+    if {$cells eq [file join $root build netlist]} {
+        return "schematic netlists (xschem leaf cells with estimated wire loads)"
+    }
+    return "the netlists in [string map [list $root/ {}] $cells]"
 }
 
 # Write a run folder with the corner's header, the cells and a start-up file, and point the bench settings at it
 proc corner::prepare {name process temp vdd {seed ""}} {
     variable root
+    variable cells
     if {$process ni {tt ss ff sf fs}} {
         error "corner: $process is not a process corner of this kit (tt ss ff sf fs)"
     }
@@ -30,18 +47,18 @@ proc corner::prepare {name process temp vdd {seed ""}} {
     puts $header ".param vdd=$vdd"
     close $header
 
-    set cells [open [file join $folder cells.spice] w]
+    set deck [open [file join $folder cells.spice] w]
     foreach cell {buglif_bias buglif_trim buglif_core buglif_buf buglif_pd} {
-        set path [file join $root build netlist $cell.spice]
+        set path [file join $cells $cell.spice]
         if {![file readable $path]} {
-            close $cells
-            error "corner: $path is missing; run make netlist"
+            close $deck
+            error "corner: $path is missing; run make netlist, or name a folder that holds all five cells"
         }
         set handle [open $path]
-        puts $cells [read $handle]
+        puts $deck [read $handle]
         close $handle
     }
-    close $cells
+    close $deck
 
     set init [open [file join $folder .spiceinit] w]
     puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
