@@ -20,5 +20,19 @@ puts [format "peak_dbohm = %.3f" [expr {20 * log10([dict get $result peak])}]]
 puts [format "noise_pa = %.4f" [expr {[dict get $result noise] * 1e12}]]
 puts [format "op_reltol = %g" [dict get $result reltol]]
 
-# Keep the noise spectrum for the plots
-response::noise_spectrum $code [run::header]
+# Read the supply current from the operating point of that response run
+set log [file join [run::setting dir] response.log]
+set handle [open $log]
+set text [read $handle]
+close $handle
+if {![regexp -line {^vsupply#branch\s*=\s*(\S+)$} $text -> branch] || ![string is double -strict $branch]} {
+    error "trim: $log prints no supply current at code $code"
+}
+puts [format "idd_nominal_ua = %.4f" [expr {-$branch * 1e6}]]
+
+# Sweep the noise spectrum for the plots, which read the runs without mismatch alone
+if {[regexp -line {^\.lib \S+ \S+_mismatch$} [run::header]]} {
+    puts "trim: mismatch sample, no noise spectrum"
+} else {
+    response::noise_spectrum $code [run::header]
+}

@@ -2,72 +2,67 @@
 
 # Terminals: drain, gate, source and body; a rail name stands for a dummy with every terminal on that rail
 array set pins {
-    MP1    {vbc vbp head1 VDD}
-    MP2A   {vbp vbp head2 VDD}
-    MP2B   {vbp vbp head2 VDD}
-    MNC    {vbc vbc vbn VSS}
-    MNC2A  {vbp vbc drain2 VSS}
-    MNC2B  {vbp vbc drain2 VSS}
-    MNC2C  {vbp vbc drain2 VSS}
-    MNC2D  {vbp vbc drain2 VSS}
-    MN1    {vbn vbn foot1 VSS}
-    MN2A   {drain2 vbn rtop VSS}
-    MN2B   {drain2 vbn rtop VSS}
-    MN2C   {drain2 vbn rtop VSS}
-    MN2D   {drain2 vbn rtop VSS}
-    MN2E   {drain2 vbn rtop VSS}
-    MN2F   {drain2 vbn rtop VSS}
-    MN2G   {drain2 vbn rtop VSS}
-    MN2H   {drain2 vbn rtop VSS}
-    MNCO   {IREF vbc out_drain VSS}
-    MOUT   {out_drain vbn foot_out VSS}
-    MSWP1  {head1 PD VDD VDD}
-    MSWP2A {head2 PD VDD VDD}
-    MSWP2B {head2 PD VDD VDD}
-    MSW1   {foot1 PDB VSS VSS}
-    MSW2A  {foot2 PDB VSS VSS}
-    MSW2B  {foot2 PDB VSS VSS}
-    MSWO   {foot_out PDB VSS VSS}
-    MCLP   {vbp PDB VDD VDD}
-    MCLN   {vbn PD VSS VSS}
-    MSTART {vbp kick foot_start VSS}
-    MHOLD  {vbn kick VSS VSS}
-    MXUP2  {kick_up VSS VDD VDD}
-    MXUP   {kick VSS kick_up VDD}
-    MXDN   {kick vbn foot_start VSS}
-    MXSET  {kick PDB VDD VDD}
-    MFOOT  {foot_start PDB VSS VSS}
-    VDD    {VDD VDD VDD VDD}
-    VSS    {VSS VSS VSS VSS}
-    R      {rtop foot2 VSS}
-    CP     {vbp VDD}
-    CX     {kick VDD}
+    MP1     {vbc vbp head1 VDD}
+    MP2     {vbp vbp head2 VDD}
+    MNC     {vbc vbc vbn VSS}
+    MNC2A   {vbp vbc drain2 VSS}
+    MNC2B   {vbp vbc drain2 VSS}
+    MN1     {vbn vbn foot1 VSS}
+    MN2A    {drain2 vbn rtop VSS}
+    MN2B    {drain2 vbn rtop VSS}
+    MN2C    {drain2 vbn rtop VSS}
+    MN2D    {drain2 vbn rtop VSS}
+    MNCO    {IREF vbc out_drain VSS}
+    MOUT    {out_drain vbn foot_out VSS}
+    MSWP1   {head1 PD VDD VDD}
+    MSWP2   {head2 PD VDD VDD}
+    MSW1    {foot1 PDB VSS VSS}
+    MSW2    {foot2 PDB VSS VSS}
+    MSWO    {foot_out PDB VSS VSS}
+    MCLP    {vbp PDB VDD VDD}
+    MCLN    {vbn PD VSS VSS}
+    MSTART  {vbp kick foot_start VSS}
+    MHOLD   {vbn kick VSS VSS}
+    MXUP2   {kick_up VSS VDD VDD}
+    MXUP    {kick running kick_up VDD}
+    MXSENSE {running vbp VDD VDD}
+    MXSINK  {running VSS VSS VSS}
+    MXDN    {kick vbn foot_start VSS}
+    MXSET   {kick PDB VDD VDD}
+    MFOOT   {foot_start PDB VSS VSS}
+    VDD     {VDD VDD VDD VDD}
+    VSS     {VSS VSS VSS VSS}
+    R       {rtop foot2 VSS}
+    CP      {vbp VDD}
+    CX      {kick VDD}
 }
 
 # Row from left to right: kind, device type, unit width and length, then the units from the bottom up.
-# MXDN is drawn as two 4 um units in parallel, and the resistor as four straight rppd segments in series.
+# MXDN is drawn as two 4 um units in parallel, and the resistor as eight straight rppd segments in series.
 set row {
-    {column sg13_lv_nmos 4 4 {VSS MN2A MN2B MN2C MN2D MN1 MOUT MN2E MN2F MN2G MN2H VSS}}
-    {column sg13_lv_nmos 4 4 {VSS MXDN MNC2A MNC2B MNC MNCO MNC2C MNC2D MXDN VSS}}
-    {resistor rppd R 0.5 23.77 4}
-    {column sg13_lv_pmos 2 4 {VDD MP2A MP1 MP2B VDD}}
-    {column sg13_hv_pmos 2 0.4 {MSWP2A MSWP1 MSWP2B}}
+    {column sg13_lv_nmos 4 4 {VSS MN2A MN2B MN1 MOUT MN2C MN2D VSS}}
+    {column sg13_lv_nmos 4 4 {VSS MXDN MNC2A MNC MNCO MNC2B MXDN VSS}}
+    {resistor rppd R 0.5 23.77 8}
+    {column sg13_lv_pmos 2 4 {VDD MP1 MP2 VDD}}
+    {column sg13_hv_pmos 2 0.4 {MSWP1 MSWP2}}
     {narrow sg13_hv_pmos 0.3 0.4 MCLP}
     {narrow sg13_hv_pmos 0.3 0.4 MXSET}
-    {column sg13_hv_nmos 2 0.45 {MSW2A MSW1 MSWO MSW2B}}
+    {column sg13_hv_nmos 2 0.45 {MSW1 MSWO MSW2}}
     {column sg13_hv_nmos 1 0.45 MFOOT}
     {narrow sg13_hv_nmos 0.3 0.45 MCLN}
     {narrow sg13_hv_nmos 0.3 2 MSTART}
     {narrow sg13_hv_nmos 0.3 10 MHOLD}
     {narrow sg13_lv_pmos 0.15 10 MXUP2}
     {narrow sg13_lv_pmos 0.15 10 MXUP}
+    {narrow sg13_lv_pmos 0.15 2 MXSENSE}
+    {column sg13_lv_nmos 1 1 MXSINK}
     {capacitor CX 5 5}
     {capacitor CP 10 10}
 }
 
 # Channel tracks from the bottom up, and the ports among them
 set tracks {
-    PD PDB IREF kick kick_up foot_start foot_out out_drain foot1 foot2 head1 head2 drain2 rtop vbc vbn vbp VSS VDD
+    PD PDB IREF running kick kick_up foot_start foot_out out_drain foot1 foot2 head1 head2 drain2 rtop vbc vbn vbp VSS VDD
 }
 set ports {VDD VSS PD PDB IREF}
 

@@ -32,7 +32,7 @@ set row_bottom [expr {$channel_bottom + [llength $tracks] * $pitch + 2.0}]
 set x 0.0
 set x [column sg13_hv_nmos 0.5 0.45 MHOLD $x]
 set x [fingers sg13_lv_pmos MFOL 4 0.5 2 $x]
-set x [column sg13_lv_pmos 1 4 {VDD MSRC MSRC MSRC VDD} $x]
+set x [column sg13_lv_pmos 1 4 {VDD MSRC MSRC VDD} $x]
 set x [column sg13_hv_pmos 2 0.4 MCUT $x]
 puts "buglif_buf: row ends at x = $x"
 

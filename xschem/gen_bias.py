@@ -11,17 +11,14 @@ RSEG = '23.77u'
 MOS = [
     ('Beta multiplier', [
         (LV_P, 'MP1', '2u', '4u', 'vbc', 'vbp', 'head1', 'VDD', 'PMOS unit, long for low gds'),
-        (LV_P, 'MP2A', '2u', '4u', 'vbp', 'vbp', 'head2', 'VDD', 'unit, branch 2 carries two units'),
-        (LV_P, 'MP2B', '2u', '4u', 'vbp', 'vbp', 'head2', 'VDD', 'unit, branch 2 carries two units'),
+        (LV_P, 'MP2', '2u', '4u', 'vbp', 'vbp', 'head2', 'VDD', 'unit, both branches carry IREF'),
         (LV_N, 'MNC', '4u', '4u', 'vbc', 'vbc', 'vbn', 'VSS', 'unit, sets VBC one VGS above VBN'),
-        (LV_N, 'MNC2A', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 4, half the density of MNC lifts MN2 drain'),
-        (LV_N, 'MNC2B', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 4, half the density of MNC lifts MN2 drain'),
-        (LV_N, 'MNC2C', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 4, half the density of MNC lifts MN2 drain'),
-        (LV_N, 'MNC2D', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 4, half the density of MNC lifts MN2 drain'),
+        (LV_N, 'MNC2A', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 2, half the density of MNC lifts MN2 drain'),
+        (LV_N, 'MNC2B', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 2, half the density of MNC lifts MN2 drain'),
         (LV_N, 'MN1', '4u', '4u', 'vbn', 'vbn', 'foot1', 'VSS', 'unit, long for matching, weak inversion'),
     ] + [
-        (LV_N, f'MN2{c}', '4u', '4u', 'drain2', 'vbn', 'rtop', 'VSS', 'unit of 8, K = 8 x I1/I2 = 4')
-        for c in 'ABCDEFGH'
+        (LV_N, f'MN2{c}', '4u', '4u', 'drain2', 'vbn', 'rtop', 'VSS', 'unit of 4, K = 4 x I1/I2 = 4')
+        for c in 'ABCD'
     ]),
     ('Output', [
         (LV_N, 'MNCO', '4u', '4u', 'IREF', 'vbc', 'out_drain', 'VSS', 'unit, holds MOUT drain at VBN like MN1'),
@@ -29,11 +26,9 @@ MOS = [
     ]),
     ('Power-down cuts', [
         (HV_P, 'MSWP1', '2u', '0.4u', 'head1', 'PD', 'VDD', 'VDD', 'hv cut, wide for a small triode drop'),
-        (HV_P, 'MSWP2A', '2u', '0.4u', 'head2', 'PD', 'VDD', 'VDD', 'hv cut, density of MSWP1'),
-        (HV_P, 'MSWP2B', '2u', '0.4u', 'head2', 'PD', 'VDD', 'VDD', 'hv cut, density of MSWP1'),
+        (HV_P, 'MSWP2', '2u', '0.4u', 'head2', 'PD', 'VDD', 'VDD', 'hv cut, as MSWP1'),
         (HV_N, 'MSW1', '2u', '0.45u', 'foot1', 'PDB', 'VSS', 'VSS', 'hv footer, matches MSWO drop'),
-        (HV_N, 'MSW2A', '2u', '0.45u', 'foot2', 'PDB', 'VSS', 'VSS', 'hv footer, density of MSW1'),
-        (HV_N, 'MSW2B', '2u', '0.45u', 'foot2', 'PDB', 'VSS', 'VSS', 'hv footer, density of MSW1'),
+        (HV_N, 'MSW2', '2u', '0.45u', 'foot2', 'PDB', 'VSS', 'VSS', 'hv footer, as MSW1'),
         (HV_N, 'MSWO', '2u', '0.45u', 'foot_out', 'PDB', 'VSS', 'VSS', 'hv output cut, low off-current at ff 85 C'),
         (HV_P, 'MCLP', '0.3u', '0.4u', 'vbp', 'PDB', 'VDD', 'VDD', 'minimum hv, VBP to VDD in PD'),
         (HV_N, 'MCLN', '0.3u', '0.45u', 'vbn', 'PD', 'VSS', 'VSS', 'minimum hv, VBN to VSS in PD'),
@@ -41,8 +36,10 @@ MOS = [
     ('Start-up', [
         (HV_N, 'MSTART', '0.3u', '2u', 'vbp', 'kick', 'foot_start', 'VSS', 'start-up device, long so the kick does not overshoot'),
         (HV_N, 'MHOLD', '0.3u', '10u', 'vbn', 'kick', 'VSS', 'VSS', 'weak hv, holds VBN against leakage, loses to the kick'),
-        (LV_P, 'MXUP2', '0.15u', '10u', 'kick_up', 'VSS', 'VDD', 'VDD', 'weakest lv, always on, in series with MXUP'),
-        (LV_P, 'MXUP', '0.15u', '10u', 'kick', 'VSS', 'kick_up', 'VDD', 'always on, so a stopped bias is no DC solution; the pair is far weaker than MXDN'),
+        (LV_P, 'MXUP2', '0.15u', '10u', 'kick_up', 'VSS', 'VDD', 'VDD', 'weakest lv, in series with MXUP'),
+        (LV_P, 'MXUP', '0.15u', '10u', 'kick', 'running', 'kick_up', 'VDD', 'on while the bias is stopped, so a stopped bias is no DC solution; the pair is far weaker than MXDN'),
+        (LV_P, 'MXSENSE', '0.15u', '2u', 'running', 'vbp', 'VDD', 'VDD', '0.15 of MP1, lifts RUNNING and shuts MXUP once the bias runs'),
+        (LV_N, 'MXSINK', '1u', '1u', 'running', 'VSS', 'VSS', 'VSS', 'off; while the bias is stopped its leakage keeps RUNNING low enough for MXUP to conduct'),
         (LV_N, 'MXDN', '8u', '4u', 'kick', 'vbn', 'foot_start', 'VSS', 'two MN1 units, pulls KICK low once the bias runs'),
         (HV_P, 'MXSET', '0.3u', '0.4u', 'kick', 'PDB', 'VDD', 'VDD', 'minimum hv, presets KICK high in PD'),
         (HV_N, 'MFOOT', '1u', '0.45u', 'foot_start', 'PDB', 'VSS', 'VSS', 'hv footer, opens the start-up in PD'),
@@ -50,10 +47,12 @@ MOS = [
 ]
 # two-pin parts: (symbol, name, plus, minus, attributes, reason)
 PASSIVE = [
-    ('sg13g2_pr/rppd.sym', 'R1', 'rtop', 'rtap1', f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'rppd, four equal segments set 1/gm'),
-    ('sg13g2_pr/rppd.sym', 'R2', 'rtap1', 'rtap2', f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'equal to R1'),
-    ('sg13g2_pr/rppd.sym', 'R3', 'rtap2', 'rtap3', f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'equal to R1'),
-    ('sg13g2_pr/rppd.sym', 'R4', 'rtap3', 'foot2', f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'equal to R1'),
+    ('sg13g2_pr/rppd.sym', 'R1', 'rtop', 'rtap1', f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'rppd, eight equal segments set 1/gm'),
+] + [
+    ('sg13g2_pr/rppd.sym', f'R{k}', f'rtap{k - 1}', 'foot2' if k == 8 else f'rtap{k}',
+     f'w=0.5u l={RSEG} m=1 b=0 body=VSS model=rppd', 'equal to R1')
+    for k in range(2, 9)
+] + [
     ('sg13g2_pr/cap_cmim.sym', 'CP', 'vbp', 'VDD', 'model=cap_cmim w=10u l=10u m=1', 'VBP follows VDD on the ramp'),
     ('sg13g2_pr/cap_cmim.sym', 'CX', 'kick', 'VDD', 'model=cap_cmim w=5u l=5u m=1', 'KICK follows VDD at power-up'),
 ]
