@@ -1,6 +1,6 @@
 * Buglif trim mirror alone: current at code 15 over code 0
 vsupply vdd 0 {vdd}
-xdut vdd 0 pd pdb iref trim0 trim1 trim2 trim3 vbn vbp buglif_trim
+xdut vdd 0 pd pdb iref trim0 trim1 trim2 trim3 vbn vbp vbnc buglif_trim
 
 * reference current: the bias sinks 0.50 uA from IREF at tt (schematic, the bias into the trim alone)
 iref iref 0 0.5u
@@ -22,7 +22,7 @@ rtrim3 code trim3 1k
 vmid mid 0 {vdd / 2}
 vsource_sense mid source_drain 0
 vsink_sense sink_drain mid 0
-* 1u/4u m=4, the unit and count of MSRC3 in the core
+* four 1u/4u units on VBP
 xsource source_drain vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=4
 * 1u/4u m=4, the unit and count of MSINKX in the core
 xsink sink_drain vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=4

@@ -11,7 +11,7 @@ box 0 0 0 0
 
 set pitch 0.52
 set rows {}
-set labels {VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP}
+set labels {VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP VBNC}
 
 proc position {label} {
     findlabel $label
@@ -214,19 +214,18 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 row switches 0.6 {VSS psc} $switches
 
-# Interdigitate the VBN master and the VBP feed in pairs, ABBA between end dummies
+# Place the VBP feed between the two VBN master units, ABA between end dummies
 row mirror 0.6 {VSS psc} {
     {MDN1 sg13_lv_nmos 1 4 1 {VSS VSS} tie}
-    {MN12 sg13_lv_nmos 1 4 2 {VSS VBN VSS} VBN}
-    {MR12 sg13_lv_nmos 1 4 2 {cut mirror cut} VBN}
-    {MR34 sg13_lv_nmos 1 4 2 {cut mirror cut} VBN}
-    {MN34 sg13_lv_nmos 1 4 2 {VSS VBN VSS} VBN}
+    {MN1 sg13_lv_nmos 1 4 1 {VSS VBN} VBN}
+    {MR1 sg13_lv_nmos 1 4 1 {cut mirror} VBN}
+    {MN2 sg13_lv_nmos 1 4 1 {VBN VSS} VBN}
     {MDN2 sg13_lv_nmos 1 4 1 {VSS VSS} tie}
 }
 
 # Interdigitate the cascodes in pairs of fingers over three rows, each row between end dummies
 set pairs {
-    REF {VBN cascode VBN} BASE {VBP mirror VBP} BASE_BIT0 {VBP mirror segment0}
+    REF {VBN VBNC VBN} BASE {VBP mirror VBP} BASE_BIT0 {VBP mirror segment0}
     BIT1 {segment1 mirror segment1} BIT2 {segment2 mirror segment2} BIT3 {segment3 mirror segment3}
 }
 set count 0
@@ -238,9 +237,9 @@ foreach {name layout} {
     set devices [list [list MDC[incr count] sg13_lv_nmos 0.5 2 1 {VSS VSS} tie]]
     foreach group $layout {
         if {$group eq "REF_SINGLE"} {
-            lappend devices [list MCAS_REF[incr count] sg13_lv_nmos 0.5 2 1 {VBN cascode} cascode]
+            lappend devices [list MCAS_REF[incr count] sg13_lv_nmos 0.5 2 1 {VBN VBNC} VBNC]
         } else {
-            lappend devices [list MCAS_$group[incr count] sg13_lv_nmos 0.5 2 2 [dict get $pairs $group] cascode]
+            lappend devices [list MCAS_$group[incr count] sg13_lv_nmos 0.5 2 2 [dict get $pairs $group] VBNC]
         }
     }
     lappend devices [list MDC[incr count] sg13_lv_nmos 0.5 2 1 {VSS VSS} tie]
@@ -249,7 +248,9 @@ foreach {name layout} {
 
 # Place the VBP master and the clamps of VBP and IREF
 row master 0.6 {VDD nsc} {
-    {MP1 sg13_lv_pmos 1 4 4 {VDD VBP VDD VBP VDD} VBP}
+    {MDM1 sg13_lv_pmos 1 4 1 {VDD VDD} tie}
+    {MP1 sg13_lv_pmos 1 4 1 {VDD VBP} VBP}
+    {MDM2 sg13_lv_pmos 1 4 1 {VDD VDD} tie}
     {MCLAMP_VBP sg13_lv_pmos 0.15 0.13 1 {VBP VDD} PDB}
     {MCLAMP_IREF sg13_lv_pmos 0.15 0.13 1 {IREF VDD} PDB}
 }
@@ -257,8 +258,8 @@ row master 0.6 {VDD nsc} {
 # Place the power-down cascodes, whose low side runs down to the NMOS rows and unit side up to the array
 set cascodes {}
 foreach {group fingers low high} {
-    BIT3 8 bit3 bit3_drain BIT1 2 bit1 bit1_drain IN 5 IREF input_drain
-    BASE 11 cascode base_drain BIT0 1 bit0 bit0_drain BIT2 4 bit2 bit2_drain
+    BIT3 8 bit3 bit3_drain BIT1 2 bit1 bit1_drain IN 10 IREF input_drain
+    BASE 11 VBNC base_drain BIT0 1 bit0 bit0_drain BIT2 4 bit2 bit2_drain
 } {
     set nets {}
     set directions {}
@@ -272,15 +273,14 @@ row cascodes 0.3 {VDD nsc} $cascodes
 
 # Lay out the unit array in common centroid inside a ring of dummies; the first line is the top row
 set grid {
-    {D D D D D D D}
-    {D D 3 A 3 D D}
-    {D B B 2 B B D}
-    {D 3 A B 3 A D}
-    {D 2 1 0 1 2 D}
-    {D B 3 B B 3 D}
-    {D B A 2 B B D}
-    {D D 3 A 3 D D}
-    {D D D D D D D}
+    {D D D D D D D D}
+    {D 3 A B 3 A B D}
+    {D 3 2 A B 2 3 D}
+    {D B B B 1 A A D}
+    {D A A 1 0 B B D}
+    {D 3 2 B A 2 3 D}
+    {D B A 3 B A 3 D}
+    {D D D D D D D D}
 }
 set drains {A input_drain B base_drain 0 bit0_drain 1 bit1_drain 2 bit2_drain 3 bit3_drain}
 set next {A 1 B 1 0 12 1 13 2 15 3 19 D 1}
@@ -300,7 +300,7 @@ foreach codes [lreverse $grid] {
             }
         }
     }
-    row unit$line 0.2 [expr {$line in {5 9} ? {VDD nsc} : {}}] $units
+    row unit$line 0.2 [expr {$line in {4 8} ? {VDD nsc} : {}}] $units
 }
 
 # Return the least distance from a row up to the next one

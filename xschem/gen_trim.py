@@ -104,9 +104,8 @@ for bit in range(4):
 
 # cascode diode carried by the base units
 mos("sg13_lv_nmos", group_x["BASE"], 100, "MCAS_REF", "0.5u", "2u", 11, "VBNC", "VBNC", "VBN", "VSS",
-    "Cascode reference, 11 fingers of 0.5u/2u for the 11 base units, so its current density equals that "
-    "of the VBP cascode at every code. L=2u gives a low VTH for headroom. Its line VBNC also biases the "
-    "cascodes of the core's line feeds.")
+    "Cascode reference, 11 fingers of 0.5u/2u for the 11 base units. L=2u gives a low VTH for headroom. "
+    "Its line VBNC also biases the cascodes of the core's line feeds.")
 
 # VBN master
 for index in range(2):
@@ -115,12 +114,11 @@ for index in range(2):
         "0.45 uA each at code 7" if index == 0 else "VBN master unit, as MN1")
 
 # mirror into the VBP master
-for index in range(2):
-    mos("sg13_lv_nmos", 1200 + 260 * index, 450, f"MR{index + 1}", "1u", "4u", 1, "mirror", "VBN", "cut", "VSS",
-        "VBP feed, same unit as MN1 for a 1:1 copy" if index == 0 else "VBP feed, as MR1")
+mos("sg13_lv_nmos", 1200, 450, "MR1", "1u", "4u", 1, "mirror", "VBN", "cut", "VSS",
+    "VBP feed, one unit of MN1, so the VBP master runs at the density of the VBN master on half its current")
 mos("sg13_hv_nmos", 2400, 450, "MCUT", "10u", "0.45u", 4, "cut", "PDB", "VSS", "VSS",
     "hv power-down cut of the VBP branch. It is 40u wide so its drop, which follows VDD through its gate, "
-    "hardly degenerates MR1 and MR2, "
+    "hardly degenerates MR1, "
     "and thick oxide keeps its leakage low.")
 
 # cascode fingers follow the code
@@ -135,10 +133,8 @@ for bit in range(4):
         if bit == 0 else "Segment switch, as MS0")
 
 # VBP master
-for index in range(2):
-    mos("sg13_lv_pmos", 260 * index, 800, f"MP{index + 1}", "1u", "4u", 1, "VBP", "VBP", "VDD", "VDD",
-        "VBP master unit 1u/4u, the device the core and buffer mirror" if index == 0
-        else "VBP master unit, as MP1")
+mos("sg13_lv_pmos", 0, 800, "MP1", "1u", "4u", 1, "VBP", "VBP", "VDD", "VDD",
+    "VBP master unit 1u/4u, the device the core and buffer mirror")
 
 # power-down clamps
 mos("sg13_lv_nmos", 5400, 450, "MCLAMP_VBN", "0.15u", "0.13u", 1, "VBN", "PD", "VSS", "VSS",
