@@ -24,9 +24,9 @@ C {devices/iopin.sym} 0 20 0 0 {name=p15 lab=vbp3}
 C {devices/ipin.sym} 0 50 0 0 {name=p16 lab=VBNC}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
-T {As built, f0 and Q come from gm1 and gm2 against C1 and C2 (Eq. 3 of the first reference) with the pole of M3: gm3 is about 0.80 of 2 pi f0 C1,
-so N4 follows n2 with a gain of 0.59 and 47 degrees of lag at f0. At tt and code 4 (schematic) this puts f0 at 0.981 MHz, 28 % below the 1.36 MHz of Eq. 3
-with gm1 of 32 uS, gm2 of 4.8 uS, C1 of 1.73 pF and C2 of 1.21 pF, and Q at 3.25 against 3.10. The trim sets f0 through every gm at once;
+T {As built, f0 and Q come from gm1 and gm2 against C1 and C2 (Eq. 3 of the first reference) with the pole of M3: gm3 is about 0.81 of 2 pi f0 C1,
+so N4 follows n2 with a gain of 0.59 and 47 degrees of lag at f0. At tt and code 5 (schematic) this puts f0 at 1.000 MHz, 28 % below the 1.39 MHz of Eq. 3
+with gm1 of 34 uS, gm2 of 4.7 uS, C1 of 1.73 pF and C2 of 1.21 pF, and Q at 3.32 against 3.23. The trim sets f0 through every gm at once;
 Q holds through the ratios C1/C2 and gm1/gm2, with M1 at a sixth of the common-gate current plus the current of M3.} 200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l101 lab=n3}
@@ -61,7 +61,7 @@ T {level shift: three times the density of M4, so n3 sits above n2 by a PTAT ste
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=10.7u l=10.7u m=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
-T {1.9 pF as 11 units of 0.17 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
+T {1.7 pF as 10 units of 0.17 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=10.7u l=10.7u m=7 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
