@@ -457,6 +457,42 @@ proc drift {} {
     publish f0_drift.md "Drift of f0 over supply and temperature at a held code" "tclsh tcl/review.tcl drift" $lines
 }
 
+# Read IIN's DC level at every code at tt, slow and fast
+proc levels {} {
+    global corners
+    set lines {"IIN is read at the operating point with PD low and no tone, at each of the 16 codes. The spread is the highest level less the lowest." ""}
+    lappend lines "| Code | tt (V) | slow (V) | fast (V) |" "|---|---|---|---|"
+    set columns {}
+    foreach name {tt slow fast} {
+        lassign [dict get $corners $name] process temp vdd
+        corner::prepare levels $process $temp $vdd
+        set column {}
+        for {set code 0} {$code < 16} {incr code} {
+            response::sweep $code [run::header] levels$code
+            set level [dict get $response::guess iin]
+            puts [format "review: %s code %d IIN %.5f V" $name $code $level]
+            lappend column $level
+        }
+        dict set columns $name $column
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        set row "| $code |"
+        foreach name {tt slow fast} {
+            append row [format " %.4f |" [lindex [dict get $columns $name] $code]]
+        }
+        lappend lines $row
+    }
+    set row "| Spread (mV) |"
+    foreach name {tt slow fast} {
+        set column [dict get $columns $name]
+        set high [dict get [measure::worst $column max] value]
+        set low [dict get [measure::worst $column min] value]
+        append row [format " %.2f |" [expr {($high - $low) * 1e3}]]
+    }
+    lappend lines $row
+    publish iin_level.md "Level of IIN against the trim code" "tclsh tcl/review.tcl levels" $lines
+}
+
 switch -- [lindex $argv 0] {
     nodes { nodes }
     codes { codes }
@@ -467,6 +503,7 @@ switch -- [lindex $argv 0] {
     keeper { keeper }
     supplyup { supplyup }
     drift { drift }
+    levels { levels }
     default {
         puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup|drift"
         exit 2

@@ -22,6 +22,12 @@ C {devices/iopin.sym} 0 -40 0 0 {name=p13 lab=vbpqf}
 C {devices/iopin.sym} 0 -10 0 0 {name=p14 lab=vbp2f}
 C {devices/iopin.sym} 0 20 0 0 {name=p15 lab=vbp3}
 C {devices/ipin.sym} 0 50 0 0 {name=p16 lab=VBNC}
+C {devices/ipin.sym} 0 80 0 0 {name=p17 lab=IREF}
+C {devices/ipin.sym} 0 110 0 0 {name=p18 lab=TRIM0}
+C {devices/ipin.sym} 0 140 0 0 {name=p19 lab=TRIM1}
+C {devices/ipin.sym} 0 170 0 0 {name=p20 lab=TRIM2}
+C {devices/ipin.sym} 0 200 0 0 {name=p21 lab=TRIM3}
+C {devices/iopin.sym} 0 230 0 0 {name=p22 lab=vbnqs}
 
 T {Biquad} 200 -100 0 0 0.3 0.3 {}
 T {As built, f0 and Q come from gm1 and gm2 against C1 and C2 (Eq. 3 of the first reference) with the pole of M3: gm3 is about 0.80 of 2 pi f0 C1,
@@ -67,25 +73,152 @@ C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
 T {1.2 pF as 7 units, plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}
 
-T {Input stage} 1600 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MCG l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1670 -30 0 1 {name=l201 lab=n1}
-C {devices/lab_pin.sym} 1630 0 0 0 {name=l202 lab=vcg}
-C {devices/lab_pin.sym} 1670 30 0 1 {name=l203 lab=IIN}
-C {devices/lab_pin.sym} 1670 0 0 1 {name=l204 lab=VSS}
-T {common gate: 1/gm near 11 kOhm against 50 kOhm; long for a high output resistance} 1700 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 200 0 0 {name=MSINKIN l=8u w=0.5u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1670 170 0 1 {name=l205 lab=IIN}
-C {devices/lab_pin.sym} 1630 200 0 0 {name=l206 lab=vbnqf}
-C {devices/lab_pin.sym} 1670 230 0 1 {name=l207 lab=sinkx}
-C {devices/lab_pin.sym} 1670 200 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1350 200 0 0 {name=MCUTIN l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1370 170 0 1 {name=l209a lab=sinkx}
-C {devices/lab_pin.sym} 1330 200 0 0 {name=l209b lab=PDB}
-C {devices/lab_pin.sym} 1370 230 0 1 {name=l209c lab=VSS}
-C {devices/lab_pin.sym} 1370 200 0 1 {name=l209d lab=VSS}
-T {cuts the input sink at its far node, so IIN is left undriven and its DC block keeps its charge} 1100 250 0 0 0.2 0.2 {}
-T {six quiet units, strong inversion: its noise reaches the input one to one} 1700 190 0 0 0.2 0.2 {}
+T {Input stage} 6100 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6150 0 0 0 {name=MCG l=4u w=3.3u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6170 -30 0 1 {name=l2001 lab=n1}
+C {devices/lab_pin.sym} 6130 0 0 0 {name=l2002 lab=vcg}
+C {devices/lab_pin.sym} 6170 30 0 1 {name=l2003 lab=IIN}
+C {devices/lab_pin.sym} 6170 0 0 1 {name=l2004 lab=VSS}
+T {common gate, 11 base units of 3.3u/4u; with the bit units beside it, it runs at one density at every code, so its gate-source voltage does not follow the code} 6200 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6650 0 0 0 {name=MCGB0 l=4u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6670 -30 0 1 {name=l2005 lab=n1}
+C {devices/lab_pin.sym} 6630 0 0 0 {name=l2006 lab=vcg}
+C {devices/lab_pin.sym} 6670 30 0 1 {name=l2007 lab=cgs0}
+C {devices/lab_pin.sym} 6670 0 0 1 {name=l2008 lab=VSS}
+T {1 common-gate unit of code bit 0} 6700 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6650 200 0 0 {name=MSWC0 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6670 170 0 1 {name=l2009 lab=cgs0}
+C {devices/lab_pin.sym} 6630 200 0 0 {name=l2010 lab=TRIM0}
+C {devices/lab_pin.sym} 6670 230 0 1 {name=l2011 lab=IIN}
+C {devices/lab_pin.sym} 6670 200 0 1 {name=l2012 lab=VSS}
+T {switch in the source, 2u/0.3u a unit: about 0.2 mV at 1.08 V. Its leakage when off only shifts current between units} 6700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7150 0 0 0 {name=MCGB1 l=4u w=3.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7170 -30 0 1 {name=l2013 lab=n1}
+C {devices/lab_pin.sym} 7130 0 0 0 {name=l2014 lab=vcg}
+C {devices/lab_pin.sym} 7170 30 0 1 {name=l2015 lab=cgs1}
+C {devices/lab_pin.sym} 7170 0 0 1 {name=l2016 lab=VSS}
+T {2 common-gate units of code bit 1} 7200 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7150 200 0 0 {name=MSWC1 l=0.3u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7170 170 0 1 {name=l2017 lab=cgs1}
+C {devices/lab_pin.sym} 7130 200 0 0 {name=l2018 lab=TRIM1}
+C {devices/lab_pin.sym} 7170 230 0 1 {name=l2019 lab=IIN}
+C {devices/lab_pin.sym} 7170 200 0 1 {name=l2020 lab=VSS}
+T {as MSWC0} 7200 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7650 0 0 0 {name=MCGB2 l=4u w=3.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7670 -30 0 1 {name=l2021 lab=n1}
+C {devices/lab_pin.sym} 7630 0 0 0 {name=l2022 lab=vcg}
+C {devices/lab_pin.sym} 7670 30 0 1 {name=l2023 lab=cgs2}
+C {devices/lab_pin.sym} 7670 0 0 1 {name=l2024 lab=VSS}
+T {4 common-gate units of code bit 2} 7700 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7650 200 0 0 {name=MSWC2 l=0.3u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7670 170 0 1 {name=l2025 lab=cgs2}
+C {devices/lab_pin.sym} 7630 200 0 0 {name=l2026 lab=TRIM2}
+C {devices/lab_pin.sym} 7670 230 0 1 {name=l2027 lab=IIN}
+C {devices/lab_pin.sym} 7670 200 0 1 {name=l2028 lab=VSS}
+T {as MSWC0} 7700 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8150 0 0 0 {name=MCGB3 l=4u w=3.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 8170 -30 0 1 {name=l2029 lab=n1}
+C {devices/lab_pin.sym} 8130 0 0 0 {name=l2030 lab=vcg}
+C {devices/lab_pin.sym} 8170 30 0 1 {name=l2031 lab=cgs3}
+C {devices/lab_pin.sym} 8170 0 0 1 {name=l2032 lab=VSS}
+T {8 common-gate units of code bit 3} 8200 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8150 200 0 0 {name=MSWC3 l=0.3u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 8170 170 0 1 {name=l2033 lab=cgs3}
+C {devices/lab_pin.sym} 8130 200 0 0 {name=l2034 lab=TRIM3}
+C {devices/lab_pin.sym} 8170 230 0 1 {name=l2035 lab=IIN}
+C {devices/lab_pin.sym} 8170 200 0 1 {name=l2036 lab=VSS}
+T {as MSWC0} 8200 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6150 400 0 0 {name=MSINKIN l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6170 370 0 1 {name=l2037 lab=IIN}
+C {devices/lab_pin.sym} 6130 400 0 0 {name=l2038 lab=vbnqf}
+C {devices/lab_pin.sym} 6170 430 0 1 {name=l2039 lab=sks}
+C {devices/lab_pin.sym} 6170 400 0 1 {name=l2040 lab=VSS}
+T {input sink, 11 base units of 0.25u/8u in strong inversion, each at 1.5 trim units; its noise reaches the input one to one} 6200 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6150 600 0 0 {name=MSWS l=0.45u w=2u ng=1 m=11 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6170 570 0 1 {name=l2041 lab=sks}
+C {devices/lab_pin.sym} 6130 600 0 0 {name=l2042 lab=PDB}
+C {devices/lab_pin.sym} 6170 630 0 1 {name=l2043 lab=skc}
+C {devices/lab_pin.sym} 6170 600 0 1 {name=l2044 lab=VSS}
+T {always on while running, so the base units see the same two switches as the bit units} 6200 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6150 800 0 0 {name=MCUTIN l=0.45u w=2u ng=1 m=11 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6170 770 0 1 {name=l2045 lab=skc}
+C {devices/lab_pin.sym} 6130 800 0 0 {name=l2046 lab=PDB}
+C {devices/lab_pin.sym} 6170 830 0 1 {name=l2047 lab=VSS}
+C {devices/lab_pin.sym} 6170 800 0 1 {name=l2048 lab=VSS}
+T {cuts the input sink at its far node, so IIN is left undriven and its DC block keeps its charge. One cut a group, since a shared cut's drop would follow the code} 6200 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6650 400 0 0 {name=MSINKB0 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6670 370 0 1 {name=l2049 lab=IIN}
+C {devices/lab_pin.sym} 6630 400 0 0 {name=l2050 lab=vbnqf}
+C {devices/lab_pin.sym} 6670 430 0 1 {name=l2051 lab=sks0}
+C {devices/lab_pin.sym} 6670 400 0 1 {name=l2052 lab=VSS}
+T {1 sink unit of code bit 0} 6700 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6650 600 0 0 {name=MSWS0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6670 570 0 1 {name=l2053 lab=sks0}
+C {devices/lab_pin.sym} 6630 600 0 0 {name=l2054 lab=TRIM0}
+C {devices/lab_pin.sym} 6670 630 0 1 {name=l2055 lab=skc0}
+C {devices/lab_pin.sym} 6670 600 0 1 {name=l2056 lab=VSS}
+T {thick oxide, so an off bit leaks no current into the sink at 85 C} 6700 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6650 800 0 0 {name=MCUTB0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6670 770 0 1 {name=l2057 lab=skc0}
+C {devices/lab_pin.sym} 6630 800 0 0 {name=l2058 lab=PDB}
+C {devices/lab_pin.sym} 6670 830 0 1 {name=l2059 lab=VSS}
+C {devices/lab_pin.sym} 6670 800 0 1 {name=l2060 lab=VSS}
+T {as MCUTIN} 6700 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7150 400 0 0 {name=MSINKB1 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7170 370 0 1 {name=l2061 lab=IIN}
+C {devices/lab_pin.sym} 7130 400 0 0 {name=l2062 lab=vbnqf}
+C {devices/lab_pin.sym} 7170 430 0 1 {name=l2063 lab=sks1}
+C {devices/lab_pin.sym} 7170 400 0 1 {name=l2064 lab=VSS}
+T {2 sink units of code bit 1} 7200 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7150 600 0 0 {name=MSWS1 l=0.45u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7170 570 0 1 {name=l2065 lab=sks1}
+C {devices/lab_pin.sym} 7130 600 0 0 {name=l2066 lab=TRIM1}
+C {devices/lab_pin.sym} 7170 630 0 1 {name=l2067 lab=skc1}
+C {devices/lab_pin.sym} 7170 600 0 1 {name=l2068 lab=VSS}
+T {as MSWS0} 7200 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7150 800 0 0 {name=MCUTB1 l=0.45u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7170 770 0 1 {name=l2069 lab=skc1}
+C {devices/lab_pin.sym} 7130 800 0 0 {name=l2070 lab=PDB}
+C {devices/lab_pin.sym} 7170 830 0 1 {name=l2071 lab=VSS}
+C {devices/lab_pin.sym} 7170 800 0 1 {name=l2072 lab=VSS}
+T {as MCUTB0} 7200 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7650 400 0 0 {name=MSINKB2 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7670 370 0 1 {name=l2073 lab=IIN}
+C {devices/lab_pin.sym} 7630 400 0 0 {name=l2074 lab=vbnqf}
+C {devices/lab_pin.sym} 7670 430 0 1 {name=l2075 lab=sks2}
+C {devices/lab_pin.sym} 7670 400 0 1 {name=l2076 lab=VSS}
+T {4 sink units of code bit 2} 7700 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7650 600 0 0 {name=MSWS2 l=0.45u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7670 570 0 1 {name=l2077 lab=sks2}
+C {devices/lab_pin.sym} 7630 600 0 0 {name=l2078 lab=TRIM2}
+C {devices/lab_pin.sym} 7670 630 0 1 {name=l2079 lab=skc2}
+C {devices/lab_pin.sym} 7670 600 0 1 {name=l2080 lab=VSS}
+T {as MSWS0} 7700 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7650 800 0 0 {name=MCUTB2 l=0.45u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7670 770 0 1 {name=l2081 lab=skc2}
+C {devices/lab_pin.sym} 7630 800 0 0 {name=l2082 lab=PDB}
+C {devices/lab_pin.sym} 7670 830 0 1 {name=l2083 lab=VSS}
+C {devices/lab_pin.sym} 7670 800 0 1 {name=l2084 lab=VSS}
+T {as MCUTB0} 7700 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8150 400 0 0 {name=MSINKB3 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 8170 370 0 1 {name=l2085 lab=IIN}
+C {devices/lab_pin.sym} 8130 400 0 0 {name=l2086 lab=vbnqf}
+C {devices/lab_pin.sym} 8170 430 0 1 {name=l2087 lab=sks3}
+C {devices/lab_pin.sym} 8170 400 0 1 {name=l2088 lab=VSS}
+T {8 sink units of code bit 3} 8200 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8150 600 0 0 {name=MSWS3 l=0.45u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 8170 570 0 1 {name=l2089 lab=sks3}
+C {devices/lab_pin.sym} 8130 600 0 0 {name=l2090 lab=TRIM3}
+C {devices/lab_pin.sym} 8170 630 0 1 {name=l2091 lab=skc3}
+C {devices/lab_pin.sym} 8170 600 0 1 {name=l2092 lab=VSS}
+T {as MSWS0} 8200 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8150 800 0 0 {name=MCUTB3 l=0.45u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 8170 770 0 1 {name=l2093 lab=skc3}
+C {devices/lab_pin.sym} 8130 800 0 0 {name=l2094 lab=PDB}
+C {devices/lab_pin.sym} 8170 830 0 1 {name=l2095 lab=VSS}
+C {devices/lab_pin.sym} 8170 800 0 1 {name=l2096 lab=VSS}
+T {as MCUTB0} 8200 790 0 0 0.2 0.2 {}
+T {Source of n1} 1600 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 400 0 0 {name=MSRC1 l=8u w=0.75u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 370 0 1 {name=l209 lab=src1x}
 C {devices/lab_pin.sym} 1630 400 0 0 {name=l210 lab=vbpqf}
@@ -126,23 +259,30 @@ C {devices/lab_pin.sym} 1670 1400 0 1 {name=l232 lab=VSS}
 T {holds n2 low while asleep, so M4 cannot conduct} 1700 1390 0 0 0.2 0.2 {}
 
 T {Quiet NMOS line} 2600 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 0 0 0 {name=MLN1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2670 -30 0 1 {name=l301 lab=lnx}
-C {devices/lab_pin.sym} 2630 0 0 0 {name=l302 lab=VBP}
-C {devices/lab_pin.sym} 2670 30 0 1 {name=l303 lab=vbnq}
-C {devices/lab_pin.sym} 2670 0 0 1 {name=l304 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 200 0 0 {name=MLN2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2670 170 0 1 {name=l305 lab=vbnq}
-C {devices/lab_pin.sym} 2630 200 0 0 {name=l306 lab=vbnq}
-C {devices/lab_pin.sym} 2670 230 0 1 {name=l307 lab=VSS}
-C {devices/lab_pin.sym} 2670 200 0 1 {name=l308 lab=VSS}
-T {unit of MSINKIN} 2700 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -200 0 0 {name=MLN3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2670 -230 0 1 {name=l309 lab=VDD}
-C {devices/lab_pin.sym} 2630 -200 0 0 {name=l310 lab=PD}
-C {devices/lab_pin.sym} 2670 -170 0 1 {name=l311 lab=lnx}
-C {devices/lab_pin.sym} 2670 -200 0 1 {name=l312 lab=VDD}
-T {power-down cut on the feed, so the diode sits on VSS like MSINKIN} 2700 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -400 0 0 {name=MLN1 l=6u w=0.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 -430 0 1 {name=l2097 lab=VDD}
+C {devices/lab_pin.sym} 2630 -400 0 0 {name=l2098 lab=IREF}
+C {devices/lab_pin.sym} 2670 -370 0 1 {name=l2099 lab=lnx}
+C {devices/lab_pin.sym} 2670 -400 0 1 {name=l2100 lab=VDD}
+T {three trim units on IREF: the line carries 3 IU whatever the code, the current of two sink units} 2700 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -200 0 0 {name=MLN3 l=0.45u w=1u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 -230 0 1 {name=l2101 lab=lnx}
+C {devices/lab_pin.sym} 2630 -200 0 0 {name=l2102 lab=PD}
+C {devices/lab_pin.sym} 2670 -170 0 1 {name=l2103 lab=vbnqs}
+C {devices/lab_pin.sym} 2670 -200 0 1 {name=l2104 lab=VDD}
+T {cascode and power-down cut, one finger a unit like the trim's input cascode, so MLN1 copies IREF at the drain voltage of the trim's input units whatever the supply} 2700 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 0 0 0 {name=MLNS l=2u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 -30 0 1 {name=l2105 lab=vbnqs}
+C {devices/lab_pin.sym} 2630 0 0 0 {name=l2106 lab=vbnqs}
+C {devices/lab_pin.sym} 2670 30 0 1 {name=l2107 lab=vbnq}
+C {devices/lab_pin.sym} 2670 0 0 1 {name=l2108 lab=VSS}
+T {level shift for the wake precharge of vbnqf: the precharge follower in the power-down cell is 400 times narrower on vbnqs, so it carries microamps while vbnqf is far below vbnq and under a nanoampere at the level} 2700 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 200 0 0 {name=MLN2 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 170 0 1 {name=l2109 lab=vbnq}
+C {devices/lab_pin.sym} 2630 200 0 0 {name=l2110 lab=vbnq}
+C {devices/lab_pin.sym} 2670 230 0 1 {name=l2111 lab=VSS}
+C {devices/lab_pin.sym} 2670 200 0 1 {name=l2112 lab=VSS}
+T {two sink units, so vbnq does not follow the code} 2700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2950 100 0 0 {name=RFN model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 2950 70 0 1 {name=l313 lab=vbnq}
 C {devices/lab_pin.sym} 2950 130 0 1 {name=l314 lab=vbnqf}
@@ -157,13 +297,187 @@ C {devices/lab_pin.sym} 2670 570 0 1 {name=l317 lab=VDD}
 C {devices/lab_pin.sym} 2630 600 0 0 {name=l318 lab=vbpq}
 C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
 C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
-T {unit of MSRC1} 2700 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2670 770 0 1 {name=l321 lab=lpc}
-C {devices/lab_pin.sym} 2630 800 0 0 {name=l322 lab=vbnq}
-T {a unit of MSINKIN on the unfiltered diode: MSRC1 then copies the sink current through one filter like MSINKIN} 2700 790 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2670 830 0 1 {name=l323 lab=lpx}
-C {devices/lab_pin.sym} 2670 800 0 1 {name=l324 lab=VSS}
+T {unit of MSRC1, fed a sixth of the sink} 2700 590 0 0 0.2 0.2 {}
+T {Sixth of the sink for the n1 source line} 9100 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9150 800 0 0 {name=MLP2S1 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9170 770 0 1 {name=l2113 lab=lpc}
+C {devices/lab_pin.sym} 9130 800 0 0 {name=l2114 lab=vbnq}
+C {devices/lab_pin.sym} 9170 830 0 1 {name=l2115 lab=mlp2_1}
+C {devices/lab_pin.sym} 9170 800 0 1 {name=l2116 lab=VSS}
+T {six sink units in series, a sixth of a sink unit at any inversion level; 11 base columns, switched with the sink, so MSRC1 copies five sixths of the sink at every code through one filter like MSINKIN} 9200 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1000 0 0 {name=MLP2S2 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9170 970 0 1 {name=l2117 lab=mlp2_1}
+C {devices/lab_pin.sym} 9130 1000 0 0 {name=l2118 lab=vbnq}
+C {devices/lab_pin.sym} 9170 1030 0 1 {name=l2119 lab=mlp2_2}
+C {devices/lab_pin.sym} 9170 1000 0 1 {name=l2120 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1200 0 0 {name=MLP2S3 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9170 1170 0 1 {name=l2121 lab=mlp2_2}
+C {devices/lab_pin.sym} 9130 1200 0 0 {name=l2122 lab=vbnq}
+C {devices/lab_pin.sym} 9170 1230 0 1 {name=l2123 lab=mlp2_3}
+C {devices/lab_pin.sym} 9170 1200 0 1 {name=l2124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1400 0 0 {name=MLP2S4 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9170 1370 0 1 {name=l2125 lab=mlp2_3}
+C {devices/lab_pin.sym} 9130 1400 0 0 {name=l2126 lab=vbnq}
+C {devices/lab_pin.sym} 9170 1430 0 1 {name=l2127 lab=mlp2_4}
+C {devices/lab_pin.sym} 9170 1400 0 1 {name=l2128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1600 0 0 {name=MLP2S5 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9170 1570 0 1 {name=l2129 lab=mlp2_4}
+C {devices/lab_pin.sym} 9130 1600 0 0 {name=l2130 lab=vbnq}
+C {devices/lab_pin.sym} 9170 1630 0 1 {name=l2131 lab=mlp2_5}
+C {devices/lab_pin.sym} 9170 1600 0 1 {name=l2132 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1800 0 0 {name=MLP2S6 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9170 1770 0 1 {name=l2133 lab=mlp2_5}
+C {devices/lab_pin.sym} 9130 1800 0 0 {name=l2134 lab=vbnq}
+C {devices/lab_pin.sym} 9170 1830 0 1 {name=l2135 lab=lpx}
+C {devices/lab_pin.sym} 9170 1800 0 1 {name=l2136 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9650 800 0 0 {name=MLP2B0S1 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9670 770 0 1 {name=l2137 lab=lpc}
+C {devices/lab_pin.sym} 9630 800 0 0 {name=l2138 lab=vbnq}
+C {devices/lab_pin.sym} 9670 830 0 1 {name=l2139 lab=mlp2b0_1}
+C {devices/lab_pin.sym} 9670 800 0 1 {name=l2140 lab=VSS}
+T {code bit 0, as MLP2} 9700 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1000 0 0 {name=MLP2B0S2 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9670 970 0 1 {name=l2141 lab=mlp2b0_1}
+C {devices/lab_pin.sym} 9630 1000 0 0 {name=l2142 lab=vbnq}
+C {devices/lab_pin.sym} 9670 1030 0 1 {name=l2143 lab=mlp2b0_2}
+C {devices/lab_pin.sym} 9670 1000 0 1 {name=l2144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1200 0 0 {name=MLP2B0S3 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9670 1170 0 1 {name=l2145 lab=mlp2b0_2}
+C {devices/lab_pin.sym} 9630 1200 0 0 {name=l2146 lab=vbnq}
+C {devices/lab_pin.sym} 9670 1230 0 1 {name=l2147 lab=mlp2b0_3}
+C {devices/lab_pin.sym} 9670 1200 0 1 {name=l2148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1400 0 0 {name=MLP2B0S4 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9670 1370 0 1 {name=l2149 lab=mlp2b0_3}
+C {devices/lab_pin.sym} 9630 1400 0 0 {name=l2150 lab=vbnq}
+C {devices/lab_pin.sym} 9670 1430 0 1 {name=l2151 lab=mlp2b0_4}
+C {devices/lab_pin.sym} 9670 1400 0 1 {name=l2152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1600 0 0 {name=MLP2B0S5 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9670 1570 0 1 {name=l2153 lab=mlp2b0_4}
+C {devices/lab_pin.sym} 9630 1600 0 0 {name=l2154 lab=vbnq}
+C {devices/lab_pin.sym} 9670 1630 0 1 {name=l2155 lab=mlp2b0_5}
+C {devices/lab_pin.sym} 9670 1600 0 1 {name=l2156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1800 0 0 {name=MLP2B0S6 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9670 1770 0 1 {name=l2157 lab=mlp2b0_5}
+C {devices/lab_pin.sym} 9630 1800 0 0 {name=l2158 lab=vbnq}
+C {devices/lab_pin.sym} 9670 1830 0 1 {name=l2159 lab=lps0}
+C {devices/lab_pin.sym} 9670 1800 0 1 {name=l2160 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9650 2000 0 0 {name=MSWP0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 9670 1970 0 1 {name=l2161 lab=lps0}
+C {devices/lab_pin.sym} 9630 2000 0 0 {name=l2162 lab=TRIM0}
+C {devices/lab_pin.sym} 9670 2030 0 1 {name=l2163 lab=lpx}
+C {devices/lab_pin.sym} 9670 2000 0 1 {name=l2164 lab=VSS}
+T {as MSWS0} 9700 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10150 800 0 0 {name=MLP2B1S1 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10170 770 0 1 {name=l2165 lab=lpc}
+C {devices/lab_pin.sym} 10130 800 0 0 {name=l2166 lab=vbnq}
+C {devices/lab_pin.sym} 10170 830 0 1 {name=l2167 lab=mlp2b1_1}
+C {devices/lab_pin.sym} 10170 800 0 1 {name=l2168 lab=VSS}
+T {code bit 1, as MLP2} 10200 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1000 0 0 {name=MLP2B1S2 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10170 970 0 1 {name=l2169 lab=mlp2b1_1}
+C {devices/lab_pin.sym} 10130 1000 0 0 {name=l2170 lab=vbnq}
+C {devices/lab_pin.sym} 10170 1030 0 1 {name=l2171 lab=mlp2b1_2}
+C {devices/lab_pin.sym} 10170 1000 0 1 {name=l2172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1200 0 0 {name=MLP2B1S3 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10170 1170 0 1 {name=l2173 lab=mlp2b1_2}
+C {devices/lab_pin.sym} 10130 1200 0 0 {name=l2174 lab=vbnq}
+C {devices/lab_pin.sym} 10170 1230 0 1 {name=l2175 lab=mlp2b1_3}
+C {devices/lab_pin.sym} 10170 1200 0 1 {name=l2176 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1400 0 0 {name=MLP2B1S4 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10170 1370 0 1 {name=l2177 lab=mlp2b1_3}
+C {devices/lab_pin.sym} 10130 1400 0 0 {name=l2178 lab=vbnq}
+C {devices/lab_pin.sym} 10170 1430 0 1 {name=l2179 lab=mlp2b1_4}
+C {devices/lab_pin.sym} 10170 1400 0 1 {name=l2180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1600 0 0 {name=MLP2B1S5 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10170 1570 0 1 {name=l2181 lab=mlp2b1_4}
+C {devices/lab_pin.sym} 10130 1600 0 0 {name=l2182 lab=vbnq}
+C {devices/lab_pin.sym} 10170 1630 0 1 {name=l2183 lab=mlp2b1_5}
+C {devices/lab_pin.sym} 10170 1600 0 1 {name=l2184 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1800 0 0 {name=MLP2B1S6 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10170 1770 0 1 {name=l2185 lab=mlp2b1_5}
+C {devices/lab_pin.sym} 10130 1800 0 0 {name=l2186 lab=vbnq}
+C {devices/lab_pin.sym} 10170 1830 0 1 {name=l2187 lab=lps1}
+C {devices/lab_pin.sym} 10170 1800 0 1 {name=l2188 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10150 2000 0 0 {name=MSWP1 l=0.45u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10170 1970 0 1 {name=l2189 lab=lps1}
+C {devices/lab_pin.sym} 10130 2000 0 0 {name=l2190 lab=TRIM1}
+C {devices/lab_pin.sym} 10170 2030 0 1 {name=l2191 lab=lpx}
+C {devices/lab_pin.sym} 10170 2000 0 1 {name=l2192 lab=VSS}
+T {as MSWP0} 10200 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10650 800 0 0 {name=MLP2B2S1 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10670 770 0 1 {name=l2193 lab=lpc}
+C {devices/lab_pin.sym} 10630 800 0 0 {name=l2194 lab=vbnq}
+C {devices/lab_pin.sym} 10670 830 0 1 {name=l2195 lab=mlp2b2_1}
+C {devices/lab_pin.sym} 10670 800 0 1 {name=l2196 lab=VSS}
+T {code bit 2, as MLP2} 10700 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1000 0 0 {name=MLP2B2S2 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10670 970 0 1 {name=l2197 lab=mlp2b2_1}
+C {devices/lab_pin.sym} 10630 1000 0 0 {name=l2198 lab=vbnq}
+C {devices/lab_pin.sym} 10670 1030 0 1 {name=l2199 lab=mlp2b2_2}
+C {devices/lab_pin.sym} 10670 1000 0 1 {name=l2200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1200 0 0 {name=MLP2B2S3 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10670 1170 0 1 {name=l2201 lab=mlp2b2_2}
+C {devices/lab_pin.sym} 10630 1200 0 0 {name=l2202 lab=vbnq}
+C {devices/lab_pin.sym} 10670 1230 0 1 {name=l2203 lab=mlp2b2_3}
+C {devices/lab_pin.sym} 10670 1200 0 1 {name=l2204 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1400 0 0 {name=MLP2B2S4 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10670 1370 0 1 {name=l2205 lab=mlp2b2_3}
+C {devices/lab_pin.sym} 10630 1400 0 0 {name=l2206 lab=vbnq}
+C {devices/lab_pin.sym} 10670 1430 0 1 {name=l2207 lab=mlp2b2_4}
+C {devices/lab_pin.sym} 10670 1400 0 1 {name=l2208 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1600 0 0 {name=MLP2B2S5 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10670 1570 0 1 {name=l2209 lab=mlp2b2_4}
+C {devices/lab_pin.sym} 10630 1600 0 0 {name=l2210 lab=vbnq}
+C {devices/lab_pin.sym} 10670 1630 0 1 {name=l2211 lab=mlp2b2_5}
+C {devices/lab_pin.sym} 10670 1600 0 1 {name=l2212 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1800 0 0 {name=MLP2B2S6 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10670 1770 0 1 {name=l2213 lab=mlp2b2_5}
+C {devices/lab_pin.sym} 10630 1800 0 0 {name=l2214 lab=vbnq}
+C {devices/lab_pin.sym} 10670 1830 0 1 {name=l2215 lab=lps2}
+C {devices/lab_pin.sym} 10670 1800 0 1 {name=l2216 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10650 2000 0 0 {name=MSWP2 l=0.45u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 10670 1970 0 1 {name=l2217 lab=lps2}
+C {devices/lab_pin.sym} 10630 2000 0 0 {name=l2218 lab=TRIM2}
+C {devices/lab_pin.sym} 10670 2030 0 1 {name=l2219 lab=lpx}
+C {devices/lab_pin.sym} 10670 2000 0 1 {name=l2220 lab=VSS}
+T {as MSWP0} 10700 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11150 800 0 0 {name=MLP2B3S1 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11170 770 0 1 {name=l2221 lab=lpc}
+C {devices/lab_pin.sym} 11130 800 0 0 {name=l2222 lab=vbnq}
+C {devices/lab_pin.sym} 11170 830 0 1 {name=l2223 lab=mlp2b3_1}
+C {devices/lab_pin.sym} 11170 800 0 1 {name=l2224 lab=VSS}
+T {code bit 3, as MLP2} 11200 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1000 0 0 {name=MLP2B3S2 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11170 970 0 1 {name=l2225 lab=mlp2b3_1}
+C {devices/lab_pin.sym} 11130 1000 0 0 {name=l2226 lab=vbnq}
+C {devices/lab_pin.sym} 11170 1030 0 1 {name=l2227 lab=mlp2b3_2}
+C {devices/lab_pin.sym} 11170 1000 0 1 {name=l2228 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1200 0 0 {name=MLP2B3S3 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11170 1170 0 1 {name=l2229 lab=mlp2b3_2}
+C {devices/lab_pin.sym} 11130 1200 0 0 {name=l2230 lab=vbnq}
+C {devices/lab_pin.sym} 11170 1230 0 1 {name=l2231 lab=mlp2b3_3}
+C {devices/lab_pin.sym} 11170 1200 0 1 {name=l2232 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1400 0 0 {name=MLP2B3S4 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11170 1370 0 1 {name=l2233 lab=mlp2b3_3}
+C {devices/lab_pin.sym} 11130 1400 0 0 {name=l2234 lab=vbnq}
+C {devices/lab_pin.sym} 11170 1430 0 1 {name=l2235 lab=mlp2b3_4}
+C {devices/lab_pin.sym} 11170 1400 0 1 {name=l2236 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1600 0 0 {name=MLP2B3S5 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11170 1570 0 1 {name=l2237 lab=mlp2b3_4}
+C {devices/lab_pin.sym} 11130 1600 0 0 {name=l2238 lab=vbnq}
+C {devices/lab_pin.sym} 11170 1630 0 1 {name=l2239 lab=mlp2b3_5}
+C {devices/lab_pin.sym} 11170 1600 0 1 {name=l2240 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1800 0 0 {name=MLP2B3S6 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11170 1770 0 1 {name=l2241 lab=mlp2b3_5}
+C {devices/lab_pin.sym} 11130 1800 0 0 {name=l2242 lab=vbnq}
+C {devices/lab_pin.sym} 11170 1830 0 1 {name=l2243 lab=lps3}
+C {devices/lab_pin.sym} 11170 1800 0 1 {name=l2244 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 11150 2000 0 0 {name=MSWP3 l=0.45u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11170 1970 0 1 {name=l2245 lab=lps3}
+C {devices/lab_pin.sym} 11130 2000 0 0 {name=l2246 lab=TRIM3}
+C {devices/lab_pin.sym} 11170 2030 0 1 {name=l2247 lab=lpx}
+C {devices/lab_pin.sym} 11170 2000 0 1 {name=l2248 lab=VSS}
+T {as MSWP0} 11200 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 970 0 1 {name=l325 lab=lpx}
 C {devices/lab_pin.sym} 2630 1000 0 0 {name=l326 lab=PDB}
@@ -210,24 +524,36 @@ C {devices/lab_pin.sym} 2950 1470 0 1 {name=l347 lab=vbp2f}
 C {devices/lab_pin.sym} 2950 1530 0 1 {name=l348 lab=VDD}
 
 T {Common-gate bias} 3600 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3650 0 0 0 {name=MLC1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3670 -30 0 1 {name=l401 lab=VDD}
-C {devices/lab_pin.sym} 3630 0 0 0 {name=l402 lab=VBP}
-C {devices/lab_pin.sym} 3670 30 0 1 {name=l403 lab=vcgd}
-C {devices/lab_pin.sym} 3670 0 0 1 {name=l404 lab=VDD}
-T {0.9 of a unit, so MLC3 sits just below its knee} 3700 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 200 0 0 {name=MLC2 l=8u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 -400 0 0 {name=MLC1 l=6u w=0.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3670 -430 0 1 {name=l2249 lab=VDD}
+C {devices/lab_pin.sym} 3630 -400 0 0 {name=l2250 lab=IREF}
+C {devices/lab_pin.sym} 3670 -370 0 1 {name=l2251 lab=lcy}
+C {devices/lab_pin.sym} 3670 -400 0 1 {name=l2252 lab=VDD}
+T {three trim units on IREF, as MLN1} 3700 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3650 -200 0 0 {name=MLC5 l=0.45u w=1u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3670 -230 0 1 {name=l2253 lab=lcy}
+C {devices/lab_pin.sym} 3630 -200 0 0 {name=l2254 lab=PD}
+C {devices/lab_pin.sym} 3670 -170 0 1 {name=l2255 lab=vcgd}
+C {devices/lab_pin.sym} 3670 -200 0 1 {name=l2256 lab=VDD}
+T {cascode and power-down cut, as MLN3} 3700 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 200 0 0 {name=MLCK l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4170 170 0 1 {name=l2257 lab=vcgd}
+C {devices/lab_pin.sym} 4130 200 0 0 {name=l2258 lab=VBN}
+C {devices/lab_pin.sym} 4170 230 0 1 {name=l2259 lab=VSS}
+C {devices/lab_pin.sym} 4170 200 0 1 {name=l2260 lab=VSS}
+T {takes a sliver of the replica current that grows with the code: MCG's drain at n1 rises with the code and would lift IIN by 2 to 4 mV from code 0 to 15} 4200 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 400 0 0 {name=MLC3 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3670 370 0 1 {name=l2261 lab=rep}
+C {devices/lab_pin.sym} 3630 400 0 0 {name=l2262 lab=vbnq}
+C {devices/lab_pin.sym} 3670 430 0 1 {name=l2263 lab=lcx}
+C {devices/lab_pin.sym} 3670 400 0 1 {name=l2264 lab=VSS}
+T {4 sink units at the current of two: triode below the sink's knee} 3700 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 200 0 0 {name=MLC2 l=8u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3670 170 0 1 {name=l405 lab=vcgd}
 C {devices/lab_pin.sym} 3630 200 0 0 {name=l406 lab=vcgd}
 C {devices/lab_pin.sym} 3670 230 0 1 {name=l407 lab=rep}
 C {devices/lab_pin.sym} 3670 200 0 1 {name=l408 lab=VSS}
-T {replica of MCG, denser so IIN lands above the knee of MSINKIN} 3700 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 400 0 0 {name=MLC3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3670 370 0 1 {name=l409 lab=rep}
-C {devices/lab_pin.sym} 3630 400 0 0 {name=l410 lab=vbnq}
-C {devices/lab_pin.sym} 3670 430 0 1 {name=l411 lab=lcx}
-C {devices/lab_pin.sym} 3670 400 0 1 {name=l412 lab=VSS}
-T {replica of one MSINKIN unit} 3700 390 0 0 0.2 0.2 {}
+T {replica of one MCG unit at 22 times its density: IIN lands above the knee of MSINKIN} 3700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3650 600 0 0 {name=MLC4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3670 570 0 1 {name=l413 lab=lcx}
 C {devices/lab_pin.sym} 3630 600 0 0 {name=l414 lab=PDB}
@@ -293,9 +619,9 @@ C {devices/lab_pin.sym} 4830 400 0 0 {name=l910 lab=PDB}
 C {devices/lab_pin.sym} 4870 430 0 1 {name=l911 lab=VSS}
 C {devices/lab_pin.sym} 4870 400 0 1 {name=l912 lab=VSS}
 T {power-down cut} 4900 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4850 700 0 0 {name=MLPC l=4u w=6.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4870 670 0 1 {name=l913 lab=vbpq}
-C {devices/lab_pin.sym} 4830 700 0 0 {name=l914 lab=vcg}
-C {devices/lab_pin.sym} 4870 730 0 1 {name=l915 lab=lpc}
-C {devices/lab_pin.sym} 4870 700 0 1 {name=l916 lab=VSS}
-T {a sixth of MCG on vcg: MLP2 then sits at the VDS of the sink units, so MSRC1 follows MSINKIN near its knee too} 4900 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 700 0 0 {name=MLPC l=4u w=9.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4870 670 0 1 {name=l2265 lab=vbpq}
+C {devices/lab_pin.sym} 4830 700 0 0 {name=l2266 lab=vcg}
+C {devices/lab_pin.sym} 4870 730 0 1 {name=l2267 lab=lpc}
+C {devices/lab_pin.sym} 4870 700 0 1 {name=l2268 lab=VSS}
+T {a sixth of MCG at code 7 on vcg: MLP2 then sits near the VDS of the sink units, so MSRC1 follows MSINKIN near its knee too} 4900 690 0 0 0.2 0.2 {}

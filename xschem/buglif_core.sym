@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 290 100 290 {}
-L 4 -100 -20 -100 290 {}
-L 4 100 -20 100 290 {}
+L 4 -100 390 100 390 {}
+L 4 -100 -20 -100 390 {}
+L 4 100 -20 100 390 {}
 T {@symname} -90 -50 0 0 0.3 0.3 {}
-T {@name} -90 300 0 0 0.25 0.25 {}
+T {@name} -90 400 0 0 0.25 0.25 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 7 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -61,3 +61,21 @@ T {vbp3} 50 274 0 0 0.2 0.2 {}
 B 5 -122.5 157.5 -117.5 162.5 {name=VBNC dir=in}
 L 7 -120 160 -100 160 {}
 T {VBNC} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=IREF dir=in}
+L 7 -120 180 -100 180 {}
+T {IREF} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=TRIM0 dir=in}
+L 7 -120 200 -100 200 {}
+T {TRIM0} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=TRIM1 dir=in}
+L 7 -120 220 -100 220 {}
+T {TRIM1} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=TRIM2 dir=in}
+L 7 -120 240 -100 240 {}
+T {TRIM2} -95 234 0 0 0.2 0.2 {}
+B 5 -122.5 257.5 -117.5 262.5 {name=TRIM3 dir=in}
+L 7 -120 260 -100 260 {}
+T {TRIM3} -95 254 0 0 0.2 0.2 {}
+B 5 117.5 297.5 122.5 302.5 {name=vbnqs dir=inout}
+L 7 100 300 120 300 {}
+T {vbnqs} 50 294 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 200 80 200 {}
-L 4 -80 -20 -80 200 {}
-L 4 80 -20 80 200 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 7 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -35,18 +35,6 @@ T {VBNQF} 75 34 0 1 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=IIN dir=inout}
 L 7 -100 100 -80 100 {}
 T {IIN} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=TRIM0 dir=in}
-L 7 -100 120 -80 120 {}
-T {TRIM0} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=TRIM1 dir=in}
-L 7 -100 140 -80 140 {}
-T {TRIM1} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=TRIM2 dir=in}
-L 7 -100 160 -80 160 {}
-T {TRIM2} -75 154 0 0 0.2 0.2 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=TRIM3 dir=in}
-L 7 -100 180 -80 180 {}
-T {TRIM3} -75 174 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=VBN dir=in}
 L 7 -100 80 -80 80 {}
 T {VBN} -75 74 0 0 0.2 0.2 {}
@@ -59,5 +47,8 @@ T {VBP2F} 75 74 0 1 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=VBP3 dir=inout}
 L 7 80 100 100 100 {}
 T {VBP3} 75 94 0 1 0.2 0.2 {}
-T {@symname} -30 220 0 0 0.25 0.25 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VBNQS dir=in}
+L 7 -100 120 -80 120 {}
+T {VBNQS} -75 114 0 0 0.2 0.2 {}
+T {@symname} -30 160 0 0 0.25 0.25 {}
 T {@name} -80 -35 0 0 0.2 0.2 {}

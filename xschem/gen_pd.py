@@ -48,8 +48,7 @@ def title(x, y, body):
 
 # ports, in subcircuit order
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "PD"), ("opin", "PDB"), ("iopin", "N2"), ("ipin", "VBP"),
-         ("iopin", "VBNQF"), ("iopin", "IIN"), ("ipin", "TRIM0"), ("ipin", "TRIM1"), ("ipin", "TRIM2"),
-         ("ipin", "TRIM3"), ("ipin", "VBN"), ("iopin", "VBPQF"), ("iopin", "VBP2F"), ("iopin", "VBP3")]
+         ("iopin", "VBNQF"), ("iopin", "IIN"), ("ipin", "VBN"), ("iopin", "VBPQF"), ("iopin", "VBP2F"), ("iopin", "VBP3"), ("ipin", "VBNQS")]
 for index, (kind, net) in enumerate(ports):
     items.append(f"C {{devices/{kind}.sym}} 0 {-1000 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
@@ -93,22 +92,11 @@ mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD"
 mos("sg13_lv_pmos", 3650, -680, "PA2", "0.3u", "30u", 1, "a1", "a1", "a2", "a2",
     "stack unit; body at its source so the stacks carry no body effect")
 mos("sg13_lv_pmos", 3650, -480, "PA1", "0.3u", "30u", 1, "VSS", "VSS", "a1", "a1", "stack unit")
-mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "6.9u", 1, "b2", "ga", "VDD", "VDD",
-    "one copy unit, shortened to 6.9 um: 1.16 units, which trims the keeper level to the active level of IIN")
-mos("sg13_lv_pmos", 3950, -680, "PB2", "0.3u", "30u", 11, "b1", "b1", "b2", "b2",
-    "11 base units; stack B holds 11 + code units, so its density follows the trim code as the input stage does")
-mos("sg13_lv_pmos", 3950, -480, "PB1", "0.3u", "30u", 11, "IIN", "IIN", "b1", "b1", "11 base units, as PB2")
-for bit in range(4):
-    x = 4250 + 600 * bit
-    mos("sg13_lv_pmos", x, -680, f"PB2K{bit}", "0.3u", "30u", 2 ** bit, f"d2{bit}", "b1", "b2", "b2",
-        f"{2 ** bit} unit{'s' if bit else ''} of code bit {bit}")
-    mos("sg13_lv_nmos", x + 300, -680, f"SB2{bit}", "0.15u", "0.13u", 1, f"d2{bit}", f"TRIM{bit}", "b1", "VSS",
-        "minimum switch in the drain: its gate current at 1.32 V stays near 1 pA against 50 pA of stack current"
-        if bit == 0 else "as SB20")
-    mos("sg13_lv_pmos", x, -480, f"PB1K{bit}", "0.3u", "30u", 2 ** bit, f"d1{bit}", "IIN", "b1", "b1",
-        f"{2 ** bit} unit{'s' if bit else ''} of code bit {bit}")
-    mos("sg13_lv_nmos", x + 300, -480, f"SB1{bit}", "0.15u", "0.13u", 1, f"d1{bit}", f"TRIM{bit}", "IIN", "VSS",
-        "as SB20")
+mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "7.4u", 1, "b2", "ga", "VDD", "VDD",
+    "one copy unit, shortened to 7.4 um: the density ratio of the stacks then sets the keeper level at the running level of IIN")
+mos("sg13_lv_pmos", 3950, -680, "PB2", "0.3u", "30u", 5, "b1", "b1", "b2", "b2",
+    "five stack units: IIN's running level no longer moves with the code, so stack B has a fixed density")
+mos("sg13_lv_pmos", 3950, -480, "PB1", "0.3u", "30u", 5, "IIN", "IIN", "b1", "b1", "as PB2")
 
 # comparator and output
 title(1400, -300, "Comparator and keeper output")
@@ -131,6 +119,32 @@ mos("sg13_lv_nmos", 3250, -180, "MSK", "0.3u", "40u", 1, "IIN", "nb", "skx", "VS
 mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "VSS",
     "cuts the pull-down while the macro runs")
 
+# fast charge of the DC block
+title(1400, 400, "Fast charge of the DC block, in both modes")
+mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "8u", 1, "fe", "o", "VDD", "VDD",
+    "copy of the comparator output, which carries the part of the tail current that IIN's deficit steers")
+mos("sg13_lv_nmos", 1450, 780, "MKN", "0.3u", "80u", 1, "fe", "nb", "VSS", "VSS",
+    "a quarter of the tail: fe rises only while IIN lies about 20 mV or more below the keeper level")
+mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VSS",
+    "thick oxide, so its leakage stays below the copy unit on fd at 85 C")
+mos("sg13_lv_pmos", 1750, 520, "MKJ", "0.5u", "8u", 1, "fd", "ga", "VDD", "VDD", "one copy unit: holds fd at VDD")
+mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "2u", 1, "IIN", "fd", "VDD", "VDD",
+    "microamps into the block while fd is low; the keeper finishes the last 20 mV at nanoamps")
+
+# wake window
+title(2700, 400, "Wake window: the wake helpers run for tens of microseconds after PD falls")
+mos("sg13_lv_pmos", 2750, 520, "MWU", "0.5u", "8u", 4, "tw", "ga", "VDD", "VDD",
+    "four copy units charge tw once PD falls")
+mos("sg13_hv_nmos", 2750, 780, "MWR", "0.3u", "0.45u", 1, "tw", "PD", "VSS", "VSS", "holds tw at VSS while asleep")
+cap(2450, 780, "cap_cmim", "CW", "model=cap_cmim w=3u l=3u m=1", "tw", "VSS",
+    "with the gates on tw, about 20 fF: tw reaches the NOR threshold some 70 us after PD falls")
+mos("sg13_hv_pmos", 3050, 520, "MWP1", "0.5u", "0.4u", 1, "wp", "PD", "VDD", "VDD", "NOR of PD and tw")
+mos("sg13_hv_pmos", 3050, 720, "MWP2", "0.5u", "0.4u", 1, "wkb", "tw", "wp", "VDD", "as MWP1")
+mos("sg13_hv_nmos", 3350, 720, "MWN1", "0.5u", "0.45u", 1, "wkb", "PD", "VSS", "VSS", "as MWP1")
+mos("sg13_hv_nmos", 3650, 720, "MWN2", "0.5u", "0.45u", 1, "wkb", "tw", "VSS", "VSS", "as MWP1")
+mos("sg13_hv_pmos", 3950, 520, "MWIP", "0.5u", "0.4u", 1, "wke", "wkb", "VDD", "VDD", "inverter: wke is low only within the window")
+mos("sg13_hv_nmos", 3950, 780, "MWIN", "0.5u", "0.45u", 1, "wke", "wkb", "VSS", "VSS", "as MWIP")
+
 # n2 boost
 title(3900, -300, "Wake boost of n2")
 mos("sg13_hv_pmos", 3950, -180, "MBCUT", "1u", "0.4u", 1, "bsup", "PD", "VDD", "VDD",
@@ -138,8 +152,8 @@ mos("sg13_hv_pmos", 3950, -180, "MBCUT", "1u", "0.4u", 1, "bsup", "PD", "VDD", "
 mos("sg13_lv_nmos", 3950, 80, "MBOOST", "0.15u", "1u", 1, "bsup", "bg", "N2", "VSS",
     "follower: microamps while n2 is far below bg, and a four-hundredth of MRB at bg, "
     "so it stays under 0.3 nA once n2 sits at its level")
-mos("sg13_hv_pmos", 4250, 80, "MRCUT", "0.5u", "0.4u", 1, "bg", "PD", "rsup", "VDD",
-    "power-down cut below the source, so rsup rests at VDD through MRSRC while asleep")
+mos("sg13_hv_pmos", 4250, 80, "MRCUT", "0.5u", "0.4u", 1, "bg", "wke", "rsup", "VDD",
+    "cut below the source, open only within the wake window, so rsup rests at VDD through MRSRC otherwise")
 mos("sg13_lv_pmos", 4550, -180, "MRSRC", "1u", "8u", 1, "rsup", "VBP", "VDD", "VDD",
     "half a VBP unit, 0.2 uA: the density of M2 in MR2 and of M3 in MR3")
 mos("sg13_lv_nmos", 4550, 80, "MRB", "60u", "1u", 1, "bg", "bg", "r2", "VSS",
@@ -148,22 +162,16 @@ mos("sg13_lv_nmos", 4550, 280, "MR3", "0.3u", "8.5u", 1, "r2", "r2", "r1", "VSS"
     "replica of M3 at its current density, body at VSS like M3")
 mos("sg13_lv_nmos", 4550, 480, "MR2", "0.6u", "5u", 1, "r1", "r1", "VSS", "VSS",
     "replica of M2 at its current density: r1 sits at the level of N4")
-mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "PD", "VSS", "VSS",
-    "holds the boost off while asleep")
+mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "wke", "VSS", "VSS",
+    "holds the boost off outside the wake window")
 
 # sink line precharge
 title(5200, -300, "Wake precharge of the input sink line")
-mos("sg13_hv_pmos", 5250, -180, "MPLCUT", "0.5u", "0.4u", 1, "ph", "PD", "psup", "VDD",
-    "power-down cut below the load, as MRCUT")
-mos("sg13_lv_pmos", 5550, -180, "MPLOAD", "1u", "5u", 1, "psup", "VBP", "VDD", "VDD",
-    "0.8 of a VBP unit, which is 0.8 of the current of one MSINKIN unit")
-mos("sg13_lv_nmos", 5550, 80, "MPDET", "0.5u", "8u", 1, "ph", "VBNQF", "VSS", "VSS",
-    "one MSINKIN unit on the filtered line: ph falls once the line carries 0.8 of a unit")
-mos("sg13_hv_nmos", 5250, 80, "MPCL", "0.3u", "0.45u", 1, "ph", "PD", "VSS", "VSS", "holds the precharge off while asleep")
 mos("sg13_hv_pmos", 5850, -180, "MPFCUT", "1u", "0.4u", 1, "fsup", "PD", "VDD", "VDD",
     "power-down cut of the precharge, on the drain side as MBCUT")
-mos("sg13_lv_nmos", 5850, 80, "MPF", "0.15u", "4u", 1, "fsup", "ph", "VBNQF", "VSS",
-    "follower, about 1 uA into CFN: the line charges in about 1 us instead of drawing its charge from MLN1")
+mos("sg13_lv_nmos", 5850, 80, "MPF", "0.15u", "2u", 1, "fsup", "VBNQS", "VBNQF", "VSS",
+    "follower on the core's level shift MLNS, 400 times narrower: about a microampere into CFN while vbnqf "
+    "is far below vbnq, and under a nanoampere once it sits at its level, so it needs no bias branch of its own")
 
 
 # source line pull-downs
@@ -178,8 +186,8 @@ def pulldown(x, tag, line, detector, load, follower, line_note, load_note):
         mos("sg13_lv_nmos", x + 350, -180 + 200 * unit, f"M{tag}LOAD{unit}", lw, ll, 1, top, lg, bottom, "VSS",
             load_note if unit == 1 else "as the unit above")
         top = bottom
-    mos("sg13_hv_nmos", x + 350, -180 + 200 * (count + 1), f"M{tag}LCUT", "0.5u", "0.45u", 1, top, "PDB", "VSS", "VSS",
-        "power-down cut of the load: asleep the detector lifts h to VDD, which holds the follower off")
+    mos("sg13_hv_nmos", x + 350, -180 + 200 * (count + 1), f"M{tag}LCUT", "0.5u", "0.45u", 1, top, "wkb", "VSS", "VSS",
+        "cut of the load outside the wake window: the detector then lifts h to VDD, which holds the follower off")
     fw, fl = follower
     mos("sg13_lv_pmos", x + 650, -180, f"M{tag}F", fw, fl, 1, f"f{tag}", f"h{tag}", line, line,
         "follower in its own n-well, so its threshold carries no body effect near the end of the pull-down")
@@ -201,7 +209,7 @@ with open(os.path.join(ROOT, "buglif_pd.sch"), "w") as schematic:
     schematic.write(VERSION + "\n".join(items) + "\n")
 
 # symbol
-left = ["VDD", "VSS", "PD", "VBP", "VBN", "IIN", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+left = ["VDD", "VSS", "PD", "VBP", "VBN", "IIN", "VBNQS"]
 right = ["PDB", "N2", "VBNQF", "VBPQF", "VBP2F", "VBP3"]
 order = [net for _, net in ports]
 directions = {"VDD": "inout", "VSS": "inout", "PDB": "out", "N2": "inout", "VBNQF": "inout", "IIN": "inout",
