@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 2630 -200 0 0 {name=l2102 lab=PD}
 C {devices/lab_pin.sym} 2670 -170 0 1 {name=l2103 lab=vbnqs}
 C {devices/lab_pin.sym} 2670 -200 0 1 {name=l2104 lab=VDD}
 T {cascode and power-down cut, one finger a unit like the trim's input cascode, so MLN1 copies IREF at the drain voltage of the trim's input units whatever the supply} 2700 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 0 0 0 {name=MLNS l=2u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 0 0 0 {name=MLNS l=2u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 -30 0 1 {name=l2105 lab=vbnqs}
 C {devices/lab_pin.sym} 2630 0 0 0 {name=l2106 lab=vbnqs}
 C {devices/lab_pin.sym} 2670 30 0 1 {name=l2107 lab=vbnq}
@@ -298,186 +298,12 @@ C {devices/lab_pin.sym} 2630 600 0 0 {name=l318 lab=vbpq}
 C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
 C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
 T {unit of MSRC1, fed a sixth of the sink} 2700 590 0 0 0.2 0.2 {}
-T {Sixth of the sink for the n1 source line} 9100 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9150 800 0 0 {name=MLP2S1 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9170 770 0 1 {name=l2113 lab=lpc}
-C {devices/lab_pin.sym} 9130 800 0 0 {name=l2114 lab=vbnq}
-C {devices/lab_pin.sym} 9170 830 0 1 {name=l2115 lab=mlp2_1}
-C {devices/lab_pin.sym} 9170 800 0 1 {name=l2116 lab=VSS}
-T {six sink units in series, a sixth of a sink unit at any inversion level; 11 base columns, switched with the sink, so MSRC1 copies five sixths of the sink at every code through one filter like MSINKIN} 9200 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1000 0 0 {name=MLP2S2 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9170 970 0 1 {name=l2117 lab=mlp2_1}
-C {devices/lab_pin.sym} 9130 1000 0 0 {name=l2118 lab=vbnq}
-C {devices/lab_pin.sym} 9170 1030 0 1 {name=l2119 lab=mlp2_2}
-C {devices/lab_pin.sym} 9170 1000 0 1 {name=l2120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1200 0 0 {name=MLP2S3 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9170 1170 0 1 {name=l2121 lab=mlp2_2}
-C {devices/lab_pin.sym} 9130 1200 0 0 {name=l2122 lab=vbnq}
-C {devices/lab_pin.sym} 9170 1230 0 1 {name=l2123 lab=mlp2_3}
-C {devices/lab_pin.sym} 9170 1200 0 1 {name=l2124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1400 0 0 {name=MLP2S4 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9170 1370 0 1 {name=l2125 lab=mlp2_3}
-C {devices/lab_pin.sym} 9130 1400 0 0 {name=l2126 lab=vbnq}
-C {devices/lab_pin.sym} 9170 1430 0 1 {name=l2127 lab=mlp2_4}
-C {devices/lab_pin.sym} 9170 1400 0 1 {name=l2128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1600 0 0 {name=MLP2S5 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9170 1570 0 1 {name=l2129 lab=mlp2_4}
-C {devices/lab_pin.sym} 9130 1600 0 0 {name=l2130 lab=vbnq}
-C {devices/lab_pin.sym} 9170 1630 0 1 {name=l2131 lab=mlp2_5}
-C {devices/lab_pin.sym} 9170 1600 0 1 {name=l2132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9150 1800 0 0 {name=MLP2S6 l=8u w=0.25u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9170 1770 0 1 {name=l2133 lab=mlp2_5}
-C {devices/lab_pin.sym} 9130 1800 0 0 {name=l2134 lab=vbnq}
-C {devices/lab_pin.sym} 9170 1830 0 1 {name=l2135 lab=lpx}
-C {devices/lab_pin.sym} 9170 1800 0 1 {name=l2136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9650 800 0 0 {name=MLP2B0S1 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9670 770 0 1 {name=l2137 lab=lpc}
-C {devices/lab_pin.sym} 9630 800 0 0 {name=l2138 lab=vbnq}
-C {devices/lab_pin.sym} 9670 830 0 1 {name=l2139 lab=mlp2b0_1}
-C {devices/lab_pin.sym} 9670 800 0 1 {name=l2140 lab=VSS}
-T {code bit 0, as MLP2} 9700 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1000 0 0 {name=MLP2B0S2 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9670 970 0 1 {name=l2141 lab=mlp2b0_1}
-C {devices/lab_pin.sym} 9630 1000 0 0 {name=l2142 lab=vbnq}
-C {devices/lab_pin.sym} 9670 1030 0 1 {name=l2143 lab=mlp2b0_2}
-C {devices/lab_pin.sym} 9670 1000 0 1 {name=l2144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1200 0 0 {name=MLP2B0S3 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9670 1170 0 1 {name=l2145 lab=mlp2b0_2}
-C {devices/lab_pin.sym} 9630 1200 0 0 {name=l2146 lab=vbnq}
-C {devices/lab_pin.sym} 9670 1230 0 1 {name=l2147 lab=mlp2b0_3}
-C {devices/lab_pin.sym} 9670 1200 0 1 {name=l2148 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1400 0 0 {name=MLP2B0S4 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9670 1370 0 1 {name=l2149 lab=mlp2b0_3}
-C {devices/lab_pin.sym} 9630 1400 0 0 {name=l2150 lab=vbnq}
-C {devices/lab_pin.sym} 9670 1430 0 1 {name=l2151 lab=mlp2b0_4}
-C {devices/lab_pin.sym} 9670 1400 0 1 {name=l2152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1600 0 0 {name=MLP2B0S5 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9670 1570 0 1 {name=l2153 lab=mlp2b0_4}
-C {devices/lab_pin.sym} 9630 1600 0 0 {name=l2154 lab=vbnq}
-C {devices/lab_pin.sym} 9670 1630 0 1 {name=l2155 lab=mlp2b0_5}
-C {devices/lab_pin.sym} 9670 1600 0 1 {name=l2156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9650 1800 0 0 {name=MLP2B0S6 l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9670 1770 0 1 {name=l2157 lab=mlp2b0_5}
-C {devices/lab_pin.sym} 9630 1800 0 0 {name=l2158 lab=vbnq}
-C {devices/lab_pin.sym} 9670 1830 0 1 {name=l2159 lab=lps0}
-C {devices/lab_pin.sym} 9670 1800 0 1 {name=l2160 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 9650 2000 0 0 {name=MSWP0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 9670 1970 0 1 {name=l2161 lab=lps0}
-C {devices/lab_pin.sym} 9630 2000 0 0 {name=l2162 lab=TRIM0}
-C {devices/lab_pin.sym} 9670 2030 0 1 {name=l2163 lab=lpx}
-C {devices/lab_pin.sym} 9670 2000 0 1 {name=l2164 lab=VSS}
-T {as MSWS0} 9700 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10150 800 0 0 {name=MLP2B1S1 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10170 770 0 1 {name=l2165 lab=lpc}
-C {devices/lab_pin.sym} 10130 800 0 0 {name=l2166 lab=vbnq}
-C {devices/lab_pin.sym} 10170 830 0 1 {name=l2167 lab=mlp2b1_1}
-C {devices/lab_pin.sym} 10170 800 0 1 {name=l2168 lab=VSS}
-T {code bit 1, as MLP2} 10200 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1000 0 0 {name=MLP2B1S2 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10170 970 0 1 {name=l2169 lab=mlp2b1_1}
-C {devices/lab_pin.sym} 10130 1000 0 0 {name=l2170 lab=vbnq}
-C {devices/lab_pin.sym} 10170 1030 0 1 {name=l2171 lab=mlp2b1_2}
-C {devices/lab_pin.sym} 10170 1000 0 1 {name=l2172 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1200 0 0 {name=MLP2B1S3 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10170 1170 0 1 {name=l2173 lab=mlp2b1_2}
-C {devices/lab_pin.sym} 10130 1200 0 0 {name=l2174 lab=vbnq}
-C {devices/lab_pin.sym} 10170 1230 0 1 {name=l2175 lab=mlp2b1_3}
-C {devices/lab_pin.sym} 10170 1200 0 1 {name=l2176 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1400 0 0 {name=MLP2B1S4 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10170 1370 0 1 {name=l2177 lab=mlp2b1_3}
-C {devices/lab_pin.sym} 10130 1400 0 0 {name=l2178 lab=vbnq}
-C {devices/lab_pin.sym} 10170 1430 0 1 {name=l2179 lab=mlp2b1_4}
-C {devices/lab_pin.sym} 10170 1400 0 1 {name=l2180 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1600 0 0 {name=MLP2B1S5 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10170 1570 0 1 {name=l2181 lab=mlp2b1_4}
-C {devices/lab_pin.sym} 10130 1600 0 0 {name=l2182 lab=vbnq}
-C {devices/lab_pin.sym} 10170 1630 0 1 {name=l2183 lab=mlp2b1_5}
-C {devices/lab_pin.sym} 10170 1600 0 1 {name=l2184 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10150 1800 0 0 {name=MLP2B1S6 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10170 1770 0 1 {name=l2185 lab=mlp2b1_5}
-C {devices/lab_pin.sym} 10130 1800 0 0 {name=l2186 lab=vbnq}
-C {devices/lab_pin.sym} 10170 1830 0 1 {name=l2187 lab=lps1}
-C {devices/lab_pin.sym} 10170 1800 0 1 {name=l2188 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10150 2000 0 0 {name=MSWP1 l=0.45u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10170 1970 0 1 {name=l2189 lab=lps1}
-C {devices/lab_pin.sym} 10130 2000 0 0 {name=l2190 lab=TRIM1}
-C {devices/lab_pin.sym} 10170 2030 0 1 {name=l2191 lab=lpx}
-C {devices/lab_pin.sym} 10170 2000 0 1 {name=l2192 lab=VSS}
-T {as MSWP0} 10200 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10650 800 0 0 {name=MLP2B2S1 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10670 770 0 1 {name=l2193 lab=lpc}
-C {devices/lab_pin.sym} 10630 800 0 0 {name=l2194 lab=vbnq}
-C {devices/lab_pin.sym} 10670 830 0 1 {name=l2195 lab=mlp2b2_1}
-C {devices/lab_pin.sym} 10670 800 0 1 {name=l2196 lab=VSS}
-T {code bit 2, as MLP2} 10700 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1000 0 0 {name=MLP2B2S2 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10670 970 0 1 {name=l2197 lab=mlp2b2_1}
-C {devices/lab_pin.sym} 10630 1000 0 0 {name=l2198 lab=vbnq}
-C {devices/lab_pin.sym} 10670 1030 0 1 {name=l2199 lab=mlp2b2_2}
-C {devices/lab_pin.sym} 10670 1000 0 1 {name=l2200 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1200 0 0 {name=MLP2B2S3 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10670 1170 0 1 {name=l2201 lab=mlp2b2_2}
-C {devices/lab_pin.sym} 10630 1200 0 0 {name=l2202 lab=vbnq}
-C {devices/lab_pin.sym} 10670 1230 0 1 {name=l2203 lab=mlp2b2_3}
-C {devices/lab_pin.sym} 10670 1200 0 1 {name=l2204 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1400 0 0 {name=MLP2B2S4 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10670 1370 0 1 {name=l2205 lab=mlp2b2_3}
-C {devices/lab_pin.sym} 10630 1400 0 0 {name=l2206 lab=vbnq}
-C {devices/lab_pin.sym} 10670 1430 0 1 {name=l2207 lab=mlp2b2_4}
-C {devices/lab_pin.sym} 10670 1400 0 1 {name=l2208 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1600 0 0 {name=MLP2B2S5 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10670 1570 0 1 {name=l2209 lab=mlp2b2_4}
-C {devices/lab_pin.sym} 10630 1600 0 0 {name=l2210 lab=vbnq}
-C {devices/lab_pin.sym} 10670 1630 0 1 {name=l2211 lab=mlp2b2_5}
-C {devices/lab_pin.sym} 10670 1600 0 1 {name=l2212 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10650 1800 0 0 {name=MLP2B2S6 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10670 1770 0 1 {name=l2213 lab=mlp2b2_5}
-C {devices/lab_pin.sym} 10630 1800 0 0 {name=l2214 lab=vbnq}
-C {devices/lab_pin.sym} 10670 1830 0 1 {name=l2215 lab=lps2}
-C {devices/lab_pin.sym} 10670 1800 0 1 {name=l2216 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10650 2000 0 0 {name=MSWP2 l=0.45u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 10670 1970 0 1 {name=l2217 lab=lps2}
-C {devices/lab_pin.sym} 10630 2000 0 0 {name=l2218 lab=TRIM2}
-C {devices/lab_pin.sym} 10670 2030 0 1 {name=l2219 lab=lpx}
-C {devices/lab_pin.sym} 10670 2000 0 1 {name=l2220 lab=VSS}
-T {as MSWP0} 10700 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11150 800 0 0 {name=MLP2B3S1 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 11170 770 0 1 {name=l2221 lab=lpc}
-C {devices/lab_pin.sym} 11130 800 0 0 {name=l2222 lab=vbnq}
-C {devices/lab_pin.sym} 11170 830 0 1 {name=l2223 lab=mlp2b3_1}
-C {devices/lab_pin.sym} 11170 800 0 1 {name=l2224 lab=VSS}
-T {code bit 3, as MLP2} 11200 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1000 0 0 {name=MLP2B3S2 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 11170 970 0 1 {name=l2225 lab=mlp2b3_1}
-C {devices/lab_pin.sym} 11130 1000 0 0 {name=l2226 lab=vbnq}
-C {devices/lab_pin.sym} 11170 1030 0 1 {name=l2227 lab=mlp2b3_2}
-C {devices/lab_pin.sym} 11170 1000 0 1 {name=l2228 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1200 0 0 {name=MLP2B3S3 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 11170 1170 0 1 {name=l2229 lab=mlp2b3_2}
-C {devices/lab_pin.sym} 11130 1200 0 0 {name=l2230 lab=vbnq}
-C {devices/lab_pin.sym} 11170 1230 0 1 {name=l2231 lab=mlp2b3_3}
-C {devices/lab_pin.sym} 11170 1200 0 1 {name=l2232 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1400 0 0 {name=MLP2B3S4 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 11170 1370 0 1 {name=l2233 lab=mlp2b3_3}
-C {devices/lab_pin.sym} 11130 1400 0 0 {name=l2234 lab=vbnq}
-C {devices/lab_pin.sym} 11170 1430 0 1 {name=l2235 lab=mlp2b3_4}
-C {devices/lab_pin.sym} 11170 1400 0 1 {name=l2236 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1600 0 0 {name=MLP2B3S5 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 11170 1570 0 1 {name=l2237 lab=mlp2b3_4}
-C {devices/lab_pin.sym} 11130 1600 0 0 {name=l2238 lab=vbnq}
-C {devices/lab_pin.sym} 11170 1630 0 1 {name=l2239 lab=mlp2b3_5}
-C {devices/lab_pin.sym} 11170 1600 0 1 {name=l2240 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11150 1800 0 0 {name=MLP2B3S6 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 11170 1770 0 1 {name=l2241 lab=mlp2b3_5}
-C {devices/lab_pin.sym} 11130 1800 0 0 {name=l2242 lab=vbnq}
-C {devices/lab_pin.sym} 11170 1830 0 1 {name=l2243 lab=lps3}
-C {devices/lab_pin.sym} 11170 1800 0 1 {name=l2244 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11150 2000 0 0 {name=MSWP3 l=0.45u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 11170 1970 0 1 {name=l2245 lab=lps3}
-C {devices/lab_pin.sym} 11130 2000 0 0 {name=l2246 lab=TRIM3}
-C {devices/lab_pin.sym} 11170 2030 0 1 {name=l2247 lab=lpx}
-C {devices/lab_pin.sym} 11170 2000 0 1 {name=l2248 lab=VSS}
-T {as MSWP0} 11200 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2670 770 0 1 {name=l2301 lab=lpc}
+C {devices/lab_pin.sym} 2630 800 0 0 {name=l2302 lab=VBN}
+C {devices/lab_pin.sym} 2670 830 0 1 {name=l2303 lab=lpx}
+C {devices/lab_pin.sym} 2670 800 0 1 {name=l2304 lab=VSS}
+T {half a VBN unit: a sixth of the sink at every code, since both follow 11 + code} 2700 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 970 0 1 {name=l325 lab=lpx}
 C {devices/lab_pin.sym} 2630 1000 0 0 {name=l326 lab=PDB}
@@ -536,12 +362,30 @@ C {devices/lab_pin.sym} 3630 -200 0 0 {name=l2254 lab=PD}
 C {devices/lab_pin.sym} 3670 -170 0 1 {name=l2255 lab=vcgd}
 C {devices/lab_pin.sym} 3670 -200 0 1 {name=l2256 lab=VDD}
 T {cascode and power-down cut, as MLN3} 3700 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4150 200 0 0 {name=MLCK l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4170 170 0 1 {name=l2257 lab=vcgd}
-C {devices/lab_pin.sym} 4130 200 0 0 {name=l2258 lab=VBN}
-C {devices/lab_pin.sym} 4170 230 0 1 {name=l2259 lab=VSS}
-C {devices/lab_pin.sym} 4170 200 0 1 {name=l2260 lab=VSS}
-T {takes a sliver of the replica current that grows with the code: MCG's drain at n1 rises with the code and would lift IIN by 2 to 4 mV from code 0 to 15} 4200 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 200 0 0 {name=MLCK1 l=25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4170 170 0 1 {name=l2401 lab=vcgd}
+C {devices/lab_pin.sym} 4130 200 0 0 {name=l2402 lab=VBN}
+C {devices/lab_pin.sym} 4170 230 0 1 {name=l2403 lab=ck1}
+C {devices/lab_pin.sym} 4170 200 0 1 {name=l2404 lab=VSS}
+T {four units in series, 0.15u/100u in all: takes a sliver of the replica current that grows with the code: MCG's drain at n1 rises with the code and would lift IIN by 2 to 4 mV from code 0 to 15} 4200 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 400 0 0 {name=MLCK2 l=25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4170 370 0 1 {name=l2411 lab=ck1}
+C {devices/lab_pin.sym} 4130 400 0 0 {name=l2412 lab=VBN}
+C {devices/lab_pin.sym} 4170 430 0 1 {name=l2413 lab=ck2}
+C {devices/lab_pin.sym} 4170 400 0 1 {name=l2414 lab=VSS}
+T {series unit, as MLCK1} 4200 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 600 0 0 {name=MLCK3 l=25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4170 570 0 1 {name=l2421 lab=ck2}
+C {devices/lab_pin.sym} 4130 600 0 0 {name=l2422 lab=VBN}
+C {devices/lab_pin.sym} 4170 630 0 1 {name=l2423 lab=ck3}
+C {devices/lab_pin.sym} 4170 600 0 1 {name=l2424 lab=VSS}
+T {series unit, as MLCK1} 4200 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 800 0 0 {name=MLCK4 l=25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4170 770 0 1 {name=l2431 lab=ck3}
+C {devices/lab_pin.sym} 4130 800 0 0 {name=l2432 lab=VBN}
+C {devices/lab_pin.sym} 4170 830 0 1 {name=l2433 lab=VSS}
+C {devices/lab_pin.sym} 4170 800 0 1 {name=l2434 lab=VSS}
+T {series unit, as MLCK1} 4200 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3650 400 0 0 {name=MLC3 l=8u w=0.25u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3670 370 0 1 {name=l2261 lab=rep}
 C {devices/lab_pin.sym} 3630 400 0 0 {name=l2262 lab=vbnq}
@@ -624,4 +468,4 @@ C {devices/lab_pin.sym} 4870 670 0 1 {name=l2265 lab=vbpq}
 C {devices/lab_pin.sym} 4830 700 0 0 {name=l2266 lab=vcg}
 C {devices/lab_pin.sym} 4870 730 0 1 {name=l2267 lab=lpc}
 C {devices/lab_pin.sym} 4870 700 0 1 {name=l2268 lab=VSS}
-T {a sixth of MCG at code 7 on vcg: MLP2 then sits near the VDS of the sink units, so MSRC1 follows MSINKIN near its knee too} 4900 690 0 0 0.2 0.2 {}
+T {cascode of MLP2 on vcg, so the n1 source line does not follow VDD through the drain of MLP2} 4900 690 0 0 0.2 0.2 {}
