@@ -67,7 +67,7 @@ mismatch: netlist
 	tclsh tcl/mismatch.tcl table
 
 review: netlist
-	for run in nodes codes m4 noise leakage sleep keeper supplyup; do tclsh tcl/review.tcl $$run || exit 1; done
+	for run in nodes codes m4 noise leakage sleep keeper supplyup drift levels; do tclsh tcl/review.tcl $$run || exit 1; done
 
 unit:
 	tclsh tests/all.tcl

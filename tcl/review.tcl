@@ -1,6 +1,6 @@
 # Review runs of the whole macro outside signoff
 
-# Usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup|drift
+# Usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup|drift|levels
 set here [file dirname [info script]]
 source [file join $here corner.tcl]
 source [file join $here run.tcl]
@@ -505,7 +505,7 @@ switch -- [lindex $argv 0] {
     drift { drift }
     levels { levels }
     default {
-        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup|drift"
+        puts stderr "usage: tclsh tcl/review.tcl nodes|codes|m4|noise|leakage|sleep|keeper|supplyup|drift|levels"
         exit 2
     }
 }
