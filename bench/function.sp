@@ -30,10 +30,12 @@ rpd pd_drive pd 1k
 + v(xdut.vbpqf)={vdd-0.63} v(xdut.vbp2f)={vdd-0.53} v(xdut.vbp3)={vdd-0.45} v(xdut.vbnqf)=0.43
 + v(xdut.xpd.hq)={vdd-0.05} v(xdut.xpd.hv2)={vdd-0.05} v(xdut.xpd.hv3)={vdd-0.05}
 
-* Newton finds no operating point at reltol 1e-4 at slow with every block extracted, and the
-* transient fallback can end in the dead solution, so this deck runs at ngspice's default of 1e-3
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
+
+* Newton fails at slow from these guesses, and ngspice's transient operating point stops after 10 us by
+* default, with the 1 nF block still far below its level; run it for 3 ms so the block reaches its level
 .control
+optran 1 1 1 1u 3m 0
 op
 ac dec 80 100k 10meg
 let gain = mag(v(out))
