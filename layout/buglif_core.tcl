@@ -7,21 +7,49 @@ array set size {
     M3      {0.4 2 1 1}
     M4      {40 4 4 1}
     MSHIFT  {6 4 1 1}
-    MCG     {40 4 4 1}
-    MSINKIN {0.5 8 1 6}
-    MLN2    {0.5 8 1 1}
-    MLP2    {0.5 8 1 1}
-    MLPC    {6.67 4 1 1}
-    MLC2    {0.6 8 1 1}
-    MLC3    {1 8 1 1}
+    MCG     {3.3 4 1 11}
+    MCGB0   {3.3 4 1 1}
+    MCGB1   {3.3 4 1 2}
+    MCGB2   {3.3 4 1 4}
+    MCGB3   {3.3 4 1 8}
+    MSWC0   {2 0.3 1 1}
+    MSWC1   {2 0.3 1 2}
+    MSWC2   {2 0.3 1 4}
+    MSWC3   {2 0.3 1 8}
+    MSINKIN {0.25 8 1 11}
+    MSINKB0 {0.25 8 1 1}
+    MSINKB1 {0.25 8 1 2}
+    MSINKB2 {0.25 8 1 4}
+    MSINKB3 {0.25 8 1 8}
+    MSWS    {2 0.45 1 11}
+    MSWS0   {2 0.45 1 1}
+    MSWS1   {2 0.45 1 2}
+    MSWS2   {2 0.45 1 4}
+    MSWS3   {2 0.45 1 8}
+    MCUTIN  {2 0.45 1 11}
+    MCUTB0  {2 0.45 1 1}
+    MCUTB1  {2 0.45 1 2}
+    MCUTB2  {2 0.45 1 4}
+    MCUTB3  {2 0.45 1 8}
+    MLN2    {0.25 8 1 2}
+    MLC3    {0.25 8 1 4}
+    MLP2    {0.5 4 1 1}
+    MLPC    {9.9 4 1 1}
+    MLC2    {0.4 8 1 1}
+    MLNS    {60 2 4 1}
+    MLCK1   {0.15 25 1 1}
+    MLCK2   {0.15 25 1 1}
+    MLCK3   {0.15 25 1 1}
+    MLCK4   {0.15 25 1 1}
     MSINK4  {1 4 1 2}
     MSINKX  {1 4 1 4}
     ML22    {1 4 1 1}
     ML32    {1 4 1 1}
-    MCUTIN  {8 0.45 2 1}
+    ML22C   {4.5 2 1 1}
+    ML32C   {4.5 2 1 1}
     MLP3    {8 0.45 2 1}
-    ML23    {1 0.45 1 1}
-    ML33    {1 0.45 1 1}
+    ML23    {8 0.45 2 1}
+    ML33    {8 0.45 2 1}
     MLC4    {1 0.45 1 1}
     MCLAMP  {0.5 0.45 1 1}
     MSRC1   {0.75 8 1 5}
@@ -30,12 +58,13 @@ array set size {
     ML21    {4 8 1 1}
     MSRC3   {84 8 8 1}
     ML31    {20 8 2 1}
-    MLN1    {1 4 1 1}
-    MLC1    {1 4 1 1}
+    MLN1    {0.5 6 1 3}
+    MLC1    {0.5 6 1 3}
+    MLN3    {1 0.45 1 3}
+    MLC5    {1 0.45 1 3}
     MCUT1   {8 0.4 2 1}
-    MCUT2   {4 0.4 1 1}
-    MCUT3   {8 0.4 2 1}
-    MLN3    {1 0.4 1 1}
+    MCUT2   {16 0.4 4 1}
+    MCUT3   {32 0.4 8 1}
     RFN     {0.5 46 3}
     RFP     {0.5 46 3}
     RF2     {0.5 46 3}
@@ -59,17 +88,45 @@ array set pins {
     M4      {VDD n2 x x}
     MSHIFT  {n3 n3 x x}
     MCG     {n1 vcg IIN VSS}
-    MSINKIN {IIN vbnqf sinkx VSS}
+    MCGB0   {n1 vcg cgs0 VSS}
+    MCGB1   {n1 vcg cgs1 VSS}
+    MCGB2   {n1 vcg cgs2 VSS}
+    MCGB3   {n1 vcg cgs3 VSS}
+    MSWC0   {cgs0 TRIM0 IIN VSS}
+    MSWC1   {cgs1 TRIM1 IIN VSS}
+    MSWC2   {cgs2 TRIM2 IIN VSS}
+    MSWC3   {cgs3 TRIM3 IIN VSS}
+    MSINKIN {IIN vbnqf sks VSS}
+    MSINKB0 {IIN vbnqf sks0 VSS}
+    MSINKB1 {IIN vbnqf sks1 VSS}
+    MSINKB2 {IIN vbnqf sks2 VSS}
+    MSINKB3 {IIN vbnqf sks3 VSS}
+    MSWS    {sks PDB skc VSS}
+    MSWS0   {sks0 TRIM0 skc0 VSS}
+    MSWS1   {sks1 TRIM1 skc1 VSS}
+    MSWS2   {sks2 TRIM2 skc2 VSS}
+    MSWS3   {sks3 TRIM3 skc3 VSS}
+    MCUTIN  {skc PDB VSS VSS}
+    MCUTB0  {skc0 PDB VSS VSS}
+    MCUTB1  {skc1 PDB VSS VSS}
+    MCUTB2  {skc2 PDB VSS VSS}
+    MCUTB3  {skc3 PDB VSS VSS}
     MLN2    {vbnq vbnq VSS VSS}
-    MLP2    {lpc vbnq lpx VSS}
+    MLC3    {rep vbnq lcx VSS}
+    MLP2    {lpc VBN lpx VSS}
     MLPC    {vbpq vcg lpc VSS}
     MLC2    {vcgd vcgd rep VSS}
-    MLC3    {rep vbnq lcx VSS}
+    MLNS    {vbnqs vbnqs vbnq VSS}
+    MLCK1   {vcgd VBN ck1 VSS}
+    MLCK2   {ck1 VBN ck2 VSS}
+    MLCK3   {ck2 VBN ck3 VSS}
+    MLCK4   {ck3 VBN VSS VSS}
     MSINK4  {N4 vbnf VSS VSS}
     MSINKX  {x VBN VSS VSS}
-    ML22    {vbp2 VBN l2x VSS}
-    ML32    {vbp3 VBN l3x VSS}
-    MCUTIN  {sinkx PDB VSS VSS}
+    ML22    {l2c VBN l2x VSS}
+    ML32    {l3c VBN l3x VSS}
+    ML22C   {vbp2 VBNC l2c VSS}
+    ML32C   {vbp3 VBNC l3c VSS}
     MLP3    {lpx PDB VSS VSS}
     ML23    {l2x PDB VSS VSS}
     ML33    {l3x PDB VSS VSS}
@@ -81,12 +138,13 @@ array set pins {
     ML21    {vbp2 vbp2 VDD VDD}
     MSRC3   {n3 vbp3 src3x VDD}
     ML31    {vbp3 vbp3 VDD VDD}
-    MLN1    {vbnq VBP lnx VDD}
-    MLC1    {vcgd VBP VDD VDD}
+    MLN1    {lnx IREF VDD VDD}
+    MLC1    {lcy IREF VDD VDD}
+    MLN3    {vbnqs PD lnx VDD}
+    MLC5    {vcgd PD lcy VDD}
     MCUT1   {src1x PD VDD VDD}
     MCUT2   {src2x PD VDD VDD}
     MCUT3   {src3x PD VDD VDD}
-    MLN3    {lnx PD VDD VDD}
     VSS     {VSS VSS VSS VSS}
     VDD     {VDD VDD VDD VDD}
     RFN     {vbnq vbnqf}
@@ -103,12 +161,14 @@ array set pins {
     C2      {n2 n1}
 }
 
-# Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it
+# Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it.
+# Nets in braces share a track, since their drops lie apart; the drawing fails if their spans meet.
 set tracks {
-    PD PDB VBN VBP vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf lpx lnx
-    vbp2 vbp2f l2x vbp3 l3x lpc src1x src2x src3x sinkx VSS - IIN - x - n3 - N4 - VDD - n2 - n1
+    PD PDB VBN VBP VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 vbnqs vbnf vcg vcgd rep lcx lcy vbnq vbnqf vbpq vbpqf
+    lpx lnx lpc vbp2 vbp2f l2x l2c vbp3 l3x l3c ck1 ck2 ck3 src1x src2x src3x cgs0 cgs1 cgs2 cgs3
+    sks skc sks0 sks1 sks2 sks3 skc0 skc1 skc2 skc3 VSS - IIN - x - n3 - N4 - VDD - n2 - n1
 }
-set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3}
+set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3 VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 vbnqs}
 
 # Grid of the drawing
 set pitch 0.6
@@ -142,6 +202,24 @@ proc unit_slots {devices} {
     return $slots
 }
 
+# Spell a column from a pattern of one letter a unit, with a dummy at each end
+proc pattern {rail letters key} {
+    set slots [list $rail]
+    foreach letter [split $letters {}] { lappend slots [dict get $key $letter] }
+    lappend slots $rail
+    return $slots
+}
+
+# Common-gate units in three columns, each code's units mirrored through the centre unit of the middle column.
+# The 27 places hold 26 units, so one base unit faces a dummy.
+set cg {S MCG 0 MCGB0 1 MCGB1 2 MCGB2 3 MCGB3 D VSS}
+set cg_columns [list [pattern VSS S2S313D3S $cg] [pattern VSS S3S202S3S $cg] [pattern VSS S3S313S2S $cg]]
+
+# Input sink units in one column, mirrored about its centre with the line units MLN2 and MLC3 next to it.
+# The single unit of code bit 0 faces a base unit across the centre.
+set sink {S MSINKIN 0 MSINKB0 1 MSINKB1 2 MSINKB2 3 MSINKB3 L MLN2 R MLC3}
+set sink_column [pattern VSS S32S31S3S23SRLR0SRLRS32S3S13S23S $sink]
+
 # Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
 # MSRC3 is split around its two line fingers.
 set msrc3 [unit_slots MSRC3]
@@ -154,7 +232,12 @@ set row [list \
     {lane array n1 n2} \
     [list stack [list [list sg13_lv_pmos [unit_slots MSRC2]] [list sg13_lv_nmos [unit_slots MLPC]]]] \
     [list column sg13_lv_pmos [matched VDD MSRC1 MLP1]] \
-    [list column sg13_lv_nmos [unit_slots MCG]] \
+    [list column sg13_lv_nmos [lindex $cg_columns 0]] \
+    [list column sg13_lv_nmos [lindex $cg_columns 1]] \
+    [list column sg13_lv_nmos [lindex $cg_columns 2]] \
+    [list stack [list [list sg13_lv_nmos [unit_slots MSWC3]]]] \
+    [list stack [list [list sg13_lv_nmos [unit_slots MSWC0]] [list sg13_lv_nmos [unit_slots MSWC1]] \
+        [list sg13_lv_nmos [unit_slots MSWC2]]]] \
     {well x {{fingers sg13_lv_nmos M4 4} {fingers sg13_lv_nmos MSHIFT 1}}} \
     {lane cap CFN} {lane cap CFC} \
     [list column sg13_lv_pmos [lrange $msrc3 0 $half-1]] \
@@ -162,14 +245,22 @@ set row [list \
     [list column sg13_lv_pmos [lrange $msrc3 $half end]] \
     {lane cap CFP} {lane cap CF2} \
     [list column sg13_lv_nmos [matched VSS MSINKX {ML22 ML32}]] \
-    [list column sg13_lv_nmos [matched VSS MSINKIN {MLN2 MLP2}]] \
-    [list stack [list [list sg13_lv_nmos [unit_slots MLC3]] [list sg13_lv_nmos [unit_slots MLC2]] \
-        [list sg13_lv_pmos [concat VDD [unit_slots {MLN1 MLC1}] VDD]]]] \
+    [list column sg13_lv_nmos $sink_column] \
+    [list column sg13_hv_nmos [unit_slots {MSWS MCUTB0 MCUTB1}]] \
+    [list column sg13_hv_nmos [unit_slots {MCUTIN MCUTB2}]] \
+    [list stack [list [list sg13_hv_nmos [unit_slots MSWS0]] [list sg13_hv_nmos [unit_slots MSWS1]] \
+        [list sg13_hv_nmos [unit_slots MSWS2]] [list sg13_hv_nmos [unit_slots MSWS3]]]] \
+    [list column sg13_hv_nmos [unit_slots MCUTB3]] \
+    [list column sg13_hv_nmos [unit_slots {MLP3 ML23 ML33}]] \
     {lane cap CF4} \
-    [list column sg13_hv_nmos [unit_slots {MCUTIN MLP3}]] \
-    [list stack [list [list sg13_hv_nmos [unit_slots {ML23 MLC4 ML33}]] [list sg13_lv_pmos [unit_slots ML21]] \
-        [list sg13_hv_pmos [unit_slots MLN3]]]] \
-    [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2 MCUT3}]] \
+    [list stack [list [list sg13_lv_nmos {VSS ML22C ML32C VSS}] [list sg13_lv_pmos [unit_slots ML21]] \
+        [list sg13_lv_nmos [unit_slots MLC2]] [list sg13_lv_nmos [unit_slots MLP2]] [list sg13_hv_nmos [unit_slots MLC4]]]] \
+    [list stack [list [list sg13_lv_pmos {VDD MLN1 MLC1 MLC1 MLN1 MLN1 MLC1 VDD}] \
+        [list sg13_hv_pmos {MLN3 MLC5 MLC5 MLN3 MLN3 MLC5}]]] \
+    {fingers sg13_lv_nmos MLNS 4} \
+    {narrow sg13_lv_nmos {MLCK1 MLCK2 MLCK3 MLCK4}} \
+    [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2}]] \
+    [list column sg13_hv_pmos [unit_slots MCUT3]] \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
 ]
 
@@ -196,6 +287,13 @@ proc sized_fingers {type device count x0 {bottom {}}} {
     global size
     lassign $size($device) w l ng
     return [fingers $type $device [expr {$w / double($ng)}] $l $count $x0 $bottom]
+}
+
+# Place a stack of narrow units of the size table, one gate net
+proc sized_narrow {type slots x0} {
+    global size
+    lassign $size([lindex $slots 0]) w l
+    return [narrow $type $w $l $slots $x0]
 }
 
 # Stack short cells of one unit width in one place, every terminal led sideways on Metal3 to a drop beside the stack
@@ -524,8 +622,14 @@ proc array_drops {} {
 load buglif_core
 units microns
 set serial 0
-foreach net $tracks {
-    set track_y($net) [expr {$channel_bottom + [lsearch $tracks $net] * $pitch}]
+set track 0
+set nets {}
+foreach entry $tracks {
+    foreach net $entry {
+        set track_y($net) [expr {$channel_bottom + $track * $pitch}]
+        lappend nets $net
+    }
+    incr track
 }
 set row_bottom [expr {$channel_bottom + [llength $tracks] * $pitch + 2.0}]
 puts "buglif_core: [llength $tracks] channel tracks, row from y = $row_bottom"
@@ -539,6 +643,8 @@ foreach item $row {
         well { set x [well [lindex $item 1] [lindex $item 2] $x] }
         column { set x [sized_column [lindex $item 1] [lindex $item 2] $x] }
         stack { set x [stack [lindex $item 1] $x] }
+        fingers { set x [sized_fingers {*}[lrange $item 1 end] $x] }
+        narrow { set x [sized_narrow {*}[lrange $item 1 end] $x] }
         resistor {
             lassign $size([lindex $item 1]) w l b
             set x [resistor rhigh [lindex $item 1] $w $l [expr {$b + 1}] $x]
@@ -550,8 +656,23 @@ foreach item $row {
 array_drops
 foreach {name x} $caps { filter_capacitor $name $x }
 
+# Check that the nets of a shared track keep apart
+foreach entry $tracks {
+    set spans {}
+    foreach net $entry {
+        if {[info exists drops($net)]} { lappend spans [list $net {*}[lsort -real $drops($net)]] }
+    }
+    set spans [lsort -real -index 1 $spans]
+    foreach a [lrange $spans 0 end-1] b [lrange $spans 1 end] {
+        if {[lindex $a end] + 1.2 > [lindex $b 1]} { error "tracks: [lindex $a 0] and [lindex $b 0] meet on one track" }
+    }
+}
+foreach net $nets {
+    if {[info exists drops($net)]} { puts "buglif_core: track $net from x = [lindex [lsort -real $drops($net)] 0] to [lindex [lsort -real $drops($net)] end]" }
+}
+
 # Run the channel tracks and label the ports
-run_tracks $tracks $ports
+run_tracks $nets $ports
 
 select top cell
 puts "buglif_core: extent [box values]"
