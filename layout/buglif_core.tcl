@@ -674,6 +674,15 @@ foreach net $nets {
 # Run the channel tracks and label the ports
 run_tracks $nets $ports
 
+# Label a port that no device of the core uses on a stub of its track, so that the cell keeps the schematic's ports
+foreach net $ports {
+    if {[info exists drops($net)]} continue
+    fill metal2 0.0 [expr {$track_y($net) - 0.15}] 1.0 [expr {$track_y($net) + 0.15}]
+    box values 0.0 [expr {$track_y($net) - 0.15}] 0.3 [expr {$track_y($net) + 0.15}]
+    label $net c metal2
+    port make
+}
+
 select top cell
 puts "buglif_core: extent [box values]"
 gds write buglif_core.gds
