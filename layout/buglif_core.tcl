@@ -164,9 +164,10 @@ array set pins {
 # Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it.
 # Nets in braces share a track, since their drops lie apart; the drawing fails if their spans meet.
 set tracks {
-    PD PDB VBN VBP VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 vbnqs vbnf vcg vcgd rep lcx lcy vbnq vbnqf vbpq vbpqf
-    lpx lnx lpc vbp2 vbp2f l2x l2c vbp3 l3x l3c ck1 ck2 ck3 src1x src2x src3x cgs0 cgs1 cgs2 cgs3
-    sks skc sks0 sks1 sks2 sks3 skc0 skc1 skc2 skc3 VSS - IIN - x - n3 - N4 - VDD - n2 - n1
+    PD PDB VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf
+    lpx lpc vbp2 vbp2f {l2x VBNC} l2c vbp3 {l3x IREF} l3c src1x src2x src3x
+    {cgs0 sks0} {cgs1 sks1} {cgs2 sks2} {cgs3 sks3} {sks lcy} {skc vbnqs} {skc0 ck1} {skc1 ck2} {skc2 ck3} {skc3 lnx}
+    VSS - IIN - x - n3 - N4 - VDD - n2 - n1
 }
 set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3 VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 vbnqs}
 
@@ -249,16 +250,17 @@ set row [list \
     [list column sg13_hv_nmos [unit_slots {MSWS MCUTB0 MCUTB1}]] \
     [list column sg13_hv_nmos [unit_slots {MCUTIN MCUTB2}]] \
     [list stack [list [list sg13_hv_nmos [unit_slots MSWS0]] [list sg13_hv_nmos [unit_slots MSWS1]] \
-        [list sg13_hv_nmos [unit_slots MSWS2]] [list sg13_hv_nmos [unit_slots MSWS3]]]] \
+        [list sg13_hv_nmos [unit_slots MSWS2]] [list sg13_hv_nmos [unit_slots MLC4]]]] \
+    [list stack [list [list sg13_hv_nmos [unit_slots MSWS3]]]] \
     [list column sg13_hv_nmos [unit_slots MCUTB3]] \
     [list column sg13_hv_nmos [unit_slots {MLP3 ML23 ML33}]] \
     {lane cap CF4} \
     [list stack [list [list sg13_lv_nmos {VSS ML22C ML32C VSS}] [list sg13_lv_pmos [unit_slots ML21]] \
-        [list sg13_lv_nmos [unit_slots MLC2]] [list sg13_lv_nmos [unit_slots MLP2]] [list sg13_hv_nmos [unit_slots MLC4]]]] \
-    [list stack [list [list sg13_lv_pmos {VDD MLN1 MLC1 MLC1 MLN1 MLN1 MLC1 VDD}] \
-        [list sg13_hv_pmos {MLN3 MLC5 MLC5 MLN3 MLN3 MLC5}]]] \
-    {fingers sg13_lv_nmos MLNS 4} \
+        [list sg13_lv_nmos [unit_slots MLC2]] [list sg13_lv_nmos [unit_slots MLP2]]]] \
     {narrow sg13_lv_nmos {MLCK1 MLCK2 MLCK3 MLCK4}} \
+    {column sg13_lv_pmos {VDD MLN1 MLC1 MLC1 MLN1 MLN1 MLC1 VDD}} \
+    {column sg13_hv_pmos {MLN3 MLC5 MLC5 MLN3 MLN3 MLC5}} \
+    {fingers sg13_lv_nmos MLNS 4} \
     [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2}]] \
     [list column sg13_hv_pmos [unit_slots MCUT3]] \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
@@ -365,7 +367,15 @@ proc stack {cells x0} {
         }
         if {$l < 1} {
             set names [unit_names $m]
-            gate_pads $inst $names [lindex [at $inst G[lindex $names 0]] 0]
+            set xg [lindex [at $inst G[lindex $names 0]] 0]
+            gate_pads $inst $names $xg
+
+            # Lengthen both ends of the gate chain, which fall short of the Metal2 area at a gate of 0.3 um
+            lassign [at $inst D[lindex $names 0]] - y0
+            lassign [at $inst D[lindex $names end]] - yn
+            set dg [expr {[lindex [at $inst G[lindex $names 0]] 1] - $y0}]
+            fill metal2 [expr {$xg - 0.115}] [expr {$y0 - $dg - 0.65}] [expr {$xg + 0.115}] [expr {$y0 - $dg}]
+            fill metal2 [expr {$xg - 0.115}] [expr {$yn + $dg}] [expr {$xg + 0.115}] [expr {$yn + $dg + 0.65}]
         }
         if {$guard} {
             lassign [at $inst B] xb yb
@@ -622,6 +632,7 @@ proc array_drops {} {
 load buglif_core
 units microns
 set serial 0
+set last_top 0
 set track 0
 set nets {}
 foreach entry $tracks {
@@ -651,7 +662,7 @@ foreach item $row {
         }
         lane { set x [lane {*}[lrange $item 1 end] $x] }
     }
-    puts "buglif_core: [lindex $item 0] ends at x = $x"
+    puts "buglif_core: [lindex $item 0] ends at x = $x, top at y = $::last_top"
 }
 array_drops
 foreach {name x} $caps { filter_capacitor $name $x }
