@@ -222,8 +222,9 @@ set sink {S MSINKIN 0 MSINKB0 1 MSINKB1 2 MSINKB2 3 MSINKB3 L MLN2 R MLC3}
 set sink_column [pattern VSS S32S31S3S23SRLR0SRLRS32S3S13S23S $sink]
 
 # Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
-# MSRC3 is split around its two line fingers.
+# MSRC3 is split around its two line fingers, and the cuts of the three sources share two columns.
 set msrc3 [unit_slots MSRC3]
+set mcut [unit_slots {MCUT1 MCUT2 MCUT3}]
 set half [expr {[llength $msrc3] / 2}]
 set row [list \
     {lane array N4 VSS} \
@@ -257,12 +258,11 @@ set row [list \
     {lane cap CF4} \
     [list stack [list [list sg13_lv_nmos {VSS ML22C ML32C VSS}] [list sg13_lv_pmos [unit_slots ML21]] \
         [list sg13_lv_nmos [unit_slots MLC2]] [list sg13_lv_nmos [unit_slots MLP2]]]] \
-    {narrow sg13_lv_nmos {MLCK1 MLCK2 MLCK3 MLCK4}} \
     {column sg13_lv_pmos {VDD MLN1 MLC1 MLC1 MLN1 MLN1 MLC1 VDD}} \
     {column sg13_hv_pmos {MLN3 MLC5 MLC5 MLN3 MLN3 MLC5}} \
     {fingers sg13_lv_nmos MLNS 4} \
-    [list column sg13_hv_pmos [unit_slots {MCUT1 MCUT2}]] \
-    [list column sg13_hv_pmos [unit_slots MCUT3]] \
+    [list over sg13_lv_nmos {MLCK1 MLCK2 MLCK3 MLCK4} \
+        [list [list sg13_hv_pmos [lrange $mcut 0 6]] [list sg13_hv_pmos [lrange $mcut 7 end]]]] \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \
 ]
 
@@ -291,11 +291,32 @@ proc sized_fingers {type device count x0 {bottom {}}} {
     return [fingers $type $device [expr {$w / double($ng)}] $l $count $x0 $bottom]
 }
 
-# Place a stack of narrow units of the size table, one gate net
-proc sized_narrow {type slots x0} {
-    global size
+# Lay a narrow stack of the size table over two columns, whose drops pass either side of the stack's gate drop
+proc over {type slots columns x0} {
+    global size pitch gap extent port_at
     lassign $size([lindex $slots 0]) w l
-    return [narrow $type $w $l $slots $x0]
+
+    # Find the gate, body and right drops of the stack as narrow draws them
+    set cell [generate sg13g2::$type w $w l $l nf 1 m [llength $slots] guard 0 viagate 0 viasrc 0 viadrn 0]
+    lassign $extent($cell) x1 y1 x2 y2
+    lassign [side_nets $slots] left right
+    set cx [snap [expr {$x0 + 2 * $gap + ([llength $left] - 1) * $pitch + 0.6 - $x1}]]
+    set xg [expr {$cx + [lindex $port_at($cell,G0) 0]}]
+    set xt [expr {$cx + ($x1 + $x2) / 2.0 - max(($x2 - $x1) / 2.0 - 0.4, 1.0) + 0.2}]
+    set xr [expr {$cx + $x2 + 0.6 + $gap}]
+
+    # Place one column on each side of the gate drop
+    lassign $columns first second
+    set end [sized_column {*}$first [expr {$xt + 0.6 - $gap}]]
+    set top $::last_top
+    if {$end > $xg} { error "over: the first column runs past the gate drop at x = $xg" }
+    set end [sized_column {*}$second $xg]
+    set top [expr {max($top, $::last_top)}]
+    if {$end - $gap + 0.6 > $xr} { error "over: the second column runs past the right drops at x = $xr" }
+
+    # Raise the stack clear of both columns
+    set edge [narrow $type $w $l $slots $x0 0.16 0.6 stack [expr {$top + 2.0}]]
+    return [expr {max($edge, $end)}]
 }
 
 # Stack short cells of one unit width in one place, every terminal led sideways on Metal3 to a drop beside the stack
@@ -655,7 +676,7 @@ foreach item $row {
         column { set x [sized_column [lindex $item 1] [lindex $item 2] $x] }
         stack { set x [stack [lindex $item 1] $x] }
         fingers { set x [sized_fingers {*}[lrange $item 1 end] $x] }
-        narrow { set x [sized_narrow {*}[lrange $item 1 end] $x] }
+        over { set x [over {*}[lrange $item 1 end] $x] }
         resistor {
             lassign $size([lindex $item 1]) w l b
             set x [resistor rhigh [lindex $item 1] $w $l [expr {$b + 1}] $x]

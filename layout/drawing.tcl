@@ -349,7 +349,8 @@ proc fingers {type device w l count x0 {bottom {}}} {
 
 # Place a stack of units narrower than 0.5 um with vias of its own outside the contacts and a tie strip below it, since a guard ring leaves its contacts no room.
 # The gate lead on Metal1 is lead wide, and the lower gate contact of a short unit is lengthened by reach.
-proc narrow {type w l slots x0 {lead 0.16} {reach 0.6} {well stack}} {
+# The stack stands on the row unless bottom gives another floor.
+proc narrow {type w l slots x0 {lead 0.16} {reach 0.6} {well stack} {bottom {}}} {
     global pins pitch gap extent row_bottom
     set m [llength $slots]
     set cell [generate sg13g2::$type w $w l $l nf 1 m $m guard 0 viagate 0 viasrc 0 viadrn 0]
@@ -359,9 +360,11 @@ proc narrow {type w l slots x0 {lead 0.16} {reach 0.6} {well stack}} {
     if {[llength $gates] > 1} { error "narrow: a stack needs one gate net" }
     set lx [expr {$x0 + $gap + ([llength $left] - 1) * $pitch}]
     set cx [snap [expr {$lx + $gap + 0.6 - $x1}]]
-    set cy [snap [expr {$row_bottom + 1.3 - $y1}]]
+    if {$bottom eq {}} { set bottom $row_bottom }
+    set cy [snap [expr {$bottom + 1.3 - $y1}]]
     set inst [instance_name [lindex $slots [expr {$m / 2}]]]
     put $cell $inst $cx $cy
+    set ::last_top [expr {$cy + $y2}]
     set rx [expr {$cx + $x2 + 0.6 + $gap}]
 
     # Lead drain and source out on Metal1 to vias beside the unit, then on Metal3 to the drop of their net; a lead narrower than the contact of a 0.5 um unit leaves a notch
