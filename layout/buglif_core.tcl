@@ -164,9 +164,9 @@ array set pins {
 # Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it.
 # Nets in braces share a track, since their drops lie apart; the drawing fails if their spans meet.
 set tracks {
-    PD PDB VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 vbnf vcg vcgd rep lcx vbnq vbnqf vbpq vbpqf
-    lpx lpc vbp2 vbp2f {l2x VBNC} l2c vbp3 {l3x IREF} l3c src1x src2x src3x
-    {cgs0 sks0} {cgs1 sks1} {cgs2 sks2} {cgs3 sks3} {sks lcy} {skc vbnqs} {skc0 ck1} {skc1 ck2} {skc2 ck3} {skc3 lnx}
+    PD {PDB vbp2} VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 vbnf vcg {lcx vcgd} rep vbnq vbnqf vbpq vbpqf
+    lpc vbp2f {l2x VBNC} l2c vbp3 {l3x IREF} l3c src1x src2x src3x
+    {cgs0 sks0} {cgs1 sks1} {cgs2 sks2} {cgs3 sks3 lnx} {sks skc3 lcy} {skc vbnqs} {skc0 lpx ck1} {skc1 ck2} {skc2 ck3}
     VSS - IIN - x - n3 - N4 - VDD - n2 - n1
 }
 set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3 VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 vbnqs}
