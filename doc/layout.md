@@ -10,13 +10,13 @@ $PYTHON_EXE layout/compare.py before/buglif_core.gds build/layout/buglif_core.gd
 
 | Cell | Drawing script | Configuration | Area |
 |---|---|---|---|
-| buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 24,003 um^2 (298.5 x 80.4 um) |
+| buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 36,359 um^2 (438.0 x 83.0 um) |
 | buglif_trim | `layout/buglif_trim.tcl` | `signoff/buglif_trim.toml` | 4,044 um^2 (55.1 x 73.4 um) |
 | buglif_bias | `layout/buglif_bias.tcl` | `signoff/buglif_bias.toml` | 12,665 um^2 (171.8 x 73.7 um) |
 | buglif_buf | `layout/buglif_buf.tcl` | `signoff/buglif_buf.toml` | 555 um^2 (32.2 x 17.2 um) |
 | buglif_pd | `layout/buglif_pd.tcl` | `signoff/buglif_pd.toml` | 44,692 um^2 (290.9 x 153.6 um) |
 
-The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for the bias, the buffer and the power-down cell. The five cells take 85,959 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone is about half of it, because its keeper reference holds two 260 um and one 200 um gate, and its stacks 52 units of 0.3u/30u.
+The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for the bias, the buffer and the power-down cell. The five cells take 98,315 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone is close to half of it, because its keeper reference holds two 260 um and one 200 um gate, and its stacks 52 units of 0.3u/30u.
 
 Every drawn cell has its layout key in `signoff/buglif.toml`, so every row of the macro simulates its extracted netlist (capacitance only), and its schematic carries no wire loads. Each also has a configuration of kind analog of its own with DRC, LVS, extraction and one row on the block alone. `make rules` measures LU.b and the wide-line spacing on every drawn cell.
 
@@ -24,13 +24,13 @@ Every drawn cell has its layout key in `signoff/buglif.toml`, so every row of th
 
 The core (`buglif_core`) is drawn by one Magic Tcl script, `layout/buglif_core.tcl`. It places the kit's own devices from Magic's SG13G2 generators, copies in the kit's KLayout `isolbox` cell for the two isolated p-wells, and wires everything with explicit paths. `make layout` runs it in `build/layout` and writes `build/layout/buglif_core.gds`. Nothing it writes is committed.
 
-Each device size and each capacitor's unit count is one entry of the size table at the top of the script, in the terms of the core's schematic (w, l, ng and m). When a size changes in the schematic, change the same entry and run `make layout`; the rows, the capacitor array and the channel follow.
+Each device size and each capacitor's unit count is one entry of the size table at the top of the script, in the terms of the core's schematic (w, l, ng and m). When a size changes in the schematic, change the same entry and run `make layout`; the rows, the capacitor array and the channel follow. The common-gate and input sink columns are spelled unit by unit as letter patterns, so a new unit count of MCG, MSINKIN or their code units needs a new pattern as well.
 
 ### Floorplan
 
-The devices stand in one row above a channel of Metal2 tracks, one track per net. Every terminal drops to its track on Metal4, and Metal3 carries the short stubs from a device to its drop. The C1 and C2 array and the five 2 pF filter capacitors lie over the row and the channel on Metal5, TopMetal1 and TopMetal2, so they cost no area of their own. A lane in the row keeps a place free for the drops of each capacitor.
+The devices stand in one row above a channel of 50 Metal2 tracks. Every terminal drops to its track on Metal4, and Metal3 carries the short stubs from a device to its drop. The C1 and C2 array and the five 2 pF filter capacitors lie over the row and the channel on Metal5, TopMetal1 and TopMetal2, so they cost no area of their own. A lane in the row keeps a place free for the drops of each capacitor. Local nets whose drops lie apart share a track, such as the common-gate switch nodes cgs0 to cgs3 with the sink switch nodes sks0 to sks3, and the script stops with an error if two nets of one track come closer than 1.2 um.
 
-The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, each with a free track beside it, and the devices on them sit at the left end under the capacitor array. The filter capacitors and the five rhigh resistors sit to the right of the array, away from the core nodes. The port labels lie on the Metal2 tracks of the top cell. Besides the core nodes, four filtered lines are ports (vbnqf, vbpqf, vbp2f and vbp3), because the wake precharge and the wake pull-downs of the power-down cell reach them.
+The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, each with a free track beside it. The devices on n1, n2 and N4 sit at the left end, under the capacitor array or just right of it: the N4 stack (MSINK4, M2, M3 and MCLAMP), the well of M1, MSRC2 with MLPC, the MSRC1 column, the three common-gate columns, the two stacks of their switches and the well of M4 with MSHIFT, which ends at x = 173 um. The five filter capacitors lie over the rest of the row, right of that point, away from n1, n2 and N4. Under them stand, from the left, MSRC3 with ML31, the VBN column, the input sink column, the sink switches and cuts, the cuts of the lines, the cascodes ML22C and ML32C with ML21, MLC2 and MLP2, the keeper's reference (MLN1 and MLC1, then MLN3 and MLC5), the level shift MLNS, the four long MLCK units laid over the two columns of source cuts, and the five rhigh resistors at the right end. The port labels lie on the Metal2 tracks of the top cell. Besides the core nodes, four filtered lines are ports (vbnqf, vbpqf, vbp2f and vbp3), because the wake precharge and the wake pull-downs of the power-down cell reach them. VBNC, IREF, TRIM0 to TRIM3 and vbnqs are ports for the trim mirror, the bias and the power-down cell. VBP is a port that no device of the core uses; its label stands on a short stub of its track.
 
 ![Core layout](buglif_core.png)
 
@@ -38,14 +38,17 @@ The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, ea
 
 | Group | Drawn as |
 |---|---|
-| C1 and C2 | 11 and 7 units of 10.8 um in a 3 x 6 array, ranked from the centre out in mirrored pairs, C2 in the middle, with one ring of dummy units. Since both counts are odd, one mirrored pair is split between them, which leaves the centroid of C2 0.21 and that of C1 0.14 of a unit pitch from the centre, along the rows. |
-| MSINKIN with MLN2 and MLP2 | one column of equal units, the line units at the centre, a dummy at each end |
-| MSRC1 with MLP1 | the same, PMOS |
+| C1 and C2 | 10 and 7 units of 10.7 um in a 3 x 6 array, ranked from the centre out in mirrored pairs, C2 in the middle, with one ring of dummy units. The 17 units leave one inner place to a dummy, and C2's odd count splits one mirrored pair, which leaves the centroid of C2 0.21 of a unit pitch from the centre along the rows, and that of C1 0.10 along the rows and 0.10 across. |
+| MCG with MCGB0 to MCGB3 | three columns of nine 3.3u/4u units, a dummy on VSS at each end. MCGB0's single unit is the centre of the middle column, and every other code's units and the base units lie in pairs mirrored through it. One base unit faces a dummy, since the 27 places hold 26 units. The ratio of each code's units to the base sets the input current density at every code. |
+| MSINKIN with MSINKB0 to MSINKB3, MLN2 and MLC3 | one column of 32 units of 0.25u/8u, mirrored about its centre, MLN2 and MLC3 next to the centre, a dummy on VSS at each end. MSINKB0's single unit faces a base unit across the centre. |
+| MSRC1 with MLP1 | one column of equal units, the line unit at the centre, a dummy on VDD at each end |
 | MSINKX with ML22 and ML32 | one column of the VBN units, the line units at the centre, a dummy at each end. The master of VBN is in the trim mirror. |
 | MSRC3 with ML31 | MSRC3 in two columns of four units with ML31 between them. ML31 (20 um) is no whole number of the 10.5 um MSRC3 units, so they cannot share one column. |
+| MLN1 and MLC1 | one column of their six 0.5u/6u units on IREF, interleaved, a dummy on VDD at each end |
+| ML22C and ML32C | one stack of the two 4.5u/2u units between two dummies on VSS |
 | M1; M4 with MSHIFT | each group in its own isolated p-well, the kit's isolbox, with its body at its source and the isolbox ring on VDD |
 
-The dummies have every terminal on their rail, so LVS drops them.
+The switches and cuts, whose units are short, take one gate net for each column or stacked cell. MSWC0 to MSWC3 stand in two stacks beside the common-gate columns, one cell for each code. MSWS with MCUTB0 and MCUTB1, and MCUTIN with MCUTB2, fill one column each on PDB, MCUTB3 a third, and MSWS0 to MSWS3 two stacks with MLC4. The dummies have every terminal on their rail, so LVS drops them.
 
 ### Isolated wells
 
@@ -63,24 +66,20 @@ The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` mod
 | Figure | Value | Run |
 |---|---|---|
 | DRC, LVS and extraction | pass | `signoff run signoff/buglif_core.toml` |
-| Area | 24,003 um^2 (298.5 x 80.4 um) | bounding box of `make layout` |
-| Farthest N+ from a substrate tie (LU.b) | 5.65 um | `make rules` |
+| Area | 36,359 um^2 (438.0 x 83.0 um) | the same |
+| Wiring capacitance | 2,841 fF in all | the same |
+| Farthest N+ from a substrate tie (LU.b) | 17.86 um | `make rules` |
 | Wide-line spacing rules | pass | the same |
-| Q of the core alone, extracted, ideal line currents | 3.30 (tt), 3.51 (slow), 3.00 (fast) | `signoff run signoff/buglif_core.toml`, row core_q |
+| Q of the core alone, extracted, ideal line currents | 3.07 (tt), 3.56 (slow), 2.62 (fast) | `signoff run signoff/buglif_core.toml`, row core_q |
+| f0 of the same runs | 0.928 (tt), 1.113 (slow), 0.809 (fast) MHz | the same, `post.log` of each corner |
 | One C2 unit wired as C1 (planted fault) | caught by LVS | the same |
+| C2 drawn at half its area (planted fault) | Q of 4.22 (tt), 5.03 (slow), 3.44 (fast) in row core_q | the same configuration with the fault applied, `--only lvs,pex,spec` |
 
-The macro simulates the extracted core in every row, since `signoff/buglif.toml` gives the core its layout. The trim bench at tt, fast and slow gave these figures, against the schematic netlists with the same well sizes in the top cell:
+On the schematic the same bench gives Q of 3.24 and f0 of 1.019 MHz at tt, and 2.76 and 0.891 MHz at fast (`signoff sim signoff/buglif_core.toml core_q --schematic`). The wiring of the core takes 9 % off f0 at tt and 5 % off Q. The largest wiring loads of the core nodes are n1 with 154 fF (75 fF to VSS, 34 fF to n2), n2 with 110 fF and N4 with 69 fF, from the extracted netlist of the run. The farthest N+ from a tie lies in the input sink column, whose 0.25 um units have no guard ring of their own.
 
-| Trim bench | Code | f0 | Q | Peak | Noise at f0 | Q over 30 mismatch samples |
-|---|---|---|---|---|---|---|
-| tt, schematic | 6 | 1.009 MHz | 3.53 | 104.1 dBohm | 2.40 pA/rtHz | 3.33 to 3.65 |
-| tt, extracted core | 8 | 0.996 MHz | 3.36 | 102.6 dBohm | 2.57 pA/rtHz | 3.24 to 3.46 |
-| fast, extracted core | 4 | 0.976 MHz | 3.14 | 102.5 dBohm | 2.90 pA/rtHz | 3.07 to 3.21 |
-| slow, extracted core | 13 | 1.009 MHz | 3.50 | 102.4 dBohm | 2.24 pA/rtHz | 3.35 to 3.62 |
+The macro simulates the extracted core in every row, since `signoff/buglif.toml` gives the core its layout. The macro's benches have not been run on this drawing of the core, so the trim codes, noise and mismatch of the extracted macro are not known for it.
 
-The runs were `signoff sim signoff/buglif.toml trim --corner tt` (with `--schematic` for the first line, which simulates every cell's schematic) and `--corner fast` and `--corner slow`, where the trim mirror is extracted too. A run at tt with the trim mirror's schematic and the extracted core gave the same figures within 0.01 pA/rtHz, so the difference is the core's. The wiring of the core costs two trim codes at tt, 1.5 dB of peak and 0.17 pA/rtHz of noise, which leaves the noise row at the fast corner 3 % inside its limit. At slow the searched code rises to 13 of 15, and in the mismatch samples to 15. The other benches were not run on the extracted core here, except the step bench at tt (decay -69.5 dB).
-
-The row core_q drives the core alone through its VBN and VBP lines with 1.8 uA each (the line current at code 7 at tt) into diode masters of four trim units, and its input through the 50 kOhm and 0.5 pF Norton source, and reads Q at N4.
+The row core_q drives the core alone at the trim code 7 of tt. Its VBN line takes 1.8 uA into a diode master of four trim units, 1.1 uA of it through a cascode diode of 22 units of 0.5u/2u that sets VBNC, as the trim mirror splits its base and code currents. VBP takes 1.8 uA from a PMOS master of four units, IREF is the gate of a ten-unit 0.5u/6u diode carrying the 0.5 uA of the bias, and TRIM0 to TRIM2 sit at VDD with TRIM3 at VSS. The input is the 50 kOhm and 0.5 pF Norton source, and the row reads Q at N4.
 
 ## Output buffer
 
