@@ -162,7 +162,7 @@ array set pins {
 }
 
 # Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it.
-# Nets in braces share a track, since their drops lie apart; the drawing fails if their spans meet.
+# Nets in braces share a track, since their drops lie apart. The drawing stops if their spans meet.
 set tracks {
     PD {PDB vbp2} VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 vbnf vcg {lcx vcgd} rep vbnq vbnqf vbpq vbpqf
     lpc vbp2f {l2x VBNC} l2c vbp3 {l3x IREF} l3c src1x src2x src3x
