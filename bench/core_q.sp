@@ -1,6 +1,6 @@
 * Buglif core alone: Q with ideal line currents
 vsupply vdd 0 {vdd}
-xcore vdd 0 iin n4 vbn vbp pd pdb n1 n2 x vbnqf vbpqf vbp2f vbp3 vbnc iref trim0 trim1 trim2 trim3 vbnqs buglif_core
+xcore vdd 0 iin n4 vbn pd pdb n1 n2 x vbnqf vbpqf vbp2f vbp3 vbnc iref trim0 trim1 trim2 trim3 vbnqs buglif_core
 
 * isolated p-wells of M1 and of M4 with MSHIFT, as drawn
 xw1 n1 vdd 0 isolbox l=18.56u w=12.2u
@@ -10,10 +10,8 @@ xw4 x vdd 0 isolbox l=36.88u w=16.2u
 * the base share, 11 of 18 parts, runs through the cascode diode as in the trim mirror
 ivbnc vdd vbnc 1.1u
 ivbn vdd vbn 0.7u
-ivbp vbp 0 1.8u
 xmcas vbnc vbnc vbn 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=22
 xmn1 vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=4
-xmp1 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=4
 
 * reference of the keeper: the bias current into the trim's input diode of ten units
 iiref iref 0 0.5u

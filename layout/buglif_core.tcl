@@ -164,12 +164,12 @@ array set pins {
 # Channel tracks, from the bottom up: the core nodes run next to the devices, each with a free track beside it.
 # Nets in braces share a track, since their drops lie apart. The drawing stops if their spans meet.
 set tracks {
-    PD {PDB vbp2} VBN VBP TRIM0 TRIM1 TRIM2 TRIM3 vbnf vcg {lcx vcgd} rep vbnq vbnqf vbpq vbpqf
+    PD {PDB vbp2} VBN TRIM0 TRIM1 TRIM2 TRIM3 vbnf vcg {lcx vcgd} rep vbnq vbnqf vbpq vbpqf
     lpc vbp2f {l2x VBNC} l2c vbp3 {l3x IREF} l3c src1x src2x src3x
     {cgs0 sks0} {cgs1 sks1} {cgs2 sks2} {cgs3 sks3 lnx} {sks skc3 lcy} {skc vbnqs} {skc0 lpx ck1} {skc1 ck2} {skc2 ck3}
     VSS - IIN - x - n3 - N4 - VDD - n2 - n1
 }
-set ports {VDD VSS IIN N4 VBN VBP PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3 VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 vbnqs}
+set ports {VDD VSS IIN N4 VBN PD PDB n1 n2 x vbnqf vbpqf vbp2f vbp3 VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 vbnqs}
 
 # Grid of the drawing
 set pitch 0.6
@@ -705,15 +705,6 @@ foreach net $nets {
 
 # Run the channel tracks and label the ports
 run_tracks $nets $ports
-
-# Label a port that no device of the core uses on a stub of its track, so that the cell keeps the schematic's ports
-foreach net $ports {
-    if {[info exists drops($net)]} continue
-    fill metal2 0.0 [expr {$track_y($net) - 0.15}] 1.0 [expr {$track_y($net) + 0.15}]
-    box values 0.0 [expr {$track_y($net) - 0.15}] 0.3 [expr {$track_y($net) + 0.15}]
-    label $net c metal2
-    port make
-}
 
 select top cell
 puts "buglif_core: extent [box values]"

@@ -4,7 +4,7 @@
 xpd VDD VSS PD PDB N2 VBP VBNQF IIN VBN VBPQF VBP2F VBP3 VBNQS buglif_pd
 xbias VDD VSS PD PDB IREF buglif_bias
 xtrim VDD VSS PD PDB IREF TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP VBNC buglif_trim
-xcore VDD VSS IIN N4 VBN VBP PD PDB N1 N2 X VBNQF VBPQF VBP2F VBP3 VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 VBNQS buglif_core
+xcore VDD VSS IIN N4 VBN PD PDB N1 N2 X VBNQF VBPQF VBP2F VBP3 VBNC IREF TRIM0 TRIM1 TRIM2 TRIM3 VBNQS buglif_core
 xbuf VDD VSS N4 OUT VBP PD buglif_buf
 
 * well diodes of the core's isolated p-wells as drawn, which the core's LVS cannot compare

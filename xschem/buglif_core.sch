@@ -11,7 +11,6 @@ C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=IIN}
 C {devices/iopin.sym} 0 -310 0 0 {name=p4 lab=N4}
 C {devices/ipin.sym} 0 -280 0 0 {name=p5 lab=VBN}
-C {devices/ipin.sym} 0 -250 0 0 {name=p6 lab=VBP}
 C {devices/ipin.sym} 0 -220 0 0 {name=p7 lab=PD}
 C {devices/ipin.sym} 0 -190 0 0 {name=p8 lab=PDB}
 C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=n1}

@@ -28,9 +28,6 @@ T {N4} 60 54 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=VBN dir=in}
 L 7 -120 80 -100 80 {}
 T {VBN} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VBP dir=in}
-L 7 -120 100 -100 100 {}
-T {VBP} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=PD dir=in}
 L 7 -120 120 -100 120 {}
 T {PD} -95 114 0 0 0.2 0.2 {}
