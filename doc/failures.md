@@ -161,3 +161,11 @@ With the bias drawn, the planted fault that leaves the start-up device open chan
 ## f0 within 5 % missed at fast with every block drawn
 
 In `make signoff` of 2026-12-24 with every block extracted, the search at ff, 1.2 V and 27 C gave 0.977 MHz at code 2 and 1.029 MHz at code 3 and chose code 2, and at the fast corner (85 C, 1.32 V) f0 fell to 0.94995 MHz, below the 0.95 MHz of the stretch row. Before the power-down cell was drawn the search chose code 3 and f0 at fast was 0.991 MHz. The binding row (0.92 to 1.08 MHz) keeps 3 % of margin. No attempt has been made yet. The row stands in the pending list.
+
+## The core's new switch stacks failed DRC
+
+The first drawing of the core with its switched input units failed DRC (`signoff run signoff/buglif_core.toml --only drc,lvs`) in two places. In a stack of 0.3 um gates (MSWC), the two end pads of the Metal2 gate chain fell under the least Metal2 area (M2.d, 0.144 um^2), so the stack now extends both ends by 0.65 um. The 0.15u/25u units of MLCK failed M1.b and M3.b in a stack, because at their pitch of 1.06 um the stack's gate lead runs into the next unit's leads. Units that narrow are drawn one by one, as the other narrow units are.
+
+## Newton at 1e-4 and at 1e-3 with the input stage at one density
+
+With the input stage at one current density for every code and the keeper's fast charge in place, the function deck at slow (schematic, code 6) found no operating point at reltol 1e-4 from its starting guesses, and ngspice's transient fallback, which runs 10 us by default, ended with the 1 nF block at 38 mV and the core still in its stuck state. The tone then measured at a false peak near 200 kHz. At 1e-3 the same happened, where the decks had converged before. A transient operating point of 3 ms (`optran 1 1 1 1u 3m 0`) lets the block reach its level, and the deck then gives 14.7 mV at 0.876 MHz at reltol 1e-4. The function, step and THD decks now run at the header's 1e-4 with that fallback.
