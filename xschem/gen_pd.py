@@ -87,33 +87,37 @@ cap(2750, -600, "cap_cmim", "CST", "model=cap_cmim w=5u l=5u m=1", "st", "VSS",
     "37 fF: holds st low while the supply or the loop comes up")
 
 # reference stacks
-title(3600, -1000, "Reference: two PMOS diodes, sparse stack B on IIN against dense stack A")
-mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD", "four copy units feed stack A")
+title(3600, -1000, "Reference: a sparse stack B hung from the dense stack A sets r, a quiet copy of IIN's running level")
+mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD", "four copy units feed both stacks")
 mos("sg13_lv_pmos", 3650, -680, "PA2", "0.3u", "30u", 1, "a1", "a1", "a2", "a2",
     "stack unit; body at its source so the stacks carry no body effect")
 mos("sg13_lv_pmos", 3650, -480, "PA1", "0.3u", "30u", 1, "VSS", "VSS", "a1", "a1", "stack unit")
-mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "7.4u", 1, "b2", "ga", "VDD", "VDD",
-    "one copy unit, shortened to 7.4 um: the density ratio of the stacks then sets the keeper level at the running level of IIN")
-mos("sg13_lv_pmos", 3950, -680, "PB2", "0.3u", "30u", 5, "b1", "b1", "b2", "b2",
-    "five stack units: IIN's running level no longer moves with the code, so stack B has a fixed density")
-mos("sg13_lv_pmos", 3950, -480, "PB1", "0.3u", "30u", 5, "IIN", "IIN", "b1", "b1", "as PB2")
+mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "7.4u", 1, "a2", "ga", "VDD", "VDD",
+    "one copy unit, shortened to 7.4 um: it sets the density of stack A and with it r at the running level of IIN")
+mos("sg13_lv_pmos", 3950, -680, "PB2", "0.3u", "30u", 5, "b1", "b1", "a2", "a2",
+    "five stack units from a2: one sink unit through ten units gives the density ratio of about 20")
+mos("sg13_lv_pmos", 3950, -480, "PB1", "0.3u", "30u", 5, "r", "r", "b1", "b1", "as PB2")
+mos("sg13_lv_nmos", 4250, -480, "MRS", "0.3u", "20u", 1, "r", "nb", "VSS", "VSS",
+    "one mirror copy draws stack B. IIN no longer charges the stack, so r stays put while IIN slews")
 
 # comparator and output
-title(1400, -300, "Comparator and keeper output")
-mos("sg13_lv_nmos", 1450, -180, "MO1", "2u", "4u", 1, "o", "a2", "t", "VSS",
-    "input pair in weak inversion; inputs near 0.4 to 0.8 V suit NMOS at 1.08 V")
-mos("sg13_lv_nmos", 1750, -180, "MO2", "2u", "4u", 1, "om", "b2", "t", "VSS", "as MO1")
-mos("sg13_lv_nmos", 1600, 80, "MOT", "0.3u", "20u", 1, "t", "nb", "VSS", "VSS", "tail, one mirror copy")
-mos("sg13_lv_pmos", 2050, -180, "MOM", "0.5u", "8u", 1, "om", "om", "VDD", "VDD", "mirror of the b2 side")
-mos("sg13_lv_pmos", 2350, -180, "MOO", "0.5u", "8u", 1, "o", "om", "VDD", "VDD", "as MOM")
+title(1400, -300, "Comparator of IIN against r, and keeper output")
+mos("sg13_lv_pmos", 1600, -420, "MOT", "0.5u", "8u", 1, "t", "ga", "VDD", "VDD", "tail, one copy unit")
+mos("sg13_lv_pmos", 1450, -180, "MO1", "2u", "4u", 1, "d1", "r", "t", "t",
+    "PMOS pair in weak inversion, gates near 0.15 to 0.25 V; both gates are high impedance, so IIN loads nothing")
+mos("sg13_lv_pmos", 1750, -180, "MO2", "2u", "4u", 1, "d2", "IIN", "t", "t", "as MO1")
+mos("sg13_lv_nmos", 1450, 80, "MOM", "0.3u", "20u", 1, "d1", "d1", "VSS", "VSS", "mirror of the r side")
+mos("sg13_lv_nmos", 1750, 80, "MOO", "0.3u", "20u", 1, "d2", "d1", "VSS", "VSS", "as MOM")
+mos("sg13_lv_nmos", 2050, 80, "MOD", "0.3u", "20u", 1, "d2", "d2", "VSS", "VSS",
+    "takes what the IIN side carries above the r side, so it conducts only while IIN lies below r")
+mos("sg13_lv_nmos", 2350, 80, "MOX", "0.3u", "20u", 4, "o", "d2", "VSS", "VSS",
+    "four copies: the fast charge trips at a sixteenth of the tail, about 3 mV below r")
 mos("sg13_lv_pmos", 2650, -180, "MPD", "0.5u", "8u", 1, "o", "o", "VDD", "VDD",
     "diode on o: the output is a current, so the loop has one slow pole, the DC block")
 mos("sg13_lv_pmos", 2950, -180, "MPU", "0.5u", "8u", 50, "IIN", "o", "pus", "VDD",
-    "50 units of MPD: up to 50 tail currents into the block when far below the level, "
-    "which sets the dwell after supply-up")
+    "50 units of MPD: tens of nanoamps into the block near the level")
 mos("sg13_hv_pmos", 2950, 80, "MPUC", "1u", "0.4u", 1, "pus", "PDB", "VDD", "VDD",
-    "cuts the keeper output while the macro runs; the comparator keeps running, so the keeper "
-    "resumes from a settled reference when PD rises")
+    "cuts the keeper output while the macro runs; the comparator keeps running for the fast charge")
 mos("sg13_lv_nmos", 3250, -180, "MSK", "0.3u", "40u", 1, "IIN", "nb", "skx", "VSS",
     "half a mirror copy: a defined pull-down, so the keeper also corrects from above")
 mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "VSS",
@@ -122,14 +126,14 @@ mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "V
 # fast charge of the DC block
 title(1400, 400, "Fast charge of the DC block, in both modes")
 mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "8u", 1, "fe", "o", "VDD", "VDD",
-    "copy of the comparator output, which carries the part of the tail current that IIN's deficit steers")
+    "copy of the comparator output, four times the tail current that IIN's deficit steers")
 mos("sg13_lv_nmos", 1450, 780, "MKN", "0.3u", "80u", 1, "fe", "nb", "VSS", "VSS",
-    "a quarter of the tail: fe rises only while IIN lies about 20 mV or more below the keeper level")
+    "a quarter of a mirror copy: fe rises only while IIN lies about 3 mV or more below r")
 mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VSS",
     "thick oxide, so its leakage stays below the copy unit on fd at 85 C")
 mos("sg13_lv_pmos", 1750, 520, "MKJ", "0.5u", "8u", 1, "fd", "ga", "VDD", "VDD", "one copy unit: holds fd at VDD")
 mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "2u", 1, "IIN", "fd", "VDD", "VDD",
-    "microamps into the block while fd is low; the keeper finishes the last 20 mV at nanoamps")
+    "microamps into the block while fd is low; the keeper finishes the last millivolts at nanoamps")
 
 # wake window
 title(2700, 400, "Wake window: the wake helpers run for tens of microseconds after PD falls")
