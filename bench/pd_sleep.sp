@@ -1,19 +1,16 @@
 * Buglif power-down cell alone: its own supply current asleep
 vsupply vdd 0 {vdd}
-xpd vdd 0 pd pdb n2 vbp vbnqf iin trim0 trim1 trim2 trim3 vbn vbpqf vbp2f vbp3 buglif_pd
+xpd vdd 0 pd pdb n2 vbp vbnqf iin vbn vbpqf vbp2f vbp3 vbnqs buglif_pd
 
-* asleep, PD through 1 kOhm, code 15, the most keeper stack
+* asleep, PD through 1 kOhm
 rpd vdd pd 1k
-rtrim0 vdd trim0 1k
-rtrim1 vdd trim1 1k
-rtrim2 vdd trim2 1k
-rtrim3 vdd trim3 1k
 
-* lines as the other blocks hold them asleep: VBP and VBN clamped, n2 clamped, the filtered lines at their long-sleep levels
+* lines as the other blocks hold them asleep: VBP and VBN clamped, n2 clamped, the core's level shift at VSS, the filtered lines at their long-sleep levels
 vvbp vbp 0 {vdd}
 vvbn vbn 0 0
 vn2 n2 0 0
 vvbnqf vbnqf 0 0
+vvbnqs vbnqs 0 0
 vvbpqf vbpqf 0 {vdd - 0.4}
 vvbp2f vbp2f 0 {vdd - 0.4}
 vvbp3 vbp3 0 {vdd - 0.4}

@@ -88,21 +88,23 @@ cap(2750, -600, "cap_cmim", "CST", "model=cap_cmim w=5u l=5u m=1", "st", "VSS",
 
 # reference stacks
 title(3600, -1000, "Reference: a sparse stack B hung from the dense stack A sets r, a quiet copy of IIN's running level")
-mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD", "four copy units feed both stacks")
+mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD", "four copy units feed stack A")
 mos("sg13_lv_pmos", 3650, -680, "PA2", "0.3u", "30u", 1, "a1", "a1", "a2", "a2",
     "stack unit; body at its source so the stacks carry no body effect")
 mos("sg13_lv_pmos", 3650, -480, "PA1", "0.3u", "30u", 1, "VSS", "VSS", "a1", "a1", "stack unit")
 mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "7.4u", 1, "a2", "ga", "VDD", "VDD",
-    "one copy unit, shortened to 7.4 um: it sets the density of stack A and with it r at the running level of IIN")
+    "one copy unit, shortened to 7.4 um: it sets the density of stack A, and with it r, at the running level of IIN")
 mos("sg13_lv_pmos", 3950, -680, "PB2", "0.3u", "30u", 5, "b1", "b1", "a2", "a2",
     "five stack units from a2: one sink unit through ten units gives the density ratio of about 20")
 mos("sg13_lv_pmos", 3950, -480, "PB1", "0.3u", "30u", 5, "r", "r", "b1", "b1", "as PB2")
-mos("sg13_lv_nmos", 4250, -480, "MRS", "0.3u", "20u", 1, "r", "nb", "VSS", "VSS",
-    "one mirror copy draws stack B. IIN no longer charges the stack, so r stays put while IIN slews")
+mos("sg13_lv_pmos", 4250, -880, "MRP", "0.5u", "8u", 1, "rn", "ga", "VDD", "VDD", "one copy unit for stack B")
+mos("sg13_lv_nmos", 4250, -680, "MRD", "0.3u", "20u", 1, "rn", "rn", "VSS", "VSS", "diode of that unit")
+mos("sg13_lv_nmos", 4250, -480, "MRS", "0.3u", "20u", 1, "r", "rn", "VSS", "VSS",
+    "draws one copy unit through stack B. IIN no longer charges the stack, so r stays put while IIN slews")
 
 # comparator and output
 title(1400, -300, "Comparator of IIN against r, and keeper output")
-mos("sg13_lv_pmos", 1600, -420, "MOT", "0.5u", "8u", 1, "t", "ga", "VDD", "VDD", "tail, one copy unit")
+mos("sg13_lv_pmos", 1600, -420, "MOT", "0.5u", "8u", 16, "t", "ga", "VDD", "VDD", "tail, sixteen copy units: one mirror copy")
 mos("sg13_lv_pmos", 1450, -180, "MO1", "2u", "4u", 1, "d1", "r", "t", "t",
     "PMOS pair in weak inversion, gates near 0.15 to 0.25 V; both gates are high impedance, so IIN loads nothing")
 mos("sg13_lv_pmos", 1750, -180, "MO2", "2u", "4u", 1, "d2", "IIN", "t", "t", "as MO1")
