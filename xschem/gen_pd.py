@@ -89,14 +89,14 @@ cap(2750, -600, "cap_cmim", "CST", "model=cap_cmim w=5u l=5u m=1", "st", "VSS",
 # reference stacks
 title(3600, -1000, "Reference: a sparse stack B hung from the dense stack A sets r, a quiet copy of IIN's running level")
 mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD", "four copy units feed stack A")
-mos("sg13_lv_pmos", 3650, -680, "PA2", "0.3u", "30u", 1, "a1", "a1", "a2", "a2",
+mos("sg13_lv_pmos", 3650, -680, "PA2", "0.15u", "15u", 1, "a1", "a1", "a2", "a2",
     "stack unit; body at its source so the stacks carry no body effect")
-mos("sg13_lv_pmos", 3650, -480, "PA1", "0.3u", "30u", 1, "VSS", "VSS", "a1", "a1", "stack unit")
-mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "7.4u", 1, "a2", "ga", "VDD", "VDD",
-    "one copy unit, shortened to 7.4 um: it sets the density of stack A, and with it r, at the running level of IIN")
-mos("sg13_lv_pmos", 3950, -680, "PB2", "0.3u", "30u", 5, "b1", "b1", "a2", "a2",
+mos("sg13_lv_pmos", 3650, -480, "PA1", "0.15u", "15u", 1, "VSS", "VSS", "a1", "a1", "stack unit")
+mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "4.8u", 1, "a2", "ga", "VDD", "VDD",
+    "a copy unit shortened to 4.8 um: it sets the density of stack A, and with it r, at the running level of IIN")
+mos("sg13_lv_pmos", 3950, -680, "PB2", "0.15u", "15u", 5, "b1", "b1", "a2", "a2",
     "five stack units from a2: one sink unit through ten units gives the density ratio of about 20")
-mos("sg13_lv_pmos", 3950, -480, "PB1", "0.3u", "30u", 5, "r", "r", "b1", "b1", "as PB2")
+mos("sg13_lv_pmos", 3950, -480, "PB1", "0.15u", "15u", 5, "r", "r", "b1", "b1", "as PB2")
 mos("sg13_lv_pmos", 4250, -880, "MRP", "0.5u", "8u", 1, "rn", "ga", "VDD", "VDD", "one copy unit for stack B")
 mos("sg13_lv_nmos", 4250, -680, "MRD", "0.3u", "20u", 1, "rn", "rn", "VSS", "VSS", "diode of that unit")
 mos("sg13_lv_nmos", 4250, -480, "MRS", "0.3u", "20u", 1, "r", "rn", "VSS", "VSS",
@@ -134,8 +134,8 @@ mos("sg13_lv_nmos", 1450, 780, "MKN", "0.3u", "80u", 1, "fe", "nb", "VSS", "VSS"
 mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VSS",
     "thick oxide, so its leakage stays below the copy unit on fd at 85 C")
 mos("sg13_lv_pmos", 1750, 520, "MKJ", "0.5u", "8u", 1, "fd", "ga", "VDD", "VDD", "one copy unit: holds fd at VDD")
-mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "2u", 1, "IIN", "fd", "VDD", "VDD",
-    "microamps into the block while fd is low; the keeper finishes the last millivolts at nanoamps")
+mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "3u", 1, "IIN", "fd", "VDD", "VDD",
+    "about a microampere into the block while fd is low, slow enough that r has settled when IIN reaches it after supply-up")
 
 # wake window
 title(2700, 400, "Wake window: the wake helpers run for tens of microseconds after PD falls")
