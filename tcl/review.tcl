@@ -323,7 +323,7 @@ wrdata $data v(out) v(block)
 proc keeper {} {
     global corners
     set points [concat $corners {tt_cold {tt -40 1.08} tt_hot {tt 85 1.32}}]
-    set keepers {mla mlr mlc mst msu mia mib mom moo mpd mpuc}
+    set keepers {mla mlr mlc mst msu mia mib mrp mot mpd mpuc}
     set lines {"The code is searched at 1.2 V and 27 C on each process and held at the point. The running level is IIN at the operating point with PD low, the held level IIN at the settled operating point with PD high (a sleep of any length). The keeper current is what its devices draw from VDD while asleep, the supply current that of the whole macro asleep at that code." ""}
     lappend lines "| Point | Process, VDD, temperature | Code | IIN running (V) | IIN held (V) | Held error (mV) | Keeper current (nA) | Supply asleep (nA) |" "|---|---|---|---|---|---|---|---|"
     set codes {}

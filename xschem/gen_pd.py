@@ -133,7 +133,8 @@ mos("sg13_lv_nmos", 1450, 780, "MKN", "0.3u", "80u", 1, "fe", "nb", "VSS", "VSS"
     "a quarter of a mirror copy: fe rises only while IIN lies about 3 mV or more below r")
 mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VSS",
     "thick oxide, so its leakage stays below the copy unit on fd at 85 C")
-mos("sg13_lv_pmos", 1750, 520, "MKJ", "0.5u", "8u", 1, "fd", "ga", "VDD", "VDD", "one copy unit: holds fd at VDD")
+mos("sg13_hv_pmos", 1750, 520, "MKJ", "0.5u", "0.4u", 1, "fd", "fe", "VDD", "VDD",
+    "inverter with MKI: lifts fd within a microsecond once fe falls, where a copy unit took a hundred")
 mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "3u", 1, "IIN", "fd", "VDD", "VDD",
     "about a microampere into the block while fd is low, slow enough that r has settled when IIN reaches it after supply-up")
 
