@@ -116,8 +116,8 @@ mos("sg13_lv_nmos", 2350, 80, "MOX", "0.3u", "20u", 4, "o", "d2", "VSS", "VSS",
     "four copies: the fast charge trips at a sixteenth of the tail, about 3 mV below r")
 mos("sg13_lv_pmos", 2650, -180, "MPD", "0.5u", "8u", 1, "o", "o", "VDD", "VDD",
     "diode on o: the output is a current, so the loop has one slow pole, the DC block")
-mos("sg13_lv_pmos", 2950, -180, "MPU", "0.5u", "8u", 50, "IIN", "o", "pus", "VDD",
-    "50 units of MPD: tens of nanoamps into the block near the level")
+mos("sg13_lv_pmos", 2950, -180, "MPU", "0.5u", "8u", 10, "IIN", "o", "pus", "VDD",
+    "ten units of MPD: a small gate on o, so o recovers within microseconds and the fast charge stops at r")
 mos("sg13_hv_pmos", 2950, 80, "MPUC", "1u", "0.4u", 1, "pus", "PDB", "VDD", "VDD",
     "cuts the keeper output while the macro runs; the comparator keeps running for the fast charge")
 mos("sg13_lv_nmos", 3250, -180, "MSK", "0.3u", "40u", 1, "IIN", "nb", "skx", "VSS",
