@@ -14,54 +14,63 @@ array set pins {
     MST     {nb st VDD VDD}
     MSU     {st ga VDD VDD}
     MSD     {st VSS VSS VSS}
+    CST     {st VSS}
     MIA     {a2 ga VDD VDD}
+    MIB     {a2 ga VDD VDD}
     PA2     {a1 a1 a2 a2}
     PA1     {VSS VSS a1 a1}
-    MIB     {b2 ga VDD VDD}
-    B2      {b1 b1 b2 b2}
-    B1      {IIN IIN b1 b1}
-    MO1     {o a2 t VSS}
-    MO2     {om b2 t VSS}
-    MOT     {t nb VSS VSS}
-    MOM     {om om VDD VDD}
-    MOO     {o om VDD VDD}
+    PB2     {b1 b1 a2 a2}
+    PB1     {r r b1 b1}
+    MRP     {rn ga VDD VDD}
+    MRD     {rn rn VSS VSS}
+    MRS     {r rn VSS VSS}
+    MOT     {t ga VDD VDD}
+    MO1     {d1 r t t}
+    MO2     {d2 IIN t t}
+    MOM     {d1 d1 VSS VSS}
+    MOO     {d2 d1 VSS VSS}
+    MOD     {d2 d2 VSS VSS}
+    MOX     {o d2 VSS VSS}
     MPD     {o o VDD VDD}
     MPU     {IIN o pus VDD}
     MPUC    {pus PDB VDD VDD}
     MSK     {IIN nb skx VSS}
     MSKC    {skx PD VSS VSS}
+    MKX     {fe o VDD VDD}
+    MKN     {fe nb VSS VSS}
+    MKI     {fd fe VSS VSS}
+    MKJ     {fd fe VDD VDD}
+    MKF     {IIN fd VDD VDD}
+    MWU     {tw ga VDD VDD}
+    MWR     {tw PD VSS VSS}
+    CW      {tw VSS}
+    MWP1    {wp PD VDD VDD}
+    MWP2    {wkb tw wp VDD}
+    MWN1    {wkb PD VSS VSS}
+    MWN2    {wkb tw VSS VSS}
+    MWIP    {wke wkb VDD VDD}
+    MWIN    {wke wkb VSS VSS}
     MBCUT   {bsup PD VDD VDD}
     MBOOST  {bsup bg N2 VSS}
-    MRCUT   {bg PD rsup VDD}
+    MRCUT   {bg wke rsup VDD}
     MRSRC   {rsup VBP VDD VDD}
     MRB     {bg bg r2 VSS}
     MR3     {r2 r2 r1 VSS}
     MR2     {r1 r1 VSS VSS}
-    MBCLAMP {bg PD VSS VSS}
-    MPLCUT  {ph PD psup VDD}
-    MPLOAD  {psup VBP VDD VDD}
-    MPDET   {ph VBNQF VSS VSS}
-    MPCL    {ph PD VSS VSS}
+    MBCLAMP {bg wke VSS VSS}
     MPFCUT  {fsup PD VDD VDD}
-    MPF     {fsup ph VBNQF VSS}
+    MPF     {fsup VBNQS VBNQF VSS}
     MQDET   {hQ VBPQF VDD VDD}
     MQLOAD1 {hQ VBNQF cQ1 VSS}
     MQLOAD2 {cQ1 VBNQF cQ2 VSS}
-    MQLCUT  {cQ2 PDB VSS VSS}
+    MQLCUT  {cQ2 wkb VSS VSS}
     MQF     {fQ hQ VBPQF VBPQF}
     MQCUT   {fQ PDB VSS VSS}
     VDD     {VDD VDD VDD VDD}
     VSS     {VSS VSS VSS VSS}
-    CST     {st VSS}
 }
 
-# Code units of the two keeper stacks and their switches, and the two source line pull-downs
-foreach bit {0 1 2 3} {
-    set pins(K2$bit) [list d2$bit b1 b2 b2]
-    set pins(K1$bit) [list d1$bit IIN b1 b1]
-    set pins(SB2$bit) [list d2$bit TRIM$bit b1 VSS]
-    set pins(SB1$bit) [list d1$bit TRIM$bit IIN VSS]
-}
+# Pull-downs of the n2 and n3 source lines: detector, four load units, cut and follower
 foreach {tag line} {V2 VBP2F V3 VBP3} {
     set pins(M${tag}DET) [list h$tag $line VDD VDD]
     set top h$tag
@@ -69,59 +78,89 @@ foreach {tag line} {V2 VBP2F V3 VBP3} {
         set pins(M${tag}LOAD$unit) [list $top VBN c$tag$unit VSS]
         set top c$tag$unit
     }
-    set pins(M${tag}LCUT) [list $top PDB VSS VSS]
+    set pins(M${tag}LCUT) [list $top wkb VSS VSS]
     set pins(M${tag}F) [list f$tag h$tag $line $line]
     set pins(M${tag}CUT) [list f$tag PDB VSS VSS]
 }
 
-# Interleave a stack: 11 base units and the 1, 2, 4 and 8 units of the code bits, mirrored about the centre
-proc stack_units {side} {
-    set units {}
-    foreach code {B K3 K2 B K3 B K1 K3 B K2 K3 B B K0 B K3 K2 B K3 K1 B K3 B K2 K3 B} {
-        lappend units [expr {$code eq "B" ? "B$side" : "K$side[string index $code 1]"}]
-    }
-    return $units
-}
-
 # Rows from the bottom up, each over a channel of its own: kind, device type, unit width and length, then the units from the bottom up.
-# MLB, MPU and MRB are drawn as units in parallel, which LVS merges into the schematic's one device.
-set rows [list \
-    {{narrow sg13_lv_pmos 0.15 260 {MLR MLR}}} \
-    {{narrow sg13_lv_pmos 0.15 200 MLC} {narrow sg13_lv_nmos 0.3 40 MSK} {narrow sg13_hv_pmos 0.3 0.4 MST}
-     {narrow sg13_hv_nmos 0.3 0.45 MSD} {narrow sg13_hv_nmos 0.3 0.45 MPCL}} \
-    [list [list narrow sg13_lv_pmos 0.3 30 [stack_units 2]] [list narrow sg13_lv_pmos 0.3 30 [stack_units 1]] \
-        {narrow sg13_lv_pmos 0.3 30 PA2} {narrow sg13_lv_pmos 0.3 30 PA1} \
-        {narrow sg13_lv_nmos 0.3 20 {MNA MNB MOT MNC}} {narrow sg13_lv_nmos 0.3 8.5 MR3} \
-        {narrow sg13_lv_nmos 0.15 0.13 SB20} {narrow sg13_lv_nmos 0.15 0.13 SB21} \
-        {narrow sg13_lv_nmos 0.15 0.13 SB22} {narrow sg13_lv_nmos 0.15 0.13 SB23} \
-        {narrow sg13_lv_nmos 0.15 0.13 SB10} {narrow sg13_lv_nmos 0.15 0.13 SB11} \
-        {narrow sg13_lv_nmos 0.15 0.13 SB12} {narrow sg13_lv_nmos 0.15 0.13 SB13} \
-        {narrow sg13_lv_nmos 0.15 1 MBOOST} {narrow sg13_lv_nmos 0.15 4 MPF}] \
-    {{column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MSU MOM MIA MLA MLA MLA MLA VDD}}
-     {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MOO MPD MIA MLA MLA MLA MLA VDD}}
-     {column sg13_lv_pmos 0.5 8 {MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU}} {column sg13_lv_pmos 0.5 8 {MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU}}
-     {column sg13_lv_pmos 0.5 8 {MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU}} {column sg13_lv_pmos 0.5 8 {MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU}}
-     {column sg13_lv_pmos 0.5 6.9 MIB} {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}
-     {column sg13_lv_nmos 2 4 {VSS MO1 MO2 VSS}}
-     {column sg13_lv_nmos 7.5 1 {MRB MRB}} {column sg13_lv_nmos 7.5 1 {MRB MRB}} {column sg13_lv_nmos 7.5 1 {MRB MRB}} {column sg13_lv_nmos 7.5 1 {MRB MRB}}
-     {column sg13_lv_nmos 0.6 5 MR2} {column sg13_lv_nmos 0.5 8 {MPDET MQLOAD1 MQLOAD2}}
-     {column sg13_lv_nmos 1 4 {MV2LOAD1 MV2LOAD2 MV2LOAD3 MV2LOAD4}} {column sg13_lv_nmos 1 4 {MV3LOAD1 MV3LOAD2 MV3LOAD3 MV3LOAD4}}
-     {column sg13_lv_pmos 0.75 8 MQDET} {column sg13_lv_pmos 2 8 MV2DET} {column sg13_lv_pmos 10 8 MV3DET}
-     {capacitor CST 5 5}} \
-    {{column sg13_lv_pmos 1 8 MRSRC} {column sg13_lv_pmos 1 5 MPLOAD}
-     {column sg13_lv_pmos 0.5 1 MQF} {column sg13_lv_pmos 0.5 1 MV2F} {column sg13_lv_pmos 1 1 MV3F}
-     {column sg13_hv_pmos 1 0.4 {MINVP MBCUT MPFCUT}} {column sg13_hv_pmos 1 0.4 MPUC} {narrow sg13_hv_pmos 0.5 0.4 MRCUT} {narrow sg13_hv_pmos 0.5 0.4 MPLCUT}
-     {column sg13_hv_nmos 0.5 0.45 {MINVN MSKC MBCLAMP}}
-     {column sg13_hv_nmos 0.5 0.45 {MQLCUT MQCUT MV2LCUT MV2CUT MV3LCUT MV3CUT}}} \
-]
+# MLB and MRB are drawn as units in parallel, which LVS merges into the schematic's one device.
+set rows {
+    {
+        {narrow sg13_lv_pmos 0.15 260 {MLR MLR}}
+    }
+    {
+        {narrow sg13_lv_pmos 0.15 200 MLC}
+        {narrow sg13_lv_nmos 0.3 40 MSK}
+        {narrow sg13_hv_pmos 0.3 0.4 MST}
+        {narrow sg13_hv_nmos 0.3 0.45 MSD}
+        {narrow sg13_hv_nmos 0.3 0.45 MKI}
+        {narrow sg13_hv_nmos 0.3 0.45 MWR}
+    }
+    {
+        {narrow sg13_lv_nmos 0.3 80 MKN}
+        {narrow sg13_lv_pmos 0.15 15 PA1}
+        {narrow sg13_lv_pmos 0.15 15 PA2}
+        {narrow sg13_lv_pmos 0.15 15 {PB2 PB2 PB2 PB2 PB2}}
+        {narrow sg13_lv_pmos 0.15 15 {PB1 PB1 PB1 PB1 PB1}}
+        {narrow sg13_lv_nmos 0.3 20 {MNA MNB MNC}}
+        {narrow sg13_lv_nmos 0.3 20 {MRD MRS}}
+        {narrow sg13_lv_nmos 0.3 20 {MOM MOO}}
+        {narrow sg13_lv_nmos 0.3 20 {MOD MOX MOX MOX MOX}}
+    }
+    {
+        {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MOT MOT MIA MRP MIA MOT MOT MLA MLA MLA MLA VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MOT MOT MIA MSU MIA MOT MOT MLA MLA MLA MLA VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MWU MPD MKX MWU MWU MOT MOT MOT MOT VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU VDD}}
+        {column sg13_lv_pmos 0.5 4.8 MIB}
+        {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}
+        {column sg13_lv_pmos 2 4 {MO1 MO2}}
+        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
+        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
+        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
+        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
+        {column sg13_lv_nmos 0.6 5 MR2}
+        {column sg13_lv_nmos 0.5 8 {MQLOAD1 MQLOAD2}}
+        {column sg13_lv_nmos 1 4 {MV2LOAD1 MV2LOAD2 MV2LOAD3 MV2LOAD4}}
+        {column sg13_lv_nmos 1 4 {MV3LOAD1 MV3LOAD2 MV3LOAD3 MV3LOAD4}}
+        {column sg13_lv_pmos 0.75 8 MQDET}
+        {column sg13_lv_pmos 2 8 MV2DET}
+        {column sg13_lv_pmos 10 8 MV3DET}
+        {capacitor CST 5 5}
+    }
+    {
+        {column sg13_lv_pmos 1 8 MRSRC}
+        {column sg13_lv_pmos 0.5 1 MQF}
+        {column sg13_lv_pmos 0.5 1 MV2F}
+        {column sg13_lv_pmos 1 1 MV3F}
+        {column sg13_hv_pmos 1 0.4 {MINVP MBCUT MPFCUT}}
+        {column sg13_hv_pmos 1 0.4 MPUC}
+        {narrow sg13_hv_pmos 0.5 0.4 MRCUT}
+        {narrow sg13_hv_pmos 0.5 0.4 MKJ}
+        {narrow sg13_hv_pmos 0.5 0.4 MWP1}
+        {narrow sg13_hv_pmos 0.5 0.4 MWP2}
+        {narrow sg13_hv_pmos 0.5 0.4 MWIP}
+        {column sg13_hv_nmos 0.5 0.45 {MINVN MSKC MWN1}}
+        {column sg13_hv_nmos 0.5 0.45 MWN2}
+        {column sg13_hv_nmos 0.5 0.45 {MQLCUT MV2LCUT MV3LCUT MWIN}}
+        {column sg13_hv_nmos 0.5 0.45 MBCLAMP}
+        {column sg13_hv_nmos 0.5 0.45 {MQCUT MV2CUT MV3CUT}}
+        {narrow sg13_lv_pmos 0.3 3 MKF}
+        {narrow sg13_lv_nmos 0.3 8.5 MR3}
+        {narrow sg13_lv_nmos 0.15 1 MBOOST}
+        {narrow sg13_lv_nmos 0.15 2 MPF}
+        {capacitor CW 3 3}
+    }
+}
 
 # Order of the channel tracks from the bottom up, and the ports; a row takes the tracks of its own nets
 set order {
-    PD PDB TRIM0 TRIM1 TRIM2 TRIM3 VBN VBP IIN N2 VBNQF VBPQF VBP2F VBP3 ga nb gr xr st a1 a2 b1 b2
-    d10 d11 d12 d13 d20 d21 d22 d23 o om t pus skx bsup bg rsup r1 r2 ph psup fsup
-    hQ cQ1 cQ2 fQ hV2 cV21 cV22 cV23 cV24 fV2 hV3 cV31 cV32 cV33 cV34 fV3 VSS VDD
+    PD PDB VBN VBP VBNQS IIN N2 VBNQF VBPQF VBP2F VBP3 ga nb gr xr st a1 a2 b1 r rn t d1 d2 o pus skx
+    fe fd tw wp wkb wke bsup bg rsup r1 r2 fsup hQ cQ1 cQ2 fQ hV2 cV21 cV22 cV23 cV24 fV2
+    hV3 cV31 cV32 cV33 cV34 fV3 VSS VDD
 }
-set ports {VDD VSS PD PDB N2 VBP VBNQF IIN TRIM0 TRIM1 TRIM2 TRIM3 VBN VBPQF VBP2F VBP3}
+set ports {VDD VSS PD PDB N2 VBP VBNQF IIN VBN VBPQF VBP2F VBP3 VBNQS}
 
 set pitch 0.6
 set gap 1.0
