@@ -94,8 +94,6 @@ set rows {
         {narrow sg13_lv_nmos 0.3 40 MSK}
         {narrow sg13_hv_pmos 0.3 0.4 MST}
         {narrow sg13_hv_nmos 0.3 0.45 MSD}
-        {narrow sg13_hv_nmos 0.3 0.45 MKI}
-        {narrow sg13_hv_nmos 0.3 0.45 MWR}
     }
     {
         {narrow sg13_lv_nmos 0.3 80 MKN}
@@ -106,21 +104,17 @@ set rows {
         {narrow sg13_lv_nmos 0.3 20 {MNA MNB MNC}}
         {narrow sg13_lv_nmos 0.3 20 {MRD MRS}}
         {narrow sg13_lv_nmos 0.3 20 {MOM MOO}}
-        {narrow sg13_lv_nmos 0.3 20 {MOD MOX MOX MOX MOX}}
     }
     {
-        {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MOT MOT MIA MRP MIA MOT MOT MLA MLA MLA MLA VDD}}
-        {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MOT MOT MIA MSU MIA MOT MOT MLA MLA MLA MLA VDD}}
-        {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MWU MPD MKX MWU MWU MOT MOT MOT MOT VDD}}
-        {column sg13_lv_pmos 0.5 8 {VDD MPU MPU MPU MPU MPU MPU MPU MPU MPU MPU VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MRP MIA MLA MLA MLA MLA VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MSU MIA MLA MLA MLA MLA VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MWU MOT MOT MOT MOT VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MPD MWU MOT MOT MOT MOT VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MPU MPU MPU MPU MPU MKX MPU MPU MPU MPU MPU VDD}}
         {column sg13_lv_pmos 0.5 4.8 MIB}
         {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}
         {column sg13_lv_pmos 2 4 {MO1 MO2}}
-        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
-        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
-        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
-        {column sg13_lv_nmos 7.5 1 {MRB MRB}}
-        {column sg13_lv_nmos 0.6 5 MR2}
+        {narrow sg13_lv_nmos 0.3 20 {MOD MOX MOX MOX MOX}}
         {column sg13_lv_nmos 0.5 8 {MQLOAD1 MQLOAD2}}
         {column sg13_lv_nmos 1 4 {MV2LOAD1 MV2LOAD2 MV2LOAD3 MV2LOAD4}}
         {column sg13_lv_nmos 1 4 {MV3LOAD1 MV3LOAD2 MV3LOAD3 MV3LOAD4}}
@@ -147,8 +141,19 @@ set rows {
         {column sg13_hv_nmos 0.5 0.45 MBCLAMP}
         {column sg13_hv_nmos 0.5 0.45 {MQCUT MV2CUT MV3CUT}}
         {narrow sg13_lv_pmos 0.3 3 MKF}
-        {narrow sg13_lv_nmos 0.3 8.5 MR3}
+        {narrow sg13_hv_nmos 0.3 0.45 MKI}
+        {narrow sg13_hv_nmos 0.3 0.45 MWR}
         {narrow sg13_lv_nmos 0.15 1 MBOOST}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {narrow sg13_lv_nmos 0.3 8.5 MR3}
+        {column sg13_lv_nmos 0.6 5 MR2}
         {narrow sg13_lv_nmos 0.15 2 MPF}
         {capacitor CW 3 3}
     }
