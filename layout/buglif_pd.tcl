@@ -111,25 +111,35 @@ set rows {
         {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MWU MOT MOT MOT MOT VDD}}
         {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MPD MWU MOT MOT MOT MOT VDD}}
         {column sg13_lv_pmos 0.5 8 {VDD MPU MPU MPU MPU MPU MKX MPU MPU MPU MPU MPU VDD}}
+        {column sg13_hv_pmos 1 0.4 MPUC}
         {column sg13_lv_pmos 0.5 4.8 MIB}
         {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}
         {column sg13_lv_pmos 2 4 {MO1 MO2}}
         {narrow sg13_lv_nmos 0.3 20 {MOD MOX MOX MOX MOX}}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {column sg13_lv_nmos 7.5 1 MRB}
+        {narrow sg13_lv_nmos 0.3 8.5 MR3}
+        {column sg13_lv_nmos 0.6 5 MR2}
+        {capacitor CST 5 5}
+    }
+    {
+        {column sg13_lv_pmos 1 8 MRSRC}
         {column sg13_lv_nmos 0.5 8 {MQLOAD1 MQLOAD2}}
         {column sg13_lv_nmos 1 4 {MV2LOAD1 MV2LOAD2 MV2LOAD3 MV2LOAD4}}
         {column sg13_lv_nmos 1 4 {MV3LOAD1 MV3LOAD2 MV3LOAD3 MV3LOAD4}}
         {column sg13_lv_pmos 0.75 8 MQDET}
         {column sg13_lv_pmos 2 8 MV2DET}
         {column sg13_lv_pmos 10 8 MV3DET}
-        {capacitor CST 5 5}
-    }
-    {
-        {column sg13_lv_pmos 1 8 MRSRC}
         {column sg13_lv_pmos 0.5 1 MQF}
         {column sg13_lv_pmos 0.5 1 MV2F}
         {column sg13_lv_pmos 1 1 MV3F}
         {column sg13_hv_pmos 1 0.4 {MINVP MBCUT MPFCUT}}
-        {column sg13_hv_pmos 1 0.4 MPUC}
         {narrow sg13_hv_pmos 0.5 0.4 MRCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MKJ}
         {narrow sg13_hv_pmos 0.5 0.4 MWP1}
@@ -144,16 +154,6 @@ set rows {
         {narrow sg13_hv_nmos 0.3 0.45 MKI}
         {narrow sg13_hv_nmos 0.3 0.45 MWR}
         {narrow sg13_lv_nmos 0.15 1 MBOOST}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {column sg13_lv_nmos 7.5 1 MRB}
-        {narrow sg13_lv_nmos 0.3 8.5 MR3}
-        {column sg13_lv_nmos 0.6 5 MR2}
         {narrow sg13_lv_nmos 0.15 2 MPF}
         {capacitor CW 3 3}
     }
