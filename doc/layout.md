@@ -127,7 +127,7 @@ The row iref ramps the supply over 100 us with PD low and reads the current that
 
 ## Power-down cell
 
-The power-down cell (`buglif_pd`) is drawn in five rows, each over a channel of its own, in the manner of the other cells. MLR (two units of 0.15u/260u) fills the lowest row alone, and MLC (0.15u/200u) the next with MSK and the small start-up devices. The third row holds MKN, the two keeper stacks and the 0.3u/20u NMOS stacks, the fourth the PMOS copy units with MIB, MLB, the comparator pair and the n2 replica, and the fifth the line pull-downs, the cuts, the wake window and the fast charge switches. A net on the channels of several rows is joined by a Metal4 riser left of the rows, and each port is labelled on its lowest track.
+The power-down cell (`buglif_pd`) is drawn in five rows, each over a channel of its own, in the manner of the other cells. MLR (two units of 0.15u/260u) fills the lowest row alone, and MLC (0.15u/200u) the next with MSK and the small start-up devices. The third row holds MKN, the two keeper stacks and three of the 0.3u/20u NMOS stacks, the fourth the PMOS copy units with MIB, MLB, the comparator pair, the MOD and MOX stack and the n2 replica, and the fifth the line pull-downs, the cuts, the wake window and the fast charge switches. A net on the channels of several rows is joined by a Metal4 riser left of the rows, and each port is labelled on its lowest track.
 
 ![Power-down cell layout](buglif_pd.png)
 
