@@ -65,7 +65,10 @@ vpd pd_drive 0 {vdd}
 op
 print all
 .endc"
-    set log [run::ngspice $name $text]
+    if {[catch {run::ngspice $name $text} log]} {
+        puts "asleep: $name found no DC solution from its starting guess ($log)"
+        return {}
+    }
     if {[string match "*Transient op*" $log]} {
         puts "asleep: $name found no DC solution from its starting guess"
         return {}

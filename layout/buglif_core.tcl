@@ -36,7 +36,7 @@ array set size {
     MLP2    {0.5 4 1 1}
     MLPC    {9.9 4 1 1}
     MLC2    {0.4 8 1 1}
-    MLNS    {60 2 4 1}
+    MLNS    {15 0.5 2 1}
     MLCK1   {0.15 25 1 1}
     MLCK2   {0.15 25 1 1}
     MLCK3   {0.15 25 1 1}
@@ -260,7 +260,7 @@ set row [list \
         [list sg13_lv_nmos [unit_slots MLC2]] [list sg13_lv_nmos [unit_slots MLP2]]]] \
     {column sg13_lv_pmos {VDD MLN1 MLC1 MLC1 MLN1 MLN1 MLC1 VDD}} \
     {column sg13_hv_pmos {MLN3 MLC5 MLC5 MLN3 MLN3 MLC5}} \
-    {fingers sg13_lv_nmos MLNS 4} \
+    {fingers sg13_lv_nmos MLNS 2} \
     [list over sg13_lv_nmos {MLCK1 MLCK2 MLCK3 MLCK4} \
         [list [list sg13_hv_pmos [lrange $mcut 0 6]] [list sg13_hv_pmos [lrange $mcut 7 end]]]] \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \

@@ -24,13 +24,15 @@ array set pins {
     MRP     {rn ga VDD VDD}
     MRD     {rn rn VSS VSS}
     MRS     {r rn VSS VSS}
-    MOT     {t ga VDD VDD}
-    MO1     {d1 r t t}
-    MO2     {d2 IIN t t}
-    MOM     {d1 d1 VSS VSS}
-    MOO     {d2 d1 VSS VSS}
-    MOD     {d2 d2 VSS VSS}
-    MOX     {o d2 VSS VSS}
+    MFR     {VSS r rs rs}
+    MFRB    {rs ga VDD VDD}
+    MFI     {VSS IIN is is}
+    MFIB    {is ga VDD VDD}
+    MOT     {t nb VSS VSS}
+    MO1     {o rs t VSS}
+    MO2     {om is t VSS}
+    MOM     {om om VDD VDD}
+    MOO     {o om VDD VDD}
     MPD     {o o VDD VDD}
     MPU     {IIN o pus VDD}
     MPUC    {pus PDB VDD VDD}
@@ -58,7 +60,7 @@ array set pins {
     MR3     {r2 r2 r1 VSS}
     MR2     {r1 r1 VSS VSS}
     MBCLAMP {bg wke VSS VSS}
-    MPFCUT  {fsup PD VDD VDD}
+    MPFCUT  {fsup wke VDD VDD}
     MPF     {fsup VBNQS VBNQF VSS}
     MQDET   {hQ VBPQF VDD VDD}
     MQLOAD1 {hQ VBNQF cQ1 VSS}
@@ -91,7 +93,7 @@ set rows {
     }
     {
         {narrow sg13_lv_pmos 0.15 200 MLC}
-        {narrow sg13_lv_nmos 0.3 40 MSK}
+        {narrow sg13_lv_nmos 0.3 20 MSK}
         {narrow sg13_hv_pmos 0.3 0.4 MST}
         {narrow sg13_hv_nmos 0.3 0.45 MSD}
     }
@@ -102,20 +104,20 @@ set rows {
         {narrow sg13_lv_pmos 0.15 15 {PB2 PB2 PB2 PB2 PB2}}
         {narrow sg13_lv_pmos 0.15 15 {PB1 PB1 PB1 PB1 PB1}}
         {narrow sg13_lv_nmos 0.3 20 {MNA MNB MNC}}
-        {narrow sg13_lv_nmos 0.3 20 {MRD MRS}}
-        {narrow sg13_lv_nmos 0.3 20 {MOM MOO}}
+        {narrow sg13_hv_nmos 0.3 4 {MRD MRS}}
+        {narrow sg13_lv_nmos 0.3 20 MOT}
     }
     {
         {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MRP MIA MLA MLA MLA MLA VDD}}
         {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MSU MIA MLA MLA MLA MLA VDD}}
-        {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MWU MOT MOT MOT MOT VDD}}
-        {column sg13_lv_pmos 0.5 8 {VDD MOT MOT MOT MOT MWU MPD MWU MOT MOT MOT MOT VDD}}
-        {column sg13_lv_pmos 0.5 8 {VDD MPU MPU MPU MPU MPU MKX MPU MPU MPU MPU MPU VDD}}
+        {column sg13_lv_pmos 0.5 8 {VDD MFRB MWU MWU MIB MWU MWU MFIB VDD}}
+        {column sg13_lv_pmos 0.5 2 {MPU MPU MPU MPU MPD MKX MPU MPU MPU MPU}}
+        {column sg13_lv_pmos 0.5 2 {MOM MOO}}
         {column sg13_hv_pmos 1 0.4 MPUC}
-        {column sg13_lv_pmos 0.5 4.8 MIB}
         {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}
-        {column sg13_lv_pmos 2 4 {MO1 MO2}}
-        {narrow sg13_lv_nmos 0.3 20 {MOD MOX MOX MOX MOX}}
+        {column sg13_lv_pmos 2 4 MFR}
+        {column sg13_lv_pmos 2 4 MFI}
+        {column sg13_lv_nmos 2 4 {VSS MO1 MO2 VSS}}
         {column sg13_lv_nmos 7.5 1 MRB}
         {column sg13_lv_nmos 7.5 1 MRB}
         {column sg13_lv_nmos 7.5 1 MRB}
@@ -139,7 +141,8 @@ set rows {
         {column sg13_lv_pmos 0.5 1 MQF}
         {column sg13_lv_pmos 0.5 1 MV2F}
         {column sg13_lv_pmos 1 1 MV3F}
-        {column sg13_hv_pmos 1 0.4 {MINVP MBCUT MPFCUT}}
+        {column sg13_hv_pmos 1 0.4 {MINVP MBCUT}}
+        {column sg13_hv_pmos 1 0.4 MPFCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MRCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MKJ}
         {narrow sg13_hv_pmos 0.5 0.4 MWP1}
@@ -154,14 +157,14 @@ set rows {
         {narrow sg13_hv_nmos 0.3 0.45 MKI}
         {narrow sg13_hv_nmos 0.3 0.45 MWR}
         {narrow sg13_lv_nmos 0.15 1 MBOOST}
-        {narrow sg13_lv_nmos 0.15 2 MPF}
+        {column sg13_lv_nmos 0.5 0.5 MPF}
         {capacitor CW 3 3}
     }
 }
 
 # Order of the channel tracks from the bottom up, and the ports; a row takes the tracks of its own nets
 set order {
-    PD PDB VBN VBP VBNQS IIN N2 VBNQF VBPQF VBP2F VBP3 ga nb gr xr st a1 a2 b1 r rn t d1 d2 o pus skx
+    PD PDB VBN VBP VBNQS IIN N2 VBNQF VBPQF VBP2F VBP3 ga nb gr xr st a1 a2 b1 r rn rs is t om o pus skx
     fe fd tw wp wkb wke bsup bg rsup r1 r2 fsup hQ cQ1 cQ2 fQ hV2 cV21 cV22 cV23 cV24 fV2
     hV3 cV31 cV32 cV33 cV34 fV3 VSS VDD
 }

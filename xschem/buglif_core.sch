@@ -270,12 +270,12 @@ C {devices/lab_pin.sym} 2630 -200 0 0 {name=l2102 lab=PD}
 C {devices/lab_pin.sym} 2670 -170 0 1 {name=l2103 lab=vbnqs}
 C {devices/lab_pin.sym} 2670 -200 0 1 {name=l2104 lab=VDD}
 T {cascode and power-down cut, one finger a unit like the trim's input cascode, so MLN1 copies IREF at the drain voltage of the trim's input units whatever the supply} 2700 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 0 0 0 {name=MLNS l=2u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 0 0 0 {name=MLNS l=0.5u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 -30 0 1 {name=l2105 lab=vbnqs}
 C {devices/lab_pin.sym} 2630 0 0 0 {name=l2106 lab=vbnqs}
 C {devices/lab_pin.sym} 2670 30 0 1 {name=l2107 lab=vbnq}
 C {devices/lab_pin.sym} 2670 0 0 1 {name=l2108 lab=VSS}
-T {level shift for the wake precharge of vbnqf: the precharge follower in the power-down cell is 400 times narrower on vbnqs, so it carries microamps while vbnqf is far below vbnq and under a nanoampere at the level} 2700 -10 0 0 0.2 0.2 {}
+T {level shift for the wake precharge of vbnqf: the precharge follower in the power-down cell is 30 times narrower on vbnqs, so it carries microamps while vbnqf is far below vbnq and a few nanoamperes at the level, within the wake window only; short, so vbnqs comes up within a microsecond of the bias} 2700 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2650 200 0 0 {name=MLN2 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 170 0 1 {name=l2109 lab=vbnq}
 C {devices/lab_pin.sym} 2630 200 0 0 {name=l2110 lab=vbnq}

@@ -92,43 +92,47 @@ mos("sg13_lv_pmos", 3650, -880, "MIA", "0.5u", "8u", 4, "a2", "ga", "VDD", "VDD"
 mos("sg13_lv_pmos", 3650, -680, "PA2", "0.15u", "15u", 1, "a1", "a1", "a2", "a2",
     "stack unit; body at its source so the stacks carry no body effect")
 mos("sg13_lv_pmos", 3650, -480, "PA1", "0.15u", "15u", 1, "VSS", "VSS", "a1", "a1", "stack unit")
-mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "4.8u", 1, "a2", "ga", "VDD", "VDD",
-    "a copy unit shortened to 4.8 um: it sets the density of stack A, and with it r, at the running level of IIN")
+mos("sg13_lv_pmos", 3950, -880, "MIB", "0.5u", "8u", 1, "a2", "ga", "VDD", "VDD",
+    "a fifth copy unit into stack A: with one unit drawn through stack B, the two stacks run at densities 20 apart")
 mos("sg13_lv_pmos", 3950, -680, "PB2", "0.15u", "15u", 5, "b1", "b1", "a2", "a2",
     "five stack units from a2: one sink unit through ten units gives the density ratio of about 20")
 mos("sg13_lv_pmos", 3950, -480, "PB1", "0.15u", "15u", 5, "r", "r", "b1", "b1", "as PB2")
 mos("sg13_lv_pmos", 4250, -880, "MRP", "0.5u", "8u", 1, "rn", "ga", "VDD", "VDD", "one copy unit for stack B")
-mos("sg13_lv_nmos", 4250, -680, "MRD", "0.3u", "20u", 1, "rn", "rn", "VSS", "VSS", "diode of that unit")
-mos("sg13_lv_nmos", 4250, -480, "MRS", "0.3u", "20u", 1, "r", "rn", "VSS", "VSS",
+mos("sg13_hv_nmos", 4250, -680, "MRD", "0.3u", "4u", 1, "rn", "rn", "VSS", "VSS",
+    "diode of that unit; thick oxide, because a thin NMOS leaks more than the 62 pA unit at VGS of zero at ff and 85 C")
+mos("sg13_hv_nmos", 4250, -480, "MRS", "0.3u", "4u", 1, "r", "rn", "VSS", "VSS",
     "draws one copy unit through stack B. IIN no longer charges the stack, so r stays put while IIN slews")
 
 # comparator and output
 title(1400, -300, "Comparator of IIN against r, and keeper output")
-mos("sg13_lv_pmos", 1600, -420, "MOT", "0.5u", "8u", 16, "t", "ga", "VDD", "VDD", "tail, sixteen copy units: one mirror copy")
-mos("sg13_lv_pmos", 1450, -180, "MO1", "2u", "4u", 1, "d1", "r", "t", "t",
-    "PMOS pair in weak inversion, gates near 0.15 to 0.25 V; both gates are high impedance, so IIN loads nothing")
-mos("sg13_lv_pmos", 1750, -180, "MO2", "2u", "4u", 1, "d2", "IIN", "t", "t", "as MO1")
-mos("sg13_lv_nmos", 1450, 80, "MOM", "0.3u", "20u", 1, "d1", "d1", "VSS", "VSS", "mirror of the r side")
-mos("sg13_lv_nmos", 1750, 80, "MOO", "0.3u", "20u", 1, "d2", "d1", "VSS", "VSS", "as MOM")
-mos("sg13_lv_nmos", 2050, 80, "MOD", "0.3u", "20u", 1, "d2", "d2", "VSS", "VSS",
-    "takes what the IIN side carries above the r side, so it conducts only while IIN lies below r")
-mos("sg13_lv_nmos", 2350, 80, "MOX", "0.3u", "20u", 4, "o", "d2", "VSS", "VSS",
-    "four copies: the fast charge trips at a sixteenth of the tail, about 3 mV below r")
-mos("sg13_lv_pmos", 2650, -180, "MPD", "0.5u", "8u", 1, "o", "o", "VDD", "VDD",
+mos("sg13_lv_pmos", 1450, -560, "MFR", "2u", "4u", 1, "VSS", "r", "rs", "rs",
+    "follower: lifts r by one gate-source voltage, so the pair compares near 0.5 V where a thin NMOS pair turns off")
+mos("sg13_lv_pmos", 1450, -760, "MFRB", "0.5u", "8u", 1, "rs", "ga", "VDD", "VDD", "one copy unit")
+mos("sg13_lv_pmos", 1750, -560, "MFI", "2u", "4u", 1, "VSS", "IIN", "is", "is", "as MFR, on IIN; its gate loads IIN with nothing")
+mos("sg13_lv_pmos", 1750, -760, "MFIB", "0.5u", "8u", 1, "is", "ga", "VDD", "VDD", "as MFRB")
+mos("sg13_lv_nmos", 1450, -180, "MO1", "2u", "4u", 1, "o", "rs", "t", "VSS",
+    "NMOS pair in weak inversion; the side that is off sits below its tail by the difference, so neither leaks")
+mos("sg13_lv_nmos", 1750, -180, "MO2", "2u", "4u", 1, "om", "is", "t", "VSS", "as MO1")
+mos("sg13_lv_nmos", 1600, 80, "MOT", "0.3u", "20u", 1, "t", "nb", "VSS", "VSS", "tail, one mirror copy")
+mos("sg13_lv_pmos", 2050, -180, "MOM", "0.5u", "2u", 1, "om", "om", "VDD", "VDD",
+    "mirror of the IIN side; short, so o slews at nanoamperes")
+mos("sg13_lv_pmos", 2350, -180, "MOO", "0.5u", "2u", 1, "o", "om", "VDD", "VDD",
+    "as MOM: lifts o actively once IIN passes r, so the pull-up and the fast charge stop within microseconds")
+mos("sg13_lv_pmos", 2650, -180, "MPD", "0.5u", "2u", 1, "o", "o", "VDD", "VDD",
     "diode on o: the output is a current, so the loop has one slow pole, the DC block")
-mos("sg13_lv_pmos", 2950, -180, "MPU", "0.5u", "8u", 10, "IIN", "o", "pus", "VDD",
-    "ten units of MPD: a small gate on o, so o recovers within microseconds and the fast charge stops at r")
+mos("sg13_lv_pmos", 2950, -180, "MPU", "0.5u", "2u", 8, "IIN", "o", "pus", "VDD",
+    "eight units of MPD: up to eight tail currents into IIN, and a small gate on o")
 mos("sg13_hv_pmos", 2950, 80, "MPUC", "1u", "0.4u", 1, "pus", "PDB", "VDD", "VDD",
     "cuts the keeper output while the macro runs; the comparator keeps running for the fast charge")
-mos("sg13_lv_nmos", 3250, -180, "MSK", "0.3u", "40u", 1, "IIN", "nb", "skx", "VSS",
-    "half a mirror copy: a defined pull-down, so the keeper also corrects from above")
+mos("sg13_lv_nmos", 3250, -180, "MSK", "0.3u", "20u", 1, "IIN", "nb", "skx", "VSS",
+    "one mirror copy: a defined pull-down that outweighs what leaks into IIN through the input stage, so the keeper also corrects from above")
 mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "VSS",
     "cuts the pull-down while the macro runs")
 
 # fast charge of the DC block
 title(1400, 400, "Fast charge of the DC block, in both modes")
-mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "8u", 1, "fe", "o", "VDD", "VDD",
-    "copy of the comparator output, four times the tail current that IIN's deficit steers")
+mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "2u", 1, "fe", "o", "VDD", "VDD",
+    "copy of MPD: the current that IIN's deficit steers out of the tail")
 mos("sg13_lv_nmos", 1450, 780, "MKN", "0.3u", "80u", 1, "fe", "nb", "VSS", "VSS",
     "a quarter of a mirror copy: fe rises only while IIN lies about 3 mV or more below r")
 mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VSS",
@@ -174,11 +178,11 @@ mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "wke", "VSS"
 
 # sink line precharge
 title(5200, -300, "Wake precharge of the input sink line")
-mos("sg13_hv_pmos", 5850, -180, "MPFCUT", "1u", "0.4u", 1, "fsup", "PD", "VDD", "VDD",
-    "power-down cut of the precharge, on the drain side as MBCUT")
-mos("sg13_lv_nmos", 5850, 80, "MPF", "0.15u", "2u", 1, "fsup", "VBNQS", "VBNQF", "VSS",
-    "follower on the core's level shift MLNS, 400 times narrower: about a microampere into CFN while vbnqf "
-    "is far below vbnq, and under a nanoampere once it sits at its level, so it needs no bias branch of its own")
+mos("sg13_hv_pmos", 5850, -180, "MPFCUT", "1u", "0.4u", 1, "fsup", "wke", "VDD", "VDD",
+    "cut of the precharge, open only within the wake window, as MRCUT")
+mos("sg13_lv_nmos", 5850, 80, "MPF", "0.5u", "0.5u", 1, "fsup", "VBNQS", "VBNQF", "VSS",
+    "follower on the core's level shift MLNS, 30 times narrower: microamps into CFN while vbnqf is far below vbnq, "
+    "and a few nanoamperes at the level, which stop with the window")
 
 
 # source line pull-downs
