@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 230 600 0 0 {name=l114 lab=n2}
 C {devices/lab_pin.sym} 270 630 0 1 {name=l115 lab=x}
 C {devices/lab_pin.sym} 270 600 0 1 {name=l116 lab=x}
 T {wide follower: x tracks n2 within 1/gm4, far above 10 gds1} 300 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MSHIFT l=4u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MSHIFT l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 770 0 1 {name=l117 lab=n3}
 C {devices/lab_pin.sym} 230 800 0 0 {name=l118 lab=n3}
 C {devices/lab_pin.sym} 270 830 0 1 {name=l119 lab=x}
 C {devices/lab_pin.sym} 270 800 0 1 {name=l120 lab=x}
-T {level shift: three times the density of M4, so n3 sits above n2 by a PTAT step that M1 needs at 85 C} 300 790 0 0 0.2 0.2 {}
+T {level shift: four and a half times the density of M4, so n3 sits above n2 by a PTAT step that M1 needs at ff and 85 C, where it carries the most} 300 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=10.7u l=10.7u m=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
@@ -298,12 +298,12 @@ C {devices/lab_pin.sym} 2630 600 0 0 {name=l318 lab=vbpq}
 C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
 C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
 T {unit of MSRC1, fed a sixth of the sink} 2700 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=16u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 770 0 1 {name=l2301 lab=lpc}
 C {devices/lab_pin.sym} 2630 800 0 0 {name=l2302 lab=VBN}
 C {devices/lab_pin.sym} 2670 830 0 1 {name=l2303 lab=lpx}
 C {devices/lab_pin.sym} 2670 800 0 1 {name=l2304 lab=VSS}
-T {half a VBN unit: a sixth of the sink at every code, since both follow 11 + code} 2700 790 0 0 0.2 0.2 {}
+T {about half a VBN unit, a sixth of the sink at every code. Long, so its share falls by 15 % from -40 to 85 C: M1 then gains current as it warms and holds f0 against the fall of gm/Id in M2} 2700 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 970 0 1 {name=l325 lab=lpx}
 C {devices/lab_pin.sym} 2630 1000 0 0 {name=l326 lab=PDB}
@@ -463,9 +463,9 @@ C {devices/lab_pin.sym} 4830 400 0 0 {name=l910 lab=PDB}
 C {devices/lab_pin.sym} 4870 430 0 1 {name=l911 lab=VSS}
 C {devices/lab_pin.sym} 4870 400 0 1 {name=l912 lab=VSS}
 T {power-down cut} 4900 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4850 700 0 0 {name=MLPC l=4u w=9.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 700 0 0 {name=MLPC l=4u w=19.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4870 670 0 1 {name=l2265 lab=vbpq}
 C {devices/lab_pin.sym} 4830 700 0 0 {name=l2266 lab=vcg}
 C {devices/lab_pin.sym} 4870 730 0 1 {name=l2267 lab=lpc}
 C {devices/lab_pin.sym} 4870 700 0 1 {name=l2268 lab=VSS}
-T {cascode of MLP2 on vcg, so the n1 source line does not follow VDD through the drain of MLP2} 4900 690 0 0 0.2 0.2 {}
+T {cascode of MLP2 on vcg, so the n1 source line does not follow VDD through the drain of MLP2; wide, so MLP2 keeps 60 mV above its knee at -40 C} 4900 690 0 0 0.2 0.2 {}
