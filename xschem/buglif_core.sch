@@ -298,12 +298,12 @@ C {devices/lab_pin.sym} 2630 600 0 0 {name=l318 lab=vbpq}
 C {devices/lab_pin.sym} 2670 630 0 1 {name=l319 lab=vbpq}
 C {devices/lab_pin.sym} 2670 600 0 1 {name=l320 lab=VDD}
 T {unit of MSRC1, fed a sixth of the sink} 2700 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=16u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 800 0 0 {name=MLP2 l=13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 770 0 1 {name=l2301 lab=lpc}
 C {devices/lab_pin.sym} 2630 800 0 0 {name=l2302 lab=VBN}
 C {devices/lab_pin.sym} 2670 830 0 1 {name=l2303 lab=lpx}
 C {devices/lab_pin.sym} 2670 800 0 1 {name=l2304 lab=VSS}
-T {about half a VBN unit, a sixth of the sink at every code. Long, so its share falls by 15 % from -40 to 85 C: M1 then gains current as it warms and holds f0 against the fall of gm/Id in M2} 2700 790 0 0 0.2 0.2 {}
+T {about half a VBN unit, a sixth of the sink at every code. Long, so its share falls by about 12 % from -40 to 85 C at tt: M1 then gains current as it warms and holds f0 against the fall of gm/Id in M2. Longer still pulls f0 down at ss and -40 C} 2700 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1000 0 0 {name=MLP3 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 970 0 1 {name=l325 lab=lpx}
 C {devices/lab_pin.sym} 2630 1000 0 0 {name=l326 lab=PDB}
