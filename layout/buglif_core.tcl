@@ -6,7 +6,7 @@ array set size {
     M2      {0.6 3 1 1}
     M3      {0.4 2 1 1}
     M4      {40 4 4 1}
-    MSHIFT  {6 4 1 1}
+    MSHIFT  {4 4 1 1}
     MCG     {3.3 4 1 11}
     MCGB0   {3.3 4 1 1}
     MCGB1   {3.3 4 1 2}
@@ -33,8 +33,8 @@ array set size {
     MCUTB3  {2 0.45 1 8}
     MLN2    {0.25 8 1 2}
     MLC3    {0.25 8 1 4}
-    MLP2    {0.5 4 1 1}
-    MLPC    {9.9 4 1 1}
+    MLP2    {1.2 13 1 1}
+    MLPC    {19.8 4 1 1}
     MLC2    {0.4 8 1 1}
     MLNS    {15 0.5 2 1}
     MLCK1   {0.15 25 1 1}
