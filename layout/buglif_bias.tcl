@@ -43,7 +43,7 @@ set row {
     {column sg13_lv_nmos 4 4 {VSS MN2A MN2B MN1 MOUT MN2C MN2D VSS}}
     {column sg13_lv_nmos 4 4 {VSS MXDN MNC2A MNC MNCO MNC2B MXDN VSS}}
     {resistor rppd R 0.5 23.77 8}
-    {column sg13_lv_pmos 8 16 {VDD MP1 MP2 VDD}}
+    {column sg13_lv_pmos 4 8 {VDD MP1 MP2 VDD}}
     {column sg13_hv_pmos 2 0.4 {MSWP1 MSWP2}}
     {narrow sg13_hv_pmos 0.3 0.4 MCLP}
     {narrow sg13_hv_pmos 0.3 0.4 MXSET}

@@ -111,7 +111,7 @@ set rows {
         {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MRP MIA MLA MLA MLA MLA VDD}}
         {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MSU MIA MLA MLA MLA MLA VDD}}
         {column sg13_lv_pmos 0.5 8 {VDD MFRB MWU MWU MIB MWU MWU MFIB VDD}}
-        {column sg13_lv_pmos 0.5 2 {MPU MPU MPU MPU MPD MKX MPU MPU MPU MPU}}
+        {column sg13_lv_pmos 0.5 2 {MPU MPU MPU MPU MKX MKX MPD MKX MKX MPU MPU MPU MPU}}
         {column sg13_lv_pmos 0.5 2 {MOM MOO}}
         {column sg13_hv_pmos 1 0.4 MPUC}
         {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}

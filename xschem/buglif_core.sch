@@ -63,11 +63,11 @@ C {devices/lab_pin.sym} 230 800 0 0 {name=l118 lab=n3}
 C {devices/lab_pin.sym} 270 830 0 1 {name=l119 lab=x}
 C {devices/lab_pin.sym} 270 800 0 1 {name=l120 lab=x}
 T {level shift: four and a half times the density of M4, so n3 sits above n2 by a PTAT step that M1 needs at ff and 85 C, where it carries the most} 300 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=10.7u l=10.7u m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=10.1u l=10.1u m=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l121 lab=N4}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l122 lab=VSS}
 T {1.7 pF as 10 units of 0.17 pF: C1 = Q gm2 / w0} 1030 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=10.7u l=10.7u m=7 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=10.1u l=10.1u m=7 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l123 lab=n2}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l124 lab=n1}
 T {1.2 pF as 7 units, plus Cgs1: C2 = gm1 / (Q w0); bottom plate on n1} 1030 190 0 0 0.2 0.2 {}

@@ -10,8 +10,8 @@ RSEG = '23.77u'
 # group title, then rows: (symbol, name, w, l, D, G, S, B, reason)
 MOS = [
     ('Beta multiplier', [
-        (LV_P, 'MP1', '8u', '16u', 'vbc', 'vbp', 'head1', 'VDD', 'PMOS unit, 16 um long, so IREF moves by 1 % from 1.08 to 1.32 V'),
-        (LV_P, 'MP2', '8u', '16u', 'vbp', 'vbp', 'head2', 'VDD', 'unit, both branches carry IREF'),
+        (LV_P, 'MP1', '4u', '8u', 'vbc', 'vbp', 'head1', 'VDD', 'PMOS unit, 8 um long, so IREF moves little with the supply while the bias still starts within a microsecond'),
+        (LV_P, 'MP2', '4u', '8u', 'vbp', 'vbp', 'head2', 'VDD', 'unit, both branches carry IREF'),
         (LV_N, 'MNC', '4u', '4u', 'vbc', 'vbc', 'vbn', 'VSS', 'unit, sets VBC one VGS above VBN'),
         (LV_N, 'MNC2A', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 2, half the density of MNC lifts MN2 drain'),
         (LV_N, 'MNC2B', '4u', '4u', 'vbp', 'vbc', 'drain2', 'VSS', 'unit of 2, half the density of MNC lifts MN2 drain'),

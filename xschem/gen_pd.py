@@ -131,8 +131,9 @@ mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "V
 
 # fast charge of the DC block
 title(1400, 400, "Fast charge of the DC block, in both modes")
-mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "2u", 1, "fe", "o", "VDD", "VDD",
-    "copy of MPD: the current that IIN's deficit steers out of the tail")
+mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "2u", 4, "fe", "o", "VDD", "VDD",
+    "four copies of MPD against a quarter copy in MKN: the fast charge runs while the tail steers more than a sixteenth to MPD, "
+    "about 2 mV below r, so it pulses on until the block itself reaches r")
 mos("sg13_lv_nmos", 1450, 780, "MKN", "0.3u", "80u", 1, "fe", "nb", "VSS", "VSS",
     "a quarter of a mirror copy: fe rises only while IIN lies about 3 mV or more below r")
 mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VSS",
