@@ -17,9 +17,80 @@ set corners {
     slow_hot {ss 85 1.08}
     fast_cold {ff -40 1.32}
 }
+# Devices of the node table by cell, each with the trim bit that switches it on, or none where it always runs
 set devices {
-    core M1 n  core M2 n  core M3 n  core M4 n  core MSHIFT n  core MCG n  core MSINKIN n  core MSRC1 p
-    core MSRC2 p  core MSINK4 n  core MSRC3 p  core MSINKX n  buf MSRC p  buf MFOL p
+    core M1 {}  core M2 {}  core M3 {}  core M4 {}  core MSHIFT {}
+    core MCG {}  core MCGB0 0  core MCGB1 1  core MCGB2 2  core MCGB3 3
+    core MSINKIN {}  core MSINKB0 0  core MSINKB1 1  core MSINKB2 2  core MSINKB3 3
+    core MSRC1 {}  core MSRC2 {}  core MSINK4 {}  core MSRC3 {}  core MSINKX {}
+    buf MSRC {}  buf MFOL {}
+}
+
+# Units of the input stage that carry its current, base and switched ones together
+set stages {
+    "Common gate" {MCG MCGB0 MCGB1 MCGB2 MCGB3}
+    "Input sink" {MSINKIN MSINKB0 MSINKB1 MSINKB2 MSINKB3}
+}
+set instances {buglif_bias xbias buglif_trim xtrim buglif_core xcore buglif_buf xbuf buglif_pd xpd}
+
+# Read the transistors of one cell from the run's netlist, by lower-case name: nets, model and m
+proc transistors {cell} {
+    set path [run::setting netlist]
+    set handle [open $path]
+    set text [string tolower [read $handle]]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> name]} {
+            set inside [expr {$name eq [string tolower $cell]}]
+            continue
+        }
+        if {[string match .ends* $line]} {
+            set inside 0
+            continue
+        }
+        if {$inside && [regexp {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)(\s.*)?$} $line -> name drain gate source body model rest]} {
+            set units 1
+            regexp {\sm=(\S+)} $rest -> units
+            dict set found $name [dict create drain $drain gate $gate source $source body $body model $model m $units]
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "review: $path holds no transistor of $cell"
+    }
+    return $found
+}
+
+# Return the probe of a named device of the node table, and stop where the netlist does not name it
+proc probe {cell device} {
+    global instances
+    set name x[string tolower $device]
+    set found [transistors buglif_$cell]
+    if {![dict exists $found $name]} {
+        error "review: buglif_$cell in [run::setting netlist] has no device X$device (an extracted netlist numbers its devices, so the node table runs on schematic netlists only)"
+    }
+    return "@n.xdut.[dict get $instances buglif_$cell].$name.n[dict get $found $name model]"
+}
+
+# Return the number of units of a named device
+proc units {cell device} {
+    return [dict get [transistors buglif_$cell] x[string tolower $device] m]
+}
+
+# Return the current probe of every device of the cells with its drain or source on VDD
+proc supplied {cells} {
+    global instances
+    set probes {}
+    foreach cell $cells {
+        dict for {name device} [transistors $cell] {
+            if {"vdd" in [list [dict get $device drain] [dict get $device source]]} {
+                lappend probes "@n.xdut.[dict get $instances $cell].$name.n[dict get $device model]\[ids\]"
+            }
+        }
+    }
+    return $probes
 }
 
 # Write a generated result file with its heading
@@ -53,8 +124,8 @@ proc operating {name process temp vdd code} {
     foreach node {xdut.n1 xdut.n2 xdut.xcore.n3 xdut.n4 xdut.x iin out} {
         lappend prints "v($node)"
     }
-    foreach {cell device kind} $devices {
-        set probe "@n.xdut.x$cell.x[string tolower $device].nsg13_lv_${kind}mos"
+    foreach {cell device bit} $devices {
+        set probe [probe $cell $device]
         foreach quantity {ids vds vdss gm gds} {
             lappend prints "$probe\[$quantity\]"
         }
@@ -75,7 +146,7 @@ print mag(follow) ph(follow)
             dict set values $key $value
         }
     }
-    foreach key {mag(follow) ph(follow) @c.xdut.xcore.xc1.c1[capacitance]} {
+    foreach key [concat $prints {mag(follow) ph(follow)}] {
         if {![dict exists $values $key]} {
             error "review: the run at $name printed no $key; see [run::setting dir]/$name.op.log"
         }
@@ -86,11 +157,12 @@ print mag(follow) ph(follow)
 proc nodes {} {
     global corners devices
     set lines {}
-    lappend lines "The code is searched at 1.2 V and 27 C on each process and held at the corner's supply and temperature. A margin is VDS - VDSAT (PSP's vdss) in mV, with VDS and VDSAT taken as magnitudes. Margins below 50 mV are marked with a star. MSHIFT is diode-connected, so it cannot leave saturation and its row only shows how far PSP's vdss lies below its VGS. The M3 pole is gm3 against C1 as the model reads it, and N4 / n2 is the AC ratio at f0.\n"
+    lappend lines "The code is searched at 1.2 V and 27 C on each process and held at the corner's supply and temperature. A margin is VDS - VDSAT (PSP's vdss) in mV, with VDS and VDSAT taken as magnitudes. Margins below 50 mV are marked with a star. A current is that of the whole instance, all its units together, and a unit of the input stage that the code switches off reads off. MSHIFT is diode-connected, so it cannot leave saturation and its row only shows how far PSP's vdss lies below its VGS. The M3 pole is gm3 against C1 as the model reads it, and N4 / n2 is the AC ratio at f0.\n"
     set header "| Node or device |"
     set rule "|---|"
     set columns {}
     set codes {}
+    set used {}
     foreach {name setting} $corners {
         lassign $setting process temp vdd
         if {![dict exists $codes $process]} {
@@ -98,6 +170,7 @@ proc nodes {} {
         }
         set code [dict get $codes $process]
         dict set columns $name [operating node $process $temp $vdd $code]
+        dict set used $name $code
         append header " $name ($process, $vdd V, $temp C, code $code) |"
         append rule "---|"
     }
@@ -111,7 +184,7 @@ proc nodes {} {
     }
     set rows {
         "f0, Q" {format " %.4f MHz, %.3f |" [expr {[dict get $values f0] / 1e6}] [dict get $values q]}
-        "gm3 / (2 pi f0 C1)" {format " %.3f |" [expr {[dict get $values @n.xdut.xcore.xm3.nsg13_lv_nmos\[gm\]] / (2 * acos(-1) * [dict get $values f0] * [dict get $values @c.xdut.xcore.xc1.c1\[capacitance\]])}]}
+        "gm3 / (2 pi f0 C1)" {format " %.3f |" [expr {[dict get $values [probe core M3]\[gm\]] / (2 * acos(-1) * [dict get $values f0] * [dict get $values @c.xdut.xcore.xc1.c1\[capacitance\]])}]}
         "N4 / n2 at f0" {format " %.3f, %.1f deg |" [dict get $values mag(follow)] [expr {[dict get $values ph(follow)] * 180 / acos(-1)}]}
     }
     foreach {label script} $rows {
@@ -122,14 +195,36 @@ proc nodes {} {
         }
         lappend lines $row
     }
-    foreach {cell device kind} $devices {
-        set probe "@n.xdut.x$cell.x[string tolower $device].nsg13_lv_${kind}mos"
-        set row "| $device margin, current |"
+    # List each unit of the input stage with its own current, and the units on at the code together
+    foreach {cell device bit} $devices {
+        set probe [probe $cell $device]
+        set row "| $device ([units $cell $device] units) margin, current |"
         foreach {name setting} $corners {
+            if {$bit ne "" && !(([dict get $used $name] >> $bit) & 1)} {
+                append row " off |"
+                continue
+            }
             set values [dict get $columns $name]
             set margin [expr {(abs([dict get $values $probe\[vds\]]) - abs([dict get $values $probe\[vdss\]])) * 1000}]
             set star [expr {$margin < 50 ? "*" : ""}]
             append row [format " %+.0f mV%s, %.2f uA |" $margin $star [expr {abs([dict get $values $probe\[ids\]]) * 1e6}]]
+        }
+        lappend lines $row
+    }
+    foreach {label members} $stages {
+        set row "| $label, units on: current, count, per unit |"
+        foreach {name setting} $corners {
+            set values [dict get $columns $name]
+            set current 0.0
+            set count 0
+            foreach {cell device bit} $devices {
+                if {$device ni $members || ($bit ne "" && !(([dict get $used $name] >> $bit) & 1))} {
+                    continue
+                }
+                set current [expr {$current + abs([dict get $values [probe $cell $device]\[ids\]])}]
+                incr count [units $cell $device]
+            }
+            append row [format " %.2f uA, %d, %.3f uA |" [expr {$current * 1e6}] $count [expr {$current / $count * 1e6}]]
         }
         lappend lines $row
     }
@@ -152,31 +247,36 @@ proc m4 {} {
     set code 6
     set lines {"A test current source at x (only in this run) adds to or takes from the current of M4 at code 6." ""}
     lappend lines "| Extra sink at x (uA) | M4 current (uA) | gm4 (uS) | gds1 (uS) | f0 (MHz) | Q |" "|---|---|---|---|---|---|"
+    set probe4 [probe core M4]
+    set probe1 [probe core M1]
+
+    # Start from the working state, and carry each operating point into the next run
+    response::sweep $code [run::header] m4_ac
     foreach extra {-0.9 -0.8 -0.6 -0.4 -0.2 0 0.4 1.0} {
         set folder [run::setting dir]
         set data [file join $folder m4.dat]
         file delete $data
-        set probe4 "@n.xdut.xm4.nsg13_lv_nmos"
-        set probe1 "@n.xdut.xm1.nsg13_lv_nmos"
-        set text "[run::header]\n[run::cells]\n[run::testbench $code]
-vpd pd_drive 0 0
-iac 0 iin dc 0 ac 1
+        set text "[response::small_signal $code [run::header]]
 itest xdut.x 0 dc ${extra}u
-.options sparse
 .control
 set wr_singlescale
 set wr_vecnames
 op
+print all
 print $probe4\[ids\] $probe4\[gm\] $probe1\[gds\]
 ac dec 80 100k 10meg
 wrdata $data mag(v(out))
 .endc"
         set log [run::ngspice m4 $text]
-        regexp {\[ids\] = (\S+)} $log -> ids
-        regexp {\[gm\] = (\S+)} $log -> gm
-        regexp {\[gds\] = (\S+)} $log -> gds
+        response::remember $log m4
+        foreach {name quantity} [list ids $probe4\[ids\] gm $probe4\[gm\] gds $probe1\[gds\]] {
+            if {![regexp -line "^[string map {. \\. [ \\[ ] \\]} $quantity] = (\\S+)$" $log -> $name]} {
+                error "review: the m4 run with ${extra} uA at x printed no $quantity; see $folder/m4.log"
+            }
+        }
         set table [measure::read $data]
         set figures [measure::bandpass [measure::column $table frequency] [measure::column $table mag(v(out))]]
+        puts [format "review: %+.1f uA at x, M4 %.3f uA, f0 %.4f MHz" $extra [expr {$ids * 1e6}] [expr {[dict get $figures f0] / 1e6}]]
         lappend lines [format "| %+.1f | %.3f | %.2f | %.3f | %.4f | %.3f |" $extra [expr {$ids * 1e6}] [expr {$gm * 1e6}] [expr {$gds * 1e6}] \
             [expr {[dict get $figures f0] / 1e6}] [dict get $figures q]]
     }
@@ -212,26 +312,10 @@ proc noise {} {
 
 # Print the power-down current of every device with a terminal on VDD at the fast corner
 proc leakage {} {
+    global instances
     corner::prepare leakage ff 85 1.32
-    set devices {}
-    set handle [open [run::setting netlist]]
-    set cell ""
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\.subckt (\S+)} $line -> cell]} {
-            continue
-        }
-        if {[regexp -nocase {^(x\S+) (\S+) (\S+) (\S+) (\S+) (sg13_(?:lv|hv)_[np]mos)} $line -> name drain gate source body model] && ($drain eq "VDD" || $source eq "VDD")} {
-            lappend devices [dict get {buglif_bias xbias buglif_trim xtrim buglif_core xcore buglif_buf xbuf buglif_pd xpd} $cell] [string tolower $name] $model
-        }
-    }
-    close $handle
-    set saves {}
-    set probes {}
-    foreach {instance name model} $devices {
-        set probe "@n.xdut.$instance.$name.n$model\[ids\]"
-        lappend saves ".save $probe"
-        lappend probes $probe
-    }
+    set probes [supplied [dict keys $instances]]
+    set saves [lmap probe $probes {string cat ".save " $probe}]
     set text "[run::header]\n[run::cells]\n[run::testbench 15]
 vpd pd_drive 0 pwl(0 0 10u 0 10.001u {vdd})
 [join $saves \n]
@@ -245,7 +329,9 @@ print i(vsupply)\[n\]
 .endc"
     set log [run::ngspice leakage $text]
     set lines {"Code 15, PD high from 10 us; currents at 300 us. A device is listed when its drain or source is on VDD; its current is what flows from VDD through it. The macro total includes junction and gate leakage that no channel carries." ""}
-    regexp {i\(vsupply\)\[n\]\s*=\s*(\S+)} $log -> total
+    if {![regexp {i\(vsupply\)\[n\]\s*=\s*(\S+)} $log -> total]} {
+        error "review: the leakage run printed no supply current; see [run::setting dir]/leakage.log"
+    }
     lappend lines [format "Total from VDD: %.3f nA\n" [expr {-$total * 1e9}]] "| Device | nA |" "|---|---|"
     set rows {}
     foreach line [split $log \n] {
@@ -323,9 +409,8 @@ wrdata $data v(out) v(block)
 proc keeper {} {
     global corners
     set points [concat $corners {tt_cold {tt -40 1.08} tt_hot {tt 85 1.32}}]
-    set keepers {mla mlr mlc mst msu mia mib mom moo mpd mpuc}
-    set lines {"The code is searched at 1.2 V and 27 C on each process and held at the point. The running level is IIN at the operating point with PD low, the held level IIN at the settled operating point with PD high (a sleep of any length). The keeper current is what its devices draw from VDD while asleep, the supply current that of the whole macro asleep at that code." ""}
-    lappend lines "| Point | Process, VDD, temperature | Code | IIN running (V) | IIN held (V) | Held error (mV) | Keeper current (nA) | Supply asleep (nA) |" "|---|---|---|---|---|---|---|---|"
+    set lines {"The code is searched at 1.2 V and 27 C on each process and held at the point. The running level is IIN at the operating point with PD low, the held level IIN at the settled operating point with PD high (a sleep of any length). The power-down cell's current is what its devices with a drain or source on VDD draw while asleep, the keeper among them, and the supply current is that of the whole macro asleep at that code." ""}
+    lappend lines "| Point | Process, VDD, temperature | Code | IIN running (V) | IIN held (V) | Held error (mV) | Power-down cell current (nA) | Supply asleep (nA) |" "|---|---|---|---|---|---|---|---|"
     set codes {}
     foreach {name setting} $points {
         lassign $setting process temp vdd
@@ -337,13 +422,9 @@ proc keeper {} {
         response::sweep $code [run::header] keeper_ac
         set working [dict get $response::guess iin]
         set settled [asleep::settle $code [run::header] keeper_asleep]
-        set prints {}
-        set saves {".save i(vsupply)"}
-        foreach device $keepers {
-            set model [expr {$device in {mst mpuc} ? "sg13_hv_pmos" : "sg13_lv_pmos"}]
-            lappend prints "@n.xdut.xpd.x$device.n$model\[ids\]\[n\]"
-            lappend saves ".save @n.xdut.xpd.x$device.n$model\[ids\]"
-        }
+        set keepers [supplied buglif_pd]
+        set prints [lmap probe $keepers {string cat $probe {[n]}}]
+        set saves [concat {".save i(vsupply)"} [lmap probe $keepers {string cat ".save " $probe}]]
 
         # Read the currents 100 us into a transient that starts from the settled state, which needs
         # no DC solution where only the 1 s sleep gave that state
@@ -354,7 +435,8 @@ vpd pd_drive 0 {vdd}
 .control
 tran 1u 100u
 let n = length(time) - 1
-print i(vsupply)\[n\] [join $prints { }]
+print i(vsupply)\[n\]
+[join [lmap probe $prints {string cat "print " $probe}] \n]
 .endc"
         set log [run::ngspice keeper_current $text]
         if {[string match "*Transient op*" $log]} {
@@ -381,6 +463,20 @@ print i(vsupply)\[n\] [join $prints { }]
     publish keeper_level.md "Level of IIN held while asleep, at the corners and crossings" "tclsh tcl/review.tcl keeper" $lines
 }
 
+# Return the current probe of the keeper reference's NMOS diode, the one on net nb of the power-down cell
+proc reference {} {
+    set probes {}
+    dict for {name device} [transistors buglif_pd] {
+        if {[dict get $device drain] eq "nb" && [dict get $device gate] eq "nb" && [string match *nmos [dict get $device model]]} {
+            lappend probes "@n.xdut.xpd.$name.n[dict get $device model]\[ids\]"
+        }
+    }
+    if {[llength $probes] != 1} {
+        error "review: buglif_pd in [run::setting netlist] has [llength $probes] NMOS diodes on nb, not the one of the keeper reference"
+    }
+    return [lindex $probes 0]
+}
+
 # Ramp the supply with PD high and the DC block at 0 V, and time the block until it stays within 10 mV of its level
 proc supplyup {} {
     set lines {"The supply ramps from 0 V to VDD in 100 us with PD high from the start, and the 1 nF DC block starts at 0 V. The level is IIN at the settled operating point with PD high. The dwell is the time from the start of the ramp until the block stays within 10 mV of that level; the reference start is the time until the current of the keeper reference reaches 90 % of its settled value." ""}
@@ -394,7 +490,7 @@ proc supplyup {} {
         set data [file join $folder supplyup.dat]
         file delete $data
         set testbench [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 100u {vdd})" [run::nodeset] ""] [run::testbench $code]]
-        set probe "@n.xdut.xpd.xmnb.nsg13_lv_nmos\[ids\]"
+        set probe [reference]
         set text "[run::header]\n[run::cells]\n$testbench
 vpd pd_drive 0 pwl(0 0 100u {vdd})
 .save v(block) $probe
