@@ -155,7 +155,7 @@ print mag(follow) ph(follow)
 }
 
 proc nodes {} {
-    global corners devices
+    global corners devices stages
     set lines {}
     lappend lines "The code is searched at 1.2 V and 27 C on each process and held at the corner's supply and temperature. A margin is VDS - VDSAT (PSP's vdss) in mV, with VDS and VDSAT taken as magnitudes. Margins below 50 mV are marked with a star. A current is that of the whole instance, all its units together, and a unit of the input stage that the code switches off reads off. MSHIFT is diode-connected, so it cannot leave saturation and its row only shows how far PSP's vdss lies below its VGS. The M3 pole is gm3 against C1 as the model reads it, and N4 / n2 is the AC ratio at f0.\n"
     set header "| Node or device |"
@@ -289,8 +289,9 @@ proc noise {} {
     corner::prepare noise ff 85 1.32
     set f0 [dict get [response::sweep $code [run::header] noise_ac] f0]
     set log [response::noise $code [run::header] $f0 noise_parts all]
-    regexp {(?m)^\s*onoise_spectrum\s*=\s*(\S+)} $log -> output
-    regexp {(?m)^\s*inoise_spectrum\s*=\s*(\S+)} $log -> input
+    if {![regexp {(?m)^\s*onoise_spectrum\s*=\s*(\S+)} $log -> output] || ![regexp {(?m)^\s*inoise_spectrum\s*=\s*(\S+)} $log -> input]} {
+        error "review: the noise run printed no total spectrum; see [run::setting dir]/noise_parts.log"
+    }
     set gain [expr {$output / $input}]
     set parts {}
     foreach line [split $log \n] {
@@ -300,6 +301,14 @@ proc noise {} {
             lappend parts [list "source resistor" [expr {$value / $gain * 1e12}]]
         }
     }
+    if {[llength $parts] == 0} {
+        error "review: the noise run printed no device contribution; see [run::setting dir]/noise_parts.log"
+    }
+    set power 0.0
+    foreach part $parts {
+        set power [expr {$power + [lindex $part 1] ** 2}]
+    }
+    puts [format "review: %d contributions add to %.3f pA/rtHz against a total of %.3f" [llength $parts] [expr {sqrt($power)}] [expr {$input * 1e12}]]
     set lines [list [format "Code %d, f0 %.4f MHz, total %.3f pA/rtHz referred to the source current. Each row is one device's noise at the output divided by the transimpedance; the rows add in power." $code [expr {$f0 / 1e6}] [expr {$input * 1e12}]] ""]
     lappend lines "| Device | pA/rtHz |" "|---|---|"
     foreach part [lsort -real -decreasing -index 1 $parts] {
