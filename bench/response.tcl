@@ -169,7 +169,12 @@ print all
 ac dec 80 100k 10meg
 wrdata $data mag(v(out))
 .endc"
-        set log [run::ngspice $name $text]
+        # Go on to the next way where ngspice stops, as it does when its transient fallback fails as well
+        if {[catch {run::ngspice $name $text} log]} {
+            set message $log
+            puts "response: $message"
+            continue
+        }
         if {![catch {remember $log $name} message]} {
             set message ""
             break
