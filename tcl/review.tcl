@@ -198,7 +198,8 @@ proc nodes {} {
     # List each unit of the input stage with its own current, and the units on at the code together
     foreach {cell device bit} $devices {
         set probe [probe $cell $device]
-        set row "| $device ([units $cell $device] units) margin, current |"
+        set count [units $cell $device]
+        set row "| $device ($count unit[expr {$count == 1 ? "" : "s"}]) margin, current |"
         foreach {name setting} $corners {
             if {$bit ne "" && !(([dict get $used $name] >> $bit) & 1)} {
                 append row " off |"
