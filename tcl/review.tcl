@@ -369,21 +369,26 @@ proc sleep {} {
     set lines [list [format "Code %d at tt, 1.2 V, 27 C; tone of 100 nA at %.4f MHz. The macro starts asleep with the 1 nF DC block of the source held at the level given, PD falls at 2 us, and the wake time is the time until the tone stays within 1 dB of its amplitude at 240 us. The block rests at %.4f V while the macro runs." $code [expr {$f0 / 1e6}] $working]]
     set settled [asleep::settle $code [run::header] sleep_asleep]
     set held [dict get $settled iin]
-    lappend lines [format "While asleep the keeper holds the block at %.4f V, %+.2f mV from the working level, and the row \"keeper level\" starts from that settled operating point with PD high." $held [expr {($held - $working) * 1e3}]] ""
-    lappend lines "| DC block at wake | Wake (us) | Block after 240 us (mV from working) |" "|---|---|---|"
+    lappend lines [format "While asleep the keeper holds the block at %.4f V, %+.2f mV from the working level, and the row \"keeper level\" starts from that settled operating point with PD high. The other rows start from the DC solution with the block set, or where Newton finds none, from the held state with the block and IIN moved to the level, the keeper's own nodes left where they were." $held [expr {($held - $working) * 1e3}]] ""
+    lappend lines "| DC block at wake | Start | Wake (us) | Block after 240 us (mV from working) |" "|---|---|---|---|"
     foreach {label offset} {"keeper level (long sleep)" held "working level" 0 "10 mV high" 0.010 "10 mV low" -0.010 "100 mV high" 0.100 "100 mV low" -0.100 "never charged (0 V)" none} {
         set folder [run::setting dir]
         set data [file join $folder sleep.dat]
         file delete $data
-        if {$offset eq "held"} {
-            set start ""
-        } else {
-            set start ".ic v(block)=[expr {$offset eq "none" ? 0.0 : $working + $offset}]"
+        set level [expr {$offset eq "none" ? 0.0 : $offset eq "held" ? $held : $working + $offset}]
+        set starts [list "DC solution" [string map [list [run::nodeset] [asleep::nodeset $settled]] [run::testbench $code]]]
+        if {$offset ne "held"} {
+            lset starts 1 "[lindex $starts 1]\n.ic v(block)=$level"
+
+            # Start from the held state with the block and IIN moved, where Newton finds no DC solution with the block set
+            set moved [dict merge $settled [dict create block $level iin $level]]
+            lappend starts "held state, block moved" [string map [list [run::nodeset] [asleep::ic $moved]] [run::testbench $code]]
         }
-        set text "[run::header]\n[run::cells]\n[string map [list [run::nodeset] [asleep::nodeset $settled]] [run::testbench $code]]
+        set used ""
+        foreach {start testbench} $starts {
+            set text "[run::header]\n[run::cells]\n$testbench
 itone 0 iin dc 0 sin(0 100n $f0)
 vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-$start
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
@@ -391,9 +396,19 @@ set wr_vecnames
 tran $step 240u 0 $step
 wrdata $data v(out) v(block)
 .endc"
-        set log [run::ngspice sleep $text]
-        if {[string match "*Transient op finished*" $log]} {
-            error "review: the operating point of the sleep run converged only by ngspice's transient fallback"
+            if {[catch {run::ngspice sleep $text} log]} {
+                puts "review: the sleep run from the $start at $label failed: $log"
+                continue
+            }
+            if {[string match "*Transient op finished*" $log]} {
+                puts "review: the sleep run from the $start at $label converged only by ngspice's transient fallback"
+                continue
+            }
+            set used $start
+            break
+        }
+        if {$used eq ""} {
+            error "review: no start of the sleep run at $label converged; see [run::setting dir]/sleep.log"
         }
         set table [measure::read $data]
         set times [measure::column $table time]
@@ -410,7 +425,7 @@ wrdata $data v(out) v(block)
             set shown [format %.2f [expr {$settle * 1e6}]]
         }
         set block [lindex [measure::column $table v(block)] end]
-        lappend lines [format "| %s | %s | %+.2f |" $label $shown [expr {($block - $working) * 1e3}]]
+        lappend lines [format "| %s | %s | %s | %+.2f |" $label $used $shown [expr {($block - $working) * 1e3}]]
     }
     publish long_sleep.md "Wake after a long sleep at tt" "tclsh tcl/review.tcl sleep" $lines
 }
