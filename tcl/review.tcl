@@ -534,8 +534,18 @@ wrdata $data v(block) $probe
         # Count from the first sample, which ngspice writes 10 ns into the ramp
         set first [lindex $times 0]
         set start [expr {[measure::start_time $times $reference $first 0.9] + $first}]
-        set dwell [expr {[measure::dwell $times $block $first $level 0.01] + $first}]
-        lappend lines [format "| %s (%s, %s V, %s C) | %d | %.4f | %.4f | %.1f | %.2f |" $name $process $vdd $temp $code $level [lindex $block end] [expr {$start * 1e6}] [expr {$dwell * 1e3}]]
+
+        # Show a block that has not reached its level by the end of the run as such, and stop on any other failure
+        if {[catch {measure::dwell $times $block $first $level 0.01} dwell]} {
+            if {![string match "*not within*" $dwell]} {
+                error $dwell
+            }
+            set shown [format "over %.0f" [expr {[lindex $times end] * 1e3}]]
+        } else {
+            set shown [format %.2f [expr {($dwell + $first) * 1e3}]]
+        }
+        puts [format "review: %s reference start %.1f us, block %.4f V at the end against %.4f V, dwell %s ms" $name [expr {$start * 1e6}] [lindex $block end] $level $shown]
+        lappend lines [format "| %s (%s, %s V, %s C) | %d | %.4f | %.4f | %.1f | %s |" $name $process $vdd $temp $code $level [lindex $block end] [expr {$start * 1e6}] $shown]
     }
     publish supply_up.md "Dwell with PD high after supply-up" "tclsh tcl/review.tcl supplyup" $lines
 }
