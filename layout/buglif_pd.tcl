@@ -42,7 +42,9 @@ array set pins {
     MKN     {fe nb VSS VSS}
     MKI     {fd fe VSS VSS}
     MKJ     {fd fe VDD VDD}
-    MKF     {IIN fd VDD VDD}
+    MKF     {IIN fd kc VDD}
+    MKC1    {kc PDB VDD VDD}
+    MKC2    {kc wke VDD VDD}
     MWU     {tw ga VDD VDD}
     MWR     {tw PD VSS VSS}
     CW      {tw VSS}
@@ -113,7 +115,7 @@ set rows {
         {column sg13_lv_pmos 0.5 8 {VDD MFRB MWU MWU MIB MWU MWU MFIB VDD}}
         {column sg13_lv_pmos 0.5 2 {MPU MPU MPU MPU MKX MKX MPD MKX MKX MPU MPU MPU MPU}}
         {column sg13_lv_pmos 0.5 2 {MOM MOO}}
-        {column sg13_hv_pmos 1 0.4 MPUC}
+        {column sg13_hv_pmos 1 0.4 {MPUC MKC1}}
         {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}
         {column sg13_lv_pmos 2 4 MFR}
         {column sg13_lv_pmos 2 4 MFI}
@@ -142,7 +144,7 @@ set rows {
         {column sg13_lv_pmos 0.5 1 MV2F}
         {column sg13_lv_pmos 1 1 MV3F}
         {column sg13_hv_pmos 1 0.4 {MINVP MBCUT}}
-        {column sg13_hv_pmos 1 0.4 MPFCUT}
+        {column sg13_hv_pmos 1 0.4 {MPFCUT MKC2}}
         {narrow sg13_hv_pmos 0.5 0.4 MRCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MKJ}
         {narrow sg13_hv_pmos 0.5 0.4 MWP1}
@@ -164,7 +166,7 @@ set rows {
 
 # Order of the channel tracks from the bottom up, and the ports; a row takes the tracks of its own nets
 set order {
-    PD PDB VBN VBP VBNQS IIN N2 VBNQF VBPQF VBP2F VBP3 ga nb gr xr st a1 a2 b1 r rn rs is t om o pus skx
+    PD PDB VBN VBP VBNQS IIN N2 VBNQF VBPQF VBP2F VBP3 ga nb gr xr st a1 a2 b1 r rn rs is t om o pus skx kc
     fe fd tw wp wkb wke bsup bg rsup r1 r2 fsup hQ cQ1 cQ2 fQ hV2 cV21 cV22 cV23 cV24 fV2
     hV3 cV31 cV32 cV33 cV34 fV3 VSS VDD
 }

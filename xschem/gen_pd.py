@@ -130,7 +130,7 @@ mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "V
     "cuts the pull-down while the macro runs")
 
 # fast charge of the DC block
-title(1400, 400, "Fast charge of the DC block, in both modes")
+title(1400, 400, "Fast charge of the DC block, asleep and within the wake window")
 mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "2u", 4, "fe", "o", "VDD", "VDD",
     "four copies of MPD against a quarter copy in MKN: the fast charge runs while the tail steers more than a sixteenth to MPD, "
     "about 2 mV below r, so it pulses on until the block itself reaches r")
@@ -140,7 +140,11 @@ mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VS
     "thick oxide, so its leakage stays below the copy unit on fd at 85 C")
 mos("sg13_hv_pmos", 1750, 520, "MKJ", "0.5u", "0.4u", 1, "fd", "fe", "VDD", "VDD",
     "inverter with MKI: lifts fd within a microsecond once fe falls, where a copy unit took a hundred")
-mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "3u", 1, "IIN", "fd", "VDD", "VDD",
+mos("sg13_hv_pmos", 2350, 520, "MKC1", "1u", "0.4u", 1, "kc", "PDB", "VDD", "VDD",
+    "source of the fast charge while asleep")
+mos("sg13_hv_pmos", 2350, 780, "MKC2", "1u", "0.4u", 1, "kc", "wke", "VDD", "VDD",
+    "and within the wake window, also the one after a supply-up with PD low; so the fast charge never acts on a running filter")
+mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "3u", 1, "IIN", "fd", "kc", "VDD",
     "about a microampere into the block while fd is low, slow enough that r has settled when IIN reaches it after supply-up")
 
 # wake window
