@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 1670 400 0 1 {name=l212 lab=VDD}
 T {five of the six MSINKIN units, so M1 carries a sixth of the common-gate current and its share no longer rests on a difference of mirrors} 1700 390 0 0 0.2 0.2 {}
 
 T {Branch sources} 1600 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MSRC2 l=8u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MSRC2 l=16u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 570 0 1 {name=l213 lab=src2x}
 C {devices/lab_pin.sym} 1630 600 0 0 {name=l214 lab=vbp2f}
 C {devices/lab_pin.sym} 1670 630 0 1 {name=l215 lab=n2}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 2950 870 0 1 {name=l331 lab=vbpqf}
 C {devices/lab_pin.sym} 2950 930 0 1 {name=l332 lab=VDD}
 
 T {Line of the n2 source} 2600 1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 1200 0 0 {name=ML21 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 1200 0 0 {name=ML21 l=16u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 1170 0 1 {name=l333 lab=VDD}
 C {devices/lab_pin.sym} 2630 1200 0 0 {name=l334 lab=vbp2}
 C {devices/lab_pin.sym} 2670 1230 0 1 {name=l335 lab=vbp2}
