@@ -44,7 +44,6 @@ array set pins {
     MKJ     {fd fe VDD VDD}
     MKF     {IIN fd kc VDD}
     MKC1    {kc PDB VDD VDD}
-    MKC2    {kc wke VDD VDD}
     MWU     {tw ga VDD VDD}
     MWR     {tw PD VSS VSS}
     CW      {tw VSS}
@@ -113,7 +112,7 @@ set rows {
         {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MRP MIA MLA MLA MLA MLA VDD}}
         {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MSU MIA MLA MLA MLA MLA VDD}}
         {column sg13_lv_pmos 0.5 8 {VDD MFRB MWU MWU MIB MWU MWU MFIB VDD}}
-        {column sg13_lv_pmos 0.5 2 {MPU MPU MPU MPU MKX MKX MPD MKX MKX MPU MPU MPU MPU}}
+        {column sg13_lv_pmos 0.5 2 {MPU MPU MPU MPU MPD MKX MPU MPU MPU MPU}}
         {column sg13_lv_pmos 0.5 2 {MOM MOO}}
         {column sg13_hv_pmos 1 0.4 {MPUC MKC1}}
         {column sg13_lv_pmos 4 2 {MLB MLB MLB MLB}}
@@ -144,7 +143,7 @@ set rows {
         {column sg13_lv_pmos 0.5 1 MV2F}
         {column sg13_lv_pmos 1 1 MV3F}
         {column sg13_hv_pmos 1 0.4 {MINVP MBCUT}}
-        {column sg13_hv_pmos 1 0.4 {MPFCUT MKC2}}
+        {column sg13_hv_pmos 1 0.4 MPFCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MRCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MKJ}
         {narrow sg13_hv_pmos 0.5 0.4 MWP1}

@@ -61,7 +61,7 @@ proc corner::prepare {name process temp vdd {seed ""}} {
     close $deck
 
     set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15"
     foreach osdi [lsort [glob [file join $kit osdi *.osdi]]] {
         puts $init "osdi $osdi"
     }

@@ -57,6 +57,9 @@ proc run::cells {} {
 proc run::ngspice {name text} {
     set folder [setting dir]
     set deck [file join $folder $name.sp]
+    # Print 15 digits: at a breakpoint ngspice places time points femtoseconds apart, and 10 digits
+    # print them as one
+    set text [string map [list ".control\n" ".control\nset numdgt=15\n"] $text]
     set handle [open $deck w]
     puts $handle "* $name"
     puts $handle $text

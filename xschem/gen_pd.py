@@ -130,10 +130,10 @@ mos("sg13_hv_nmos", 3250, 80, "MSKC", "0.5u", "0.45u", 1, "skx", "PD", "VSS", "V
     "cuts the pull-down while the macro runs")
 
 # fast charge of the DC block
-title(1400, 400, "Fast charge of the DC block, asleep and within the wake window")
-mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "2u", 4, "fe", "o", "VDD", "VDD",
-    "four copies of MPD against a quarter copy in MKN: the fast charge runs while the tail steers more than a sixteenth to MPD, "
-    "about 2 mV below r, so it pulses on until the block itself reaches r")
+title(1400, 400, "Fast charge of the DC block, asleep only")
+mos("sg13_lv_pmos", 1450, 520, "MKX", "0.5u", "2u", 1, "fe", "o", "VDD", "VDD",
+    "copy of MPD: the current that IIN's deficit steers out of the tail. One copy, because at ff its leakage "
+    "with o at VDD must stay below MKN's quarter copy")
 mos("sg13_lv_nmos", 1450, 780, "MKN", "0.3u", "80u", 1, "fe", "nb", "VSS", "VSS",
     "a quarter of a mirror copy: fe rises only while IIN lies about 3 mV or more below r")
 mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VSS",
@@ -141,9 +141,8 @@ mos("sg13_hv_nmos", 1750, 780, "MKI", "0.3u", "0.45u", 1, "fd", "fe", "VSS", "VS
 mos("sg13_hv_pmos", 1750, 520, "MKJ", "0.5u", "0.4u", 1, "fd", "fe", "VDD", "VDD",
     "inverter with MKI: lifts fd within a microsecond once fe falls, where a copy unit took a hundred")
 mos("sg13_hv_pmos", 2350, 520, "MKC1", "1u", "0.4u", 1, "kc", "PDB", "VDD", "VDD",
-    "source of the fast charge while asleep")
-mos("sg13_hv_pmos", 2350, 780, "MKC2", "1u", "0.4u", 1, "kc", "wke", "VDD", "VDD",
-    "and within the wake window, also the one after a supply-up with PD low; so the fast charge never acts on a running filter")
+    "source of the fast charge, on only while asleep: at ff r lies some 10 mV above IIN's running level, "
+    "so a fast charge that ran with the filter would pull the block off its level")
 mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "3u", 1, "IIN", "fd", "kc", "VDD",
     "about a microampere into the block while fd is low, slow enough that r has settled when IIN reaches it after supply-up")
 
