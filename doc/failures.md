@@ -169,3 +169,17 @@ The first drawing of the core with its switched input units failed DRC (`signoff
 ## Newton at 1e-4 and at 1e-3 with the input stage at one density
 
 With the input stage at one current density for every code and the keeper's fast charge in place, the function deck at slow (schematic, code 6) found no operating point at reltol 1e-4 from its starting guesses, and ngspice's transient fallback, which runs 10 us by default, ended with the 1 nF block at 38 mV and the core still in its stuck state. The tone then measured at a false peak near 200 kHz. At 1e-3 the same happened, where the decks had converged before. A transient operating point of 3 ms (`optran 1 1 1 1u 3m 0`) lets the block reach its level, and the deck then gives 14.7 mV at 0.876 MHz at reltol 1e-4. The function, step and THD decks now run at the header's 1e-4 with that fallback.
+
+## The keeper held the block 100 mV above IIN's level after supply-up
+
+The first cut of the fast charge (the keeper's comparator driving MKF, about 1 uA, while IIN lies far below its level) was run in the supply-up bench at slow with code 10 (schematic, `signoff sim signoff/buglif.toml powerup --corner slow --samples 0 --schematic`): `wake_supply_up` 184 us and `start_pd_low` 214 us. A transient with the internal nodes showed the fast charge bringing the block to 0.255 V, and the keeper then holding IIN there through the sleep, while IIN runs at 0.15 V. Stack B of the keeper's reference sat on IIN and was fed by one copy unit (about 62 pA), so its nodes lagged IIN by up to 0.2 V while the block charged at microamps, and the comparator went on seeing IIN as low. With IIN above its level, only MSK's half copy (0.5 nA) pulls down, which moves 1 nF by 0.5 mV per ms.
+
+Stack B now hangs from stack A onto a node r of its own, drawn by a thick-oxide sink, so r is a quiet copy of IIN's running level and IIN charges no stack. That second attempt gave 23.7 us and 99.8 us at slow and 101.6 us and 127.1 us at tt, and with MPU cut from 50 to 10 units 24.2 us and 138.5 us at slow and 15.7 us and 122.6 us at tt (same bench).
+
+## The keeper's comparator leaked at nanoamperes
+
+The second attempt compared r with IIN directly, on a PMOS pair with thin NMOS loads, and drove o through four thin NMOS units (MOX). In the long-sleep state at tt the wake bench found IIN held at 1.14 V (`iin_held_mv` 954, `wake_cold_us` 66.8). MOX leaked 100 pA with its gate at 0 V (25 pA a unit of 0.3u/20u at tt and 786 pA at ff and 85 C, from a one-device deck), and MPU's ten units turned that into 1 nA into IIN against the 0.5 nA of MSK. A thin NMOS cannot be turned off at these currents. The comparator now lifts r and IIN by two matched PMOS followers to about 0.4 V, where a thin NMOS pair with PMOS loads turns its off side well below its tail, so no thin NMOS has to be off for the keeper to work. The sink of stack B is thick oxide, and MSK is one mirror copy, which outweighs what leaks into IIN through the input stage (about 0.3 nA at tt).
+
+## The wake after a long sleep waited for the sink line
+
+With the keeper holding IIN within a few millivolts at slow, `wake_cold_us` was still 23 us. In that wake, IIN rose by 80 mV for 20 us because the input sink line vbnqf came up slowly: its precharge follower MPF (0.15u/2u) follows vbnqs, the gate of the level shift MLNS (60u/2u, about 1 pF), which the 0.15 uA of MLN1 charges in tens of microseconds. MLNS is now 15u/0.5u with the same W/L, so vbnqs rises within a microsecond of the bias, and MPF is 0.5u/0.5u, 30 times narrower than MLNS, with its cut open only within the wake window, so that its few nanoamperes at the level stop with the window. `wake_long_sleep` then reads 12.3 us at tt, 12.6 us at fast and 18.4 us at slow (schematic), and 6.9, 12.0 and 10.2 us once the core's n1 source line carries its temperature share.
