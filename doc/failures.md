@@ -183,3 +183,21 @@ The second attempt compared r with IIN directly, on a PMOS pair with thin NMOS l
 ## The wake after a long sleep waited for the sink line
 
 With the keeper holding IIN within a few millivolts at slow, `wake_cold_us` was still 23 us. In that wake, IIN rose by 80 mV for 20 us because the input sink line vbnqf came up slowly: its precharge follower MPF (0.15u/2u) follows vbnqs, the gate of the level shift MLNS (60u/2u, about 1 pF), which the 0.15 uA of MLN1 charges in tens of microseconds. MLNS is now 15u/0.5u with the same W/L, so vbnqs rises within a microsecond of the bias, and MPF is 0.5u/0.5u, 30 times narrower than MLNS, with its cut open only within the wake window, so that its few nanoamperes at the level stop with the window. `wake_long_sleep` then reads 12.3 us at tt, 12.6 us at fast and 18.4 us at slow (schematic), and 6.9, 12.0 and 10.2 us once the core's n1 source line carries its temperature share.
+
+## f0 drifted 11 to 13 % over supply and temperature
+
+With the n2 and n3 line feeds cascoded from VBNC, f0 at a held code still moved 11.8 % at tt, 12.5 % at ss and 10.7 % at ff over -40 to 85 C and 1.08 to 1.32 V (`tclsh tcl/review.tcl drift`, schematic), against an aim of 3 %. Operating points at tt and code 7 showed that M1's current is a difference (I_M3 + I_CG - I_SRC1), and that MSRC1's current rose 8.6 % against IREF from -40 to 85 C, because MLP2, which sets the n1 source line, was half the width of the VBN master unit. Near tt, f0 moves 0.48 % for 1 % of gm2 and -0.28 % for 1 % of MSRC1's current. These attempts were run on the schematic:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | bias NMOS 16u wide | f0 -11.1 % over temperature at tt, IREF 0.426 uA |
+| 2 | bias NMOS 2u or 1u wide | -7.6 % or -6.5 %, with IREF at 0.60 or 0.79 uA, outside its row |
+| 3 | M2 0.6u/0.5u, MSRC2 1.7u/8u | gm2 moves only -0.9 %, f0 -5.9 %, but MSINK4 keeps 31 mV at tt and 85 C and Q falls to 2.90 |
+| 4 | M2 0.6u/1u, MSRC2 2.2u/8u | -7.9 %, MSINK4 45 mV |
+| 5 | MLP2 from 1u/8u to 2u/20u at tt | from -3.3 % to +7.5 % over temperature, curved at the wide end |
+| 6 | longer bias PMOS, NMOS cascodes, MSRC2 and ML21 at 16 um | only the longer bias PMOS helped: the supply step of f0 falls from 2.3 to 1.86 % |
+| 7 | MLP2 1.4u/16u with MLPC 19.8u | over-corrects at ss and -40 C (Q 2.75) |
+| 8 | MLP2 1.5u/16u, or M2 0.6u/2u | Q 2.51 at slow, or MSINK4 29 mV at ff and 85 C |
+| 9 | MLP2 1.2u/13u, MLPC 19.8u/4u, MSHIFT 4u/4u, bias PMOS 8u/16u | span 4.91 % at tt, 2.87 % at ss, 6.42 % at ff; f0 at the searched code 1.0107, 0.97625 and 0.95685 MHz at tt, slow and fast |
+
+Attempt 9 is the design. MLP2's share of the n1 source line now falls with temperature, so M1 gains current as it warms. What remains is the fall of gm2 in moderate inversion and about 1.9 % from the supply. M2 in weak inversion would remove most of it, but MSINK4's headroom at ff and 85 C (50 mV) does not allow it without a VBN unit of lower saturation voltage. The 3 % aim is missed at tt and ff and stands in the pending list. The binding 8 % holds at every corner.
