@@ -127,8 +127,8 @@ set rows {
         {column sg13_lv_nmos 7.5 1 MRB}
         {column sg13_lv_nmos 7.5 1 MRB}
         {column sg13_lv_nmos 7.5 1 MRB}
-        {narrow sg13_lv_nmos 0.3 8.5 MR3}
-        {column sg13_lv_nmos 0.6 5 MR2}
+        {narrow sg13_lv_nmos 0.4 2 MR3}
+        {column sg13_lv_nmos 0.6 3 MR2}
         {capacitor CST 5 5}
     }
     {
@@ -158,7 +158,7 @@ set rows {
         {narrow sg13_hv_nmos 0.3 0.45 MKI}
         {narrow sg13_hv_nmos 0.3 0.45 MWR}
         {narrow sg13_lv_nmos 0.15 1 MBOOST}
-        {column sg13_lv_nmos 0.5 0.5 MPF}
+        {column sg13_lv_nmos 2 0.5 MPF}
         {capacitor CW 3 3}
     }
 }

@@ -66,8 +66,8 @@ mos("sg13_lv_pmos", 1450, -880, "MLA", "0.5u", "8u", 16, "ga", "ga", "VDD", "VDD
 mos("sg13_lv_pmos", 1750, -880, "MLB", "16u", "2u", 1, "nb", "ga", "xr", "VDD",
     "eight times the W/L of MLA: its gate-source voltage falls by n UT ln 8 and puts the PTAT drop on MLR")
 mos("sg13_lv_pmos", 2050, -880, "MLR", "0.15u", "260u", 2, "xr", "gr", "VDD", "VDD",
-    "two units of MLC in parallel, triode in moderate inversion; drawn as a series stack of 10 um segments. "
-    "Its length sets about 1 nA per branch")
+    "two devices in parallel, each 1.3 times as long as MLC, triode in moderate inversion; drawn as a series stack of 10 um segments. "
+    "MLB's PTAT drop across it sets the reference's branch current")
 mos("sg13_lv_pmos", 2350, -880, "MLC", "0.15u", "200u", 1, "gr", "gr", "VDD", "VDD",
     "diode that sets the gate of MLR; the same narrow width as MLR so the narrow-width shift cancels")
 mos("sg13_lv_nmos", 1450, -600, "MNA", "0.3u", "20u", 1, "ga", "nb", "VSS", "VSS",
@@ -165,18 +165,19 @@ title(3900, -300, "Wake boost of n2")
 mos("sg13_hv_pmos", 3950, -180, "MBCUT", "1u", "0.4u", 1, "bsup", "PD", "VDD", "VDD",
     "power-down cut of the boost, on the drain side so the follower keeps its full swing")
 mos("sg13_lv_nmos", 3950, 80, "MBOOST", "0.15u", "1u", 1, "bsup", "bg", "N2", "VSS",
-    "follower: microamps while n2 is far below bg, and a four-hundredth of MRB at bg, "
-    "so it stays under 0.3 nA once n2 sits at its level")
+    "follower: a fraction of a microampere while n2 is far below bg, and a four-hundredth of MRB when n2 reaches r2, "
+    "so it carries well under 0.1 nA once n2 sits at its level above r2 and does not load the tone's troughs")
 mos("sg13_hv_pmos", 4250, 80, "MRCUT", "0.5u", "0.4u", 1, "bg", "wke", "rsup", "VDD",
     "cut below the source, open only within the wake window, so rsup rests at VDD through MRSRC otherwise")
 mos("sg13_lv_pmos", 4550, -180, "MRSRC", "1u", "8u", 1, "rsup", "VBP", "VDD", "VDD",
-    "half a VBP unit, 0.2 uA: the density of M2 in MR2 and of M3 in MR3")
+    "half a VBP unit, 0.2 uA, a quarter of M3's current")
 mos("sg13_lv_nmos", 4550, 80, "MRB", "60u", "1u", 1, "bg", "bg", "r2", "VSS",
     "400 times MBOOST, so bg sits one MBOOST gate-source voltage above the n2 replica")
-mos("sg13_lv_nmos", 4550, 280, "MR3", "0.3u", "8.5u", 1, "r2", "r2", "r1", "VSS",
-    "replica of M3 at its current density, body at VSS like M3")
-mos("sg13_lv_nmos", 4550, 480, "MR2", "0.6u", "5u", 1, "r1", "r1", "VSS", "VSS",
-    "replica of M2 at its current density: r1 sits at the level of N4")
+mos("sg13_lv_nmos", 4550, 280, "MR3", "0.4u", "2u", 1, "r2", "r2", "r1", "VSS",
+    "M3's size at a quarter of M3's current, body at VSS like M3, so r2 sits 100 to 140 mV below n2 "
+    "and the boost ends before n2's level by more than the tone's swing")
+mos("sg13_lv_nmos", 4550, 480, "MR2", "0.6u", "3u", 1, "r1", "r1", "VSS", "VSS",
+    "M2's size at about two thirds of M2's current: r1 sits near the level of N4")
 mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "wke", "VSS", "VSS",
     "holds the boost off outside the wake window")
 
@@ -184,9 +185,10 @@ mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "wke", "VSS"
 title(5200, -300, "Wake precharge of the input sink line")
 mos("sg13_hv_pmos", 5850, -180, "MPFCUT", "1u", "0.4u", 1, "fsup", "wke", "VDD", "VDD",
     "cut of the precharge, open only within the wake window, as MRCUT")
-mos("sg13_lv_nmos", 5850, 80, "MPF", "0.5u", "0.5u", 1, "fsup", "VBNQS", "VBNQF", "VSS",
-    "follower on the core's level shift MLNS, 30 times narrower: microamps into CFN while vbnqf is far below vbnq, "
-    "and a few nanoamperes at the level, which stop with the window")
+mos("sg13_lv_nmos", 5850, 80, "MPF", "2u", "0.5u", 1, "fsup", "VBNQS", "VBNQF", "VSS",
+    "follower on the core's level shift MLNS, 7.5 times narrower: microamps into CFN while vbnqf is far below vbnq, "
+    "so the sink line and the load of the n1 source line's pull-down are up within 10 us at slow; "
+    "nanoamperes at the level, which hold vbnqf some 8 mV high until the window ends")
 
 
 # source line pull-downs

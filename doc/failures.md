@@ -201,3 +201,11 @@ With the n2 and n3 line feeds cascoded from VBNC, f0 at a held code still moved 
 | 9 | MLP2 1.2u/13u, MLPC 19.8u/4u, MSHIFT 4u/4u, bias PMOS 8u/16u | span 4.91 % at tt, 2.87 % at ss, 6.42 % at ff; f0 at the searched code 1.0107, 0.97625 and 0.95685 MHz at tt, slow and fast |
 
 Attempt 9 is the design. MLP2's share of the n1 source line now falls with temperature, so M1 gains current as it warms. What remains is the fall of gm2 in moderate inversion and about 1.9 % from the supply. M2 in weak inversion would remove most of it, but MSINK4's headroom at ff and 85 C (50 mV) does not allow it without a VBN unit of lower saturation voltage. The 3 % aim is missed at tt and ff and stands in the pending list. The binding 8 % holds at every corner.
+
+## The n2 boost loaded the tone's troughs within the wake window
+
+With every block extracted, `signoff sim signoff/buglif.toml wake --corner fast --samples 0` gave `wake_long_sleep` 54.2 us against 15 us, and 16.9 us at slow, where the schematic gave 13.4 and 11.1 us. A copy of the extracted deck at fast that also wrote the boost nodes and MBOOST's current showed the tone 1.3 dB below its final value for as long as the wake window stays open (about 55 us at fast), and back within 0.1 dB as soon as the window closed. The replica of the n2 level sat 22 mV above n2 (r2 0.602 V against 0.580 V): MR2 and MR3 had kept the sizes of an older M2 and M3, and MR3 at 0.3u/8.5u ran at 1.5 times M3's current density. MBOOST then carried 3.5 to 9.7 nA, most of it in the troughs of the 34 mV swing of n2, and that one-sided load took the tone down. In the same deck, MBOOST 8 um long left 2.3 nA and 0.5 dB; MR2 and MR3 at the sizes of M2 and M3 (0.6u/3u and 0.4u/2u), which carry a quarter of M3's current, put r2 136 mV below n2 at fast and 127 mV below at slow, left 0.06 nA in MBOOST and gave 9.7 us at fast. The replica now has those sizes; it ends the boost below n2's level, and the core's own sources take n2 the last 130 mV.
+
+## The n1 source line's pull-down waited for the sink line at slow
+
+With the replica fixed, the long-sleep wake at slow (copy of the extracted deck) still read 15.4 us. The n1 source line vbpqf came down from 0.90 V to its 0.46 V over 15 us, and n1 and the level-shift node n3 stayed low until it was within 20 mV. The pull-down's load is two MSINKIN units on the sink line vbnqf, and vbnqf itself rose only from 0.05 V at 4 us to 0.35 V at 15 us, on the precharge follower MPF (0.5u/0.5u), so the load drew little and the follower was slow. MPF four times wider (2u/0.5u) brought vbnqf to 0.35 V by 9 us and the wake to 11.3 us at slow, and left 8.7 us at fast. Its current at the level holds vbnqf about 8 mV above its running level until the window ends, which the tone reads as 0.08 dB.
