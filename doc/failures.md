@@ -200,7 +200,7 @@ With the n2 and n3 line feeds cascoded from VBNC, f0 at a held code still moved 
 | 8 | MLP2 1.5u/16u, or M2 0.6u/2u | Q 2.51 at slow, or MSINK4 29 mV at ff and 85 C |
 | 9 | MLP2 1.2u/13u, MLPC 19.8u/4u, MSHIFT 4u/4u, bias PMOS 8u/16u | span 4.91 % at tt, 2.87 % at ss, 6.42 % at ff; f0 at the searched code 1.0107, 0.97625 and 0.95685 MHz at tt, slow and fast |
 
-Attempt 9 is the design. MLP2's share of the n1 source line now falls with temperature, so M1 gains current as it warms. What remains is the fall of gm2 in moderate inversion and about 1.9 % from the supply. M2 in weak inversion would remove most of it, but MSINK4's headroom at ff and 85 C (50 mV) does not allow it without a VBN unit of lower saturation voltage. The 3 % aim is missed at tt and ff and stands in the pending list. The binding 8 % holds at every corner.
+Attempt 9 is the design, with the bias PMOS pair later made 4u/8u so that the bias starts within a microsecond at slow. With that pair, the drift record of 2026-12-25 (`tclsh tcl/review.tcl drift`, schematic, in the runs folder) gives spans of 4.50 % at tt, 3.21 % at ss and 6.52 % at ff at codes 5, 10 and 1. MLP2's share of the n1 source line now falls with temperature, so M1 gains current as it warms. What remains is the fall of gm2 in moderate inversion and about 1.9 % from the supply. M2 in weak inversion would remove most of it, but MSINK4's headroom at ff and 85 C (50 mV) does not allow it without a VBN unit of lower saturation voltage. The 3 % aim is missed at tt and ff and stands in the pending list. The binding 8 % holds at every corner.
 
 ## The n2 boost loaded the tone's troughs within the wake window
 
@@ -209,3 +209,7 @@ With every block extracted, `signoff sim signoff/buglif.toml wake --corner fast 
 ## The n1 source line's pull-down waited for the sink line at slow
 
 With the replica fixed, the long-sleep wake at slow (copy of the extracted deck) still read 15.4 us. The n1 source line vbpqf came down from 0.90 V to its 0.46 V over 15 us, and n1 and the level-shift node n3 stayed low until it was within 20 mV. The pull-down's load is two MSINKIN units on the sink line vbnqf, and vbnqf itself rose only from 0.05 V at 4 us to 0.35 V at 15 us, on the precharge follower MPF (0.5u/0.5u), so the load drew little and the follower was slow. MPF four times wider (2u/0.5u) brought vbnqf to 0.35 V by 9 us and the wake to 11.3 us at slow, and left 8.7 us at fast. Its current at the level holds vbnqf about 8 mV above its running level until the window ends, which the tone reads as 0.08 dB.
+
+## The first wake after supply-up at slow waits for the keeper's reference
+
+With the fast charge fed only while asleep (the design), the supply-up bench on every extracted cell (`signoff sim signoff/buglif.toml powerup --samples 0`, 2026-12-25) gives `wake_supply_up` 10.5 us at tt, 8.2 us at fast and 205.8 us at slow, and `start_pd_low` 85.4, 91.4 and 155.0 us; the block stood at 358 mV when PD fell at slow, against IIN's running level of 150 mV. A copy of the slow deck that also wrote the keeper's nodes shows why. After the ramp, the reference r starts at 0.50 V and falls at about 0.6 mV per microsecond to 0.15 V at 600 us, because the only pull on r from above is MRS, one copy unit of 62 pA, against some 100 fF of the stack B units and MFR's gate; the dense stack A top a2 also comes down from 0.97 to 0.81 V over the same time. The fast charge follows r up to 358 mV by 250 us and stops there, and only MSK's half nanoampere pulls the block back. After PD falls, the block needs about 200 us to come down through 50 kOhm, and n1 sits near 1 V meanwhile. This is the fifth recorded attempt on these two rows (after the first fast charge, stack B on its own node r, MPU at ten units and the follower comparator). A fix needs r to approach its level from below after supply-up, for example a start-up window that holds r and a2 low until the bias loop has run for some tens of microseconds, since the stacks then rise on their diodes' exponential current. The two rows stay pending at slow with these figures.
