@@ -127,7 +127,7 @@ set rows {
         {column sg13_lv_nmos 7.5 1 MRB}
         {column sg13_lv_nmos 7.5 1 MRB}
         {column sg13_lv_nmos 7.5 1 MRB}
-        {narrow sg13_lv_nmos 0.4 2 MR3}
+        {column sg13_lv_nmos 0.5 2.5 MR3}
         {column sg13_lv_nmos 0.6 3 MR2}
         {capacitor CST 5 5}
     }

@@ -173,8 +173,8 @@ mos("sg13_lv_pmos", 4550, -180, "MRSRC", "1u", "8u", 1, "rsup", "VBP", "VDD", "V
     "half a VBP unit, 0.2 uA, a quarter of M3's current")
 mos("sg13_lv_nmos", 4550, 80, "MRB", "60u", "1u", 1, "bg", "bg", "r2", "VSS",
     "400 times MBOOST, so bg sits one MBOOST gate-source voltage above the n2 replica")
-mos("sg13_lv_nmos", 4550, 280, "MR3", "0.4u", "2u", 1, "r2", "r2", "r1", "VSS",
-    "M3's size at a quarter of M3's current, body at VSS like M3, so r2 sits 100 to 140 mV below n2 "
+mos("sg13_lv_nmos", 4550, 280, "MR3", "0.5u", "2.5u", 1, "r2", "r2", "r1", "VSS",
+    "M3's W/L at a quarter of M3's current, body at VSS like M3, so r2 sits 100 to 140 mV below n2 "
     "and the boost ends before n2's level by more than the tone's swing")
 mos("sg13_lv_nmos", 4550, 480, "MR2", "0.6u", "3u", 1, "r1", "r1", "VSS", "VSS",
     "M2's size at about two thirds of M2's current: r1 sits near the level of N4")
