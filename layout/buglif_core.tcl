@@ -12,10 +12,10 @@ array set size {
     MCGB1   {3.3 4 1 2}
     MCGB2   {3.3 4 1 4}
     MCGB3   {3.3 4 1 8}
-    MSWC0   {2 0.3 1 1}
-    MSWC1   {2 0.3 1 2}
-    MSWC2   {2 0.3 1 4}
-    MSWC3   {2 0.3 1 8}
+    MSWC0   {2 0.45 1 1}
+    MSWC1   {2 0.45 1 2}
+    MSWC2   {2 0.45 1 4}
+    MSWC3   {2 0.45 1 8}
     MSINKIN {0.25 8 1 11}
     MSINKB0 {0.25 8 1 1}
     MSINKB1 {0.25 8 1 2}
@@ -237,9 +237,9 @@ set row [list \
     [list column sg13_lv_nmos [lindex $cg_columns 0]] \
     [list column sg13_lv_nmos [lindex $cg_columns 1]] \
     [list column sg13_lv_nmos [lindex $cg_columns 2]] \
-    [list stack [list [list sg13_lv_nmos [unit_slots MSWC3]]]] \
-    [list stack [list [list sg13_lv_nmos [unit_slots MSWC0]] [list sg13_lv_nmos [unit_slots MSWC1]] \
-        [list sg13_lv_nmos [unit_slots MSWC2]]]] \
+    [list stack [list [list sg13_hv_nmos [unit_slots MSWC3]]]] \
+    [list stack [list [list sg13_hv_nmos [unit_slots MSWC0]] [list sg13_hv_nmos [unit_slots MSWC1]] \
+        [list sg13_hv_nmos [unit_slots MSWC2]]]] \
     {well x {{fingers sg13_lv_nmos M4 4} {fingers sg13_lv_nmos MSHIFT 1}}} \
     {lane cap CFN} {lane cap CFC} \
     [list column sg13_lv_pmos [lrange $msrc3 0 $half-1]] \

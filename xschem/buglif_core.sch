@@ -85,19 +85,19 @@ C {devices/lab_pin.sym} 6630 0 0 0 {name=l2006 lab=vcg}
 C {devices/lab_pin.sym} 6670 30 0 1 {name=l2007 lab=cgs0}
 C {devices/lab_pin.sym} 6670 0 0 1 {name=l2008 lab=VSS}
 T {1 common-gate unit of code bit 0} 6700 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6650 200 0 0 {name=MSWC0 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6650 200 0 0 {name=MSWC0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 6670 170 0 1 {name=l2009 lab=cgs0}
 C {devices/lab_pin.sym} 6630 200 0 0 {name=l2010 lab=TRIM0}
 C {devices/lab_pin.sym} 6670 230 0 1 {name=l2011 lab=IIN}
 C {devices/lab_pin.sym} 6670 200 0 1 {name=l2012 lab=VSS}
-T {switch in the source, 2u/0.3u a unit: about 0.2 mV at 1.08 V. Its leakage when off only shifts current between units} 6700 190 0 0 0.2 0.2 {}
+T {thick-oxide switch in the source, 2u/0.45u a unit as MSWS: a thin unit drew some 0.9 nA of gate current from its trim pin at ff and 85 C, 14 nA at code 15 while asleep. Its leakage when off only shifts current between units} 6700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7150 0 0 0 {name=MCGB1 l=4u w=3.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7170 -30 0 1 {name=l2013 lab=n1}
 C {devices/lab_pin.sym} 7130 0 0 0 {name=l2014 lab=vcg}
 C {devices/lab_pin.sym} 7170 30 0 1 {name=l2015 lab=cgs1}
 C {devices/lab_pin.sym} 7170 0 0 1 {name=l2016 lab=VSS}
 T {2 common-gate units of code bit 1} 7200 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7150 200 0 0 {name=MSWC1 l=0.3u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7150 200 0 0 {name=MSWC1 l=0.45u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7170 170 0 1 {name=l2017 lab=cgs1}
 C {devices/lab_pin.sym} 7130 200 0 0 {name=l2018 lab=TRIM1}
 C {devices/lab_pin.sym} 7170 230 0 1 {name=l2019 lab=IIN}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 7630 0 0 0 {name=l2022 lab=vcg}
 C {devices/lab_pin.sym} 7670 30 0 1 {name=l2023 lab=cgs2}
 C {devices/lab_pin.sym} 7670 0 0 1 {name=l2024 lab=VSS}
 T {4 common-gate units of code bit 2} 7700 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7650 200 0 0 {name=MSWC2 l=0.3u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7650 200 0 0 {name=MSWC2 l=0.45u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7670 170 0 1 {name=l2025 lab=cgs2}
 C {devices/lab_pin.sym} 7630 200 0 0 {name=l2026 lab=TRIM2}
 C {devices/lab_pin.sym} 7670 230 0 1 {name=l2027 lab=IIN}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 8130 0 0 0 {name=l2030 lab=vcg}
 C {devices/lab_pin.sym} 8170 30 0 1 {name=l2031 lab=cgs3}
 C {devices/lab_pin.sym} 8170 0 0 1 {name=l2032 lab=VSS}
 T {8 common-gate units of code bit 3} 8200 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8150 200 0 0 {name=MSWC3 l=0.3u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8150 200 0 0 {name=MSWC3 l=0.45u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 8170 170 0 1 {name=l2033 lab=cgs3}
 C {devices/lab_pin.sym} 8130 200 0 0 {name=l2034 lab=TRIM3}
 C {devices/lab_pin.sym} 8170 230 0 1 {name=l2035 lab=IIN}
