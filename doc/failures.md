@@ -213,3 +213,11 @@ With the replica fixed, the long-sleep wake at slow (copy of the extracted deck)
 ## The first wake after supply-up at slow waits for the keeper's reference
 
 With the fast charge fed only while asleep (the design), the supply-up bench on every extracted cell (`signoff sim signoff/buglif.toml powerup --samples 0`, 2026-12-25) gives `wake_supply_up` 10.5 us at tt, 8.2 us at fast and 205.8 us at slow, and `start_pd_low` 85.4, 91.4 and 155.0 us; the block stood at 358 mV when PD fell at slow, against IIN's running level of 150 mV. A copy of the slow deck that also wrote the keeper's nodes shows why. After the ramp, the reference r starts at 0.50 V and falls at about 0.6 mV per microsecond to 0.15 V at 600 us, because the only pull on r from above is MRS, one copy unit of 62 pA, against some 100 fF of the stack B units and MFR's gate; the dense stack A top a2 also comes down from 0.97 to 0.81 V over the same time. The fast charge follows r up to 358 mV by 250 us and stops there, and only MSK's half nanoampere pulls the block back. After PD falls, the block needs about 200 us to come down through 50 kOhm, and n1 sits near 1 V meanwhile. This is the fifth recorded attempt on these two rows (after the first fast charge, stack B on its own node r, MPU at ten units and the follower comparator). A fix needs r to approach its level from below after supply-up, for example a start-up window that holds r and a2 low until the bias loop has run for some tens of microseconds, since the stacks then rise on their diodes' exponential current. The two rows stay pending at slow with these figures.
+
+## The trim pins fed the power-down current through the switch gates
+
+The first `make signoff` with the redrawn power-down cell (2026-12-25, every block extracted) gave `idd_pd` 43.6 nA against 40 nA at fast, where the leakage run of the macro asleep (`tclsh tcl/review.tcl leakage`) gave 27.6 nA. The supply bench ties the trim pins to VDD through 1 kOhm, so their current counts, and the leakage run drives them from sources of their own. A copy of the fast deck that wrote the pin voltages found 1.4, 2.3, 4.2 and 8.0 nA into TRIM0 to TRIM3 at code 15: about 0.94 nA into each thin-oxide 2u/0.3u switch MSWC of the common-gate units, whose gate sits at 1.32 V over a channel near 0.22 V, and about 0.45 nA a bit into the trim's own switches. The common-gate switches are now thick oxide, 2u/0.45u as the sink switches MSWS, which gave 30.5 nA on the schematic at fast (`signoff sim signoff/buglif.toml supply --corner fast --samples 0 --schematic`). Their larger on-resistance moves IIN's spread over the codes from 0.65, 0.68 and 0.34 mV to 0.80, 0.80 and 0.54 mV at tt, slow and fast (levels record, schematic).
+
+## The 0.4 um replica unit failed M1.b
+
+MR3 at 0.4u/2u, drawn by the narrow-unit helper, failed M1.b (Metal1 space 0.18 um) in `signoff run signoff/buglif_pd.toml`, since that helper widens the contacts of units of 0.15 and 0.3 um. MR3 is now 0.5u/2.5u, the same W/L, drawn as a column unit.

@@ -8,24 +8,24 @@ The code is searched at 1.2 V and 27 C on each process and held at the corner's 
 |---|---|---|---|---|---|---|---|
 | V(n1) | 0.544 V | 0.610 V | 0.475 V | 0.583 V | 0.507 V | 0.665 V | 0.440 V |
 | V(n2) | 0.705 V | 0.857 V | 0.551 V | 0.761 V | 0.650 V | 0.825 V | 0.609 V |
-| V(n3) | 0.808 V | 0.951 V | 0.663 V | 0.869 V | 0.749 V | 0.936 V | 0.694 V |
+| V(n3) | 0.808 V | 0.951 V | 0.663 V | 0.869 V | 0.748 V | 0.936 V | 0.694 V |
 | V(n4) | 0.287 V | 0.362 V | 0.213 V | 0.311 V | 0.264 V | 0.326 V | 0.258 V |
 | V(x) | 0.569 V | 0.634 V | 0.501 V | 0.608 V | 0.530 V | 0.686 V | 0.464 V |
-| V(iin) | 0.185 V | 0.150 V | 0.223 V | 0.193 V | 0.177 V | 0.236 V | 0.133 V |
+| V(iin) | 0.185 V | 0.150 V | 0.223 V | 0.192 V | 0.177 V | 0.236 V | 0.133 V |
 | V(out) | 0.625 V | 0.785 V | 0.456 V | 0.624 V | 0.625 V | 0.675 V | 0.581 V |
-| f0, Q | 1.0062 MHz, 3.192 | 0.9890 MHz, 2.848 | 0.9739 MHz, 3.143 | 0.9889 MHz, 3.113 | 1.0213 MHz, 3.252 | 0.9841 MHz, 2.725 | 1.0186 MHz, 3.072 |
-| gm3 / (2 pi f0 C1) | 0.903 | 0.926 | 0.916 | 0.915 | 0.893 | 0.867 | 0.938 |
-| N4 / n2 at f0 | 0.626, -43.8 deg | 0.636, -43.5 deg | 0.626, -43.0 deg | 0.630, -43.5 deg | 0.622, -44.1 deg | 0.613, -44.8 deg | 0.639, -43.0 deg |
+| f0, Q | 1.0065 MHz, 3.193 | 0.9892 MHz, 2.848 | 0.9742 MHz, 3.144 | 0.9891 MHz, 3.113 | 1.0217 MHz, 3.253 | 0.9844 MHz, 2.725 | 1.0190 MHz, 3.074 |
+| gm3 / (2 pi f0 C1) | 0.903 | 0.926 | 0.915 | 0.915 | 0.893 | 0.867 | 0.938 |
+| N4 / n2 at f0 | 0.626, -43.8 deg | 0.636, -43.5 deg | 0.626, -43.0 deg | 0.630, -43.5 deg | 0.622, -44.1 deg | 0.613, -44.8 deg | 0.639, -43.1 deg |
 | M1 (1 unit) margin, current | +154 mV, 0.96 uA | +255 mV, 0.67 uA | +58 mV, 1.12 uA | +177 mV, 0.91 uA | +132 mV, 1.01 uA | +142 mV, 1.39 uA | +168 mV, 0.63 uA |
 | M2 (1 unit) margin, current | +570 mV, 0.29 uA | +752 mV, 0.25 uA | +390 mV, 0.30 uA | +626 mV, 0.29 uA | +516 mV, 0.28 uA | +657 mV, 0.39 uA | +508 mV, 0.19 uA |
 | M3 (1 unit) margin, current | +79 mV, 0.79 uA | +105 mV, 0.71 uA | +53 mV, 0.83 uA | +92 mV, 0.80 uA | +65 mV, 0.79 uA | +108 mV, 1.12 uA | +51 mV, 0.52 uA |
-| M4 (1 unit) margin, current | +521 mV, 1.07 uA | +360 mV, 0.83 uA | +690 mV, 1.20 uA | +482 mV, 1.02 uA | +560 mV, 1.11 uA | +263 mV, 1.62 uA | +770 mV, 0.68 uA |
+| M4 (1 unit) margin, current | +522 mV, 1.07 uA | +360 mV, 0.83 uA | +690 mV, 1.20 uA | +482 mV, 1.02 uA | +560 mV, 1.11 uA | +263 mV, 1.62 uA | +770 mV, 0.68 uA |
 | MSHIFT (1 unit) margin, current | +115 mV, 0.69 uA | +217 mV, 0.75 uA | +17 mV*, 0.63 uA | +136 mV, 0.75 uA | +95 mV, 0.64 uA | +100 mV, 0.85 uA | +135 mV, 0.48 uA |
-| MCG (11 units) margin, current | +250 mV, 0.79 uA | +375 mV, 0.52 uA | +121 mV, 1.13 uA | +281 mV, 0.79 uA | +220 mV, 0.79 uA | +300 mV, 0.86 uA | +221 mV, 0.69 uA |
+| MCG (11 units) margin, current | +250 mV, 0.80 uA | +375 mV, 0.52 uA | +121 mV, 1.13 uA | +281 mV, 0.80 uA | +220 mV, 0.80 uA | +300 mV, 0.87 uA | +221 mV, 0.69 uA |
 | MCGB0 (1 unit) margin, current | +250 mV, 0.07 uA | off | +121 mV, 0.10 uA | +281 mV, 0.07 uA | +220 mV, 0.07 uA | off | +221 mV, 0.06 uA |
-| MCGB1 (2 units) margin, current | off | +375 mV, 0.09 uA | off | off | off | +300 mV, 0.16 uA | off |
+| MCGB1 (2 units) margin, current | off | +375 mV, 0.09 uA | off | off | off | +299 mV, 0.15 uA | off |
 | MCGB2 (4 units) margin, current | +250 mV, 0.29 uA | off | off | +281 mV, 0.29 uA | +220 mV, 0.29 uA | off | off |
-| MCGB3 (8 units) margin, current | off | +375 mV, 0.38 uA | off | off | off | +300 mV, 0.62 uA | off |
+| MCGB3 (8 units) margin, current | off | +375 mV, 0.38 uA | off | off | off | +299 mV, 0.61 uA | off |
 | MSINKIN (11 units) margin, current | +30 mV*, 0.79 uA | +33 mV*, 0.52 uA | +27 mV*, 1.13 uA | +37 mV*, 0.79 uA | +23 mV*, 0.79 uA | +50 mV*, 0.86 uA | +10 mV*, 0.69 uA |
 | MSINKB0 (1 unit) margin, current | +30 mV*, 0.07 uA | off | +27 mV*, 0.10 uA | +37 mV*, 0.07 uA | +23 mV*, 0.07 uA | off | +10 mV*, 0.06 uA |
 | MSINKB1 (2 units) margin, current | off | +33 mV*, 0.09 uA | off | off | off | +50 mV*, 0.16 uA | off |
@@ -34,9 +34,9 @@ The code is searched at 1.2 V and 27 C on each process and held at the corner's 
 | MSRC1 (5 units) margin, current | +450 mV, 0.99 uA | +289 mV, 1.03 uA | +621 mV, 0.94 uA | +409 mV, 1.04 uA | +489 mV, 0.94 uA | +151 mV, 1.37 uA | +730 mV, 0.65 uA |
 | MSRC2 (1 unit) margin, current | +300 mV, 0.29 uA | +63 mV, 0.25 uA | +548 mV, 0.30 uA | +244 mV, 0.29 uA | +354 mV, 0.28 uA | +7 mV*, 0.39 uA | +566 mV, 0.19 uA |
 | MSINK4 (2 units) margin, current | +147 mV, 0.79 uA | +251 mV, 0.71 uA | +47 mV*, 0.83 uA | +171 mV, 0.80 uA | +124 mV, 0.79 uA | +148 mV, 1.12 uA | +153 mV, 0.52 uA |
-| MSRC3 (1 unit) margin, current | +273 mV, 1.65 uA | +35 mV*, 1.42 uA | +519 mV, 1.75 uA | +212 mV, 1.66 uA | +333 mV, 1.64 uA | -2 mV*, 2.24 uA | +535 mV, 1.11 uA |
+| MSRC3 (1 unit) margin, current | +274 mV, 1.65 uA | +35 mV*, 1.42 uA | +519 mV, 1.75 uA | +212 mV, 1.66 uA | +333 mV, 1.64 uA | -2 mV*, 2.24 uA | +535 mV, 1.11 uA |
 | MSINKX (4 units) margin, current | +429 mV, 1.76 uA | +523 mV, 1.57 uA | +334 mV, 1.83 uA | +468 mV, 1.77 uA | +390 mV, 1.74 uA | +508 mV, 2.47 uA | +359 mV, 1.16 uA |
 | MSRC (2 units) margin, current | +385 mV, 0.76 uA | +139 mV, 0.64 uA | +649 mV, 0.82 uA | +386 mV, 0.77 uA | +384 mV, 0.75 uA | +162 mV, 1.02 uA | +599 mV, 0.52 uA |
 | MFOL (1 unit) margin, current | +514 mV, 0.76 uA | +699 mV, 0.64 uA | +325 mV, 0.82 uA | +513 mV, 0.77 uA | +515 mV, 0.75 uA | +544 mV, 1.02 uA | +494 mV, 0.52 uA |
-| Common gate, units on: current, count, per unit | 1.16 uA, 16, 0.072 uA | 0.99 uA, 21, 0.047 uA | 1.24 uA, 12, 0.103 uA | 1.15 uA, 16, 0.072 uA | 1.15 uA, 16, 0.072 uA | 1.64 uA, 21, 0.078 uA | 0.76 uA, 12, 0.063 uA |
+| Common gate, units on: current, count, per unit | 1.16 uA, 16, 0.072 uA | 0.99 uA, 21, 0.047 uA | 1.24 uA, 12, 0.103 uA | 1.15 uA, 16, 0.072 uA | 1.16 uA, 16, 0.072 uA | 1.64 uA, 21, 0.078 uA | 0.76 uA, 12, 0.063 uA |
 | Input sink, units on: current, count, per unit | 1.16 uA, 16, 0.072 uA | 0.99 uA, 21, 0.047 uA | 1.24 uA, 12, 0.103 uA | 1.15 uA, 16, 0.072 uA | 1.16 uA, 16, 0.072 uA | 1.64 uA, 21, 0.078 uA | 0.76 uA, 12, 0.063 uA |
