@@ -158,7 +158,7 @@ set rows {
         {narrow sg13_hv_nmos 0.3 0.45 MKI}
         {narrow sg13_hv_nmos 0.3 0.45 MWR}
         {narrow sg13_lv_nmos 0.15 1 MBOOST}
-        {column sg13_lv_nmos 2 0.5 MPF}
+        {column sg13_lv_nmos 1 0.5 MPF}
         {capacitor CW 3 3}
     }
 }

@@ -221,3 +221,7 @@ The first `make signoff` with the redrawn power-down cell (2026-12-25, every blo
 ## The 0.4 um replica unit failed M1.b
 
 MR3 at 0.4u/2u, drawn by the narrow-unit helper, failed M1.b (Metal1 space 0.18 um) in `signoff run signoff/buglif_pd.toml`, since that helper widens the contacts of units of 0.15 and 0.3 um. MR3 is now 0.5u/2.5u, the same W/L, drawn as a column unit.
+
+## The wider sink line precharge moved the tone when the wake window closed
+
+With MPF at 2u/0.5u and the thick-oxide switches, `make signoff` (2026-12-25, every block extracted) gave `wake_long_sleep` 62.8 us at fast. A copy of that deck which wrote the lines showed vbnqf held at 0.273 V within the wake window against 0.244 V after it: MPF's current at the level, through the sink line's filter resistor, held the line 29 mV high, and when the window closed near 60 us IIN moved by 12 mV and the tone by 1.3 dB. In copies of the fast and slow decks with only MPF's width changed, 1u/0.5u gave 5.1 us at fast (0.6 dB at the window's end) and 10.8 us at slow, and 1.5u/0.5u 6.1 and 9.2 us. MPF is now 1u/0.5u.
