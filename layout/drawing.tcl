@@ -183,7 +183,12 @@ proc side_nets {slots} {
 proc kit_cells {file args} {
     global env
     set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    # The kit's PCell library writes each module's code into the temporary folder under a fixed name,
+    # so drawings that run side by side (make -j, the fault builds of a sign-off) each get a folder of their own
+    set env(TMPDIR) [file normalize pycell-[pid]]
+    file mkdir $env(TMPDIR)
     exec $python - $file {*}$args << $::kit_script
+    file delete $env(TMPDIR)
     gds readonly true
     gds read $file
     load $::layout_cell

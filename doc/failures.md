@@ -200,7 +200,7 @@ With the n2 and n3 line feeds cascoded from VBNC, f0 at a held code still moved 
 | 8 | MLP2 1.5u/16u, or M2 0.6u/2u | Q 2.51 at slow, or MSINK4 29 mV at ff and 85 C |
 | 9 | MLP2 1.2u/13u, MLPC 19.8u/4u, MSHIFT 4u/4u, bias PMOS 8u/16u | span 4.91 % at tt, 2.87 % at ss, 6.42 % at ff; f0 at the searched code 1.0107, 0.97625 and 0.95685 MHz at tt, slow and fast |
 
-Attempt 9 is the design, with the bias PMOS pair later made 4u/8u so that the bias starts within a microsecond at slow. With that pair, the drift record of 2026-12-25 (`tclsh tcl/review.tcl drift`, schematic, in the runs folder) gives spans of 4.50 % at tt, 3.21 % at ss and 6.52 % at ff at codes 5, 10 and 1. MLP2's share of the n1 source line now falls with temperature, so M1 gains current as it warms. What remains is the fall of gm2 in moderate inversion and about 1.9 % from the supply. M2 in weak inversion would remove most of it, but MSINK4's headroom at ff and 85 C (50 mV) does not allow it without a VBN unit of lower saturation voltage. The 3 % aim is missed at tt and ff and stands in the pending list. The binding 8 % holds at every corner.
+Attempt 9 is the design, with the bias PMOS pair later made 4u/8u so that the bias starts within a microsecond at slow. With that pair, the drift record of 2026-12-25 (`tclsh tcl/review.tcl drift`, schematic, in the runs folder) gives spans of 4.53 % at tt, 3.21 % at ss and 6.54 % at ff at codes 5, 10 and 1. MLP2's share of the n1 source line now falls with temperature, so M1 gains current as it warms. What remains is the fall of gm2 in moderate inversion and about 1.9 % from the supply. M2 in weak inversion would remove most of it, but MSINK4's headroom at ff and 85 C (50 mV) does not allow it without a VBN unit of lower saturation voltage. The 3 % aim is missed at tt and ff and stands in the pending list. The binding 8 % holds at every corner.
 
 ## The n2 boost loaded the tone's troughs within the wake window
 
@@ -225,3 +225,7 @@ MR3 at 0.4u/2u, drawn by the narrow-unit helper, failed M1.b (Metal1 space 0.18 
 ## The wider sink line precharge moved the tone when the wake window closed
 
 With MPF at 2u/0.5u and the thick-oxide switches, `make signoff` (2026-12-25, every block extracted) gave `wake_long_sleep` 62.8 us at fast. A copy of that deck which wrote the lines showed vbnqf held at 0.273 V within the wake window against 0.244 V after it: MPF's current at the level, through the sink line's filter resistor, held the line 29 mV high, and when the window closed near 60 us IIN moved by 12 mV and the tone by 1.3 dB. In copies of the fast and slow decks with only MPF's width changed, 1u/0.5u gave 5.1 us at fast (0.6 dB at the window's end) and 10.8 us at slow, and 1.5u/0.5u 6.1 and 9.2 us. MPF is now 1u/0.5u.
+
+## Two fault builds drew side by side and one lost its kit code
+
+Two sign-off runs of `signoff/buglif.toml` on 2026-12-25 ended in SIGNOFF FAIL because one fault's build wrote no GDS: first the C2 fault's core, then the start-up fault's bias. The two faults build `make netlist layout` in copies of their own at the same time. The drawing scripts call the kit's PCell library for the isolbox and the resistor implants, and that library writes each module's preprocessed code to `via_stack_code_pre.py` and the like in the temporary folder, loads it and deletes it, so a second drawing can lose the file under the first (read in the library's `__init__.py`). The helper that calls the library now gives each drawing a temporary folder of its own; `layout/compare.py` finds the core and the bias the same on every layer before and after.
