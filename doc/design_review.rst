@@ -144,9 +144,9 @@ The plan for the drawing and the model was read against the specification and th
    * - D2
      - A keeper from a replica at leakage current misses the active level of IIN, which moves from 0.19 to 0.35 V over the corners, by far more than the 10 mV that a fast wake needs. After supply-up, the block needs milliseconds to charge.
      - major
-     - The keeper of S1, with its reference started by MST while st is low. The held level is within 10 mV at every corner and crossing, ``wake_cold_us`` is a row at every corner, and the supply-up run gives the dwell that the datasheet states.
+     - The keeper of S1, with its reference started by MST while st is low. ``wake_cold_us`` is a row at every corner, and the supply-up run gives the dwell that the datasheet states. The held level was within 10 mV at every corner and crossing before the input stage was switched; with the keeper's reference of today it lies 0.5 to 18.6 mV below the running level (keeper record of 2026-12-25, schematic).
      - row ``wake_long_sleep``; runs ``tclsh tcl/review.tcl keeper`` and ``supplyup``
-     - met
+     - row met at tt, slow and fast; held level open beyond 10 mV at four of nine points, pending as ``keeper-level``
    * - D3
      - A halved C2 judged on the filter rows does not show that the model moved, because the trim search hides much of it and a model that takes C2 from the circuit follows it.
      - major
@@ -165,3 +165,55 @@ The plan for the drawing and the model was read against the specification and th
      - ``layout/rules.py`` fails on a missing GDS and on a cell in which it finds no N+ area or no substrate tie. Its tests draw small layouts at run time on both sides of each limit (a tie at 19.5 and 20.5 um, Metal1 of 0.31 um at 0.21 and 0.23 um, Metal2 of 0.40 um at 0.23 and 0.25 um, a wide line at 0.55 and 0.65 um).
      - ``make rules``; ``tests/rules.test``
      - met
+
+Review of the drawn cells
+-------------------------
+
+With every block drawn and extracted, the netlists and waveforms were read at the corners and crossings. The plan's section "Review of the drawn cells" lists five findings; a sixth, IIN's level against the code, came from the same reading. Each case below gives the failing case, its severity, the fix and the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - E1
+     - The core holds a stuck state while the 1 nF DC block lies far below its level (n1, N4 and IIN at 0.1 to 0.18 V, n2 at VDD). After supply-up the keeper took 10.6 ms at slow to charge the block, a wake before then took 140 us at tt and 270 us at slow (extracted, code 12), and with PD low through the ramp the working state came after 220 us at tt and 400 us at slow.
+     - major
+     - The keeper's comparator drives a fast charge of about a microampere (MKF) while IIN lies some 3 mV or more below the reference r and the macro is asleep. r is a quiet copy of IIN's running level on its own node, so the block charges no stack. Two rows of the project's own time the first wake after supply-up and a start with PD low.
+     - rows ``wake_supply_up`` and ``start_pd_low`` (supply-up bench)
+     - met at tt and fast (11.0 us and 85.3 us and 8.2 us and 91.9 us); open at slow (222.2 us and 155.0 us against 15 and 100 us, make signoff of 2026-12-25, extracted), where the reference r settles from above at 0.6 mV/us after the ramp and the fast charge follows it; pending
+   * - E2
+     - f0 rose 5.9 % from 1.08 to 1.32 V at ss and 85 C (code 9, schematic), because the feeds of the n2, n3 and input sink lines (ML22, ML32, MLN1) had drains that follow VDD.
+     - major
+     - ML22 and ML32 are cascoded from the trim's cascode line VBNC, MLN1 has a cascode at the drain voltage of the trim's input units, and MLP2, which sets the n1 source line, is cascoded on vcg.
+     - run ``tclsh tcl/review.tcl drift``; row ``f0_fine``; ``make crossings``
+     - f0_fine met at tt, slow and fast (0.996, 0.974 and 0.979 MHz, make signoff of 2026-12-25, extracted); the 3 % aim over supply and temperature is missed (spans 4.53, 3.21 and 6.54 % at tt, ss and ff, schematic drift record of 2026-12-25); pending as ``f0-drift``
+   * - E3
+     - f0 fell 10.5 % from -40 to 85 C at ss and 1.08 V (code 12, extracted), and the schematic crossing at ss, 1.08 V and 85 C missed the binding row (0.9175 MHz): gm2 and gm3 fall in moderate inversion while the constant-gm bias holds only weak-inversion devices.
+     - major
+     - M2 towards weak inversion was tried three times and each time took MSINK4's headroom at ff and 85 C below 50 mV (design failures, "f0 drifted 11 to 13 % over supply and temperature"). Instead MLP2's share of the n1 source line falls with temperature, so M1 gains current as it warms and makes up most of gm2's fall.
+     - ``make crossings`` on extracted cells; ``make mismatch`` on extracted cells
+     - f0 met within 5 % at all ten crossings, 0.964 to 1.034 MHz (crossings record of 2026-12-25, extracted cells), and inside the binding row in all 90 mismatch samples, 0.938 to 1.076 MHz (mismatch record, extracted cells). At ss, 1.08 V and 85 C, Q falls to 2.29 and the noise rises to 3.008 pA/rtHz, outside the limits that the specification states at its three corners; pending as ``crossing-ss-hot-low``
+   * - E4
+     - The macro drew 16.1 uA at tt and the searched code against the specification's description of about 12 uA.
+     - minor
+     - The trim's input units halve its DAC, one VBP feed and one master unit halve the VBP branch, the bias runs one unit per branch, the buffer's source is two VBP units, and the wake helpers run only within the wake window. An own row, ``idd_nominal``, holds the supply current at the searched code at tt to 12 uA.
+     - row ``idd_nominal``
+     - met (9.59 uA at tt and code 7, make signoff of 2026-12-25, extracted; the power-down current is 30.5 nA at fast in the same run)
+   * - E5
+     - The bias start-up pull-up (MXUP, MXUP2) carried 0.29 uA, 58 % of IREF, where its note called it far weaker than its pull-down.
+     - minor
+     - The pull-up is gated by MXSENSE and MXSINK, so it carries leakage once the bias runs, and a stopped bias is still no DC solution.
+     - rows ``startup``, ``idd_nominal`` and the bias reference current of ``signoff/buglif_bias.toml``
+     - met
+   * - E6
+     - IIN's DC level followed the saturation voltage of the input sink, whose density followed 11 + code: 223.8 to 296.6 mV from code 0 to 15 at tt (extracted). A code change moved the level that the 1 nF block must follow through 50 kOhm, about 70 us, with f0 off by some 0.36 % per mV meanwhile.
+     - major
+     - The common-gate device and the input sink are built of switched units, so the input stage runs at one current density at every code, and the keeper's reference no longer follows the code (stack B is fed by one fixed copy unit).
+     - run ``tclsh tcl/review.tcl levels``; row ``wake_long_sleep``
+     - met: IIN within 0.65, 0.68 and 0.34 mV over the 16 codes at tt, slow and fast (schematic, record of 2026-12-25)

@@ -22,60 +22,61 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
 
 ## Results
 
-The figures below come from the run `make signoff` of 2026-12-24 (`signoff run` on every configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 2 at fast. Every configuration ends in SIGNOFF PASS.
+The figures below come from the run `make signoff` of 2026-12-25 (`signoff run` on every configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list; the five cell configurations end in SIGNOFF PASS.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| f0 after trim | 0.92 to 1.08 MHz | 1.015 | 1.029 | 0.950 | extracted layout | met |
-| f0 after trim, stretch | 0.95 to 1.05 MHz | 1.015 | 1.029 | 0.94995 | extracted layout | missed at fast by 0.05 kHz, pending |
-| Q | 2.5 to 3.8 | 3.13 | 3.27 | 2.74 | extracted layout | met |
-| Q, 30 mismatch samples at tt | 2.5 to 3.8 | 3.00 to 3.22 | | | extracted layout | met |
-| Peak transimpedance | 86 dBohm or more | 102.5 | 102.4 | 102.0 | extracted layout | met |
-| Input-referred noise at f0 | 3 pA/rtHz or less | 2.47 | 2.16 | 2.73 | extracted layout | met |
-| Wake-up from PD after 100 us asleep | 15 us or less | 6.9 | 9.2 | 5.3 | extracted layout | met |
-| Wake-up after a sleep of any length | 15 us or less | 6.4 | 8.3 | 5.3 | extracted layout | met |
-| Active supply current, code 15 | 24 uA or less | 22.0 | | | extracted layout | met |
-| Power-down current | 40 nA or less | | | 23.2 | extracted layout | met |
-| THD, 100 nA at f0, stretch | -30 dBc or better | -33.2 | -30.3 | -38.3 | extracted layout | met |
-| Tone at f0 after a wake, typical | 2 mV or more | 13.4 | | | extracted layout | met |
-| Tone at f0 after a wake | 2 mV or more | 13.4 | 14.6 | 11.3 | extracted layout | met |
-| Ringing 10 us after a step | -40 dB or less | -72.3 | -65.7 | -79.2 | extracted layout | met |
-| Bias start-up | 5 us or less | 0.27 | 0.49 | 0.17 | extracted layout | met |
-| Model against transistors, gap of the peaks at code 6 | 1 dB or less | 0.038 | 0.047 | 0.030 | model against extracted layout | met |
-| Model Q at code 6 (`model_q`, own row) | 2.5 to 3.8 | 3.12 | 3.15 | 2.89 | model | met |
-| Core Q alone, ideal line currents | 2.5 to 3.8 | 3.16 | 3.29 | 2.90 | extracted core (`signoff/buglif_core.toml`) | met |
-| Trim current, code 15 over code 0 | 2.293 to 2.435 | 2.348 | 2.350 | 2.346 | extracted trim (`signoff/buglif_trim.toml`) | met |
-| Buffer gain into 0.5 pF at 1 MHz | 0.891 or more | 0.989 | 0.990 | 0.988 | extracted buffer (`signoff/buglif_buf.toml`) | met |
-| Bias reference current | 0.471 to 0.529 uA | 0.500 | | | extracted bias (`signoff/buglif_bias.toml`) | met |
-| Power-down cell asleep, code 15 | 20 nA or less | | | 12.5 | extracted power-down cell (`signoff/buglif_pd.toml`) | met |
+| f0 after trim | 0.92 to 1.08 MHz | 0.996 | 0.974 | 0.979 | extracted layout | met |
+| f0 after trim, stretch | 0.95 to 1.05 MHz | 0.996 | 0.974 | 0.979 | extracted layout | met |
+| Q | 2.5 to 3.8 | 3.07 | 2.79 | 2.99 | extracted layout | met |
+| Q, 30 mismatch samples at tt | 2.5 to 3.8 | 2.95 to 3.26 | | | extracted layout | met |
+| Peak transimpedance | 86 dBohm or more | 101.9 | 101.2 | 101.8 | extracted layout | met |
+| Input-referred noise at f0 | 3 pA/rtHz or less | 2.57 | 2.15 | 2.94 | extracted layout | met |
+| Wake-up from PD after 100 us asleep | 15 us or less | 5.5 | 11.8 | 6.1 | extracted layout | met |
+| Wake-up after a sleep of any length | 15 us or less | 7.5 | 10.8 | 5.6 | extracted layout | met |
+| Wake-up after supply-up, PD falling 500 us after the ramp (`wake_supply_up`, own row) | 15 us or less | 11.0 | 222.2 | 8.2 | extracted layout | missed at slow, pending |
+| Start with PD low after supply-up (`start_pd_low`, own row) | 100 us or less | 85.3 | 155.0 | 91.9 | extracted layout | missed at slow, pending |
+| Active supply current, code 15 | 24 uA or less | 13.0 | | | extracted layout | met |
+| Supply current at the searched code (`idd_nominal`, own row) | 12 uA or less | 9.59 | | | extracted layout | met |
+| Power-down current, code 15 | 40 nA or less | | | 30.5 | extracted layout | met |
+| THD, 100 nA at f0, stretch | -30 dBc or better | -32.6 | -27.4 | -37.2 | extracted layout | missed at slow, pending |
+| Tone at f0 after a wake, typical | 2 mV or more | 12.6 | | | extracted layout | met |
+| Tone at f0 after a wake | 2 mV or more | 12.6 | 12.6 | 11.9 | extracted layout | met |
+| Ringing 10 us after a step | -40 dB or less | -67.2 | -64.3 | -71.1 | extracted layout | met |
+| Bias start-up | 5 us or less | 0.22 | 1.23 | 0.15 | extracted layout | met |
+| Model against transistors, gap of the peaks at code 6 | 1 dB or less | 0.042 | 0.032 | 0.043 | model against extracted layout | met |
+| Model Q at code 6 (`model_q`, own row) | 2.5 to 3.8 | 3.04 | 2.52 | 3.20 | model | met |
+| Core Q alone, ideal line currents | 2.5 to 3.8 | 3.07 | 2.69 | 2.95 | extracted core (`signoff/buglif_core.toml`) | met |
+| Trim current, code 15 over code 0 | 2.293 to 2.435 | 2.345 | 2.348 | 2.343 | extracted trim (`signoff/buglif_trim.toml`) | met |
+| Buffer gain into 0.5 pF at 1 MHz | 0.891 or more | 0.985 | 0.988 | 0.981 | extracted buffer (`signoff/buglif_buf.toml`) | met |
+| Bias reference current | 0.471 to 0.529 uA | 0.497 | | | extracted bias (`signoff/buglif_bias.toml`) | met |
+| Power-down cell asleep, code 15 | 20 nA or less | | | 15.1 | extracted power-down cell (`signoff/buglif_pd.toml`) | met |
 
-The supply current at the code searched at tt (code 7) is 16.1 uA, read from the operating point of the trim bench's response run at tt in the same run, against about 12 uA in the specification's description. The planted faults are caught: the start-up device left open in the bias (row `startup`), C2 drawn at half its area in the core (row `model_q`, where the model's Q rises to 4.25 at tt, 4.37 at slow and 3.70 at fast in the fault's run), and a crossed unit in the core and in the trim mirror (LVS of their own configurations). Buglif has no logic, so there is no logic bench, OpenROAD flow or logic fault.
+The planted faults are caught: the start-up device left open in the bias (row `startup`), C2 drawn at half its area in the core (row `model_q`), and a crossed unit in the core and in the trim mirror (LVS of their own configurations). Buglif has no logic, so there is no logic bench, OpenROAD flow or logic fault.
 
-The model's gaps to the transistors at code 6 (`doc/runs/model.md`, from the same run) are 0.03 to 0.05 dB in peak, -0.08 to -0.12 % in f0 and 0.7 to 0.9 % in Q. Its parameters come from block runs at each corner: the admittances of the core's nodes at 1 MHz at its operating point, the cap_cmim instances of the netlist, the buffer alone into 0.5 pF and the wake transient at code 6. The model's wake time equals the macro's by construction, since tau_wake is set from the macro's settling time.
+`signoff/pending` lists what is still open, with the figures: the two supply-up rows at slow, where the keeper's reference settles from above after the ramp and the fast charge of the DC block follows it (five attempts in `doc/failures.md`); the stretch row of THD at slow; the aim of 3 % for f0 over supply and temperature at a fixed code (4.53 %, 3.21 % and 6.54 % at tt, ss and ff, schematic drift record); the keeper's held level, which lies up to 18.6 mV off IIN's running level at ss and 85 C against the 10 mV of the plan (schematic keeper record); a Q of 2.29 and noise of 3.008 pA/rtHz at the crossing of ss, 1.08 V and 85 C (crossings record, extracted cells), outside the limits that the specification states at its three corners; and the area of the five cells against the plan's target.
 
-`signoff/pending` lists what is still open: the stretch row of f0 within 5 % at fast (0.94995 MHz, the search at 27 C picks code 2 and f0 falls by 2.8 % to 85 C and 1.32 V), and the area of the macro against the plan's target of 0.015 mm^2.
-
-The mismatch runs at slow, fast and ff at -40 C (`make mismatch`, schematic netlists, 30 samples each) are in `doc/runs/mismatch.md` (every sample gives figures, one at slow with its operating point at a relative tolerance of 1e-3, and f0 reaches 1.112 MHz at ff and -40 C, a point that the specification does not state), the crossings (`make crossings`, schematic) in `doc/runs/crossings.md`, and the review runs (`make review`, schematic) in `doc/runs/`. The crossings run gives f0 of 0.918 MHz at ss, 1.08 V and 85 C with the code searched on the schematic, below the 0.92 MHz limit, which the specification states at tt, slow and fast only. The review table is `doc/design_review.rst`, the design failures are in `doc/failures.md`, and the datasheet is `doc/datasheet.md`.
+Records outside the sign-off, each naming its netlists in its header: the mismatch runs at slow, fast and ff at -40 C (`make mismatch CELLS_FROM=build/extracted`, extracted cells, 30 samples each) in `doc/runs/mismatch.md`, where every sample finds its code, f0 lies between 0.938 and 1.076 MHz and Q between 2.505 and 3.249; the crossings (`make crossings CELLS_FROM=build/extracted`, extracted cells) in `doc/runs/crossings.md`; IIN's level against the code (`tclsh tcl/review.tcl levels`, schematic) in `doc/runs/iin_level.md`, within 0.80, 0.80 and 0.54 mV over the 16 codes at tt, slow and fast; and the other review runs (`make review`, schematic) in `doc/runs/`. The review table is `doc/design_review.rst`, the design failures are in `doc/failures.md`, and the datasheet is `doc/datasheet.md`.
 
 | Drawn cell | Area | Drawing script |
 |---|---|---|
-| buglif_core | 24,003 um^2 | `layout/buglif_core.tcl` |
-| buglif_trim | 4,044 um^2 | `layout/buglif_trim.tcl` |
-| buglif_bias | 12,665 um^2 | `layout/buglif_bias.tcl` |
-| buglif_buf | 555 um^2 | `layout/buglif_buf.tcl` |
-| buglif_pd | 44,692 um^2 | `layout/buglif_pd.tcl` |
+| buglif_core | 36,652 um^2 | `layout/buglif_core.tcl` |
+| buglif_trim | 4,599 um^2 | `layout/buglif_trim.tcl` |
+| buglif_bias | 10,671 um^2 | `layout/buglif_bias.tcl` |
+| buglif_buf | 492 um^2 | `layout/buglif_buf.tcl` |
+| buglif_pd | 33,069 um^2 | `layout/buglif_pd.tcl` |
 
-The five cells take 85,959 um^2 in all, against the plan's target of 0.015 mm^2 for the whole macro, and they are not yet placed together in one layout, so the macro has no bounding box of its own. `doc/layout.md` describes the drawings.
+The areas are those that `signoff run` reports for each cell's configuration in the same run. The five cells take 85,484 um^2 in all, against the plan's target of 0.015 mm^2 for the whole macro, and they are not yet placed together in one layout, so the macro has no bounding box of its own. `doc/layout.md` describes the drawings.
 
 ### Exceptions
 
 - The core's LVS does not compare the well diodes of the isolated p-wells of M1 and of M4 with MSHIFT, because signoff's netlist reader does not know the kit's `isolbox`. The wells are ports of the core (n1 and x), and the kit's `isolbox` models at the drawn sizes sit in `spice/buglif.spice`, so every bench simulates the diodes.
 - At slow, no DC operating point with PD high converges on the extracted core. The wake bench then takes the state after a sleep of 1 s, checked to have settled, as the state of a long sleep, and prints which state it used.
-- At slow with every block extracted, Newton finds no operating point at a relative tolerance of 1e-4. The function, step and THD decks run at ngspice's default of 1e-3, and the response bench falls back to 1e-3 after its other ways and prints the tolerance that it met.
+- Where Newton finds no operating point, the function, step and THD decks fall back to ngspice's transient operating point run for 3 ms, so that the DC block reaches its level, and the response bench falls back to a relative tolerance of 1e-3 after its other ways and prints the tolerance that it met. Every deck prints 15 digits, since ngspice places some time points femtoseconds apart.
 
 ### Condition of use
 
-After the supply comes up, hold PD high until the input's DC block has charged to its level: 9.4 ms at tt, 10.6 ms at slow and 3.3 ms at fast for the 1 nF block of the testbench (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake before then takes up to 170 us at tt. Once charged, the keeper holds the block through a sleep of any length.
+After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt and 8.2 us at fast but 222 us at slow (supply-up bench, extracted), and a start with PD low through the ramp takes 85 to 155 us. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A receiver that needs its first wake within 15 us at every corner holds PD high for 25 ms after supply-up. Once charged, the keeper holds the block through a sleep of any length.
 
 ## Running it
 
@@ -107,4 +108,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone took 16 minutes (2026-12-24), with every block drawn and extracted.
+It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it.

@@ -29,32 +29,34 @@ A constant-gm beta multiplier on rppd sets the reference current, so every gm fo
 
 ## Choosing the trim code
 
-Choose the code at 1.2 V and 27 C for your process corner, and hold it across supply and temperature. In the sign-off run the search gave 7 at tt, 12 at ss with wcs rppd and cap_cmim, and 2 at ff with bcs rppd and cap_cmim. Each code step moves f0 by about 4 % at tt. The plot `trim_codes.png` shows f0 of every code that the search ran at each process.
+Choose the code at 1.2 V and 27 C for your process corner, and hold it across supply and temperature. In the sign-off run of 2026-12-25 (extracted cells) the search gave 7 at tt, 12 at ss with wcs rppd and cap_cmim, and 3 at ff with bcs rppd and cap_cmim; on the schematics it gives 5, 10 and 1 (`doc/trim_codes.md`). Each code step moves f0 by about 4 % at tt. The plot `trim_codes.png` shows f0 of every code that the search ran at each process.
 
 ## Characteristics
 
-Slow is ss at 1.08 V and -40 C with wcs rppd and cap_cmim, fast is ff at 1.32 V and 85 C with bcs ones. Every figure in this table is from extracted layout in the sign-off run.
+Slow is ss at 1.08 V and -40 C with wcs rppd and cap_cmim, fast is ff at 1.32 V and 85 C with bcs ones. Every figure in this table is from extracted layout in the sign-off run of 2026-12-25 (`make signoff`).
 
 | Parameter | Condition | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|---|
-| f0 | code held from 27 C and 1.2 V | 0.92 to 1.08 | 1.015 | 1.029 | 0.950 | MHz |
-| Q | | 2.5 to 3.8 | 3.13 | 3.27 | 2.74 | |
-| Q, 30 mismatch samples | tt | 2.5 to 3.8 | 3.00 to 3.22 | | | |
-| Peak transimpedance | OUT over source current | 86 or more | 102.5 | 102.4 | 102.0 | dBohm |
-| Input-referred noise at f0 | source resistor included, .noise | 3 or less | 2.47 | 2.16 | 2.73 | pA/rtHz |
-| Wake-up | after 100 us asleep, PD falling to a tone within 1 dB | 15 or less | 6.9 | 9.2 | 5.3 | us |
-| Wake-up | after a sleep of any length | 15 or less | 6.4 | 8.3 | 5.3 | us |
-| Tone at OUT | 100 nA at f0 after a wake | 2 or more | 13.4 | 14.6 | 11.3 | mV |
-| Ringing | 10 us after an input step, against its first peak | -40 or less | -72.3 | -65.7 | -79.2 | dB |
-| Bias start-up | after a 100 us supply ramp and after PD falls | 5 or less | 0.27 | 0.49 | 0.17 | us |
-| THD | 100 nA peak at f0 (stretch) | -30 or better | -33.2 | -30.3 | -38.3 | dBc |
-| Supply current | code 15 | 24 or less | 22.0 | | | uA |
-| Supply current | code 7, the code searched at tt | | 16.1 | | | uA |
-| Power-down current | | 40 or less | | | 23.2 | nA |
+| f0 | code held from 27 C and 1.2 V | 0.92 to 1.08 | 0.996 | 0.974 | 0.979 | MHz |
+| Q | | 2.5 to 3.8 | 3.07 | 2.79 | 2.99 | |
+| Q, 30 mismatch samples | tt | 2.5 to 3.8 | 2.95 to 3.26 | | | |
+| Peak transimpedance | OUT over source current | 86 or more | 101.9 | 101.2 | 101.8 | dBohm |
+| Input-referred noise at f0 | source resistor included, .noise | 3 or less | 2.57 | 2.15 | 2.94 | pA/rtHz |
+| Wake-up | after 100 us asleep, PD falling to a tone within 1 dB | 15 or less | 5.5 | 11.8 | 6.1 | us |
+| Wake-up | after a sleep of any length | 15 or less | 7.5 | 10.8 | 5.6 | us |
+| Wake-up | first wake, PD falling 500 us after a 100 us supply ramp | 15 or less | 11.0 | 222.2 | 8.2 | us |
+| Start | PD low through a 100 us supply ramp, from the end of the ramp | 100 or less | 85.3 | 155.0 | 91.9 | us |
+| Tone at OUT | 100 nA at f0 after a wake | 2 or more | 12.6 | 12.6 | 11.9 | mV |
+| Ringing | 10 us after an input step, against its first peak | -40 or less | -67.2 | -64.3 | -71.1 | dB |
+| Bias start-up | after a 100 us supply ramp and after PD falls | 5 or less | 0.22 | 1.23 | 0.15 | us |
+| THD | 100 nA peak at f0 (stretch) | -30 or better | -32.6 | -27.4 | -37.2 | dBc |
+| Supply current | code 15 | 24 or less | 13.0 | | | uA |
+| Supply current | code 7, the code searched at tt | 12 or less | 9.59 | | | uA |
+| Power-down current | code 15 | 40 or less | | | 30.5 | nA |
 
-The supply current at code 7 is read from the operating point of the trim bench's response run at tt, against about 12 uA in the specification's description. The stretch row of f0 within 5 % is missed at fast by 0.05 kHz (0.94995 MHz), because the search at 27 C picks code 2 there and f0 falls by 2.8 % towards 85 C and 1.32 V.
+The supply current at code 7 is read from the operating point of the trim bench's response run at tt. The first wake after supply-up and the start with PD low miss at slow, and THD misses its stretch limit at slow; all three stand in the project's pending list.
 
-Q ranged from 2.84 to 3.60 over 30 mismatch samples at each of slow, fast and ff at -40 C (`make mismatch`, schematic, in `doc/runs/mismatch.md`). In that run f0 at ff and -40 C reached 1.112 MHz, above 1.08 MHz, at the code searched at 27 C. The crossings outside these corners are in `doc/runs/crossings.md` (schematic). At ss, 1.08 V and 85 C, f0 falls to 0.918 MHz there, so a part that runs hot at low supply needs the next code. The largest noise sources at the fast corner are in `doc/runs/noise_fast.md` (schematic).
+Q ranged from 2.505 to 3.249 and f0 from 0.938 to 1.076 MHz over 30 mismatch samples at each of slow, fast and ff at -40 C (`make mismatch`, extracted cells, in `doc/runs/mismatch.md`). The crossings outside these corners are in `doc/runs/crossings.md` (extracted cells). f0 stays between 0.964 and 1.034 MHz at all ten crossings; at ss, 1.08 V and 85 C, Q falls to 2.29 and the noise rises to 3.01 pA/rtHz. The largest noise sources at the fast corner are in `doc/runs/noise_fast.md` (schematic).
 
 ![Transimpedance at tt, slow and fast](transimpedance.png)
 
@@ -64,9 +66,9 @@ Q ranged from 2.84 to 3.60 over 30 mismatch samples at each of slow, fast and ff
 
 ## Power-down and wake
 
-While PD is high, every branch is cut, OUT is held at VSS, and a keeper of a few nanoamperes holds IIN within 10 mV of its running level (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending boosts bring n2 and the filtered bias lines back to their levels, and the tone at OUT is within 1 dB of its settled amplitude after the wake-up times of the table.
+While PD is high, every branch is cut, OUT is held at VSS, and a keeper of a few nanoamperes holds IIN near its running level, 0.5 to 18.6 mV below it over the nine points of the keeper record (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending helpers bring n2, the sink line and the filtered source lines back to their levels within a wake window of some tens of microseconds, and the tone at OUT is within 1 dB of its settled amplitude after the wake-up times of the table.
 
-After the supply comes up, hold PD high until the DC block has charged: 9.4 ms at tt, 10.6 ms at slow and 3.3 ms at fast for a 1 nF block (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A wake with the block 100 mV away from its level takes 105 to 142 us at tt, and 170 us with a block never charged (`doc/runs/long_sleep.md`, schematic).
+After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after the ramp, the first wake takes 11.0 us at tt and 8.2 us at fast, but 222 us at slow, where the keeper's reference settles from above and the block is charged too high. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`), so hold PD high for 25 ms after supply-up where the first wake must meet 15 us at every corner. The wakes with the block held off its level are in `doc/runs/long_sleep.md` (schematic).
 
 ![Wake after 100 us asleep](wake.png)
 

@@ -10,13 +10,13 @@ $PYTHON_EXE layout/compare.py before/buglif_core.gds build/layout/buglif_core.gd
 
 | Cell | Drawing script | Configuration | Area |
 |---|---|---|---|
-| buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 36,359 um^2 (438.0 x 83.0 um) |
-| buglif_trim | `layout/buglif_trim.tcl` | `signoff/buglif_trim.toml` | 4,044 um^2 (55.1 x 73.4 um) |
-| buglif_bias | `layout/buglif_bias.tcl` | `signoff/buglif_bias.toml` | 12,665 um^2 (171.8 x 73.7 um) |
-| buglif_buf | `layout/buglif_buf.tcl` | `signoff/buglif_buf.toml` | 555 um^2 (32.2 x 17.2 um) |
-| buglif_pd | `layout/buglif_pd.tcl` | `signoff/buglif_pd.toml` | 32,736 um^2 (277.7 x 117.9 um) |
+| buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 36,652 um^2 (444.4 x 82.4 um) |
+| buglif_trim | `layout/buglif_trim.tcl` | `signoff/buglif_trim.toml` | 4,599 um^2 (62.6 x 73.5 um) |
+| buglif_bias | `layout/buglif_bias.tcl` | `signoff/buglif_bias.toml` | 10,671 um^2 (195.6 x 54.5 um) |
+| buglif_buf | `layout/buglif_buf.tcl` | `signoff/buglif_buf.toml` | 492 um^2 (32.2 x 15.3 um) |
+| buglif_pd | `layout/buglif_pd.tcl` | `signoff/buglif_pd.toml` | 33,069 um^2 (277.7 x 119.1 um) |
 
-The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for the bias, the buffer and the power-down cell. The five cells take 86,359 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone takes more than a third of it, because its keeper reference holds two 260 um and one 200 um gate and the fast charge of the DC block one of 80 um, each drawn as one unit.
+The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for each cell's configuration (sign-off run of 2026-12-25). The five cells take 85,484 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone takes more than a third of it, because its keeper reference holds two 260 um and one 200 um gate and the fast charge of the DC block one of 80 um, each drawn as one unit.
 
 Every drawn cell has its layout key in `signoff/buglif.toml`, so every row of the macro simulates its extracted netlist (capacitance only), and its schematic carries no wire loads. Each also has a configuration of kind analog of its own with DRC, LVS, extraction and one row on the block alone. `make rules` measures LU.b and the wide-line spacing on every drawn cell.
 
@@ -66,7 +66,7 @@ The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` mod
 | Figure | Value | Run |
 |---|---|---|
 | DRC, LVS and extraction | pass | `signoff run signoff/buglif_core.toml` |
-| Area | 36,359 um^2 (438.0 x 83.0 um) | the same |
+| Area | 36,652 um^2 (444.4 x 82.4 um) | the same |
 | Wiring capacitance | 2,841 fF in all | the same |
 | Farthest N+ from a substrate tie (LU.b) | 17.86 um | `make rules` |
 | Wide-line spacing rules | pass | the same |

@@ -7,10 +7,10 @@ While asleep the keeper holds the block at 0.1780 V, -7.13 mV from the working l
 
 | DC block at wake | Start | Wake (us) | Block after 240 us (mV from working) |
 |---|---|---|---|
-| keeper level (long sleep) | DC solution | 55.14 | -0.85 |
-| working level | DC solution | 4.97 | -0.54 |
-| 10 mV high | DC solution | 6.95 | -0.10 |
-| 10 mV low | DC solution | 55.14 | -0.97 |
-| 100 mV high | DC solution | 159.95 | +4.82 |
-| 100 mV low | DC solution | 78.98 | -4.63 |
-| never charged (0 V) | held state, block moved | 120.21 | -7.94 |
+| keeper level (long sleep) | DC solution | 7.45 | -0.55 |
+| working level | DC solution | 7.45 | -0.23 |
+| 10 mV high | DC solution | 6.46 | +0.23 |
+| 10 mV low | DC solution | 7.45 | -0.68 |
+| 100 mV high | DC solution | 165.92 | +5.41 |
+| 100 mV low | DC solution | 75.01 | -4.38 |
+| never charged (0 V) | held state, block moved | 118.23 | -7.74 |
