@@ -188,7 +188,7 @@ proc kit_cells {file args} {
     set env(TMPDIR) [file normalize pycell-[pid]]
     file mkdir $env(TMPDIR)
     exec $python - $file {*}$args << $::kit_script
-    file delete $env(TMPDIR)
+    file delete -force $env(TMPDIR)
     gds readonly true
     gds read $file
     load $::layout_cell
