@@ -185,10 +185,10 @@ proc kit_cells {file args} {
     set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
     # The kit's PCell library writes each module's code into the temporary folder under a fixed name,
     # so drawings that run side by side (make -j, the fault builds of a sign-off) each get a folder of their own
-    set env(TMPDIR) [file normalize pycell-[pid]]
-    file mkdir $env(TMPDIR)
-    exec $python - $file {*}$args << $::kit_script
-    file delete -force $env(TMPDIR)
+    set folder [file normalize pycell-[pid]]
+    file mkdir $folder
+    exec env TMPDIR=$folder $python - $file {*}$args << $::kit_script
+    file delete -force $folder
     gds readonly true
     gds read $file
     load $::layout_cell

@@ -187,7 +187,8 @@ mos("sg13_hv_pmos", 5850, -180, "MPFCUT", "1u", "0.4u", 1, "fsup", "wke", "VDD",
     "cut of the precharge, open only within the wake window, as MRCUT")
 mos("sg13_lv_nmos", 5850, 80, "MPF", "1u", "0.5u", 1, "fsup", "VBNQS", "VBNQF", "VSS",
     "follower on the core's level shift MLNS, 15 times narrower: microamps into CFN while vbnqf is far below vbnq, "
-    "so the sink line and the load of the n1 source line's pull-down are up within 10 us at slow; "
+    "so the sink line, and with it the load of the n1 source line's pull-down, comes up early in a wake at slow "
+    "(long-sleep wake 10.8 us there, against 15.4 us at half this width); "
     "nanoamperes at the level, which hold vbnqf a little high until the window ends, and twice this width "
     "held it 29 mV high at fast, so that the window's end moved the tone by 1.3 dB")
 

@@ -22,7 +22,7 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
 
 ## Results
 
-The figures below come from the run `make signoff` of 2026-12-25 (`signoff run` on every configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list; the five cell configurations end in SIGNOFF PASS.
+The figures below come from `signoff run` on each configuration in `signoff/` on 2026-12-25 (the sign-off run of 2026-12-25), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list; the five cell configurations end in SIGNOFF PASS. In that run `make signoff` stopped after `signoff/buglif.toml`, whose fault builds collided (see the design failures), and each cell configuration was then run alone; `.ci/run` in a fresh clone of the final commit gave the same figures for `signoff/buglif.toml`, with both faults caught.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The areas are those that `signoff run` reports for each cell's configuration in 
 
 ### Condition of use
 
-After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt and 8.2 us at fast but 222 us at slow (supply-up bench, extracted), and a start with PD low through the ramp takes 85 to 155 us. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A receiver that needs its first wake within 15 us at every corner holds PD high for 25 ms after supply-up. Once charged, the keeper holds the block through a sleep of any length.
+After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt and 8.2 us at fast but 222 us at slow (supply-up bench, sign-off run of 2026-12-25, extracted), and a start with PD low through the ramp takes 85 to 155 us. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A receiver that needs its first wake within 15 us at every corner holds PD high for 25 ms after supply-up. Once charged, the keeper holds the block through a sleep of any length.
 
 ## Running it
 

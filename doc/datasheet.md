@@ -33,7 +33,7 @@ Choose the code at 1.2 V and 27 C for your process corner, and hold it across su
 
 ## Characteristics
 
-Slow is ss at 1.08 V and -40 C with wcs rppd and cap_cmim, fast is ff at 1.32 V and 85 C with bcs ones. Every figure in this table is from extracted layout in the sign-off run of 2026-12-25 (`make signoff`).
+Slow is ss at 1.08 V and -40 C with wcs rppd and cap_cmim, fast is ff at 1.32 V and 85 C with bcs ones. Every figure in this table is from extracted layout in the sign-off run of 2026-12-25 (`signoff run signoff/buglif.toml`).
 
 | Parameter | Condition | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Q ranged from 2.505 to 3.249 and f0 from 0.938 to 1.076 MHz over 30 mismatch sam
 
 While PD is high, every branch is cut, OUT is held at VSS, and a keeper of a few nanoamperes holds IIN near its running level, 0.5 to 18.6 mV below it over the nine points of the keeper record (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending helpers bring n2, the sink line and the filtered source lines back to their levels within a wake window of some tens of microseconds, and the tone at OUT is within 1 dB of its settled amplitude after the wake-up times of the table.
 
-After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after the ramp, the first wake takes 11.0 us at tt and 8.2 us at fast, but 222 us at slow, where the keeper's reference settles from above and the block is charged too high. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`), so hold PD high for 25 ms after supply-up where the first wake must meet 15 us at every corner. The wakes with the block held off its level are in `doc/runs/long_sleep.md` (schematic).
+After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after the ramp, the first wake takes 11.0 us at tt and 8.2 us at fast, but 222 us at slow (supply-up bench, sign-off run of 2026-12-25, extracted), where the keeper's reference settles from above and the block is charged too high. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`), so hold PD high for 25 ms after supply-up where the first wake must meet 15 us at every corner. The wakes with the block held off its level are in `doc/runs/long_sleep.md` (schematic).
 
 ![Wake after 100 us asleep](wake.png)
 
@@ -92,10 +92,10 @@ The model's Q at code 6 is 3.12, 3.15 and 2.89 (model). Its wake time equals the
 
 | Cell | Area | Size |
 |---|---|---|
-| buglif_core | 24,003 um^2 | 298.5 x 80.4 um |
-| buglif_trim | 4,044 um^2 | 55.1 x 73.4 um |
-| buglif_bias | 12,665 um^2 | 171.8 x 73.7 um |
-| buglif_buf | 555 um^2 | 32.2 x 17.2 um |
-| buglif_pd | 44,692 um^2 | 290.9 x 153.6 um |
+| buglif_core | 36,652 um^2 | 444.4 x 82.4 um |
+| buglif_trim | 4,599 um^2 | 62.6 x 73.5 um |
+| buglif_bias | 10,671 um^2 | 195.6 x 54.5 um |
+| buglif_buf | 492 um^2 | 32.2 x 15.3 um |
+| buglif_pd | 33,069 um^2 | 277.7 x 119.1 um |
 
-The areas are the bounding boxes of the drawn cells, as the sign-off run of each cell's own configuration reports them. The five cells take 85,959 um^2 in all, well above the target of 0.015 mm^2 for the whole macro, and the power-down cell alone takes about half of it, because its keeper reference holds gates of 260 and 200 um. The cells are not yet placed together, so the macro has no bounding box of its own yet. The drawings are in `doc/layout.md`.
+The areas are the bounding boxes of the drawn cells, as each cell's own configuration reports them in the sign-off run of 2026-12-25. The five cells take 85,484 um^2 in all, well above the target of 0.015 mm^2 for the whole macro; the core and the power-down cell take most of it, the latter because its keeper reference holds gates of 260 and 200 um. The cells are not yet placed together, so the macro has no bounding box of its own yet. The drawings are in `doc/layout.md`.
