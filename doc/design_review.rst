@@ -186,13 +186,13 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - major
      - The keeper's comparator drives a fast charge of about a microampere (MKF) while IIN lies some 3 mV or more below the reference r and the macro is asleep. r is a quiet copy of IIN's running level on its own node, so the block charges no stack. Two rows of the project's own time the first wake after supply-up and a start with PD low.
      - rows ``wake_supply_up`` and ``start_pd_low`` (supply-up bench)
-     - met at tt and fast (11.0 us and 85.3 us and 8.2 us and 91.9 us); open at slow (222.2 us and 155.0 us against 15 and 100 us, make signoff of 2026-12-25, extracted), where the reference r settles from above at 0.6 mV/us after the ramp and the fast charge follows it; pending
+     - met at tt (11.0 and 85.3 us) and fast (8.2 and 91.9 us); open at slow (222.2 and 155.0 us against 15 and 100 us); sign-off run of 2026-12-25, extracted, where the reference r settles from above at 0.6 mV/us after the ramp and the fast charge follows it; pending
    * - E2
      - f0 rose 5.9 % from 1.08 to 1.32 V at ss and 85 C (code 9, schematic), because the feeds of the n2, n3 and input sink lines (ML22, ML32, MLN1) had drains that follow VDD.
      - major
      - ML22 and ML32 are cascoded from the trim's cascode line VBNC, MLN1 has a cascode at the drain voltage of the trim's input units, and MLP2, which sets the n1 source line, is cascoded on vcg.
      - run ``tclsh tcl/review.tcl drift``; row ``f0_fine``; ``make crossings``
-     - f0_fine met at tt, slow and fast (0.996, 0.974 and 0.979 MHz, make signoff of 2026-12-25, extracted); the 3 % aim over supply and temperature is missed (spans 4.53, 3.21 and 6.54 % at tt, ss and ff, schematic drift record of 2026-12-25); pending as ``f0-drift``
+     - f0_fine met at tt, slow and fast (0.996, 0.974 and 0.979 MHz, sign-off run of 2026-12-25, extracted); the 3 % aim over supply and temperature is missed (spans 4.53, 3.21 and 6.54 % at tt, ss and ff, schematic drift record of 2026-12-25); pending as ``f0-drift``
    * - E3
      - f0 fell 10.5 % from -40 to 85 C at ss and 1.08 V (code 12, extracted), and the schematic crossing at ss, 1.08 V and 85 C missed the binding row (0.9175 MHz): gm2 and gm3 fall in moderate inversion while the constant-gm bias holds only weak-inversion devices.
      - major
@@ -204,7 +204,7 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - minor
      - The trim's input units halve its DAC, one VBP feed and one master unit halve the VBP branch, the bias runs one unit per branch, the buffer's source is two VBP units, and the wake helpers run only within the wake window. An own row, ``idd_nominal``, holds the supply current at the searched code at tt to 12 uA.
      - row ``idd_nominal``
-     - met (9.59 uA at tt and code 7, make signoff of 2026-12-25, extracted; the power-down current is 30.5 nA at fast in the same run)
+     - met (9.59 uA at tt and code 7, sign-off run of 2026-12-25, extracted; the power-down current is 30.5 nA at fast in the same run)
    * - E5
      - The bias start-up pull-up (MXUP, MXUP2) carried 0.29 uA, 58 % of IREF, where its note called it far weaker than its pull-down.
      - minor

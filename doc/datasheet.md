@@ -80,11 +80,11 @@ The Verilog-A model `va/buglif.va` is the core as built on six nodes (IIN, n1, n
 
 | Gap at code 6, model against extracted layout | tt | slow | fast |
 |---|---|---|---|
-| Peak transimpedance (limit 1 dB) | 0.038 dB | 0.047 dB | 0.030 dB |
-| f0 | -0.11 % | -0.08 % | -0.12 % |
-| Q | 0.81 % | 0.86 % | 0.73 % |
+| Peak transimpedance (limit 1 dB) | 0.042 dB | 0.032 dB | 0.043 dB |
+| f0 | -0.18 % | -0.11 % | -0.24 % |
+| Q | 0.85 % | 0.68 % | 0.93 % |
 
-The model's Q at code 6 is 3.12, 3.15 and 2.89 (model). Its wake time equals the macro's by construction, because tau_wake is set from the macro's settling time at each corner. Every parameter per corner is in `doc/runs/model.md`, from the sign-off run.
+The gaps of the peaks are those of the sign-off run of 2026-12-25; the f0 and Q gaps come from the model bench's runs of the same day in `doc/runs/model.md`, which give the same model Q. The model's Q at code 6 is 3.04, 2.52 and 3.20 (model). Its wake time equals the macro's by construction, because tau_wake is set from the macro's settling time at each corner. Every parameter per corner is in `doc/runs/model.md`.
 
 ![Model against the transistors at code 6](model.png)
 
