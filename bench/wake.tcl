@@ -15,6 +15,24 @@ puts "wake: code $code"
 set header [run::header]
 set f0 [dict get [response::sweep $code $header own] f0]
 
+# Each wake run goes on for 600 us after PD falls, well past the end of the wake window (some
+# 300 us at -40 C), so that the tone's settled amplitude is taken after the window has closed and
+# the settling time holds up to the end of the run. The window's node wkb is read for its falling
+# edges: the window must close once.
+set after 600e-6
+set supply [run::supply $header]
+
+# Return the falling edges of the wake window after PD falls, and fail where the window is still
+# open too near the end of the run for the last periods to give the settled amplitude
+proc window_edges {times window falls end period} {
+    global supply
+    set edges [measure::falls $times $window $falls [expr {$supply / 2.0}]]
+    if {[llength $edges] == 0 || [lindex $edges end] > $end - 20 * $period} {
+        error "wake: the wake window did not close 20 periods before the end of the run"
+    }
+    return $edges
+}
+
 # Settle active, power down for 100 us, wake at 102 us
 set folder [run::setting dir]
 set data [file join $folder wake.dat]
@@ -29,8 +47,8 @@ vpd pd_drive 0 pulse(0 {vdd} 2u 1n 1n 100u 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step 160u 0 $step
-wrdata $data v(out) v(iin)
+tran $step [expr {102e-6 + $after}] 0 $step
+wrdata $data v(out) v(iin) v(xdut.xpd.wkb)
 .endc"
 set log [run::ngspice wake $text]
 if {[string match "*Transient op finished*" $log]} {
@@ -44,6 +62,7 @@ set output [measure::column $table v(out)]
 set input [measure::column $table v(iin)]
 set wake 102.002e-6
 set end [lindex $times end]
+set edges [window_edges $times [measure::column $table v(xdut.xpd.wkb)] $wake $end $period]
 set final [measure::tone $times $output $f0 [expr {$end - 10 * $period}] $end]
 set settle [measure::settle_time $times $output $f0 $wake $final 1.0]
 
@@ -53,6 +72,8 @@ set after [measure::mean $times $input [expr {$wake - $period}] $wake]
 puts [format "wake_us = %.4f" [expr {$settle * 1e6}]]
 puts [format "iin_drift_mv = %.4f" [expr {($after - $before) * 1e3}]]
 puts [format "tone_settled_mv = %.4f" [expr {$final * 1e3}]]
+puts [format "window_closings = %d" [llength $edges]]
+puts [format "window_us = %.2f" [expr {([lindex $edges end] - $wake) * 1e6}]]
 
 # Wake after a long sleep, from the settled operating point with PD high. The transient starts
 # with every node held at that state (.ic), so it needs no Newton solution of its own.
@@ -67,8 +88,8 @@ vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step 160u 0 $step
-wrdata $data v(out)
+tran $step [expr {2.001e-6 + $after}] 0 $step
+wrdata $data v(out) v(xdut.xpd.wkb)
 .endc"
 set log [run::ngspice wake_cold $text]
 if {[string match "*Transient op finished*" $log]} {
@@ -78,7 +99,9 @@ set table [measure::read $data]
 set times [measure::column $table time]
 set output [measure::column $table v(out)]
 set end [lindex $times end]
+set edges [window_edges $times [measure::column $table v(xdut.xpd.wkb)] 2.001e-6 $end $period]
 set final [measure::tone $times $output $f0 [expr {$end - 10 * $period}] $end]
 set settle [measure::settle_time $times $output $f0 2.001e-6 $final 1.0]
 puts [format "wake_cold_us = %.4f" [expr {$settle * 1e6}]]
+puts [format "window_cold_closings = %d" [llength $edges]]
 puts [format "iin_held_mv = %.4f" [expr {([dict get $settled iin] - $working) * 1e3}]]

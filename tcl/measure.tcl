@@ -625,6 +625,33 @@ proc measure::dwell {times values start level tolerance} {
     return [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0) - $start}]
 }
 
+# Return the times after START at which the values fall through LEVEL, one for each falling edge
+proc measure::falls {times values start level} {
+    lassign [series $times $values measure::falls] times values
+    set start [number $start "measure::falls: start"]
+    set level [number $level "measure::falls: level"]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first || $start >= $last} {
+        error "measure::falls: start $start lies outside the data \[$first, $last\)"
+    }
+    set i [locate $times $start]
+    set ts [concat [list $start] [lrange $times $i+1 end]]
+    set vs [concat [list [at $times $values $start]] [lrange $values $i+1 end]]
+    set edges {}
+    set above [expr {[lindex $vs 0] >= $level}]
+    for {set j 1} {$j < [llength $ts]} {incr j} {
+        set v [lindex $vs $j]
+        if {$above && $v < $level} {
+            set t0 [lindex $ts $j-1]
+            set v0 [lindex $vs $j-1]
+            lappend edges [expr {$t0 + ($level - $v0) * ([lindex $ts $j] - $t0) / ($v - $v0)}]
+        }
+        set above [expr {$v >= $level}]
+    }
+    return $edges
+}
+
 # Trim search
 
 proc measure::search_code {script target} {

@@ -688,4 +688,42 @@ test worst-2.3 {unknown sense} -body {
     measure::worst {1 2 3} median
 } -returnCodes error -match glob -result {*sense must be min or max*}
 
+# Falling edges of a logic node
+
+puts "---- falls"
+
+# A square wave of period 10 us between 0 and 1.2 V, high for its first half,
+# sampled every 0.5 us with straight edges between samples
+set squareTimes {}
+for {set n 0} {$n <= 80} {incr n} {
+    lappend squareTimes [expr {$n * 0.5e-6}]
+}
+set squareValues [lmap t $squareTimes {
+    expr {fmod($t + 1e-12, 10e-6) < 5e-6 ? 1.2 : 0.0}
+}]
+
+test falls-1.1 {four falling edges, each half way along its sloping sample} {
+    lmap edge [measure::falls $squareTimes $squareValues 0 0.6] {format %.3e $edge}
+} {4.750e-06 1.475e-05 2.475e-05 3.475e-05}
+
+test falls-1.2 {edges before the start are left out} {
+    llength [measure::falls $squareTimes $squareValues 20e-6 0.6]
+} 2
+
+test falls-1.3 {a value that stays high has no edge} {
+    measure::falls {0 1 2 3} {1.2 1.2 1.1 1.2} 0 0.6
+} {}
+
+test falls-1.4 {a start on the low side counts no edge there} {
+    measure::falls {0 1 2 3} {0 0 1.2 0} 0.5 0.6
+} {2.5}
+
+test falls-2.1 {start outside the data} -body {
+    measure::falls {0 1 2 3} {0 1 0 1} 5 0.5
+} -returnCodes error -match glob -result {*start 5* lies outside the data*}
+
+test falls-2.2 {nan among the values} -body {
+    measure::falls {0 1 2 3} {0 nan 0 1} 0 0.5
+} -returnCodes error -match glob -result {*"nan" is not a finite number}
+
 cleanupTests
