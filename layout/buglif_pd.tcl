@@ -51,22 +51,26 @@ array set pins {
     MWP2    {wkb tw wp VDD}
     MWN1    {wkb PD VSS VSS}
     MWN2    {wkb tw VSS VSS}
+    MWF     {tw wkb wp VDD}
+    MWSP    {wks wke VDD VDD}
+    MWSC    {wks nb wsn VSS}
+    MWSN    {wsn wke VSS VSS}
     MWIP    {wke wkb VDD VDD}
     MWIN    {wke wkb VSS VSS}
     MBCUT   {bsup PD VDD VDD}
     MBOOST  {bsup bg N2 VSS}
-    MRCUT   {bg wke rsup VDD}
+    MRCUT   {bg PD rsup VDD}
     MRSRC   {rsup VBP VDD VDD}
     MRB     {bg bg r2 VSS}
     MR3     {r2 r2 r1 VSS}
     MR2     {r1 r1 VSS VSS}
-    MBCLAMP {bg wke VSS VSS}
-    MPFCUT  {fsup wke VDD VDD}
-    MPF     {fsup VBNQS VBNQF VSS}
+    MBCLAMP {bg PD VSS VSS}
+    MPF     {VDD VBNQS fsup VSS}
+    MPFCUT  {fsup wks VBNQF VSS}
     MQDET   {hQ VBPQF VDD VDD}
     MQLOAD1 {hQ VBNQF cQ1 VSS}
     MQLOAD2 {cQ1 VBNQF cQ2 VSS}
-    MQLCUT  {cQ2 wkb VSS VSS}
+    MQLCUT  {cQ2 wks VSS VSS}
     MQF     {fQ hQ VBPQF VBPQF}
     MQCUT   {fQ PDB VSS VSS}
     VDD     {VDD VDD VDD VDD}
@@ -81,7 +85,7 @@ foreach {tag line} {V2 VBP2F V3 VBP3} {
         set pins(M${tag}LOAD$unit) [list $top VBN c$tag$unit VSS]
         set top c$tag$unit
     }
-    set pins(M${tag}LCUT) [list $top wkb VSS VSS]
+    set pins(M${tag}LCUT) [list $top wks VSS VSS]
     set pins(M${tag}F) [list f$tag h$tag $line $line]
     set pins(M${tag}CUT) [list f$tag PDB VSS VSS]
 }
@@ -107,6 +111,7 @@ set rows {
         {narrow sg13_lv_nmos 0.3 20 {MNA MNB MNC}}
         {narrow sg13_hv_nmos 0.3 4 {MRD MRS}}
         {narrow sg13_lv_nmos 0.3 20 MOT}
+        {narrow sg13_lv_nmos 0.3 20 MWSC}
     }
     {
         {column sg13_lv_pmos 0.5 8 {VDD MLA MLA MLA MLA MIA MRP MIA MLA MLA MLA MLA VDD}}
@@ -143,18 +148,20 @@ set rows {
         {column sg13_lv_pmos 0.5 1 MV2F}
         {column sg13_lv_pmos 1 1 MV3F}
         {column sg13_hv_pmos 1 0.4 {MINVP MBCUT}}
-        {column sg13_hv_pmos 1 0.4 MPFCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MRCUT}
         {narrow sg13_hv_pmos 0.5 0.4 MKJ}
         {narrow sg13_hv_pmos 0.5 0.4 MWP1}
         {narrow sg13_hv_pmos 0.5 0.4 MWP2}
         {narrow sg13_hv_pmos 0.5 0.4 MWIP}
-        {column sg13_hv_nmos 0.5 0.45 {MINVN MSKC MWN1}}
+        {narrow sg13_hv_pmos 0.5 0.4 MWSP}
+        {column sg13_hv_nmos 0.5 0.45 {MINVN MSKC MWN1 MBCLAMP}}
         {column sg13_hv_nmos 0.5 0.45 MWN2}
-        {column sg13_hv_nmos 0.5 0.45 {MQLCUT MV2LCUT MV3LCUT MWIN}}
-        {column sg13_hv_nmos 0.5 0.45 MBCLAMP}
+        {column sg13_hv_nmos 0.5 0.45 {MQLCUT MV2LCUT MV3LCUT MPFCUT}}
+        {column sg13_hv_nmos 0.5 0.45 MWIN}
+        {column sg13_hv_nmos 0.5 0.45 MWSN}
         {column sg13_hv_nmos 0.5 0.45 {MQCUT MV2CUT MV3CUT}}
         {narrow sg13_lv_pmos 0.3 3 MKF}
+        {narrow sg13_lv_pmos 0.15 8 MWF}
         {narrow sg13_hv_nmos 0.3 0.45 MKI}
         {narrow sg13_hv_nmos 0.3 0.45 MWR}
         {narrow sg13_lv_nmos 0.15 1 MBOOST}
@@ -166,7 +173,7 @@ set rows {
 # Order of the channel tracks from the bottom up, and the ports; a row takes the tracks of its own nets
 set order {
     PD PDB VBN VBP VBNQS IIN N2 VBNQF VBPQF VBP2F VBP3 ga nb gr xr st a1 a2 b1 r rn rs is t om o pus skx kc
-    fe fd tw wp wkb wke bsup bg rsup r1 r2 fsup hQ cQ1 cQ2 fQ hV2 cV21 cV22 cV23 cV24 fV2
+    fe fd tw wp wkb wke wks wsn bsup bg rsup r1 r2 fsup hQ cQ1 cQ2 fQ hV2 cV21 cV22 cV23 cV24 fV2
     hV3 cV31 cV32 cV33 cV34 fV3 VSS VDD
 }
 set ports {VDD VSS PD PDB N2 VBP VBNQF IIN VBN VBPQF VBP2F VBP3 VBNQS}

@@ -147,28 +147,44 @@ mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "3u", 1, "IIN", "fd", "kc", "VDD",
     "about a microampere into the block while fd is low, slow enough that r has settled when IIN reaches it after supply-up")
 
 # wake window
-title(2700, 400, "Wake window: the wake helpers run for tens of microseconds after PD falls")
+title(2700, 400, "Wake window: the sink line precharge and the pull-down loads run until the window closes, in one edge")
 mos("sg13_lv_pmos", 2750, 520, "MWU", "0.5u", "8u", 4, "tw", "ga", "VDD", "VDD",
     "four copy units charge tw once PD falls")
 mos("sg13_hv_nmos", 2750, 780, "MWR", "0.3u", "0.45u", 1, "tw", "PD", "VSS", "VSS", "holds tw at VSS while asleep")
 cap(2450, 780, "cap_cmim", "CW", "model=cap_cmim w=3u l=3u m=1", "tw", "VSS",
-    "with the gates on tw, about 20 fF: tw reaches the NOR threshold some 70 us after PD falls")
+    "with the gates on tw, about 20 fF, where the wiring of the drawn cell adds some 90 fF: the window closes "
+    "some 40 to 250 us after PD falls on the extracted cells")
 mos("sg13_hv_pmos", 3050, 520, "MWP1", "0.5u", "0.4u", 1, "wp", "PD", "VDD", "VDD", "NOR of PD and tw")
 mos("sg13_hv_pmos", 3050, 720, "MWP2", "0.5u", "0.4u", 1, "wkb", "tw", "wp", "VDD", "as MWP1")
 mos("sg13_hv_nmos", 3350, 720, "MWN1", "0.5u", "0.45u", 1, "wkb", "PD", "VSS", "VSS", "as MWP1")
 mos("sg13_hv_nmos", 3650, 720, "MWN2", "0.5u", "0.45u", 1, "wkb", "tw", "VSS", "VSS", "as MWP1")
+mos("sg13_lv_pmos", 3350, 520, "MWF", "0.15u", "8u", 1, "tw", "wkb", "wp", "VDD",
+    "latch: once wkb falls it lifts tw to VDD with some 0.6 uA, so the window closes in one edge although "
+    "the edge couples tw down through the wiring; off (9 pA at ff and 85 C) within the window, and without "
+    "a supply from wp while PD is high. Narrow and long, so the few nanoseconds after PD falls, before wkb "
+    "rises, put under 2 fC on tw")
 mos("sg13_hv_pmos", 3950, 520, "MWIP", "0.5u", "0.4u", 1, "wke", "wkb", "VDD", "VDD", "inverter: wke is low only within the window")
 mos("sg13_hv_nmos", 3950, 780, "MWIN", "0.5u", "0.45u", 1, "wke", "wkb", "VSS", "VSS", "as MWIP")
+mos("sg13_hv_pmos", 4250, 520, "MWSP", "0.5u", "0.4u", 1, "wks", "wke", "VDD", "VDD",
+    "lifts wks, the gate of the wake helpers' cuts, within nanoseconds once the window opens")
+mos("sg13_lv_nmos", 4250, 780, "MWSC", "0.3u", "20u", 1, "wks", "nb", "wsn", "VSS",
+    "one mirror copy, some 2 nA at ss and 85 C, lets wks down once the window has closed: wks falls over "
+    "tens of microseconds, so the cuts release the pull-down loads and the precharge gradually, and the charge of "
+    "their channels reaches VBN and the sink line too slowly to move them. On wks's side of MWSN, so that wsn "
+    "shares no charge with wks when MWSN turns on")
+mos("sg13_hv_nmos", 4550, 780, "MWSN", "0.5u", "0.45u", 1, "wsn", "wke", "VSS", "VSS",
+    "switch of MWSC, on once the window has closed")
 
 # n2 boost
-title(3900, -300, "Wake boost of n2")
+title(3900, -300, "Boost of n2, self-ending at the replica's level")
 mos("sg13_hv_pmos", 3950, -180, "MBCUT", "1u", "0.4u", 1, "bsup", "PD", "VDD", "VDD",
     "power-down cut of the boost, on the drain side so the follower keeps its full swing")
 mos("sg13_lv_nmos", 3950, 80, "MBOOST", "0.15u", "1u", 1, "bsup", "bg", "N2", "VSS",
     "follower: a fraction of a microampere while n2 is far below bg, and a four-hundredth of MRB when n2 reaches r2, "
     "so it carries well under 0.1 nA once n2 sits at its level above r2 and does not load the tone's troughs")
-mos("sg13_hv_pmos", 4250, 80, "MRCUT", "0.5u", "0.4u", 1, "bg", "wke", "rsup", "VDD",
-    "cut below the source, open only within the wake window, so rsup rests at VDD through MRSRC otherwise")
+mos("sg13_hv_pmos", 4250, 80, "MRCUT", "0.5u", "0.4u", 1, "bg", "PD", "rsup", "VDD",
+    "power-down cut below the source: the replica runs as long as the macro does, so the end of the wake window "
+    "moves neither rsup nor bg, whose swing couples into VBP through MRSRC and the wiring")
 mos("sg13_lv_pmos", 4550, -180, "MRSRC", "1u", "8u", 1, "rsup", "VBP", "VDD", "VDD",
     "half a VBP unit, 0.2 uA, a quarter of M3's current")
 mos("sg13_lv_nmos", 4550, 80, "MRB", "60u", "1u", 1, "bg", "bg", "r2", "VSS",
@@ -178,19 +194,18 @@ mos("sg13_lv_nmos", 4550, 280, "MR3", "0.5u", "2.5u", 1, "r2", "r2", "r1", "VSS"
     "and the boost ends before n2's level by more than the tone's swing")
 mos("sg13_lv_nmos", 4550, 480, "MR2", "0.6u", "3u", 1, "r1", "r1", "VSS", "VSS",
     "M2's size at about two thirds of M2's current: r1 sits near the level of N4")
-mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "wke", "VSS", "VSS",
-    "holds the boost off outside the wake window")
+mos("sg13_hv_nmos", 4250, 280, "MBCLAMP", "0.5u", "0.45u", 1, "bg", "PD", "VSS", "VSS",
+    "holds the boost off while asleep")
 
 # sink line precharge
 title(5200, -300, "Wake precharge of the input sink line")
-mos("sg13_hv_pmos", 5850, -180, "MPFCUT", "1u", "0.4u", 1, "fsup", "wke", "VDD", "VDD",
-    "cut of the precharge, open only within the wake window, as MRCUT")
-mos("sg13_lv_nmos", 5850, 80, "MPF", "1u", "0.5u", 1, "fsup", "VBNQS", "VBNQF", "VSS",
+mos("sg13_lv_nmos", 5850, -180, "MPF", "1u", "0.5u", 1, "VDD", "VBNQS", "fsup", "VSS",
     "follower on the core's level shift MLNS, 15 times narrower: microamps into CFN while vbnqf is far below vbnq, "
     "so the sink line, and with it the load of the n1 source line's pull-down, comes up early in a wake at slow "
     "(long-sleep wake 10.8 us there, against 15.4 us at half this width); "
-    "nanoamperes at the level, which hold vbnqf a little high until the window ends, and twice this width "
-    "held it 29 mV high at fast, so that the window's end moved the tone by 1.3 dB")
+    "nanoamperes at the level, which hold vbnqf some 9 mV high while the window is open")
+mos("sg13_hv_nmos", 5850, 80, "MPFCUT", "0.5u", "0.45u", 1, "fsup", "wks", "VBNQF", "VSS",
+    "cut of the precharge between the follower and the line, on wks: the precharge fades as wks falls")
 
 
 # source line pull-downs
@@ -205,8 +220,9 @@ def pulldown(x, tag, line, detector, load, follower, line_note, load_note):
         mos("sg13_lv_nmos", x + 350, -180 + 200 * unit, f"M{tag}LOAD{unit}", lw, ll, 1, top, lg, bottom, "VSS",
             load_note if unit == 1 else "as the unit above")
         top = bottom
-    mos("sg13_hv_nmos", x + 350, -180 + 200 * (count + 1), f"M{tag}LCUT", "0.5u", "0.45u", 1, top, "wkb", "VSS", "VSS",
-        "cut of the load outside the wake window: the detector then lifts h to VDD, which holds the follower off")
+    mos("sg13_hv_nmos", x + 350, -180 + 200 * (count + 1), f"M{tag}LCUT", "0.5u", "0.45u", 1, top, "wks", "VSS", "VSS",
+        "cut of the load outside the wake window, released gradually as wks falls: the detector then lifts h to VDD, "
+        "which holds the follower off")
     fw, fl = follower
     mos("sg13_lv_pmos", x + 650, -180, f"M{tag}F", fw, fl, 1, f"f{tag}", f"h{tag}", line, line,
         "follower in its own n-well, so its threshold carries no body effect near the end of the pull-down")
