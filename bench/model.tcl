@@ -88,7 +88,8 @@ proc write_curve {table column path} {
     close $handle
 }
 
-# Return the transient of a wake with a tone at FREQ: active from the start, PD high from 2 us to 102 us
+# Return the transient of a wake with a tone at FREQ: active from the start, PD high from 2 us to 102 us, then
+# 600 us more, as in the wake bench, so that the settled amplitude is taken after the wake window has closed
 proc wake_run {name text freq} {
     set data [file join [run::setting dir] $name.dat]
     file delete $data
@@ -100,7 +101,7 @@ vpd pd_drive 0 pulse(0 {vdd} 2u 1n 1n 100u 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step 160u 0 $step
+tran $step 702u 0 $step
 wrdata $data v(out)
 .endc"]
     if {[string match "*Transient op finished*" $log]} {

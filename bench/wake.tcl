@@ -19,7 +19,7 @@ set f0 [dict get [response::sweep $code $header own] f0]
 # 300 us at -40 C), so that the tone's settled amplitude is taken after the window has closed and
 # the settling time holds up to the end of the run. The window's node wkb is read for its falling
 # edges: the window must close once.
-set after 600e-6
+set span 600e-6
 set supply [run::supply $header]
 
 # Return the falling edges of the wake window after PD falls, and fail where the window is still
@@ -47,7 +47,7 @@ vpd pd_drive 0 pulse(0 {vdd} 2u 1n 1n 100u 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step [expr {102e-6 + $after}] 0 $step
+tran $step [expr {102e-6 + $span}] 0 $step
 wrdata $data v(out) v(iin) v(xdut.xpd.wkb)
 .endc"
 set log [run::ngspice wake $text]
@@ -88,7 +88,7 @@ vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step [expr {2.001e-6 + $after}] 0 $step
+tran $step [expr {2.001e-6 + $span}] 0 $step
 wrdata $data v(out) v(xdut.xpd.wkb)
 .endc"
 set log [run::ngspice wake_cold $text]
