@@ -88,8 +88,7 @@ proc write_curve {table column path} {
     close $handle
 }
 
-# Return the transient of a wake with a tone at FREQ: active from the start, PD high from 2 us to 102 us, then
-# 600 us more, as in the wake bench, so that the settled amplitude is taken after the wake window has closed
+# Return the transient of a wake with a tone at FREQ: active from the start, PD high from 2 us to 102 us
 proc wake_run {name text freq} {
     set data [file join [run::setting dir] $name.dat]
     file delete $data
@@ -101,7 +100,7 @@ vpd pd_drive 0 pulse(0 {vdd} 2u 1n 1n 100u 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step 702u 0 $step
+tran $step 160u 0 $step
 wrdata $data v(out)
 .endc"]
     if {[string match "*Transient op finished*" $log]} {
@@ -111,11 +110,11 @@ wrdata $data v(out)
     return [list [measure::column $table time] [measure::column $table v(out)]]
 }
 
-# Return the settling time of a wake transient, the time constants that it gives, and the output's level before PD rises
-proc wake_figures {times output freq} {
+# Return the settling time of a wake transient towards the tone's settled amplitude FINAL, the time constants
+# that it gives, and the output's level before PD rises. FINAL comes from the AC response at the tone's frequency,
+# the operating point with the wake window closed, since the run ends while the window is still open.
+proc wake_figures {times output freq final} {
     set period [expr {1.0 / $freq}]
-    set end [lindex $times end]
-    set final [measure::tone $times $output $freq [expr {$end - 10 * $period}] $end]
     set settle [measure::settle_time $times $output $freq 102.002e-6 $final 1.0]
     set level [measure::mean $times $output [expr {2.0e-6 - $period}] 2.0e-6]
     return [dict create settle $settle rise [model::wake_tau [expr {$settle + $period / 4.0}] 1.0] \
@@ -291,14 +290,14 @@ puts [format "model: f0 %.4f MHz q %.3f" [expr {$f0 / 1e6}] [dict get $response 
 # The settling time steps by half a period, so the crossing is taken a quarter period after it.
 puts "model: wake of the macro"
 lassign [wake_run wake "$header\n[run::cells]\n[string map [list [run::nodeset] [response::nodeset]] $testbench]" $f0] times output
-set macroWake [wake_figures $times $output $f0]
+set macroWake [wake_figures $times $output $f0 [expr {100e-9 * [measure::interpolate $macroFreqs [measure::column $macroTable mag(v(out))] $f0]}]]
 dict set parameters tau_wake [dict get $macroWake rise]
 dict set parameters tau_off [dict get $macroWake fall]
 
 # Wake the model with the same tone
 puts "model: wake of the model"
 lassign [wake_run model_wake [model_deck $osdi $parameters $supply $source {{rpd pd_drive pd 1k}}] $f0] times output
-set modelWake [wake_figures $times $output $f0]
+set modelWake [wake_figures $times $output $f0 [expr {100e-9 * [dict get $response peak]}]]
 
 # Print the figures
 set peakModel [expr {20 * log10([dict get $response peak])}]

@@ -16,19 +16,25 @@ set header [run::header]
 set f0 [dict get [response::sweep $code $header own] f0]
 
 # Each wake run goes on for 600 us after PD falls, well past the end of the wake window (some
-# 300 us at -40 C), so that the tone's settled amplitude is taken after the window has closed and
-# the settling time holds up to the end of the run. The window's node wkb is read for its falling
-# edges: the window must close once.
+# 250 us at -40 C) and the release of its helpers (some 200 us more there), so that the tone's
+# settled amplitude is taken after both and the settling time holds up to the end of the run. The
+# window's node wkb is read for its falling edges: the window must close once.
 set span 600e-6
 set supply [run::supply $header]
 
 # Return the falling edges of the wake window after PD falls, and fail where the window is still
-# open too near the end of the run for the last periods to give the settled amplitude
-proc window_edges {times window falls end period} {
+# open, or the helpers' slow gate wks still above a tenth of the supply, too near the end of the run
+# for the last periods to give the settled amplitude
+proc window_edges {table falls end period} {
     global supply
-    set edges [measure::falls $times $window $falls [expr {$supply / 2.0}]]
+    set times [measure::column $table time]
+    set edges [measure::falls $times [measure::column $table v(xdut.xpd.wkb)] $falls [expr {$supply / 2.0}]]
     if {[llength $edges] == 0 || [lindex $edges end] > $end - 20 * $period} {
         error "wake: the wake window did not close 20 periods before the end of the run"
+    }
+    set released [measure::at $times [measure::column $table v(xdut.xpd.wks)] [expr {$end - 20 * $period}]]
+    if {$released > 0.1 * $supply} {
+        error [format "wake: wks stood at %.3f V 20 periods before the end of the run, so the helpers had not been released" $released]
     }
     return $edges
 }
@@ -48,7 +54,7 @@ vpd pd_drive 0 pulse(0 {vdd} 2u 1n 1n 100u 1)
 set wr_singlescale
 set wr_vecnames
 tran $step [expr {102e-6 + $span}] 0 $step
-wrdata $data v(out) v(iin) v(xdut.xpd.wkb)
+wrdata $data v(out) v(iin) v(xdut.xpd.wkb) v(xdut.xpd.wks)
 .endc"
 set log [run::ngspice wake $text]
 if {[string match "*Transient op finished*" $log]} {
@@ -62,7 +68,7 @@ set output [measure::column $table v(out)]
 set input [measure::column $table v(iin)]
 set wake 102.002e-6
 set end [lindex $times end]
-set edges [window_edges $times [measure::column $table v(xdut.xpd.wkb)] $wake $end $period]
+set edges [window_edges $table $wake $end $period]
 set final [measure::tone $times $output $f0 [expr {$end - 10 * $period}] $end]
 set settle [measure::settle_time $times $output $f0 $wake $final 1.0]
 
@@ -89,7 +95,7 @@ vpd pd_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 set wr_singlescale
 set wr_vecnames
 tran $step [expr {2.001e-6 + $span}] 0 $step
-wrdata $data v(out) v(xdut.xpd.wkb)
+wrdata $data v(out) v(xdut.xpd.wkb) v(xdut.xpd.wks)
 .endc"
 set log [run::ngspice wake_cold $text]
 if {[string match "*Transient op finished*" $log]} {
@@ -99,7 +105,7 @@ set table [measure::read $data]
 set times [measure::column $table time]
 set output [measure::column $table v(out)]
 set end [lindex $times end]
-set edges [window_edges $times [measure::column $table v(xdut.xpd.wkb)] 2.001e-6 $end $period]
+set edges [window_edges $table 2.001e-6 $end $period]
 set final [measure::tone $times $output $f0 [expr {$end - 10 * $period}] $end]
 set settle [measure::settle_time $times $output $f0 2.001e-6 $final 1.0]
 puts [format "wake_cold_us = %.4f" [expr {$settle * 1e6}]]
