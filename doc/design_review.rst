@@ -92,7 +92,7 @@ The netlists and waveforms of the first cut were read after it landed. Each find
    * - C2
      - The wake is slew-limited: n2 climbs from VSS on the 0.26 uA of the n2 source for about 8 of the 11.8 us at slow.
      - major
-     - A follower boosts n2 after PD falls and stops at a replica of the n2 level (MR2 and MR3 at the densities of M2 and M3). A precharge follower brings the input sink line up until one sink unit carries 0.8 of its current, and the three PMOS source lines have pull-downs of the same kind. Every one of them has an hv cut on PD or PDB.
+     - A follower boosts n2 after PD falls and stops at a replica of the n2 level (MR2 and MR3 at the densities of M2 and M3). A precharge follower brings the input sink line up until one sink unit carries 0.8 of its current, and the three PMOS source lines have pull-downs of the same kind. Every one of them has an hv cut that is off while asleep.
      - rows ``wake`` and ``wake_long_sleep``
      - met
    * - C3
@@ -169,7 +169,7 @@ The plan for the drawing and the model was read against the specification and th
 Review of the drawn cells
 -------------------------
 
-With every block drawn and extracted, the netlists and waveforms were read at the corners and crossings. The plan's section "Review of the drawn cells" lists five findings; a sixth, IIN's level against the code, came from the same reading. Each case below gives the failing case, its severity, the fix and the run or row that covers it.
+With every block drawn and extracted, the netlists and waveforms were read at the corners and crossings. The plan's section "Review of the drawn cells" lists five findings; a sixth, IIN's level against the code, came from the same reading, and a seventh, the end of the wake window, from wake runs carried on for 600 us after PD falls. Each case below gives the failing case, its severity, the fix and the run or row that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - major
      - The keeper's comparator drives a fast charge of about a microampere (MKF) while IIN lies some 3 mV or more below the reference r and the macro is asleep. r is a quiet copy of IIN's running level on its own node, so the block charges no stack. Two rows of the project's own time the first wake after supply-up and a start with PD low.
      - rows ``wake_supply_up`` and ``start_pd_low`` (supply-up bench)
-     - met at tt (11.0 and 85.3 us) and fast (8.2 and 91.9 us); open at slow (222.2 and 155.0 us against 15 and 100 us); sign-off run of 2026-12-25, extracted, where the reference r settles from above at 0.6 mV/us after the ramp and the fast charge follows it; pending
+     - met at tt (11.0 and 85.3 us) and fast (7.1 and 92.4 us); open at slow (220.1 and 154.4 us against 15 and 100 us); sign-off run of 2026-12-25, extracted, where the reference r settles from above at 0.6 mV/us after the ramp and the fast charge follows it; pending
    * - E2
      - f0 rose 5.9 % from 1.08 to 1.32 V at ss and 85 C (code 9, schematic), because the feeds of the n2, n3 and input sink lines (ML22, ML32, MLN1) had drains that follow VDD.
      - major
@@ -198,13 +198,13 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - major
      - M2 towards weak inversion was tried three times and each time took MSINK4's headroom at ff and 85 C below 50 mV (design failures, "f0 drifted 11 to 13 % over supply and temperature"). Instead MLP2's share of the n1 source line falls with temperature, so M1 gains current as it warms and makes up most of gm2's fall.
      - ``make crossings`` on extracted cells; ``make mismatch`` on extracted cells
-     - f0 met within 5 % at all ten crossings, 0.964 to 1.034 MHz (crossings record of 2026-12-25, extracted cells), and inside the binding row in all 90 mismatch samples, 0.938 to 1.076 MHz (mismatch record, extracted cells). At ss, 1.08 V and 85 C, Q falls to 2.29 and the noise rises to 3.008 pA/rtHz, outside the limits that the specification states at its three corners; pending as ``crossing-ss-hot-low``
+     - f0 met within 5 % at all ten crossings, 0.964 to 1.034 MHz (crossings record of 2026-12-25, extracted cells), and inside the binding row in all 90 mismatch samples, 0.938 to 1.076 MHz (mismatch record, extracted cells). At ss, 1.08 V and 85 C, Q falls to 2.29 and the noise rises to 3.006 pA/rtHz, outside the limits that the specification states at its three corners; pending as ``crossing-ss-hot-low``
    * - E4
      - The macro drew 16.1 uA at tt and the searched code against the specification's description of about 12 uA.
      - minor
-     - The trim's input units halve its DAC, one VBP feed and one master unit halve the VBP branch, the bias runs one unit per branch, the buffer's source is two VBP units, and the wake helpers run only within the wake window. An own row, ``idd_nominal``, holds the supply current at the searched code at tt to 12 uA.
+     - The trim's input units halve its DAC, one VBP feed and one master unit halve the VBP branch, the bias runs one unit per branch, the buffer's source is two VBP units, and the sink line precharge and the pull-down loads run only within the wake window. An own row, ``idd_nominal``, holds the supply current at the searched code at tt to 12 uA.
      - row ``idd_nominal``
-     - met (9.59 uA at tt and code 7, sign-off run of 2026-12-25, extracted; the power-down current is 30.5 nA at fast in the same run)
+     - met (9.82 uA at tt and code 7, sign-off run of 2026-12-25, extracted; the power-down current is 30.5 nA at fast in the same run)
    * - E5
      - The bias start-up pull-up (MXUP, MXUP2) carried 0.29 uA, 58 % of IREF, where its note called it far weaker than its pull-down.
      - minor
@@ -217,3 +217,9 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - The common-gate device and the input sink are built of switched units, so the input stage runs at one current density at every code, and the keeper's reference no longer follows the code (stack B is fed by one fixed copy unit).
      - run ``tclsh tcl/review.tcl levels``; row ``wake_long_sleep``
      - met: IIN within 0.65, 0.68 and 0.34 mV over the 16 codes at tt, slow and fast (schematic, record of 2026-12-25)
+   * - E7
+     - The wake window's NOR had no hysteresis: at ss, 1.08 V, 85 C the window closed in 34 edges and the tone left 1 dB until 136.5 us.
+     - major
+     - Latch MWF; the n2 replica cut on PD; the helpers' cuts released slowly (wks).
+     - rows ``wake``, ``wake_window``, ``wake_ss_hot_low``, ``wake_tt_cold_low``
+     - met: one edge at every point; wake 7.0, 11.8 and 5.6 us, 6.5 us at tt, 1.08 V, -40 C, 13.0 us at ss, 1.08 V, 85 C (sign-off run of 2026-12-25, extracted)

@@ -590,25 +590,30 @@ proc measure::start_time {times values start fraction} {
     return [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0) - $start}]
 }
 
+# Return the samples from START to the end of the data, led by the value interpolated at START, which must lie
+# inside the data
+proc measure::after_start {times values start what} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first || $start >= $last} {
+        error "$what: start $start lies outside the data \[$first, $last\)"
+    }
+    set i [locate $times $start]
+    return [list [concat [list $start] [lrange $times $i+1 end]] [concat [list [at $times $values $start]] [lrange $values $i+1 end]]]
+}
+
 # Return the time after START from which the values stay within TOLERANCE of LEVEL to the end of the data
 proc measure::dwell {times values start level tolerance} {
     lassign [series $times $values measure::dwell] times values
     set start [number $start "measure::dwell: start"]
     set level [number $level "measure::dwell: level"]
     set tolerance [positive $tolerance "measure::dwell: tolerance"]
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$start < $first || $start >= $last} {
-        error "measure::dwell: start $start lies outside the data \[$first, $last\)"
-    }
+    lassign [after_start $times $values $start measure::dwell] ts vs
     if {abs([lindex $values end] - $level) > $tolerance} {
         error "measure::dwell: the value ends [lindex $values end], not within $tolerance of $level"
     }
 
     # Find the last sample outside the band, then interpolate the crossing into it
-    set i [locate $times $start]
-    set ts [concat [list $start] [lrange $times $i+1 end]]
-    set vs [concat [list [at $times $values $start]] [lrange $values $i+1 end]]
     for {set j [expr {[llength $ts] - 1}]} {$j >= 0} {incr j -1} {
         if {abs([lindex $vs $j] - $level) > $tolerance} {
             break
@@ -630,14 +635,7 @@ proc measure::falls {times values start level} {
     lassign [series $times $values measure::falls] times values
     set start [number $start "measure::falls: start"]
     set level [number $level "measure::falls: level"]
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$start < $first || $start >= $last} {
-        error "measure::falls: start $start lies outside the data \[$first, $last\)"
-    }
-    set i [locate $times $start]
-    set ts [concat [list $start] [lrange $times $i+1 end]]
-    set vs [concat [list [at $times $values $start]] [lrange $values $i+1 end]]
+    lassign [after_start $times $values $start measure::falls] ts vs
     set edges {}
     set above [expr {[lindex $vs 0] >= $level}]
     for {set j 1} {$j < [llength $ts]} {incr j} {

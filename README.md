@@ -22,29 +22,30 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
 
 ## Results
 
-The figures below come from `signoff run` on each configuration in `signoff/` on 2026-12-25 (the sign-off run of 2026-12-25), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list; the five cell configurations end in SIGNOFF PASS. In that run `make signoff` stopped after `signoff/buglif.toml`, whose fault builds collided (see the design failures), and each cell configuration was then run alone; `.ci/run` in a fresh clone of the final commit gave the same figures for `signoff/buglif.toml`, with both faults caught.
+The figures below come from `make signoff` on commit 14a4576 on 2026-12-25 (the sign-off run of 2026-12-25; `signoff run` on each configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list; the five cell configurations end in SIGNOFF PASS. The wake bench runs for 600 us after PD falls, past the end of the wake window, and its own rows hold the wake at two crossings of supply and temperature and the window's end to one edge.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | f0 after trim | 0.92 to 1.08 MHz | 0.996 | 0.974 | 0.979 | extracted layout | met |
 | f0 after trim, stretch | 0.95 to 1.05 MHz | 0.996 | 0.974 | 0.979 | extracted layout | met |
 | Q | 2.5 to 3.8 | 3.07 | 2.79 | 2.99 | extracted layout | met |
-| Q, 30 mismatch samples at tt | 2.5 to 3.8 | 2.95 to 3.26 | | | extracted layout | met |
+| Q, 30 mismatch samples at tt | 2.5 to 3.8 | 2.96 to 3.17 | | | extracted layout | met |
 | Peak transimpedance | 86 dBohm or more | 101.9 | 101.2 | 101.8 | extracted layout | met |
 | Input-referred noise at f0 | 3 pA/rtHz or less | 2.57 | 2.15 | 2.94 | extracted layout | met |
-| Wake-up from PD after 100 us asleep | 15 us or less | 5.5 | 11.8 | 6.1 | extracted layout | met |
+| Wake-up from PD after 100 us asleep | 15 us or less | 7.0 | 11.8 | 5.6 | extracted layout | met |
+| Falling edges of the wake window in the 600 us after PD falls (`wake_window`, own row) | one | 1 | 1 | 1 | extracted layout | met |
 | Wake-up after a sleep of any length | 15 us or less | 7.5 | 10.8 | 5.6 | extracted layout | met |
-| Wake-up after supply-up, PD falling 500 us after the ramp (`wake_supply_up`, own row) | 15 us or less | 11.0 | 222.2 | 8.2 | extracted layout | missed at slow, pending |
-| Start with PD low after supply-up (`start_pd_low`, own row) | 100 us or less | 85.3 | 155.0 | 91.9 | extracted layout | missed at slow, pending |
-| Active supply current, code 15 | 24 uA or less | 13.0 | | | extracted layout | met |
-| Supply current at the searched code (`idd_nominal`, own row) | 12 uA or less | 9.59 | | | extracted layout | met |
+| Wake-up after supply-up, PD falling 500 us after the ramp (`wake_supply_up`, own row) | 15 us or less | 11.0 | 220.1 | 7.1 | extracted layout | missed at slow, pending |
+| Start with PD low after supply-up (`start_pd_low`, own row) | 100 us or less | 85.3 | 154.4 | 92.4 | extracted layout | missed at slow, pending |
+| Active supply current, code 15 | 24 uA or less | 13.3 | | | extracted layout | met |
+| Supply current at the searched code (`idd_nominal`, own row) | 12 uA or less | 9.82 | | | extracted layout | met |
 | Power-down current, code 15 | 40 nA or less | | | 30.5 | extracted layout | met |
 | THD, 100 nA at f0, stretch | -30 dBc or better | -32.6 | -27.4 | -37.2 | extracted layout | missed at slow, pending |
-| Tone at f0 after a wake, typical | 2 mV or more | 12.6 | | | extracted layout | met |
-| Tone at f0 after a wake | 2 mV or more | 12.6 | 12.6 | 11.9 | extracted layout | met |
+| Tone at f0 after a wake, typical | 2 mV or more | 12.7 | | | extracted layout | met |
+| Tone at f0 after a wake | 2 mV or more | 12.7 | 12.5 | 12.0 | extracted layout | met |
 | Ringing 10 us after a step | -40 dB or less | -67.2 | -64.3 | -71.1 | extracted layout | met |
 | Bias start-up | 5 us or less | 0.22 | 1.23 | 0.15 | extracted layout | met |
-| Model against transistors, gap of the peaks at code 6 | 1 dB or less | 0.042 | 0.032 | 0.043 | model against extracted layout | met |
+| Model against transistors, gap of the peaks at code 6 | 1 dB or less | 0.0368 | 0.0294 | 0.0365 | model against extracted layout | met |
 | Model Q at code 6 (`model_q`, own row) | 2.5 to 3.8 | 3.04 | 2.52 | 3.20 | model | met |
 | Core Q alone, ideal line currents | 2.5 to 3.8 | 3.07 | 2.69 | 2.95 | extracted core (`signoff/buglif_core.toml`) | met |
 | Trim current, code 15 over code 0 | 2.293 to 2.435 | 2.345 | 2.348 | 2.343 | extracted trim (`signoff/buglif_trim.toml`) | met |
@@ -52,11 +53,13 @@ The figures below come from `signoff run` on each configuration in `signoff/` on
 | Bias reference current | 0.471 to 0.529 uA | 0.497 | | | extracted bias (`signoff/buglif_bias.toml`) | met |
 | Power-down cell asleep, code 15 | 20 nA or less | | | 15.1 | extracted power-down cell (`signoff/buglif_pd.toml`) | met |
 
+Two own rows hold the wake after 100 us asleep at crossings of supply and temperature where the wake window closes last and first (wake bench, same run, extracted): 6.5 us at tt, 1.08 V and -40 C (`wake_tt_cold_low`) and 13.0 us at ss with wcs passives, 1.08 V and 85 C (`wake_ss_hot_low`), against 15 us, and the window closes in one edge at both (`wake_window_tt_cold_low`, `wake_window_ss_hot_low`). The window closes 159.7, 250.4 and 38.1 us after PD falls at tt, slow and fast, 243.8 us and 91.3 us at those two crossings.
+
 The planted faults are caught: the start-up device left open in the bias (row `startup`), C2 drawn at half its area in the core (row `model_q`), and a crossed unit in the core and in the trim mirror (LVS of their own configurations). Buglif has no logic, so there is no logic bench, OpenROAD flow or logic fault.
 
-`signoff/pending` lists what is still open, with the figures: the two supply-up rows at slow, where the keeper's reference settles from above after the ramp and the fast charge of the DC block follows it (five attempts in `doc/failures.md`); the stretch row of THD at slow; the aim of 3 % for f0 over supply and temperature at a fixed code (4.53 %, 3.21 % and 6.54 % at tt, ss and ff, schematic drift record); the keeper's held level, which lies up to 18.6 mV off IIN's running level at ss and 85 C against the 10 mV of the plan (schematic keeper record); a Q of 2.29 and noise of 3.008 pA/rtHz at the crossing of ss, 1.08 V and 85 C (crossings record, extracted cells), outside the limits that the specification states at its three corners; and the area of the five cells against the plan's target.
+`signoff/pending` lists what is still open, with the figures: the two supply-up rows at slow, where the keeper's reference settles from above after the ramp and the fast charge of the DC block follows it (five attempts in `doc/failures.md`); the stretch row of THD at slow; the aim of 3 % for f0 over supply and temperature at a fixed code (4.53 %, 3.21 % and 6.54 % at tt, ss and ff, schematic drift record); the keeper's held level, which lies up to 18.6 mV off IIN's running level at ss and 85 C against the 10 mV of the plan (schematic keeper record); a Q of 2.29 and noise of 3.006 pA/rtHz at the crossing of ss, 1.08 V and 85 C (crossings record, extracted cells), outside the limits that the specification states at its three corners; and the area of the five cells against the plan's target.
 
-Records outside the sign-off, each naming its netlists in its header: the mismatch runs at slow, fast and ff at -40 C (`make mismatch CELLS_FROM=build/extracted`, extracted cells, 30 samples each) in `doc/runs/mismatch.md`, where every sample finds its code, f0 lies between 0.938 and 1.076 MHz and Q between 2.505 and 3.249; the crossings (`make crossings CELLS_FROM=build/extracted`, extracted cells) in `doc/runs/crossings.md`; IIN's level against the code (`tclsh tcl/review.tcl levels`, schematic) in `doc/runs/iin_level.md`, within 0.80, 0.80 and 0.54 mV over the 16 codes at tt, slow and fast; and the other review runs (`make review`, schematic) in `doc/runs/`. The review table is `doc/design_review.rst`, the design failures are in `doc/failures.md`, and the datasheet is `doc/datasheet.md`.
+Records outside the sign-off, each naming its netlists in its header: the mismatch runs at slow, fast and ff at -40 C (`make mismatch CELLS_FROM=build/extracted`, extracted cells, 30 samples each) in `doc/runs/mismatch.md`, where every sample finds its code, f0 lies between 0.938 and 1.076 MHz and Q between 2.505 and 3.249; the crossings (`make crossings CELLS_FROM=build/extracted`, extracted cells) in `doc/runs/crossings.md`, where the wake window closes in one edge and the wake stays within 12.97 us at all ten points; IIN's level against the code (`tclsh tcl/review.tcl levels`, schematic) in `doc/runs/iin_level.md`, within 0.80, 0.80 and 0.54 mV over the 16 codes at tt, slow and fast; and the other review runs (`make review`, schematic) in `doc/runs/`. The review table is `doc/design_review.rst`, the design failures are in `doc/failures.md`, and the datasheet is `doc/datasheet.md`.
 
 | Drawn cell | Area | Drawing script |
 |---|---|---|
@@ -64,9 +67,9 @@ Records outside the sign-off, each naming its netlists in its header: the mismat
 | buglif_trim | 4,599 um^2 | `layout/buglif_trim.tcl` |
 | buglif_bias | 10,671 um^2 | `layout/buglif_bias.tcl` |
 | buglif_buf | 492 um^2 | `layout/buglif_buf.tcl` |
-| buglif_pd | 33,069 um^2 | `layout/buglif_pd.tcl` |
+| buglif_pd | 35,372 um^2 | `layout/buglif_pd.tcl` |
 
-The areas are those that `signoff run` reports for each cell's configuration in the same run. The five cells take 85,484 um^2 in all, against the plan's target of 0.015 mm^2 for the whole macro, and they are not yet placed together in one layout, so the macro has no bounding box of its own. `doc/layout.md` describes the drawings.
+The areas are those that `signoff run` reports for each cell's configuration in the same run. The five cells take 87,787 um^2 in all, against the plan's target of 0.015 mm^2 for the whole macro, and they are not yet placed together in one layout, so the macro has no bounding box of its own. `doc/layout.md` describes the drawings.
 
 ### Exceptions
 
@@ -76,7 +79,7 @@ The areas are those that `signoff run` reports for each cell's configuration in 
 
 ### Condition of use
 
-After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt and 8.2 us at fast but 222 us at slow (supply-up bench, sign-off run of 2026-12-25, extracted), and a start with PD low through the ramp takes 85 to 155 us. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A receiver that needs its first wake within 15 us at every corner holds PD high for 25 ms after supply-up. Once charged, the keeper holds the block through a sleep of any length.
+After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt and 7.1 us at fast but 220 us at slow (supply-up bench, sign-off run of 2026-12-25, extracted), and a start with PD low through the ramp takes 85 to 154 us. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A receiver that needs its first wake within 15 us at every corner holds PD high for 25 ms after supply-up. Once charged, the keeper holds the block through a sleep of any length.
 
 ## Running it
 
@@ -98,7 +101,7 @@ It netlists the schematics, searches the code at 1.2 V and 27 C on that process 
 | `make core-lvs` | draws, then runs DRC, LVS, extraction and the block's own row through `signoff run` on each configuration of kind analog |
 | `make rules` | measures LU.b and the wide-line spacing rules on every drawn cell with `layout/rules.py` |
 | `make plots` | writes the PNG of each drawn cell into `doc/`, and plots the transimpedance, the noise spectrum, f0 against the code and the wake from the trim, wake and model benches' data of one run (`RUN`, by default the sign-off run in `build/signoff/buglif`; `MODEL=none` leaves the model out), as listed in `doc/plots.md`. It needs gnuplot (`gnuplot-nox`), and CI does not run it |
-| `make trim`, `make review`, `make crossings` | repeat the records of `doc/trim_codes.md` and `doc/runs/` |
+| `make trim`, `make review`, `make crossings` | repeat the records of `doc/trim_codes.md` and `doc/runs/`; `make crossings` runs its benches four at a time (`BUGLIF_WORKERS` sets how many) and took 49 minutes with three on the extracted cells |
 | `make mismatch` | 30 mismatch samples at slow, fast and ff at -40 C into `doc/runs/mismatch.md`; about 45 minutes on three cores, outside CI |
 | `make signoff` | draws, then runs `signoff run` on every configuration in `signoff/` |
 

@@ -229,3 +229,15 @@ With MPF at 2u/0.5u and the thick-oxide switches, `make signoff` (2026-12-25, ev
 ## Two fault builds drew side by side and one lost its kit code
 
 Two sign-off runs of `signoff/buglif.toml` on 2026-12-25 ended in SIGNOFF FAIL because one fault's build wrote no GDS: first the C2 fault's core, then the start-up fault's bias. The two faults build `make netlist layout` in copies of their own at the same time. The drawing scripts call the kit's PCell library for the isolbox and the resistor implants, and that library writes each module's preprocessed code to `via_stack_code_pre.py` and the like in the temporary folder, loads it and deletes it, so a second drawing can lose the file under the first (read in the library's `__init__.py`). The helper that calls the library now gives each drawing a temporary folder of its own; `layout/compare.py` finds the core and the bias the same on every layer before and after.
+
+## The end of the wake window chattered and moved the tone
+
+The wake runs ended 58 us after PD falls (158 us after a long sleep), before the wake window closes on the extracted cells, so none of them saw its end; the window's timing in the drawing notes, some 70 us, was the schematic's. With the runs carried on for 600 us after PD falls, `signoff sim signoff/buglif.toml wake --corner slow --at vdd=1.08 --at temp=85 --samples 0` (extracted, 2026-12-25) gave 136.5 us and 34 falling edges of wkb at ss, 1.08 V and 85 C. The NOR of PD and tw has no hysteresis, and tw, charged by four copy units through some 110 fF (about 90 fF of it wiring, 15 fF of that to bg), passes the NOR's threshold slowly. Each edge cut the n2 boost's replica (MRCUT, MBCLAMP), the sink line precharge and the loads of the source line pull-downs, and bg's swing, coupled back onto tw, took tw below the threshold again.
+
+Attempt 1, a latch: MWF (0.15u/8u, from wp to tw, gate wkb) lifts tw to VDD once wkb falls. The window then closed in one edge (100.8 us at ss, 1.08 V, 85 C; 269.6 us at tt, 1.08 V, -40 C, with a wake of 6.5 us there), but the one edge still took the tone 1.16 dB off at ss, 1.08 V and 85 C (wake 101.2 us). In copies of that deck with one cut at a time held in its open state, holding the boost's two cuts left 0.31 dB, holding the loads' cuts 0.75 dB and holding the precharge's cut 0.73 dB. The boost's cut swung rsup by 0.2 V and bg by 0.83 V within 50 ns, and VBP moved by +4 and then -8 mV through MRSRC and the 22 fF between rsup and bg.
+
+Attempt 2: MRCUT and MBCLAMP follow PD, so the replica runs as long as the macro does (MRSRC's 0.2 uA) and MBOOST ends itself at the replica's level. The worst window at ss, 1.08 V, 85 C read 0.32 dB, but the supply-up bench at fast gave `wake_supply_up` 46.5 us, where it had given 8.2 us: at the window's end VBN rose by 4.7 mV and VBP fell by 5 mV within 100 ns, a tone window read 1.1 dB. Holding the loads' cuts took that to 0.21 dB, holding the precharge's cut to 0.37 dB.
+
+Attempt 3: the loads' cuts and the precharge's cut take a slow gate, wks, which MWSP lifts within nanoseconds when the window opens and one mirror copy lets down over tens of microseconds once it has closed. The precharge's cut moved between the follower MPF and the sink line, as an NMOS on wks. With four mirror copies, wks fell in 4 us and VBP still moved by 2.4 mV (0.50 dB at ss, 1.08 V, 85 C); with MWSC below its switch, the switch's node shared its charge with wks and took it from 1.08 to 0.23 V in 2 us. With one mirror copy on wks's side of its switch (the design), the sign-off run of 2026-12-25 (`make signoff`, extracted) gives one falling edge of wkb at every point, and wakes of 7.03, 11.80 and 5.61 us at tt, slow and fast, 12.97 us at ss, 1.08 V, 85 C and 6.55 us at tt, 1.08 V, -40 C, with the tone held within 1 dB up to 600 us after PD falls. The replica's 0.2 uA takes `idd_nominal` from 9.59 to 9.82 uA.
+
+A slip in the same change: the wake bench's variable for the run's span after PD falls had the name of the input level that the bench reads after its first run, so the long-sleep run was set to last 0.18 s and the first sign-off run after the change timed out in it. The span has a name of its own.

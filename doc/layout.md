@@ -14,9 +14,9 @@ $PYTHON_EXE layout/compare.py before/buglif_core.gds build/layout/buglif_core.gd
 | buglif_trim | `layout/buglif_trim.tcl` | `signoff/buglif_trim.toml` | 4,599 um^2 (62.6 x 73.5 um) |
 | buglif_bias | `layout/buglif_bias.tcl` | `signoff/buglif_bias.toml` | 10,671 um^2 (195.6 x 54.5 um) |
 | buglif_buf | `layout/buglif_buf.tcl` | `signoff/buglif_buf.toml` | 492 um^2 (32.2 x 15.3 um) |
-| buglif_pd | `layout/buglif_pd.tcl` | `signoff/buglif_pd.toml` | 33,069 um^2 (277.7 x 119.1 um) |
+| buglif_pd | `layout/buglif_pd.tcl` | `signoff/buglif_pd.toml` | 35,372 um^2 (291.1 x 121.5 um) |
 
-The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for each cell's configuration (sign-off run of 2026-12-25). The five cells take 85,484 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone takes more than a third of it, because its keeper reference holds two 260 um and one 200 um gate and the fast charge of the DC block one of 80 um, each drawn as one unit.
+The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for each cell's configuration (sign-off run of 2026-12-25). The five cells take 87,787 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone takes more than a third of it, because its keeper reference holds two 260 um and one 200 um gate and the fast charge of the DC block one of 80 um, each drawn as one unit.
 
 Every drawn cell has its layout key in `signoff/buglif.toml`, so every row of the macro simulates its extracted netlist (capacitance only), and its schematic carries no wire loads. Each also has a configuration of kind analog of its own with DRC, LVS, extraction and one row on the block alone. `make rules` measures LU.b and the wide-line spacing on every drawn cell.
 
@@ -127,7 +127,7 @@ The row iref ramps the supply over 100 us with PD low and reads the current that
 
 ## Power-down cell
 
-The power-down cell (`buglif_pd`) is drawn in five rows, each over a channel of its own, in the manner of the other cells. MLR (two units of 0.15u/260u) fills the lowest row alone, and MLC (0.15u/200u) the next with MSK and the small start-up devices. The third row holds MKN, the two keeper stacks and three of the 0.3u/20u NMOS stacks, the fourth the PMOS copy units with MIB, MLB, the comparator pair, the MOD and MOX stack and the n2 replica, and the fifth the line pull-downs, the cuts, the wake window and the fast charge switches. A net on the channels of several rows is joined by a Metal4 riser left of the rows, and each port is labelled on its lowest track.
+The power-down cell (`buglif_pd`) is drawn in five rows, each over a channel of its own, in the manner of the other cells. MLR (two units of 0.15u/260u) fills the lowest row alone, and MLC (0.15u/200u) the next with MSK and the small start-up devices. The third row holds MKN, the two keeper stacks, three of the 0.3u/20u NMOS stacks and MWSC, the fourth the PMOS copy units with MIB, MLB, the comparator pair, the MOD and MOX stack and the n2 replica, and the fifth the line pull-downs, the cuts, the wake window and the fast charge switches. A net on the channels of several rows is joined by a Metal4 riser left of the rows, and each port is labelled on its lowest track.
 
 ![Power-down cell layout](buglif_pd.png)
 
@@ -141,20 +141,20 @@ The power-down cell (`buglif_pd`) is drawn in five rows, each over a channel of 
 | MO1 and MO2 | one column in its own n-well and guard ring on t |
 | MLB and MRB | four 4u/2u units, and eight 7.5u/1u units in columns of one, which LVS merges into 16u/2u and 60u/1u |
 | MQF, MV2F and MV3F | each in its own n-well and guard ring on its line |
-| hv cuts and the NOR and inverter of the wake window | the 0.5u/0.45u NMOS in one column for each gate net, the 1u/0.4u PMOS in columns, the 0.5u/0.4u PMOS and every 0.3u device as narrow units |
+| hv cuts, the NOR, inverter and latch MWF of the wake window, and MWSP and MWSN | the 0.5u/0.45u NMOS in one column for each gate net, the 1u/0.4u PMOS in columns, the 0.5u/0.4u PMOS and every 0.3u device as narrow units |
 | CST and CW | cap_cmim beside rows four and five |
 
-The units narrower than 0.5 um are drawn as in the bias, without a guard ring and with a tie strip of their own. A stack of several such PMOS units shares one n-well with a strip below it and a second one above its gate via, so that no P+ lies more than 20 um from an n-tie (LU.a). The 0.5u/0.4u hv PMOS (MRCUT, MKJ, MWP1, MWP2 and MWIP) are drawn the same way, since in the generator's guard ring their gate and drain vias fail M2.b and M3.b.
+The units narrower than 0.5 um are drawn as in the bias, without a guard ring and with a tie strip of their own. A stack of several such PMOS units shares one n-well with a strip below it and a second one above its gate via, so that no P+ lies more than 20 um from an n-tie (LU.a). The 0.5u/0.4u hv PMOS (MRCUT, MKJ, MWP1, MWP2, MWIP and MWSP) are drawn the same way, since in the generator's guard ring their gate and drain vias fail M2.b and M3.b.
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC, LVS and extraction | pass | `signoff run signoff/buglif_pd.toml` |
-| Wiring capacitance | 2.11 pF in all, of which 124 fF on IIN, 37 fF on VBNQF and 2.1 fF on N2 | the same |
-| Farthest N+ from a substrate tie (LU.b) | 6.01 um | `make rules` |
+| DRC, LVS and extraction | pass | `signoff run signoff/buglif_pd.toml` (sign-off run of 2026-12-25) |
+| Wiring capacitance | 2.23 pF in all, of which 115 fF on IIN, 35 fF on VBNQF and 2.0 fF on N2 | the same |
+| Farthest N+ from a substrate tie (LU.b) | 3.58 um | `make rules` |
 | Wide-line spacing rules | pass | the same |
-| Supply current of the cell alone asleep at fast, extracted | 19.0 nA | `signoff run signoff/buglif_pd.toml`, row pd_sleep |
+| Supply current of the cell alone asleep at fast, extracted | 15.1 nA | `signoff run signoff/buglif_pd.toml`, row pd_sleep |
 
-The row pd_sleep holds PD high through 1 kOhm, VBP at VDD, VBN, N2, VBNQF and VBNQS at VSS and the three PMOS source lines 0.4 V below VDD, as the other blocks hold them in a long sleep, and IIN on the Norton source of the benches. It reads the cell's supply current from an operating point. Its limit of 20 nA is the power-down current that the budgets of the architecture give the whole macro. The schematic gives 4.0 nA at tt and 19.0 nA at fast (`signoff sim signoff/buglif_pd.toml pd_sleep --schematic`), so the drawing adds 0.06 nA at fast. With no core on IIN the keeper lifts IIN to 1.18 V at tt and 1.32 V at fast in this bench.
+The row pd_sleep holds PD high through 1 kOhm, VBP at VDD, VBN, N2, VBNQF and VBNQS at VSS and the three PMOS source lines 0.4 V below VDD, as the other blocks hold them in a long sleep, and IIN on the Norton source of the benches. It reads the cell's supply current from an operating point. Its limit of 20 nA is the power-down current that the budgets of the architecture give the whole macro. The schematic gives 3.9 nA at tt and 15.0 nA at fast (`signoff sim signoff/buglif_pd.toml pd_sleep --schematic`, 2026-12-25), so the drawing adds 0.15 nA at fast. With no core on IIN the keeper lifts IIN to 1.18 V at tt and 1.32 V at fast in this bench.
 
 ## The macro with the drawn blocks
 
