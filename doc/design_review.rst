@@ -218,8 +218,8 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - run ``tclsh tcl/review.tcl levels``; row ``wake_long_sleep``
      - met: IIN within 0.65, 0.68 and 0.34 mV over the 16 codes at tt, slow and fast (schematic, record of 2026-12-25)
    * - E7
-     - The wake window's NOR had no hysteresis: at ss, 1.08 V, 85 C the window closed in 34 edges and the tone left 1 dB until 136.5 us.
+     - NOR without hysteresis: at ss, 1.08 V, 85 C the window closed in 34 edges; tone outside 1 dB until 136.5 us.
      - major
-     - Latch MWF; the n2 replica cut on PD; the helpers' cuts released slowly (wks).
-     - rows ``wake``, ``wake_window``, ``wake_ss_hot_low``, ``wake_tt_cold_low``
-     - met: one edge at every point; wake 7.0, 11.8 and 5.6 us, 6.5 us at tt, 1.08 V, -40 C, 13.0 us at ss, 1.08 V, 85 C (sign-off run of 2026-12-25, extracted)
+     - Latch MWF; replica cut on PD; helpers' cuts released slowly (wks).
+     - rows ``wake_window``, ``wake_ss_hot_low``, ``wake_tt_cold_low``
+     - met (sign-off run of 2026-12-25)

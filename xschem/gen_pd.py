@@ -161,8 +161,8 @@ mos("sg13_hv_nmos", 3650, 720, "MWN2", "0.5u", "0.45u", 1, "wkb", "tw", "VSS", "
 mos("sg13_lv_pmos", 3350, 520, "MWF", "0.15u", "8u", 1, "tw", "wkb", "wp", "VDD",
     "latch: once wkb falls it lifts tw to VDD with some 0.6 uA, so the window closes in one edge although "
     "the edge couples tw down through the wiring; off (9 pA at ff and 85 C) within the window, and without "
-    "a supply from wp while PD is high. Narrow and long, so the few nanoseconds after PD falls, before wkb "
-    "rises, put under 2 fC on tw")
+    "a supply from wp while PD is high. Narrow and long, so that it adds little charge to tw in the nanoseconds "
+    "after PD falls, before wkb rises")
 mos("sg13_hv_pmos", 3950, 520, "MWIP", "0.5u", "0.4u", 1, "wke", "wkb", "VDD", "VDD", "inverter: wke is low only within the window")
 mos("sg13_hv_nmos", 3950, 780, "MWIN", "0.5u", "0.45u", 1, "wke", "wkb", "VSS", "VSS", "as MWIP")
 mos("sg13_hv_pmos", 4250, 520, "MWSP", "0.5u", "0.4u", 1, "wks", "wke", "VDD", "VDD",

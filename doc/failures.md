@@ -232,7 +232,7 @@ Two sign-off runs of `signoff/buglif.toml` on 2026-12-25 ended in SIGNOFF FAIL b
 
 ## The end of the wake window chattered and moved the tone
 
-The wake runs ended 58 us after PD falls (158 us after a long sleep), before the wake window closes on the extracted cells, so none of them saw its end; the window's timing in the drawing notes, some 70 us, was the schematic's. With the runs carried on for 600 us after PD falls, `signoff sim signoff/buglif.toml wake --corner slow --at vdd=1.08 --at temp=85 --samples 0` (extracted, 2026-12-25) gave 136.5 us and 34 falling edges of wkb at ss, 1.08 V and 85 C. The NOR of PD and tw has no hysteresis, and tw, charged by four copy units through some 110 fF (about 90 fF of it wiring, 15 fF of that to bg), passes the NOR's threshold slowly. Each edge cut the n2 boost's replica (MRCUT, MBCLAMP), the sink line precharge and the loads of the source line pull-downs, and bg's swing, coupled back onto tw, took tw below the threshold again.
+The wake runs ended 58 us after PD falls (158 us after a long sleep), before the wake window closes on the extracted cells, so none of them saw its end; the window's timing in the drawing notes, some 70 us, was the schematic's. With the runs carried on for 600 us after PD falls, `signoff sim signoff/buglif.toml wake --corner slow --at vdd=1.08 --at temp=85 --samples 0` (extracted, 2026-12-25) gave 136.5 us and 34 falling edges of wkb at ss, 1.08 V and 85 C. The NOR of PD and tw has no hysteresis, and tw, charged by four copy units through CW, the gates on it and the wiring of the drawn cell (15 fF of it to bg alone), passes the NOR's threshold slowly. Each edge cut the n2 boost's replica (MRCUT, MBCLAMP), the sink line precharge and the loads of the source line pull-downs, and bg's swing, coupled back onto tw, took tw below the threshold again.
 
 Attempt 1, a latch: MWF (0.15u/8u, from wp to tw, gate wkb) lifts tw to VDD once wkb falls. The window then closed in one edge (100.8 us at ss, 1.08 V, 85 C; 269.6 us at tt, 1.08 V, -40 C, with a wake of 6.5 us there), but the one edge still took the tone 1.16 dB off at ss, 1.08 V and 85 C (wake 101.2 us). In copies of that deck with one cut at a time held in its open state, holding the boost's two cuts left 0.31 dB, holding the loads' cuts 0.75 dB and holding the precharge's cut 0.73 dB. The boost's cut swung rsup by 0.2 V and bg by 0.83 V within 50 ns, and VBP moved by +4 and then -8 mV through MRSRC and the 22 fF between rsup and bg.
 
