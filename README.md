@@ -111,4 +111,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone with an empty HOME took 20 minutes (2026-12-25), with every block drawn and extracted; its sign-off figures were the same as those of the table above, and its run folder gave the plots listed in `doc/plots.md`.
+It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone of commit eeb6bb4 with an empty HOME took 23 minutes (2026-12-25), with every block drawn and extracted; its sign-off figures were the same as those of the table above. The plots listed in `doc/plots.md` come from the sign-off run of commit 14a4576.
