@@ -168,8 +168,8 @@ mos("sg13_hv_nmos", 3950, 780, "MWIN", "0.5u", "0.45u", 1, "wke", "wkb", "VSS", 
 mos("sg13_hv_pmos", 4250, 520, "MWSP", "0.5u", "0.4u", 1, "wks", "wke", "VDD", "VDD",
     "lifts wks, the gate of the wake helpers' cuts, within nanoseconds once the window opens")
 mos("sg13_lv_nmos", 4250, 780, "MWSC", "0.3u", "20u", 1, "wks", "nb", "wsn", "VSS",
-    "one mirror copy, some 2 nA at ss and 85 C, lets wks down once the window has closed: wks falls over "
-    "tens of microseconds, so the cuts release the pull-down loads and the precharge gradually, and the charge of "
+    "one mirror copy, about 1 nA at ss and 85 C, lets wks down once the window has closed: wks falls over "
+    "some 80 us there and some 200 us at slow, so the cuts release the pull-down loads and the precharge gradually, and the charge of "
     "their channels reaches VBN and the sink line too slowly to move them. On wks's side of MWSN, so that wsn "
     "shares no charge with wks when MWSN turns on")
 mos("sg13_hv_nmos", 4550, 780, "MWSN", "0.5u", "0.45u", 1, "wsn", "wke", "VSS", "VSS",
@@ -203,7 +203,7 @@ mos("sg13_lv_nmos", 5850, -180, "MPF", "1u", "0.5u", 1, "VDD", "VBNQS", "fsup", 
     "follower on the core's level shift MLNS, 15 times narrower: microamps into CFN while vbnqf is far below vbnq, "
     "so the sink line, and with it the load of the n1 source line's pull-down, comes up early in a wake at slow "
     "(long-sleep wake 10.8 us there, against 15.4 us at half this width); "
-    "nanoamperes at the level, which hold vbnqf some 9 mV high while the window is open")
+    "nanoamperes at the level, which hold vbnqf some 9 mV high at ss, 1.08 V and 85 C while the window is open")
 mos("sg13_hv_nmos", 5850, 80, "MPFCUT", "0.5u", "0.45u", 1, "fsup", "wks", "VBNQF", "VSS",
     "cut of the precharge between the follower and the line, on wks: the precharge fades as wks falls")
 

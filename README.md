@@ -34,6 +34,7 @@ The figures below come from `make signoff` on commit 14a4576 on 2026-12-25 (the 
 | Input-referred noise at f0 | 3 pA/rtHz or less | 2.57 | 2.15 | 2.94 | extracted layout | met |
 | Wake-up from PD after 100 us asleep | 15 us or less | 7.0 | 11.8 | 5.6 | extracted layout | met |
 | Falling edges of the wake window in the 600 us after PD falls (`wake_window`, own row) | one | 1 | 1 | 1 | extracted layout | met |
+| The same after a sleep of any length (`wake_window_long_sleep`, own row) | one | 1 | 1 | 1 | extracted layout | met |
 | Wake-up after a sleep of any length | 15 us or less | 7.5 | 10.8 | 5.6 | extracted layout | met |
 | Wake-up after supply-up, PD falling 500 us after the ramp (`wake_supply_up`, own row) | 15 us or less | 11.0 | 220.1 | 7.1 | extracted layout | missed at slow, pending |
 | Start with PD low after supply-up (`start_pd_low`, own row) | 100 us or less | 85.3 | 154.4 | 92.4 | extracted layout | missed at slow, pending |

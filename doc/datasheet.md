@@ -66,7 +66,7 @@ Q ranged from 2.505 to 3.249 and f0 from 0.938 to 1.076 MHz over 30 mismatch sam
 
 ## Power-down and wake
 
-While PD is high, every branch is cut, OUT is held at VSS, and a keeper of a few nanoamperes holds IIN near its running level, 0.5 to 18.6 mV below it over the nine points of the keeper record (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending helpers bring n2, the sink line and the filtered source lines back to their levels. The n2 boost runs as long as the macro does and ends itself at a replica of n2's level; the sink line's precharge and the loads of the source lines' pull-downs run within a wake window, which closes in one edge 159.7, 250.4 and 38.1 us after PD falls at tt, slow and fast (243.8 us at tt, 1.08 V, -40 C and 91.3 us at ss, 1.08 V, 85 C; wake bench, same run, extracted), after which they are released slowly on one mirror copy's current. The tone at OUT is within 1 dB of its settled amplitude after the wake-up times of the table and stays there through the window's end: the wake bench holds it so up to 600 us after PD falls, and holds the wake to 6.5 us at tt, 1.08 V, -40 C and 13.0 us at ss, 1.08 V, 85 C.
+While PD is high, every branch is cut, OUT is held at VSS, and a keeper of a few nanoamperes holds IIN near its running level, 0.5 to 18.6 mV below it over the nine points of the keeper record (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending helpers bring n2, the sink line and the filtered source lines back to their levels. The n2 boost runs as long as the macro does and ends itself at a replica of n2's level; the sink line's precharge and the loads of the source lines' pull-downs run within a wake window, which closes in one edge 159.7, 250.4 and 38.1 us after PD falls at tt, slow and fast (243.8 us at tt, 1.08 V, -40 C and 91.3 us at ss, 1.08 V, 85 C; wake bench, sign-off run of 2026-12-25, extracted), after which they are released slowly on one mirror copy's current. The tone at OUT is within 1 dB of its settled amplitude after the wake-up times of the table and stays there through the window's end: the wake bench holds it so up to 600 us after PD falls, and holds the wake to 6.5 us at tt, 1.08 V, -40 C and 13.0 us at ss, 1.08 V, 85 C.
 
 After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after the ramp, the first wake takes 11.0 us at tt and 7.1 us at fast, but 220 us at slow (supply-up bench, sign-off run of 2026-12-25, extracted), where the keeper's reference settles from above and the block is charged too high. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`), so hold PD high for 25 ms after supply-up where the first wake must meet 15 us at every corner. The wakes with the block held off its level are in `doc/runs/long_sleep.md` (schematic).
 
