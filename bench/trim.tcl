@@ -68,12 +68,13 @@ if {$held} {
 }
 
 # With the code held, Q and f0 are the figures of the sample; noise and current have their own rows.
-# The sample's operating point is first found at 1.2 V and 27 C at its code, as the search leaves it
-# in the trim bench, and is the starting guess at the corner.
+# The sample's operating point is first found at 1.2 V and 27 C at its code, then carried to the
+# corner by a temperature sweep, since Newton often fails the step from 27 C to -40 C in one go.
 if {$held} {
     set corner [run::header]
     if {[run::header 1.2 27] ne $corner} {
         response::sweep $code [run::header 1.2 27] start
+        response::ramp $code $corner response
     }
     set result [response::sweep $code $corner response]
     puts "code = $code"

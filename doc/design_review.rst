@@ -223,3 +223,9 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - Latch MWF; replica cut on PD; helpers' cuts released slowly (wks).
      - rows ``wake_window``, ``wake_ss_hot_low``, ``wake_tt_cold_low``
      - met (sign-off run of 2026-12-25)
+   * - E8
+     - Code held per process: Q 2.478 at slow, 60 mismatch samples.
+     - major
+     - Sink line diode MLN2 of eight units (was two), fed four times the current.
+     - rows ``q_held_slow``, ``q_held``
+     - met (sign-off run of 2026-12-25)

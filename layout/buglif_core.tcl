@@ -31,12 +31,12 @@ array set size {
     MCUTB1  {2 0.45 1 2}
     MCUTB2  {2 0.45 1 4}
     MCUTB3  {2 0.45 1 8}
-    MLN2    {0.25 8 1 2}
+    MLN2    {0.25 8 1 8}
     MLC3    {0.25 8 1 4}
     MLP2    {1.2 13 1 1}
     MLPC    {19.8 4 1 1}
     MLC2    {0.4 8 1 1}
-    MLNS    {15 0.5 2 1}
+    MLNS    {60 0.5 8 1}
     MLCK1   {0.15 25 1 1}
     MLCK2   {0.15 25 1 1}
     MLCK3   {0.15 25 1 1}
@@ -58,9 +58,9 @@ array set size {
     ML21    {4 16 1 1}
     MSRC3   {84 8 8 1}
     ML31    {20 8 2 1}
-    MLN1    {0.5 6 1 3}
+    MLN1    {0.5 6 1 12}
     MLC1    {0.5 6 1 3}
-    MLN3    {1 0.45 1 3}
+    MLN3    {1 0.45 1 12}
     MLC5    {1 0.45 1 3}
     MCUT1   {8 0.4 2 1}
     MCUT2   {16 0.4 4 1}
@@ -219,7 +219,7 @@ set cg_columns [list [pattern VSS S2S313D3S $cg] [pattern VSS S3S202S3S $cg] [pa
 # Input sink units in one column, mirrored about its centre with the line units MLN2 and MLC3 next to it.
 # The single unit of code bit 0 faces a base unit across the centre.
 set sink {S MSINKIN 0 MSINKB0 1 MSINKB1 2 MSINKB2 3 MSINKB3 L MLN2 R MLC3}
-set sink_column [pattern VSS S32S31S3S23SRLR0SRLRS32S3S13S23S $sink]
+set sink_column [pattern VSS S32S31S3S23SLRLLRL0SLRLLRLS32S3S13S23S $sink]
 
 # Row from left to right. A lane keeps a place free for the drops of a capacitor that lies over the row.
 # MSRC3 is split around its two line fingers, and the cuts of the three sources share two columns.
@@ -258,9 +258,9 @@ set row [list \
     {lane cap CF4} \
     [list stack [list [list sg13_lv_nmos {VSS ML22C ML32C VSS}] [list sg13_lv_pmos [unit_slots ML21]] \
         [list sg13_lv_nmos [unit_slots MLC2]] [list sg13_lv_nmos [unit_slots MLP2]]]] \
-    {column sg13_lv_pmos {VDD MLN1 MLC1 MLC1 MLN1 MLN1 MLC1 VDD}} \
-    {column sg13_hv_pmos {MLN3 MLC5 MLC5 MLN3 MLN3 MLC5}} \
-    {fingers sg13_lv_nmos MLNS 2} \
+    {column sg13_lv_pmos {VDD MLN1 MLN1 MLN1 MLC1 MLN1 MLN1 MLN1 MLC1 MLN1 MLN1 MLN1 MLC1 MLN1 MLN1 MLN1 VDD}} \
+    {column sg13_hv_pmos {MLN3 MLN3 MLN3 MLC5 MLN3 MLN3 MLN3 MLC5 MLN3 MLN3 MLN3 MLC5 MLN3 MLN3 MLN3}} \
+    {fingers sg13_lv_nmos MLNS 8} \
     [list over sg13_lv_nmos {MLCK1 MLCK2 MLCK3 MLCK4} \
         [list [list sg13_hv_pmos [lrange $mcut 0 6]] [list sg13_hv_pmos [lrange $mcut 7 end]]]] \
     {resistor RFN} {resistor RFP} {resistor RF2} {resistor RFC} {resistor RF4} \

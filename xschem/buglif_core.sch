@@ -258,30 +258,30 @@ C {devices/lab_pin.sym} 1670 1400 0 1 {name=l232 lab=VSS}
 T {holds n2 low while asleep, so M4 cannot conduct} 1700 1390 0 0 0.2 0.2 {}
 
 T {Quiet NMOS line} 2600 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -400 0 0 {name=MLN1 l=6u w=0.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -400 0 0 {name=MLN1 l=6u w=0.5u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 -430 0 1 {name=l2097 lab=VDD}
 C {devices/lab_pin.sym} 2630 -400 0 0 {name=l2098 lab=IREF}
 C {devices/lab_pin.sym} 2670 -370 0 1 {name=l2099 lab=lnx}
 C {devices/lab_pin.sym} 2670 -400 0 1 {name=l2100 lab=VDD}
-T {three trim units on IREF: the line carries 3 IU whatever the code, the current of two sink units} 2700 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -200 0 0 {name=MLN3 l=0.45u w=1u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {twelve trim units on IREF: the line carries 12 IU whatever the code, the current of eight sink units} 2700 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -200 0 0 {name=MLN3 l=0.45u w=1u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 -230 0 1 {name=l2101 lab=lnx}
 C {devices/lab_pin.sym} 2630 -200 0 0 {name=l2102 lab=PD}
 C {devices/lab_pin.sym} 2670 -170 0 1 {name=l2103 lab=vbnqs}
 C {devices/lab_pin.sym} 2670 -200 0 1 {name=l2104 lab=VDD}
 T {cascode and power-down cut, one finger a unit like the trim's input cascode, so MLN1 copies IREF at the drain voltage of the trim's input units whatever the supply} 2700 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 0 0 0 {name=MLNS l=0.5u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 0 0 0 {name=MLNS l=0.5u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 -30 0 1 {name=l2105 lab=vbnqs}
 C {devices/lab_pin.sym} 2630 0 0 0 {name=l2106 lab=vbnqs}
 C {devices/lab_pin.sym} 2670 30 0 1 {name=l2107 lab=vbnq}
 C {devices/lab_pin.sym} 2670 0 0 1 {name=l2108 lab=VSS}
-T {level shift for the wake precharge of vbnqf: the precharge follower in the power-down cell is 30 times narrower on vbnqs, so it carries microamps while vbnqf is far below vbnq and a few nanoamperes at the level, within the wake window only; short, so vbnqs comes up within a microsecond of the bias} 2700 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 200 0 0 {name=MLN2 l=8u w=0.25u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {level shift for the wake precharge of vbnqf, one 7.5 um finger for each sink unit of MLN2: the precharge follower in the power-down cell is 60 times narrower on vbnqs, so it carries microamps while vbnqf is far below vbnq and a few nanoamperes at the level, within the wake window only; short, so vbnqs comes up within a microsecond of the bias} 2700 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 200 0 0 {name=MLN2 l=8u w=0.25u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 170 0 1 {name=l2109 lab=vbnq}
 C {devices/lab_pin.sym} 2630 200 0 0 {name=l2110 lab=vbnq}
 C {devices/lab_pin.sym} 2670 230 0 1 {name=l2111 lab=VSS}
 C {devices/lab_pin.sym} 2670 200 0 1 {name=l2112 lab=VSS}
-T {two sink units, so vbnq does not follow the code} 2700 190 0 0 0.2 0.2 {}
+T {eight sink units, so vbnq does not follow the code. Q at ss and -40 C moves 0.054 per mV of this diode's offset (extracted, code 12), so eight units rather than two halve its share of Q's spread} 2700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2950 100 0 0 {name=RFN model=rhigh w=0.5u l=46u b=3 m=1 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 2950 70 0 1 {name=l313 lab=vbnq}
 C {devices/lab_pin.sym} 2950 130 0 1 {name=l314 lab=vbnqf}

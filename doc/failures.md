@@ -241,3 +241,15 @@ Attempt 2: MRCUT and MBCLAMP follow PD, so the replica runs as long as the macro
 Attempt 3: the loads' cuts and the precharge's cut take a slow gate, wks, which MWSP lifts within nanoseconds when the window opens and one mirror copy lets down over tens of microseconds once it has closed. The precharge's cut moved between the follower MPF and the sink line, as an NMOS on wks. With four mirror copies, wks fell in 4 us and VBP still moved by 2.4 mV (0.50 dB at ss, 1.08 V, 85 C); with MWSC below its switch, the switch's node shared its charge with wks and took it from 1.08 to 0.23 V in 2 us. With one mirror copy on wks's side of its switch (the design), the sign-off run of 2026-12-25 (`make signoff`, extracted) gives one falling edge of wkb at every point, and wakes of 7.03, 11.80 and 5.61 us at tt, slow and fast, 12.97 us at ss, 1.08 V, 85 C and 6.55 us at tt, 1.08 V, -40 C, with the tone held within 1 dB up to 600 us after PD falls. The replica's 0.2 uA takes `idd_nominal` from 9.59 to 9.82 uA.
 
 A slip in the same change: the wake bench's variable for the run's span after PD falls had the name of the input level that the bench reads after its first run, so the long-sleep run was set to last 0.18 s and the first sign-off run after the change timed out in it. The span has a name of its own.
+
+## Q left its range under mismatch at slow with the corner's code held
+
+The mismatch record searched the code again for each sample, which raises the code of exactly the samples whose currents run low. A run that holds the code searched on the corner's process without mismatch for every sample, as the specification holds one code per process corner (`signoff sim signoff/buglif.toml held`, extracted cells of commit 445c66c, 2026-12-25), gave Q 2.4781 in sample 28 of 60 at slow (code 12), with a mean of 2.751 and a sigma of 0.123. tt (2.916 to 3.218) and fast (2.885 to 3.090) stayed inside over 30 samples each.
+
+Cause: at slow, Q sat 0.29 above its limit at the corner's code, and it follows the core's currents. Gate shifts of 2 mV on each transistor of the core, the trim mirror and the bias, one at a time, at slow and code 12 (extracted cells, debug decks outside the benches), weighted by the kit's threshold spread, gave a sigma of 0.141 from thresholds alone. Of that, 0.105 came from MLN2, the two-unit diode that sets the input sink's current (Q moves by 0.054 per mV of its offset), then 0.044 each from the bias's MN1 and from MLP2, and 0.035 from MLN1.
+
+Attempt 1: MLN2 has eight units, fed by twelve trim units in MLN1 (was three) through twelve cascode units MLN3, with the level shift MLNS at 60 um (was 15 um). The line runs at the same density with four times the current, some 0.3 uA more. The held run at slow gave Q 2.507 to 3.028, with a mean of 2.772 and a sigma of 0.115. That is inside the limits by 0.007, over 59 samples; the run of the 60th was voided, because a failed retry of its operating point printed an ngspice error line. The spread over 60 samples fell less than the threshold analysis gave, and a sigma from 60 samples is itself uncertain by about 9 %.
+
+Attempt 2, left out: C1 with eleven units (was ten), on top of attempt 1. At slow this lifts Q by some 4 % at the same f0 (2.91 at code 13 against 2.80 at code 12, extracted, debug decks), and the held run gave Q 2.648 to 3.141 at slow (code 13, mean 2.890, sigma 0.125), 3.059 to 3.428 at tt (code 8) and 3.054 to 3.318 at fast (code 4). But Q rose at every corner, and with it the part of the input-referred noise that M2 and its source carry: the trim bench of the next sign-off run gave 3.0151 pA/rtHz at fast (code 4, Q 3.187) against the limit of 3.0, where it had given 2.94. The schematic drift record also widened, to spans of 4.97, 3.40 and 6.96 % at tt, ss and ff (was 4.53, 3.21 and 6.54 %). C1 is back at ten units; a margin for Q at slow by C1 needs noise margin at fast first.
+
+The held bench carries each sample's operating point from 1.2 V and 27 C to the corner by a temperature sweep, and a sample that reads the code from an earlier one also takes that sample's starting guess. In a run without the sweep, 12 samples at slow reached the corner's operating point only by a later way of the response bench; three of them (9, 10 and 23), run again with the sweep, gave the same Q with no later way.
