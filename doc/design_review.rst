@@ -186,25 +186,25 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - major
      - The keeper's comparator drives a fast charge of about a microampere (MKF) while IIN lies some 3 mV or more below the reference r and the macro is asleep. r is a quiet copy of IIN's running level on its own node, so the block charges no stack. Two rows of the project's own time the first wake after supply-up and a start with PD low.
      - rows ``wake_supply_up`` and ``start_pd_low`` (supply-up bench)
-     - met at tt (11.0 and 85.3 us) and fast (7.1 and 92.4 us); open at slow (220.1 and 154.4 us against 15 and 100 us); sign-off run of 2026-12-25, extracted, where the reference r settles from above at 0.6 mV/us after the ramp and the fast charge follows it; pending
+     - met at tt (11.0 and 85.8 us) and fast (6.1 and 92.4 us); open at slow (219.6 and 156.5 us against 15 and 100 us); sign-off run of afc7978, extracted, where the reference r settles from above at 0.6 mV/us after the ramp and the fast charge follows it; pending
    * - E2
      - f0 rose 5.9 % from 1.08 to 1.32 V at ss and 85 C (code 9, schematic), because the feeds of the n2, n3 and input sink lines (ML22, ML32, MLN1) had drains that follow VDD.
      - major
      - ML22 and ML32 are cascoded from the trim's cascode line VBNC, MLN1 has a cascode at the drain voltage of the trim's input units, and MLP2, which sets the n1 source line, is cascoded on vcg.
      - run ``tclsh tcl/review.tcl drift``; row ``f0_fine``; ``make crossings``
-     - f0_fine met at tt, slow and fast (0.996, 0.974 and 0.979 MHz, sign-off run of 2026-12-25, extracted); the 3 % aim over supply and temperature is missed (spans 4.53, 3.21 and 6.54 % at tt, ss and ff, schematic drift record of 2026-12-25); pending as ``f0-drift``
+     - f0_fine met at tt, slow and fast (0.996, 0.975 and 0.980 MHz, sign-off run of afc7978, extracted); the 3 % aim over supply and temperature is missed (spans 4.53, 3.21 and 6.53 % at tt, ss and ff, schematic drift record on afc7978); pending as ``f0-drift``
    * - E3
      - f0 fell 10.5 % from -40 to 85 C at ss and 1.08 V (code 12, extracted), and the schematic crossing at ss, 1.08 V and 85 C missed the binding row (0.9175 MHz): gm2 and gm3 fall in moderate inversion while the constant-gm bias holds only weak-inversion devices.
      - major
      - M2 towards weak inversion was tried three times and each time took MSINK4's headroom at ff and 85 C below 50 mV (design failures, "f0 drifted 11 to 13 % over supply and temperature"). Instead MLP2's share of the n1 source line falls with temperature, so M1 gains current as it warms and makes up most of gm2's fall.
      - ``make crossings`` on extracted cells; ``make mismatch`` on extracted cells
-     - f0 met within 5 % at all ten crossings, 0.964 to 1.034 MHz (crossings record of 2026-12-25, extracted cells), and inside the binding row in all 90 mismatch samples, 0.938 to 1.076 MHz (mismatch record, extracted cells). At ss, 1.08 V and 85 C, Q falls to 2.29 and the noise rises to 3.006 pA/rtHz, outside the limits that the specification states at its three corners; pending as ``crossing-ss-hot-low``
+     - f0 met within 5 % at all ten crossings, 0.964 to 1.034 MHz (crossings record on the cells of afc7978, extracted), and inside the binding row in 88 of 90 mismatch samples with the code searched for each, 0.887 to 1.088 MHz (mismatch record on the cells of afc7978, extracted): one sample at slow needs a code above 15, one at ff and -40 C gives 1.088 MHz; pending as ``f0-mismatch``. At ss, 1.08 V and 85 C, Q falls to 2.29 and the noise rises to 3.001 pA/rtHz, outside the limits that the specification states at its three corners; pending as ``crossing-ss-hot-low``
    * - E4
      - The macro drew 16.1 uA at tt and the searched code against the specification's description of about 12 uA.
      - minor
      - The trim's input units halve its DAC, one VBP feed and one master unit halve the VBP branch, the bias runs one unit per branch, the buffer's source is two VBP units, and the sink line precharge and the pull-down loads run only within the wake window. An own row, ``idd_nominal``, holds the supply current at the searched code at tt to 12 uA.
      - row ``idd_nominal``
-     - met (9.82 uA at tt and code 7, sign-off run of 2026-12-25, extracted; the power-down current is 30.5 nA at fast in the same run)
+     - met (10.27 uA at tt and code 7, sign-off run of afc7978, extracted; the power-down current is 30.6 nA at fast in the same run)
    * - E5
      - The bias start-up pull-up (MXUP, MXUP2) carried 0.29 uA, 58 % of IREF, where its note called it far weaker than its pull-down.
      - minor
@@ -222,10 +222,10 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - major
      - Latch MWF; replica cut on PD; helpers' cuts released slowly (wks).
      - rows ``wake_window``, ``wake_ss_hot_low``, ``wake_tt_cold_low``
-     - met (sign-off run of 2026-12-25)
+     - met (sign-off run of afc7978)
    * - E8
      - Code held per process: Q 2.478 at slow, 60 mismatch samples.
      - major
      - Sink line diode MLN2 of eight units (was two), fed four times the current.
      - rows ``q_held_slow``, ``q_held``
-     - met (sign-off run of 2026-12-25)
+     - met (sign-off run of afc7978)

@@ -248,7 +248,7 @@ The mismatch record searched the code again for each sample, which raises the co
 
 Cause: at slow, Q sat 0.29 above its limit at the corner's code, and it follows the core's currents. Gate shifts of 2 mV on each transistor of the core, the trim mirror and the bias, one at a time, at slow and code 12 (extracted cells, debug decks outside the benches), weighted by the kit's threshold spread, gave a sigma of 0.141 from thresholds alone. Of that, 0.105 came from MLN2, the two-unit diode that sets the input sink's current (Q moves by 0.054 per mV of its offset), then 0.044 each from the bias's MN1 and from MLP2, and 0.035 from MLN1.
 
-Attempt 1: MLN2 has eight units, fed by twelve trim units in MLN1 (was three) through twelve cascode units MLN3, with the level shift MLNS at 60 um (was 15 um). The line runs at the same density with four times the current, some 0.3 uA more. The held run at slow gave Q 2.507 to 3.028, with a mean of 2.772 and a sigma of 0.115. That is inside the limits by 0.007, over 59 samples; the run of the 60th was voided, because a failed retry of its operating point printed an ngspice error line. The spread over 60 samples fell less than the threshold analysis gave, and a sigma from 60 samples is itself uncertain by about 9 %.
+Attempt 1: MLN2 has eight units, fed by twelve trim units in MLN1 (was three) through twelve cascode units MLN3, with the level shift MLNS at 60 um (was 15 um). The line runs at the same density with four times the current, some 0.3 uA more. The held run at slow gave Q 2.507 to 3.028, with a mean of 2.772 and a sigma of 0.115. That is inside the limits by 0.007, over 59 samples; the run of the 60th was voided, because a failed retry of its operating point printed an ngspice error line. The spread over 60 samples fell less than the threshold analysis gave, and a sigma from 60 samples is itself uncertain by about 9 %. The sign-off run on these cells (afc7978, `make signoff`, extracted) gives Q 2.5069 to 3.0283 at slow over all 60 samples, 2.888 to 3.220 at tt and 2.878 to 3.116 at fast over 30 each, with the noise at fast at 2.939 pA/rtHz and the supply current at tt 10.27 uA (was 9.82).
 
 Attempt 2, left out: C1 with eleven units (was ten), on top of attempt 1. At slow this lifts Q by some 4 % at the same f0 (2.91 at code 13 against 2.80 at code 12, extracted, debug decks), and the held run gave Q 2.648 to 3.141 at slow (code 13, mean 2.890, sigma 0.125), 3.059 to 3.428 at tt (code 8) and 3.054 to 3.318 at fast (code 4). But Q rose at every corner, and with it the part of the input-referred noise that M2 and its source carry: the trim bench of the next sign-off run gave 3.0151 pA/rtHz at fast (code 4, Q 3.187) against the limit of 3.0, where it had given 2.94. The schematic drift record also widened, to spans of 4.97, 3.40 and 6.96 % at tt, ss and ff (was 4.53, 3.21 and 6.54 %). C1 is back at ten units; a margin for Q at slow by C1 needs noise margin at fast first.
 

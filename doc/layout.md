@@ -10,13 +10,13 @@ $PYTHON_EXE layout/compare.py before/buglif_core.gds build/layout/buglif_core.gd
 
 | Cell | Drawing script | Configuration | Area |
 |---|---|---|---|
-| buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 36,652 um^2 (444.4 x 82.4 um) |
+| buglif_core | `layout/buglif_core.tcl` | `signoff/buglif_core.toml` | 37,168 um^2 (450.0 x 82.6 um) |
 | buglif_trim | `layout/buglif_trim.tcl` | `signoff/buglif_trim.toml` | 4,599 um^2 (62.6 x 73.5 um) |
 | buglif_bias | `layout/buglif_bias.tcl` | `signoff/buglif_bias.toml` | 10,671 um^2 (195.6 x 54.5 um) |
 | buglif_buf | `layout/buglif_buf.tcl` | `signoff/buglif_buf.toml` | 492 um^2 (32.2 x 15.3 um) |
 | buglif_pd | `layout/buglif_pd.tcl` | `signoff/buglif_pd.toml` | 35,372 um^2 (291.1 x 121.5 um) |
 
-The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for each cell's configuration (sign-off run of 2026-12-25). The five cells take 87,787 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone takes more than a third of it, because its keeper reference holds two 260 um and one 200 um gate and the fast charge of the DC block one of 80 um, each drawn as one unit.
+The areas are the bounding boxes of the GDS that `make layout` writes, as `signoff run` reports them for each cell's configuration (sign-off run of afc7978). The five cells take 88,303 um^2 before they are placed together, against the 0.015 mm^2 target of the whole macro. The power-down cell alone takes more than a third of it, because its keeper reference holds two 260 um and one 200 um gate and the fast charge of the DC block one of 80 um, each drawn as one unit.
 
 Every drawn cell has its layout key in `signoff/buglif.toml`, so every row of the macro simulates its extracted netlist (capacitance only), and its schematic carries no wire loads. Each also has a configuration of kind analog of its own with DRC, LVS, extraction and one row on the block alone. `make rules` measures LU.b and the wide-line spacing on every drawn cell.
 
@@ -40,11 +40,11 @@ The core nodes (n1, n2, N4, x, n3 and IIN) run on the tracks next to the row, ea
 |---|---|
 | C1 and C2 | 10 and 7 units of 10.7 um in a 3 x 6 array, ranked from the centre out in mirrored pairs, C2 in the middle, with one ring of dummy units. The 17 units leave one inner place to a dummy, and C2's odd count splits one mirrored pair, which leaves the centroid of C2 0.21 of a unit pitch from the centre along the rows, and that of C1 0.10 along the rows and 0.10 across. |
 | MCG with MCGB0 to MCGB3 | three columns of nine 3.3u/4u units, a dummy on VSS at each end. MCGB0's single unit is the centre of the middle column, and every other code's units and the base units lie in pairs mirrored through it. One base unit faces a dummy, since the 27 places hold 26 units. The ratio of each code's units to the base sets the input current density at every code. |
-| MSINKIN with MSINKB0 to MSINKB3, MLN2 and MLC3 | one column of 32 units of 0.25u/8u, mirrored about its centre, MLN2 and MLC3 next to the centre, a dummy on VSS at each end. MSINKB0's single unit faces a base unit across the centre. |
+| MSINKIN with MSINKB0 to MSINKB3, MLN2 and MLC3 | one column of 38 units of 0.25u/8u, mirrored about its centre, the eight units of MLN2 and four of MLC3 next to the centre, a dummy on VSS at each end. MSINKB0's single unit faces a base unit across the centre. |
 | MSRC1 with MLP1 | one column of equal units, the line unit at the centre, a dummy on VDD at each end |
 | MSINKX with ML22 and ML32 | one column of the VBN units, the line units at the centre, a dummy at each end. The master of VBN is in the trim mirror. |
 | MSRC3 with ML31 | MSRC3 in two columns of four units with ML31 between them. ML31 (20 um) is no whole number of the 10.5 um MSRC3 units, so they cannot share one column. |
-| MLN1 and MLC1 | one column of their six 0.5u/6u units on IREF, interleaved, a dummy on VDD at each end |
+| MLN1 and MLC1 | one column of their fifteen 0.5u/6u units on IREF, MLC1's three at the centre and a quarter of the way from each end, a dummy on VDD at each end; their cascodes MLN3 and MLC5 in a column of the same order |
 | ML22C and ML32C | one stack of the two 4.5u/2u units between two dummies on VSS |
 | M1; M4 with MSHIFT | each group in its own isolated p-well, the kit's isolbox, with its body at its source and the isolbox ring on VDD |
 
@@ -66,18 +66,18 @@ The isolated wells are ports of the core (n1 and x), and the kit's `isolbox` mod
 | Figure | Value | Run |
 |---|---|---|
 | DRC, LVS and extraction | pass | `signoff run signoff/buglif_core.toml` |
-| Area | 36,652 um^2 (444.4 x 82.4 um) | the same |
-| Wiring capacitance | 2,841 fF in all | the same |
-| Farthest N+ from a substrate tie (LU.b) | 17.86 um | `make rules` |
+| Area | 37,168 um^2 (450.0 x 82.6 um) | the same, 2026-12-25, on the cells of afc7978 |
+| Wiring capacitance | 3,012 fF in all, the sum of the extracted netlist's capacitors | the same |
+| Farthest N+ from a substrate tie (LU.b) | 18.56 um | `make rules` |
 | Wide-line spacing rules | pass | the same |
-| Q of the core alone, extracted, ideal line currents | 3.07 (tt), 3.56 (slow), 2.62 (fast) | `signoff run signoff/buglif_core.toml`, row core_q |
-| f0 of the same runs | 0.928 (tt), 1.113 (slow), 0.809 (fast) MHz | the same, `post.log` of each corner |
+| Q of the core alone, extracted, ideal line currents | 3.07 (tt), 2.69 (slow), 2.95 (fast) | `signoff run signoff/buglif_core.toml`, row core_q |
+| f0 of the same runs | 1.003 (tt), 1.093 (slow), 0.933 (fast) MHz | the same, `post.log` of each corner |
 | One C2 unit wired as C1 (planted fault) | caught by LVS | the same |
-| C2 drawn at half its area (planted fault) | Q of 4.22 (tt), 5.03 (slow), 3.44 (fast) in row core_q | the same configuration with the fault applied, `--only lvs,pex,spec` |
+| C2 drawn at half its area (planted fault) | Q of 4.14 (tt), 3.49 (slow), 3.82 (fast) in row core_q | the same configuration with the fault applied, `--only lvs,pex,spec`, 2026-12-25, on afc7978 |
 
-On the schematic the same bench gives Q of 3.24 and f0 of 1.019 MHz at tt, and 2.76 and 0.891 MHz at fast (`signoff sim signoff/buglif_core.toml core_q --schematic`). The wiring of the core takes 9 % off f0 at tt and 5 % off Q. The largest wiring loads of the core nodes are n1 with 154 fF (75 fF to VSS, 34 fF to n2), n2 with 110 fF and N4 with 69 fF, from the extracted netlist of the run. The farthest N+ from a tie lies in the input sink column, whose 0.25 um units have no guard ring of their own.
+On the schematic the same bench gives Q of 3.32 and f0 of 1.106 MHz at tt, and 3.25 and 1.036 MHz at fast (`signoff sim signoff/buglif_core.toml core_q --schematic`, 2026-12-25, on afc7978). The wiring of the core takes 9 % off f0 at tt and 7 % off Q. The largest wiring loads of the core nodes are n1 with 143 fF (73 fF to VSS, 33 fF to n2), n2 with 109 fF and N4 with 66 fF, from the extracted netlist of the run. The farthest N+ from a tie lies in the input sink column, whose 0.25 um units have no guard ring of their own.
 
-The macro simulates the extracted core in every row, since `signoff/buglif.toml` gives the core its layout. The macro's benches have not been run on this drawing of the core, so the trim codes, noise and mismatch of the extracted macro are not known for it.
+The macro simulates the extracted core in every row, since `signoff/buglif.toml` gives the core its layout.
 
 The row core_q drives the core alone at the trim code 7 of tt. Its VBN line takes 1.8 uA into a diode master of four trim units, 1.1 uA of it through a cascode diode of 22 units of 0.5u/2u that sets VBNC, as the trim mirror splits its base and code currents. VBP takes 1.8 uA from a PMOS master of four units, IREF is the gate of a ten-unit 0.5u/6u diode carrying the 0.5 uA of the bias, and TRIM0 to TRIM2 sit at VDD with TRIM3 at VSS. The input is the 50 kOhm and 0.5 pF Norton source, and the row reads Q at N4.
 

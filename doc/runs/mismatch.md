@@ -6,6 +6,6 @@ Each sample draws the kit's mismatch models with its own seed (1 to 30), searche
 
 | Corner | Samples | Failed | Code | f0 (MHz) | Q min | Q mean | Q max | Q sigma |
 |---|---|---|---|---|---|---|---|---|
-| slow (ss, 1.08 V, -40 C) | 30 | 0 | 10 to 15 | 0.938 to 1.015 | 2.505 | 2.782 | 3.140 | 0.144 |
-| fast (ff, 1.32 V, 85 C) | 30 | 0 | 2 to 5 | 0.947 to 1.003 | 2.904 | 3.001 | 3.080 | 0.040 |
-| fast_cold (ff, 1.32 V, -40 C) | 30 | 0 | 2 to 5 | 0.983 to 1.076 | 2.847 | 3.000 | 3.249 | 0.097 |
+| slow (ss, 1.08 V, -40 C) | 30 | 0 | 10 to 15 | 0.887 to 1.018 | 2.558 | 2.814 | 3.001 | 0.099 |
+| fast (ff, 1.32 V, 85 C) | 30 | 0 | 2 to 5 | 0.953 to 1.002 | 2.932 | 3.003 | 3.070 | 0.029 |
+| fast_cold (ff, 1.32 V, -40 C) | 30 | 0 | 2 to 5 | 0.968 to 1.088 | 2.790 | 3.014 | 3.144 | 0.075 |
