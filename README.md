@@ -22,7 +22,7 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
 
 ## Results
 
-The figures below come from `make signoff` of 2026-12-25 on the cells of commit afc7978 (the sign-off run of afc7978; `signoff run` on each configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list; the five cell configurations end in SIGNOFF PASS. The wake bench runs for 600 us after PD falls, past the end of the wake window, and its own rows hold the wake at two crossings of supply and temperature and the window's end to one edge.
+The figures below come from `make signoff` of 2026-12-25 on the cells of commit afc7978 (the sign-off run of afc7978; `signoff run` on each configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. In the CI run on commit 15d5aea, `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list, and the five cell configurations end in SIGNOFF PASS. The `make signoff` run itself ended in SIGNOFF FAIL for one item only: `signoff/pending` still listed the row `q_held_slow`, which that run met, and the row has since been removed. The wake bench runs for 600 us after PD falls, past the end of the wake window, and its own rows hold the wake at two crossings of supply and temperature and the window's end to one edge.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -116,4 +116,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone of commit eeb6bb4 with an empty HOME took 23 minutes (2026-12-25), with every block drawn and extracted; its sign-off figures were the same as those of the table above. The plots listed in `doc/plots.md` come from the sign-off run of afc7978.
+It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone of commit 15d5aea with an empty HOME took 28 minutes 49 seconds (2026-12-25), with every block drawn and extracted, close to the 30-minute budget: the benches of `signoff/buglif.toml` kept the eight cores busy for most of their 21.5 minutes. Its sign-off figures were the same, value for value, as those of the table above; `signoff/buglif.toml` ended in SIGNOFF OPEN and the five cell configurations in SIGNOFF PASS. The plots listed in `doc/plots.md` come from the sign-off run of afc7978.
