@@ -202,7 +202,7 @@ title(5200, -300, "Wake precharge of the input sink line")
 mos("sg13_lv_nmos", 5850, -180, "MPF", "1u", "0.5u", 1, "VDD", "VBNQS", "fsup", "VSS",
     "follower on the core's level shift MLNS, 60 times narrower: microamps into CFN while vbnqf is far below vbnq, "
     "so the sink line, and with it the load of the n1 source line's pull-down, comes up early in a wake at slow "
-    "(long-sleep wake 10.8 us there, against 15.4 us at half this width); "
+    "(long-sleep wake 12.3 us there in the sign-off run of afc7978, and 15.4 us at half this width in an earlier drawing); "
     "nanoamperes at the level, which hold vbnqf some 9 mV high at ss, 1.08 V and 85 C while the window is open")
 mos("sg13_hv_nmos", 5850, 80, "MPFCUT", "0.5u", "0.45u", 1, "fsup", "wks", "VBNQF", "VSS",
     "cut of the precharge between the follower and the line, on wks: the precharge fades as wks falls")

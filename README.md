@@ -22,7 +22,7 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
 
 ## Results
 
-The figures below come from `make signoff` of 2026-12-25 on the cells of commit afc7978 (the sign-off run of afc7978; `signoff run` on each configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. In the CI run on commit 15d5aea, `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list, and the five cell configurations end in SIGNOFF PASS. The `make signoff` run itself ended in SIGNOFF FAIL for one item only: `signoff/pending` still listed the row `q_held_slow`, which that run met, and the row has since been removed. The wake bench runs for 600 us after PD falls, past the end of the wake window, and its own rows hold the wake at two crossings of supply and temperature and the window's end to one edge.
+The figures below come from `make signoff` of 2026-12-25 on the cells of commit afc7978 (the sign-off run of afc7978; `signoff run` on each configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. In the CI run on commit 15d5aea, `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list, and the five cell configurations end in SIGNOFF PASS. The `make signoff` run itself ended in SIGNOFF FAIL for one item only: `signoff/pending` still listed the row `q_held_slow`, which that run met, and the row has since been removed. Its loop then stopped, so the rows of the five cell configurations (core Q alone, trim span, buffer gain, bias current, power-down cell asleep) come from `signoff run` on each of them, run by hand on the same cells afterwards; the CI run gave the same verdicts. The wake bench runs for 600 us after PD falls, past the end of the wake window, and its own rows hold the wake at two crossings of supply and temperature and the window's end to one edge.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
