@@ -144,7 +144,7 @@ mos("sg13_hv_pmos", 2350, 520, "MKC1", "1u", "0.4u", 1, "kc", "PDB", "VDD", "VDD
     "source of the fast charge, on only while asleep: at ff r lies some 10 mV above IIN's running level, "
     "so a fast charge that ran with the filter would pull the block off its level")
 mos("sg13_lv_pmos", 2050, 520, "MKF", "0.3u", "3u", 1, "IIN", "fd", "kc", "VDD",
-    "about a microampere into the block while fd is low, slow enough that r has settled when IIN reaches it after supply-up")
+    "about a microampere into the block while fd is low; after supply-up at -40 C it leaves the block high, since at slow r still settles from above when IIN reaches it")
 
 # wake window
 title(2700, 400, "Wake window: the sink line precharge and the pull-down loads run until the window closes, in one edge")

@@ -28,7 +28,7 @@ The figures below come from `make signoff` of 2026-12-25 on the cells of commit 
 |---|---|---|---|---|---|---|
 | f0 after trim | 0.92 to 1.08 MHz | 0.996 | 0.974 | 0.979 | extracted layout | met |
 | f0 after trim, stretch | 0.95 to 1.05 MHz | 0.996 | 0.974 | 0.979 | extracted layout | met |
-| Q | 2.5 to 3.8 | 3.08 | 2.79 | 2.99 | extracted layout | met |
+| Q | 2.5 to 3.8 | 3.08 | 2.79 | 2.99 | extracted layout | met at these corners; missed at ss, 1.08 V, 85 C (below), pending |
 | Q, 30 mismatch samples at tt, code searched for each sample | 2.5 to 3.8 | 2.94 to 3.17 | | | extracted layout | met |
 | Q, 60 mismatch samples at slow, the corner's code held (`q_held_slow`, own row) | 2.5 to 3.8 | | 2.507 to 3.028 | | extracted layout | met |
 | Q, 30 mismatch samples, the corner's code held (`q_held`, own row) | 2.5 to 3.8 | 2.89 to 3.22 | | 2.88 to 3.12 | extracted layout | met |
@@ -38,8 +38,8 @@ The figures below come from `make signoff` of 2026-12-25 on the cells of commit 
 | Falling edges of the wake window in the 600 us after PD falls (`wake_window`, own row) | one | 1 | 1 | 1 | extracted layout | met |
 | The same after a sleep of any length (`wake_window_long_sleep`, own row) | one | 1 | 1 | 1 | extracted layout | met |
 | Wake-up after a sleep of any length | 15 us or less | 6.0 | 12.3 | 7.1 | extracted layout | met |
-| Wake-up after supply-up, PD falling 500 us after the ramp (`wake_supply_up`, own row) | 15 us or less | 11.0 | 219.6 | 6.1 | extracted layout | missed at slow, pending |
-| Start with PD low after supply-up (`start_pd_low`, own row) | 100 us or less | 85.8 | 156.5 | 92.4 | extracted layout | missed at slow, pending |
+| Wake-up after supply-up, PD falling 500 us after the ramp (`wake_supply_up`, own row) | 15 us or less | 11.0 | 219.6 | 6.1 | extracted layout | missed at slow and at three -40 C crossings (below), pending |
+| Start with PD low after supply-up (`start_pd_low`, own row) | 100 us or less | 85.8 | 156.5 | 92.4 | extracted layout | missed at slow and at three -40 C crossings (below), pending |
 | Active supply current, code 15 | 24 uA or less | 13.8 | | | extracted layout | met |
 | Supply current at the searched code (`idd_nominal`, own row) | 12 uA or less | 10.27 | | | extracted layout | met |
 | Power-down current, code 15 | 40 nA or less | | | 30.6 | extracted layout | met |
@@ -62,7 +62,7 @@ The specification chooses one code per process corner. Two own rows therefore ru
 
 The planted faults are caught: the start-up device left open in the bias (row `startup`), C2 drawn at half its area in the core (row `model_q`), and a crossed unit in the core and in the trim mirror (LVS of their own configurations). Buglif has no logic, so there is no logic bench, OpenROAD flow or logic fault.
 
-`signoff/pending` lists what is still open, with the figures: the two supply-up rows at slow, where the keeper's reference settles from above after the ramp and the fast charge of the DC block follows it (five attempts in `doc/failures.md`); the stretch row of THD at slow; the aim of 3 % for f0 over supply and temperature at a fixed code (4.53 %, 3.21 % and 6.53 % at tt, ss and ff, schematic drift record); the keeper's held level, which lies up to 18.6 mV off IIN's running level at ss and 85 C against the 10 mV of the plan (schematic keeper record); a Q of 2.29 and noise of 3.001 pA/rtHz at the crossing of ss, 1.08 V and 85 C (crossings record, extracted cells), outside the limits that the specification states at its three corners; the plan's budget for Q of 8 % over the corners and 5 % for three sigma of mismatch, against 9.3 % from tt to slow and 12.5 % for three sigma at slow with the code held, although every sample meets the Q rows; two of the 90 samples of the mismatch record outside the f0 row, one of them at slow beyond the top code; and the area of the five cells against the plan's target.
+`signoff/pending` lists what is still open, with the figures: the two supply-up rows, missed at slow and at the -40 C crossings of tt and ff at 1.08 V and of ss at 1.32 V, where the fast charge leaves the DC block high after the ramp (at slow because the keeper's reference settles from above and the fast charge follows it; five attempts in `doc/failures.md`); the stretch row of THD at slow; the aim of 3 % for f0 over supply and temperature at a fixed code (4.53 %, 3.21 % and 6.53 % at tt, ss and ff, schematic drift record); the keeper's held level, which lies up to 18.6 mV off IIN's running level at ss and 85 C against the 10 mV of the plan (schematic keeper record); a Q of 2.29 and noise of 3.001 pA/rtHz at the crossing of ss, 1.08 V and 85 C (crossings record, extracted cells), where the Q row of the specification, which binds at every corner of its supply and temperature ranges, is missed; the plan's budget for Q of 8 % over the corners and 5 % for three sigma of mismatch, against 9.3 % from tt to slow and 12.5 % for three sigma at slow with the code held, although every sample meets the Q rows; two of the 90 samples of the mismatch record outside the f0 row, one of them at slow beyond the top code; and the area of the five cells against the plan's target.
 
 Records outside the sign-off, each naming its netlists in its header: the mismatch runs at slow, fast and ff at -40 C (`make mismatch CELLS_FROM=build/extracted`, extracted cells, 30 samples each) in `doc/runs/mismatch.md`, where every sample finds its code, Q lies between 2.558 and 3.144 and f0 between 0.887 and 1.088 MHz, two samples outside the f0 row (one at slow beyond the top code, one at ff and -40 C); the crossings (`make crossings CELLS_FROM=build/extracted`, extracted cells) in `doc/runs/crossings.md`, where the wake window closes in one edge and the wake stays within 12.45 us at all ten points; IIN's level against the code (`tclsh tcl/review.tcl levels`, schematic) in `doc/runs/iin_level.md`, within 0.80, 0.80 and 0.54 mV over the 16 codes at tt, slow and fast; and the other review runs (`make review`, schematic) in `doc/runs/`. The review table is `doc/design_review.rst`, the design failures are in `doc/failures.md`, and the datasheet is `doc/datasheet.md`.
 
@@ -82,9 +82,9 @@ The areas are those that `signoff run` reports for each cell's configuration in 
 - At slow, no DC operating point with PD high converges on the extracted core. The wake bench then takes the state after a sleep of 1 s, checked to have settled, as the state of a long sleep, and prints which state it used.
 - Where Newton finds no operating point, the function, step and THD decks fall back to ngspice's transient operating point run for 3 ms, so that the DC block reaches its level, and the response bench falls back to a relative tolerance of 1e-3 after its other ways and prints the tolerance that it met. Every deck prints 15 digits, since ngspice places some time points femtoseconds apart.
 
-### Condition of use
+### First wake after supply-up
 
-After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt and 7.1 us at fast but 220 us at slow (supply-up bench, sign-off run of 2026-12-25, extracted), and a start with PD low through the ramp takes 85 to 154 us. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`). A receiver that needs its first wake within 15 us at every corner holds PD high for 25 ms after supply-up. Once charged, the keeper holds the block through a sleep of any length.
+After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt, 219.6 us at slow and 6.1 us at fast, and a start with PD low through the ramp takes 85.8, 156.5 and 92.4 us (supply-up bench, sign-off run of afc7978, extracted). At the -40 C crossings the first wake takes 201.4 us at tt and 1.08 V, 118.9 us at ff and 1.08 V and 150.6 us at ss and 1.32 V, and the start 143.0, 129.8 and 126.3 us (`signoff sim signoff/buglif.toml powerup --corner C --at vdd=V --at temp=-40 --samples 0` on 2026-12-26, extracted cells of afc7978). In each of these runs the block stands high when PD falls: 365 mV at slow, where IIN runs at about 150 mV (node table, schematic), and 286, 194 and 234 mV at the three crossings. Between 350 us and PD falling it comes down by about 1 mV per millisecond, so holding PD high for longer does not mend the first wake (an estimate from those runs; no longer hold was run). At slow, a copy of the deck that wrote the keeper's nodes showed why: the keeper's reference settles from above after the ramp and the fast charge follows it (`doc/failures.md`). The macro has no condition of use that meets 15 us for the first wake at every corner; both rows stay in `signoff/pending`. Once charged, the keeper holds the block through a sleep of any length.
 
 ## Running it
 

@@ -12,8 +12,8 @@ A constant-gm beta multiplier on rppd sets the reference current, so every gm fo
 
 | Pin | Direction | Description |
 |---|---|---|
-| IIN | input | Mixer current through its DC block. The macro sets the DC level of IIN at 0.18 to 0.34 V (schematic, `tclsh tcl/review.tcl nodes`). |
-| OUT | output | Band-passed voltage into 0.5 pF, at 0.49 to 0.79 V DC (schematic, `tclsh tcl/review.tcl nodes`). Held at VSS in power-down. |
+| IIN | input | Mixer current through its DC block. The macro sets the DC level of IIN at 0.133 to 0.236 V over the seven points of the node table (schematic, `tclsh tcl/review.tcl nodes`). |
+| OUT | output | Band-passed voltage into 0.5 pF, at 0.456 to 0.785 V DC over the same seven points (schematic, `tclsh tcl/review.tcl nodes`). Held at VSS in power-down. |
 | PD | input | 1 powers the macro down, 0 runs it. CMOS level. |
 | TRIM0..TRIM3 | input | f0 code, binary, TRIM3 is the MSB. Static while the macro runs. |
 | VDD, VSS | supply | Supply and ground. |
@@ -56,9 +56,9 @@ Slow is ss at 1.08 V and -40 C with wcs rppd and cap_cmim, fast is ff at 1.32 V 
 | Supply current | code 7, the code searched at tt | 12 or less | 10.27 | | | uA |
 | Power-down current | code 15 | 40 or less | | | 30.6 | nA |
 
-The supply current at code 7 is read from the operating point of the trim bench's response run at tt. The mismatch rows with the code held give every sample the code that the search gives on the corner's process without mismatch, as a part trimmed once per process corner has it; at slow Q has a mean of 2.772 and a sigma of 0.115 over those 60 samples, and its lowest sample lies 0.007 inside the limit. With the code held, f0 spreads from 0.801 to 1.093 MHz at slow, 0.877 to 1.076 MHz at tt and 0.889 to 1.038 MHz at fast, since the trim then corrects the process corner but not each die. The first wake after supply-up and the start with PD low miss at slow, and THD misses its stretch limit at slow; all three stand in the project's pending list.
+The supply current at code 7 is read from the operating point of the trim bench's response run at tt. The mismatch rows with the code held give every sample the code that the search gives on the corner's process without mismatch, as a part trimmed once per process corner has it; at slow Q has a mean of 2.772 and a sigma of 0.115 over those 60 samples, and its lowest sample lies 0.007 inside the limit. With the code held, f0 spreads from 0.801 to 1.093 MHz at slow, 0.877 to 1.076 MHz at tt and 0.889 to 1.038 MHz at fast, since the trim then corrects the process corner but not each die. The first wake after supply-up and the start with PD low miss at slow and at the -40 C crossings of tt and ff at 1.08 V and of ss at 1.32 V (see Power-down and wake), and THD misses its stretch limit at slow; all three stand in the project's pending list.
 
-With the trim code searched again for each sample, Q ranged from 2.558 to 3.144 and f0 from 0.887 to 1.088 MHz over 30 mismatch samples at each of slow, fast and ff at -40 C (`make mismatch` on the cells of afc7978, extracted, in `doc/runs/mismatch.md`). Two of those samples lie outside the f0 row: at slow, sample 6 would need a code above the top code 15 and gives 0.887 MHz there, and at ff and -40 C, sample 30 gives 1.088 MHz at code 2. The crossings outside these corners are in `doc/runs/crossings.md` (extracted cells). f0 stays between 0.964 and 1.034 MHz at all ten crossings; at ss, 1.08 V and 85 C, Q falls to 2.29 and the noise rises to 3.001 pA/rtHz (crossings record on the cells of afc7978). The largest noise sources at the fast corner are in `doc/runs/noise_fast.md` (schematic).
+With the trim code searched again for each sample, Q ranged from 2.558 to 3.144 and f0 from 0.887 to 1.088 MHz over 30 mismatch samples at each of slow, fast and ff at -40 C (`make mismatch` on the cells of afc7978, extracted, in `doc/runs/mismatch.md`). Two of those samples lie outside the f0 row: at slow, sample 6 would need a code above the top code 15 and gives 0.887 MHz there, and at ff and -40 C, sample 30 gives 1.088 MHz at code 2. The crossings outside these corners are in `doc/runs/crossings.md` (extracted cells). f0 stays between 0.964 and 1.034 MHz at all ten crossings; at ss, 1.08 V and 85 C, Q falls to 2.29, which misses the Q row, and the noise rises to 3.001 pA/rtHz (crossings record on the cells of afc7978). The largest noise sources at the fast corner are in `doc/runs/noise_fast.md` (schematic).
 
 ![Transimpedance at tt, slow and fast](transimpedance.png)
 
@@ -70,7 +70,7 @@ With the trim code searched again for each sample, Q ranged from 2.558 to 3.144 
 
 While PD is high, every branch is cut, OUT is held at VSS, and a keeper of a few nanoamperes holds IIN near its running level, from 18.6 mV below it to 6.0 mV above it over the nine points of the keeper record (`tclsh tcl/review.tcl keeper`, schematic, in `doc/runs/keeper_level.md`), so the input's DC block stays charged through a sleep of any length. After PD falls, self-ending helpers bring n2, the sink line and the filtered source lines back to their levels. The n2 boost runs as long as the macro does and ends itself at a replica of n2's level; the sink line's precharge and the loads of the source lines' pull-downs run within a wake window, which closes in one edge 159.8, 250.4 and 37.9 us after PD falls at tt, slow and fast (243.7 us at tt, 1.08 V, -40 C and 91.3 us at ss, 1.08 V, 85 C; wake bench, sign-off run of afc7978, extracted), after which they are released slowly on one mirror copy's current. The tone at OUT is within 1 dB of its settled amplitude after the wake-up times of the table and stays there through the window's end: the wake bench holds it so up to 600 us after PD falls, and holds the wake to 8.1 us at tt, 1.08 V, -40 C and 12.5 us at ss, 1.08 V, 85 C.
 
-After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after the ramp, the first wake takes 11.0 us at tt and 6.1 us at fast, but 220 us at slow (supply-up bench, sign-off run of afc7978, extracted), where the keeper's reference settles from above and the block is charged too high. The block stays within 10 mV of its held level 11.2 ms after the ramp at tt, 22.3 ms at slow and 0.23 ms at fast (`tclsh tcl/review.tcl supplyup`, schematic, in `doc/runs/supply_up.md`), so hold PD high for 25 ms after supply-up where the first wake must meet 15 us at every corner. The wakes with the block held off its level are in `doc/runs/long_sleep.md` (schematic).
+After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after the ramp, the first wake takes 11.0 us at tt and 6.1 us at fast, but 219.6 us at slow (supply-up bench, sign-off run of afc7978, extracted). It also misses 15 us at the -40 C crossings: 201.4 us at tt and 1.08 V, 118.9 us at ff and 1.08 V, and 150.6 us at ss and 1.32 V (`signoff sim signoff/buglif.toml powerup` at each point on 2026-12-26, extracted cells of afc7978, codes 7, 3 and 12). A start with PD low through the ramp misses 100 us at the same four points: 156.5, 143.0, 129.8 and 126.3 us. On the extracted cells the fast charge leaves the block high (at slow, because the keeper's reference settles from above after the ramp and the fast charge follows it; see the design failures): when PD fell the block stood at 365 mV at slow, where IIN runs at about 150 mV (node table, schematic), and at 286, 194 and 234 mV at the three crossings. Between 350 us after the start of the ramp and PD falling, the block came down by only 0.9 to 1.1 mV per millisecond in these four runs, so a longer hold with PD high would take it down by some tens of millivolts in tens of milliseconds, not the 200 mV that it lies high at slow (an estimate from these runs; no longer hold was run). This datasheet gives no hold time after supply-up, and the first wake after supply-up and the start with PD low stand in the project's pending list. The schematic supply-up record (`doc/runs/supply_up.md`), in which the block approaches its level from below, does not describe the extracted cells. The wakes with the block held off its level are in `doc/runs/long_sleep.md` (schematic).
 
 ![Wake after 100 us asleep](wake.png)
 
