@@ -64,7 +64,7 @@ The plan of Buglif was reviewed before any design work by reading it against the
    * - S1
      - Wake is tested only after a 100 us sleep. After a long sleep the 1 nF DC block leaks away from its working level, and before the first wake after power-up it was never charged. A block 100 mV off or never charged takes 115 to 175 us to wake at tt.
      - major
-     - A keeper in the power-down cell holds IIN at its working level while asleep. Its reference runs in both modes at nanoamperes and compares IIN, through a stack that follows the trim code as the input stage does, with a stack fed from the same reference. Its output is up to 50 tail currents far from the level and a tail current near it. The held level lies from 18.6 mV below to 6.0 mV above the running level at the nine points of the keeper record (schematic, run on afc7978; pending as ``keeper-level`` against 10 mV). The first wake after power-up is case E1.
+     - A keeper in the power-down cell holds IIN at its working level while asleep. Its reference runs in both modes at nanoamperes and compares IIN, through a stack that follows the trim code as the input stage does, with a stack fed from the same reference. Its output is up to 50 tail currents far from the level and a tail current near it. Its held level is given under D2, and the first wake after power-up is case E1.
      - row ``wake_long_sleep``; runs ``tclsh tcl/review.tcl keeper``, ``sleep`` and ``supplyup``
      - met for a long sleep; the first wake after power-up is open (E1)
 
@@ -144,9 +144,9 @@ The plan for the drawing and the model was read against the specification and th
    * - D2
      - A keeper from a replica at leakage current misses the active level of IIN, which moves from 0.19 to 0.35 V over the corners, by far more than the 10 mV that a fast wake needs. After supply-up, the block needs milliseconds to charge.
      - major
-     - The keeper of S1, with its reference started by MST while st is low. ``wake_cold_us`` is a row at every corner. The supply-up record gives the block's dwell on the schematic, where the block approaches its level from below; the extracted cells leave it high (E1), so no dwell is stated. The held level was within 10 mV at every corner and crossing before the input stage was switched; with the keeper's reference of today it lies 0.5 to 18.6 mV below the running level (keeper record of 2026-12-25, schematic).
+     - The keeper of S1, with its reference started by MST while st is low. ``wake_cold_us`` is a row at every corner. The supply-up record gives the block's dwell on the schematic, where the block approaches its level from below; the extracted cells leave it high (E1), so no dwell is stated. The held level was within 10 mV at every corner and crossing before the input stage was switched; with the keeper's reference of today it lies from 18.6 mV below to 6.0 mV above the running level (keeper record run on afc7978, schematic).
      - row ``wake_long_sleep``; runs ``tclsh tcl/review.tcl keeper`` and ``supplyup``
-     - row met at tt, slow and fast; held level open beyond 10 mV at four of nine points, pending as ``keeper-level``
+     - row met at tt, slow and fast; held level open beyond 10 mV at five of nine points, pending as ``keeper-level``
    * - D3
      - A halved C2 judged on the filter rows does not show that the model moved, because the trim search hides much of it and a model that takes C2 from the circuit follows it.
      - major
@@ -186,7 +186,7 @@ With every block drawn and extracted, the netlists and waveforms were read at th
      - major
      - The keeper's comparator drives a fast charge of about a microampere (MKF) while IIN lies some 3 mV or more below the reference r and the macro is asleep. r is a quiet copy of IIN's running level on its own node, so the block charges no stack. Two rows of the project's own time the first wake after supply-up and a start with PD low.
      - rows ``wake_supply_up`` and ``start_pd_low`` (supply-up bench)
-     - met at tt (11.0 and 85.8 us) and fast (6.1 and 92.4 us); open at slow (219.6 and 156.5 us against 15 and 100 us; sign-off run of afc7978) and at tt and ff at 1.08 V and ss at 1.32 V, all at -40 C (201.4 and 143.0, 118.9 and 129.8, 150.6 and 126.3 us; ``signoff sim`` of the supply-up bench on 2026-12-26), all extracted. The block stands at 194 to 365 mV when PD falls; at slow the reference r settles from above after the ramp and the fast charge follows it; pending
+     - met at tt (11.0 and 85.8 us) and fast (6.1 and 92.4 us); open at slow (219.6 and 156.5 us against 15 and 100 us; sign-off run of afc7978, extracted) and at the -40 C crossings of tt and ff at 1.08 V and of ss at 1.32 V (figures in the pending rows), where the block stands high when PD falls; at slow the reference r settles from above after the ramp and the fast charge follows it; pending
    * - E2
      - f0 rose 5.9 % from 1.08 to 1.32 V at ss and 85 C (code 9, schematic), because the feeds of the n2, n3 and input sink lines (ML22, ML32, MLN1) had drains that follow VDD.
      - major

@@ -22,7 +22,7 @@ Buglif is a 1 MHz low-IF channel filter hard macro for a duty-cycled 2.4 GHz rec
 
 ## Results
 
-The figures below come from `make signoff` of 2026-12-25 on the cells of commit afc7978 (the sign-off run of afc7978; `signoff run` on each configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. In the CI run on commit 15d5aea, `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list, and the five cell configurations end in SIGNOFF PASS. The `make signoff` run itself ended in SIGNOFF FAIL for one item only: `signoff/pending` still listed the row `q_held_slow`, which that run met, and the row has since been removed. Its loop then stopped, so the rows of the five cell configurations (core Q alone, trim span, buffer gain, bias current, power-down cell asleep) come from `signoff run` on each of them, run by hand on the same cells afterwards; the CI run gave the same verdicts. The wake bench runs for 600 us after PD falls, past the end of the wake window, and its own rows hold the wake at two crossings of supply and temperature and the window's end to one edge.
+The figures below come from `make signoff` of 2026-12-25 on the cells of commit afc7978 (the sign-off run of afc7978; `signoff run` on each configuration in `signoff/`), with every block as extracted from its drawing (Magic, with parasitic capacitance), unless the Source column says otherwise. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs rppd and cap_cmim) and fast (ff, 1.32 V, 85 C, bcs). The trim code is searched at 1.2 V and 27 C on each process and held at the corner: 7 at tt, 12 at slow and 3 at fast. In the CI run on commit c439ed7, `signoff/buglif.toml` ends in SIGNOFF OPEN, because the two supply-up rows miss at slow and stand in the pending list, and the five cell configurations end in SIGNOFF PASS. The `make signoff` run itself ended in SIGNOFF FAIL for one item only: `signoff/pending` still listed the row `q_held_slow`, which that run met, and the row has since been removed. Its loop then stopped, so the rows of the five cell configurations (core Q alone, trim span, buffer gain, bias current, power-down cell asleep) come from `signoff run` on each of them, run by hand on the same cells afterwards; the CI run gave the same verdicts. The wake bench runs for 600 us after PD falls, past the end of the wake window, and its own rows hold the wake at two crossings of supply and temperature and the window's end to one edge.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The areas are those that `signoff run` reports for each cell's configuration in 
 
 ### First wake after supply-up
 
-After the supply comes up, the keeper charges the DC block while PD is high. With PD falling 500 us after a 100 us ramp, the first wake takes 11.0 us at tt, 219.6 us at slow and 6.1 us at fast, and a start with PD low through the ramp takes 85.8, 156.5 and 92.4 us (supply-up bench, sign-off run of afc7978, extracted). At the -40 C crossings the first wake takes 201.4 us at tt and 1.08 V, 118.9 us at ff and 1.08 V and 150.6 us at ss and 1.32 V, and the start 143.0, 129.8 and 126.3 us (`signoff sim signoff/buglif.toml powerup --corner C --at vdd=V --at temp=-40 --samples 0` on 2026-12-26, extracted cells of afc7978). In each of these runs the block stands high when PD falls: 365 mV at slow, where IIN runs at about 150 mV (node table, schematic), and 286, 194 and 234 mV at the three crossings. Between 350 us and PD falling it comes down by about 1 mV per millisecond, so holding PD high for longer does not mend the first wake (an estimate from those runs; no longer hold was run). At slow, a copy of the deck that wrote the keeper's nodes showed why: the keeper's reference settles from above after the ramp and the fast charge follows it (`doc/failures.md`). The macro has no condition of use that meets 15 us for the first wake at every corner; both rows stay in `signoff/pending`. Once charged, the keeper holds the block through a sleep of any length.
+The first wake after supply-up and the start with PD low miss their rows at slow (result rows above) and at the -40 C crossings of tt and ff at 1.08 V and of ss at 1.32 V, because on the extracted cells the fast charge leaves the DC block high after the ramp. The macro has no condition of use that meets 15 us for the first wake at every corner: a longer hold with PD high does not bring the block down in time. The datasheet's section "Power-down and wake" gives the figures and their runs, and both rows stay in `signoff/pending`. Once charged, the keeper holds the block through a sleep of any length.
 
 ## Running it
 
@@ -116,4 +116,4 @@ Run the tests and the sign-off:
 make test
 ```
 
-It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone of commit 15d5aea with an empty HOME took 28 minutes 49 seconds (2026-12-25), with every block drawn and extracted, close to the 30-minute budget: the benches of `signoff/buglif.toml` kept the eight cores busy for most of their 21.5 minutes. Its sign-off figures were the same, value for value, as those of the table above; `signoff/buglif.toml` ended in SIGNOFF OPEN and the five cell configurations in SIGNOFF PASS. The plots listed in `doc/plots.md` come from the sign-off run of afc7978.
+It builds the netlists, runs the tcltest files of the measurement procedures and of the rule script, measures the two rules on the drawn cells and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it needs and calls it. On 8 cores a run in a fresh clone of commit c439ed7 with an empty HOME took 36 minutes 37 seconds (2026-12-26), with every block drawn and extracted, over the 30-minute aim: 27.3 minutes for the benches of `signoff/buglif.toml` and 6.5 minutes for its faults. A run of commit 772906e, whose benches are the same, took 28 minutes 42 seconds the day before; the cause of that spread was not traced. Its sign-off figures were the same, value for value, as those of the table above; `signoff/buglif.toml` ended in SIGNOFF OPEN and the five cell configurations in SIGNOFF PASS. The plots listed in `doc/plots.md` come from the sign-off run of afc7978.
